@@ -1,0 +1,171 @@
+Design review findings
+======================
+
+This page is the project's record of the findings of the design review of the
+VGA plan, and of how each one is covered.
+
+Only the input pair cell (vga_pair) is built so far, with its layout, netlist,
+and LVS and DRC through ``signoff``. No test covers any of the nine findings
+yet. The fixes for findings 1 and 2 depend on the step 1 tables, which are not
+built yet either.
+
+Findings
+--------
+
+The number in the first column is the finding's number in *Design review of
+the VGA plan*. The steps are those of *davga-sizer architecture*, section The
+sizing tool, together with the benches and the planted faults. A covering test
+that belongs to a later step has not been run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 1
+     - At ss, −40 °C and 1.62 V a pfet_01v8 MBST needs up to 1.27 V of VSG,
+       which leaves MIN a VDS of 0 V to 0.07 V where it needs 0.16 V to 0.2 V.
+     - high
+     - MBST, MOUT and the CMFB input pair are pfet_01v8_lvt (VSG 0.64 V at
+       that corner). Headroom is held at ss, −40 °C and at ff, 125 °C, and
+       the sizer may set the input common mode within 1.1 V to 1.3 V.
+     - Headroom rows of the op bench at every corner, and the crossing study
+       (benches). Not run yet. The fix needs the pfet_01v8_lvt tables of
+       step 1 tables, which are not built yet.
+   * - 2
+     - MIN's body sits on vss, so its source follows the input by only 0.83
+       and every setting loses about 1.6 dB. The 24 dB setting gave 21.85 dB
+       in a half-circuit run.
+     - high
+     - The gain expression carries β. The tables carry gmb/ID over a VSB
+       axis, and every tap is corrected for β.
+     - The four gain rows at every corner (benches), and the prediction check
+       on gain (step 2 sizing and prediction). Not run yet. The fix needs the
+       gmb/ID tables of step 1 tables, which are not built yet.
+   * - 3
+     - The output conductance divides the gain by 1 + gL·R2/(1 + k). At
+       ss_hot with gL = 56 µS and R2 = 22 kΩ the 24 dB setting loses 1.6 dB.
+     - high
+     - gL enters the gain expression, the tap correction and the gain budget.
+       The sense resistors are at least 1 MΩ, MOUT and MSNK are long, and
+       R1h = 0.5 kΩ is the next candidate.
+     - The four gain rows at every corner and at the crossings (benches), and
+       the prediction check on gain (step 2 sizing and prediction). Not run
+       yet.
+   * - 4
+     - With the correct node weights and the starting sizes, the input noise
+       at 24 dB, 100 kHz, ss and 125 °C totals 52 nV/√Hz. A tail on each
+       side alone gives 30 nV/√Hz per side.
+     - high
+     - One tail sits at the centre tap of R1. MLD is long and
+       source-degenerated, MSNK and MBST are long, and each input device is at
+       least 400 µm². The budget is planned at 18 nV/√Hz.
+     - The noise_24db row at every corner (benches), and the prediction check
+       on noise (step 2 sizing and prediction). Not run yet.
+   * - 5
+     - With the main loop closed, the return ratio at MBST's drain is
+       (1 + gL·R2)/k, from 0.27 at 6 dB to 0.58 at 24 dB. A probe there finds
+       no crossing at 6 dB and two at the other settings.
+     - high
+     - The boosting loop is probed with the main loop opened at R2's source
+       end, and the main loop in the R2 branch. Each margin is the least over
+       all crossings, and no crossing is a failure.
+     - The pm_main and pm_boost rows, and the loop command's tests on a
+       two-pole circuit, a case without a crossing and an extracted netlist
+       (benches). Not run yet.
+   * - 6
+     - ``signoff`` renumbers extracted devices, so a bench that names one
+       (@m...[vdsat]) stops ngspice, idd_ma is lost and supply_current fails
+       at every corner. RC extraction also splits nets into NET__* pieces.
+     - high
+     - Margins come from labelled node voltages against VDSAT from the
+       tables. The loop command finds its breaks by device type and terminal
+       nets over every piece of a net. The op bench prints its margins at
+       each corner's own supply, under binding project rows.
+     - The op and loop benches under ``signoff run``, and a loop-command test
+       on a netlist from ``signoff extract`` (benches). Not run yet.
+   * - 7
+     - A quarter-width MBST raises k from 4 to about 16. The 24 dB gain rises
+       about 1.2 dB, but the 24 dB bandwidth rises from about 16 MHz to about
+       35 MHz, which the bandwidth row cannot fail.
+     - medium
+     - None to the design, which is not weakened to catch a fault. The sizer
+       predicts the patched record, the bandwidth entry is still written, and
+       its miss is listed in signoff/pending with the predicted and
+       simulated figures.
+     - The boost_quarter entry in the faults check of ``signoff run``
+       (planted faults). Not run yet.
+   * - 8
+     - A 20 % gm error from the wrong L column moves the 24 dB gain by about
+       0.02 dB against a 0.1 dB tolerance, and keeps bandwidth and noise
+       within 15 %.
+     - medium
+     - The prediction check also compares MIN's gm at the operating point
+       (5 %) and the boosting-loop gain at 100 kHz (10 %).
+     - The wrong_l_column entry, whose command is the prediction check
+       (planted faults, on step 2 sizing and prediction). Not run yet.
+   * - 9
+     - A short across one ladder unit of about 100 Ω leaves every net intact
+       for LVS and moves a step by at most 0.36 dB.
+     - medium
+     - The planted short spans the whole section between the 12 dB and 18 dB
+       taps. Two tap nets merge, and the 18 dB setting falls to about 12 dB.
+     - The r2_short_lvs and r2_short_gain entries (planted faults, on the
+       step 5 layout). Not run yet.
+
+Second review (issue 5)
+-----------------------
+
+A second review of the plan, filed as issue 5, raised two further cases. Both
+were found by reading the plan only, and nothing was simulated for them. The
+figures below were recomputed with a short calculation from the values given
+in each case. Neither the CMFB nor the psrr bench is built, so both cases are
+recorded as not built yet, together with the rule the part must follow once it
+exists.
+
+Stability of the CMFB loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan gives the common-mode feedback loop no stability budget, no
+compensation and no bench, so the loop could oscillate and the block would
+still pass sign-off. The loop bench probes only the R2 and MBST branches. The
+ac and noise benches are differential, the op bench is DC, and the only
+transient (hd3) is a stretch row (*davga-sizer architecture*, section
+Benches).
+
+At 24 dB, R2 is about 24 kΩ and k = 4, so the common-mode output resistance
+R2/(1 + k) is 4.8 kΩ. With gm(MSNK) at about 2 mS the output stage has a gain
+of 9.6. An error amplifier with a gain of 40 and a pole at 0.3 MHz on the
+large MSNK gates brings the loop gain to about 400 (9.6 × 40 = 384). The two
+1 MΩ sense resistors act as 500 kΩ, and with 0.2 pF they add a pole at
+1.59 MHz. A loop gain of 400 with these two poles crosses unity at 13.8 MHz,
+where the poles take 172.1°, so the phase margin is about 8°. At 6 dB R2 is
+about 15 times smaller (14.8 from the ideal gain expression with κ = 0.8,
+12.8 after the β correction). The loop gain of about 27 then crosses unity at
+3.4 MHz with a margin of about 30°, still well under the 55° that the plan
+requires of its other loops. Every figure in the case holds.
+
+The case is recorded as not built yet. When you build the CMFB, the sizer must
+budget and compensate its loop at all four gain settings. A common-mode loop
+probe at the MSNK gates and a common-mode step transient must be added to the
+benches, each judged by binding project rows at every corner.
+
+Supply rejection with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The psrr bench as planned simulates two matched halves. Supply ripple then
+cancels at the differential output, and the bench prints a rejection far above
+that of any fabricated part. If the ripple reaches each output with a gain of
+0.5 and mismatch turns 3 % of it into a differential signal, the differential
+output carries 0.015 of the ripple. That is a rejection of 36.5 dB, under the
+40 dB limit. The figures in the case hold.
+
+The case is recorded as not built yet. When you build the psrr bench, it must
+run with the kit's mismatch models over a fixed set of seeded samples at each
+gain setting and print the worst sample as psrr_1m_db. Note that the psrr row
+of the locked specification is a stretch row, so it is printed and gates
+nothing.

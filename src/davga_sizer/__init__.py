@@ -1,0 +1,3 @@
+"""davga-sizer"""
+
+__version__ = "0.1.0"

@@ -1,0 +1,74 @@
+"""Command line"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from davga_sizer import kit, netlist, record
+from davga_sizer.layout.pair import write_pair
+from davga_sizer.layout.primitives import LayoutError
+
+
+def _load(path: str) -> record.VgaDesign:
+    design = record.load(path)
+    kit.kit_root(design.kit)
+    return design
+
+
+def cmd_check(args: argparse.Namespace) -> int:
+    design = _load(args.design)
+    pair = design.pair
+    print(f"{args.design}: {design.name} on {design.kit}, pair W/L = {pair.w_um}/{pair.l_um} um "
+          f"in {pair.fingers} fingers of {pair.finger_w_um} um, {pair.rows} rows")
+    return 0
+
+
+def cmd_netlist(args: argparse.Namespace) -> int:
+    design = _load(args.design)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(netlist.pair_subckt(design))
+    print(f"wrote {out}")
+    return 0
+
+
+def cmd_layout(args: argparse.Namespace) -> int:
+    design = _load(args.design)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    placement = write_pair(design, str(out))
+    box = placement.bbox
+    print(f"wrote {out}: {box.width / 1000:.2f} x {box.height / 1000:.2f} um")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="davga-sizer", description="VGA sizer for SKY130")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    check = commands.add_parser("check", help="read and validate a design record")
+    check.add_argument("design")
+    check.set_defaults(run=cmd_check)
+
+    spice = commands.add_parser("netlist", help="write the SPICE subcircuit of a design record")
+    spice.add_argument("design")
+    spice.add_argument("-o", "--out", required=True)
+    spice.set_defaults(run=cmd_netlist)
+
+    gds = commands.add_parser("layout", help="write the GDS of a design record")
+    gds.add_argument("design")
+    gds.add_argument("-o", "--out", required=True)
+    gds.set_defaults(run=cmd_layout)
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except (record.RecordError, kit.KitError, LayoutError) as error:
+        print(f"davga-sizer: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,192 @@
+"""Common-centroid input pair cell"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from davga_sizer.layout import rules as r
+from davga_sizer.layout.primitives import (
+    RING_TAP_WIDTH, Box, Canvas, LayoutError, MosUnit, mos_unit, tap_ring, via1, via2,
+)
+from davga_sizer.netlist import HALF_NETS
+from davga_sizer.record import VgaDesign
+
+SLOT_GAP = 600
+TRACK_WIDTH = 300
+TRACK_PITCH = 600
+DRAIN_TRACK_OFFSET = 700
+GATE_TRACK_OFFSET = 600
+VERTICAL_WIDTH = 500
+VERTICAL_PITCH = 900
+RING_CLEARANCE = 1000
+
+# Via1 and its met1 end cap, measured from the track centre
+STRIP_END = r.VIA // 2 + r.MET1_ENCLOSE_VIA_ONE
+TRACK_END = r.VIA2 // 2 + 150
+
+
+@dataclass
+class Placement:
+    """What the pair builder drew, for the centroid and symmetry checks."""
+
+    gates: dict[str, list[Box]] = field(default_factory=lambda: {"A": [], "B": []})
+    patterns: list[str] = field(default_factory=list)
+    ring: Box | None = None
+    bbox: Box | None = None
+
+    def centroid(self, half: str) -> tuple[float, float]:
+        boxes = self.gates[half]
+        area = sum(box.width * box.height for box in boxes)
+        if not area:
+            raise LayoutError(f"half {half} has no gate area")
+        x = sum(box.width * box.height * (box.x1 + box.x2) / 2 for box in boxes) / area
+        y = sum(box.width * box.height * (box.y1 + box.y2) / 2 for box in boxes) / area
+        return x, y
+
+
+def _half_nets(half: str) -> dict[str, str]:
+    drain, gate, source = HALF_NETS[half]
+    return {"d": drain, "g": gate, "s": source}
+
+
+def _track_orders(row: int) -> tuple[list[str], list[str]]:
+    """Drain and gate-source tracks, nearest the row first; odd rows swap A and B."""
+    drains = ["dp", "dn"]
+    gate_sources = ["inp", "sp", "sn", "inn"]
+    if row % 2:
+        drains = drains[::-1]
+        gate_sources = gate_sources[::-1]
+    return drains, gate_sources
+
+
+def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
+    pair = design.pair
+    length = round(pair.l_um * 1000)
+    width = round(pair.finger_w_um * 1000)
+    canvas = Canvas(design.name)
+    placement = Placement(patterns=pair.pattern())
+
+    pitch = length + 480
+    slot_width = pair.slot_fingers * pitch + 480
+    dummy_width = pair.dummies * pitch + 480
+
+    # Columns: verticals, dummy, four slots, dummy, verticals
+    left_nets = ["inp", "sp", "dp"]
+    right_nets = ["inn", "sn", "dn"]
+    verticals = {}
+    x = 0
+    for net in left_nets:
+        verticals[net] = x + VERTICAL_WIDTH // 2
+        x += VERTICAL_PITCH
+    x += SLOT_GAP
+    dummy_left_x = x
+    x += dummy_width + SLOT_GAP
+    slot_x = []
+    for _ in range(4):
+        slot_x.append(x)
+        x += slot_width + SLOT_GAP
+    dummy_right_x = x
+    x += dummy_width + SLOT_GAP
+    for net in reversed(right_nets):
+        verticals[net] = x + VERTICAL_WIDTH // 2
+        x += VERTICAL_PITCH
+    slots_left = slot_x[0]
+    slots_right = slot_x[-1] + slot_width
+
+    # Rows from the top down
+    tracks: dict[str, list[int]] = {net: [] for net in left_nets + right_nets}
+    dummy_units: list[MosUnit] = []
+    y = 0
+    for row, pattern in enumerate(pair.pattern()):
+        drain_order, gate_source_order = _track_orders(row)
+        drain_tracks = {}
+        for index, net in enumerate(reversed(drain_order)):
+            drain_tracks[net] = y - index * TRACK_PITCH
+        near_drain = y - (len(drain_order) - 1) * TRACK_PITCH
+        diff_top = near_drain - DRAIN_TRACK_OFFSET
+        diff_bottom = diff_top - width
+        bar_bottom = diff_bottom - 300 - 350
+        gate_source_tracks = {}
+        for index, net in enumerate(gate_source_order):
+            gate_source_tracks[net] = bar_bottom - GATE_TRACK_OFFSET - index * TRACK_PITCH
+        y = bar_bottom - GATE_TRACK_OFFSET - len(gate_source_order) * TRACK_PITCH
+        row_tracks = {**drain_tracks, **gate_source_tracks}
+        for net, track_y in row_tracks.items():
+            tracks[net].append(track_y)
+
+        # Draw the slots and wire each to its tracks
+        for slot, half in enumerate(pattern):
+            unit = mos_unit(canvas, slot_x[slot], diff_bottom, pair.slot_fingers, width, length)
+            nets = _half_nets(half)
+            for gate in unit.gates:
+                placement.gates[half].append(Box(gate - length // 2, diff_bottom, gate - length // 2 + length, diff_top))
+            for index, strip in enumerate(unit.strips):
+                net = nets[unit.column_net(index)]
+                track_y = row_tracks[net]
+                if track_y > strip.y2:
+                    canvas.rect("met1", Box(strip.x1, strip.y1, strip.x2, track_y + STRIP_END))
+                else:
+                    canvas.rect("met1", Box(strip.x1, track_y - STRIP_END, strip.x2, strip.y2))
+                via1(canvas, strip.cx, track_y)
+            gate_track = row_tracks[nets["g"]]
+            for gate in unit.gates:
+                pad_top = unit.gate_contact_y + r.MCON // 2 + r.MET1_ENCLOSE_MCON_ONE
+                canvas.rect("met1", Box(gate - 145, gate_track - STRIP_END, gate + 145, pad_top))
+                via1(canvas, gate, gate_track)
+
+        # Draw the dummies, every terminal on the ring
+        for dummy_x in (dummy_left_x, dummy_right_x):
+            dummy_units.append(mos_unit(canvas, dummy_x, diff_bottom, pair.dummies, width, length))
+
+        # Cover the row with n+ implant
+        canvas.rect("nsdm", Box(dummy_left_x - r.SDM_ENCLOSE_DIFF, diff_bottom - r.SDM_ENCLOSE_DIFF,
+                                dummy_right_x + dummy_width + r.SDM_ENCLOSE_DIFF, diff_top + r.SDM_ENCLOSE_DIFF))
+
+    # Draw the met2 tracks, each reaching its own side's vertical
+    for net, ys in tracks.items():
+        for track_y in ys:
+            if net in left_nets:
+                box = Box(verticals[net] - TRACK_END, track_y - TRACK_WIDTH // 2, slots_right, track_y + TRACK_WIDTH // 2)
+            else:
+                box = Box(slots_left, track_y - TRACK_WIDTH // 2, verticals[net] + TRACK_END, track_y + TRACK_WIDTH // 2)
+            canvas.rect("met2", box)
+            via2(canvas, verticals[net], track_y)
+
+    # Join the rows with met3 verticals, the pins of the cell
+    for net, ys in tracks.items():
+        vertical = Box(verticals[net] - VERTICAL_WIDTH // 2, min(ys) - TRACK_END,
+                       verticals[net] + VERTICAL_WIDTH // 2, max(ys) + TRACK_END)
+        canvas.pin("met3", vertical, net)
+
+    # Place the guard ring round everything
+    content = canvas.cell.bbox()
+    inner = Box(content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
+                content.right + RING_CLEARANCE, content.top + RING_CLEARANCE)
+    outer = inner.grown(RING_TAP_WIDTH)
+    if pair.guard_ring:
+        tap_ring(canvas, outer, "p")
+    placement.ring = outer
+
+    # Tie each dummy to the ring in met1
+    ring_metal_inner = (RING_TAP_WIDTH - 290) // 2 + 290
+    for unit in dummy_units:
+        top = max(strip.y2 for strip in unit.strips)
+        bottom = unit.gate_contact_y - r.MCON // 2 - r.MET1_ENCLOSE_MCON_ONE
+        if unit.diff.x1 < slots_left:
+            box = Box(outer.x1 + ring_metal_inner - 290, bottom, unit.strips[-1].x2, top)
+        else:
+            box = Box(unit.strips[0].x1, bottom, outer.x2 - ring_metal_inner + 290, top)
+        canvas.rect("met1", box)
+
+    # Label the substrate tie on the ring
+    canvas.pin("met1", Box(outer.x1 + (RING_TAP_WIDTH - 290) // 2, outer.cy - 500,
+                           outer.x1 + (RING_TAP_WIDTH - 290) // 2 + 290, outer.cy + 500), "vss")
+    bbox = canvas.cell.bbox()
+    placement.bbox = Box(bbox.left, bbox.bottom, bbox.right, bbox.top)
+    return canvas, placement
+
+
+def write_pair(design: VgaDesign, path: str) -> Placement:
+    canvas, placement = build_pair(design)
+    canvas.write(path)
+    return placement

@@ -1,0 +1,248 @@
+"""Device primitives in klayout.db"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from davga_sizer.layout import rules as r
+
+
+class LayoutError(ValueError):
+    """A primitive cannot be drawn legally with the sizes asked for."""
+
+
+@dataclass(frozen=True)
+class Box:
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    @property
+    def width(self) -> int:
+        return self.x2 - self.x1
+
+    @property
+    def height(self) -> int:
+        return self.y2 - self.y1
+
+    @property
+    def cx(self) -> int:
+        return (self.x1 + self.x2) // 2
+
+    @property
+    def cy(self) -> int:
+        return (self.y1 + self.y2) // 2
+
+    def grown(self, dx: int, dy: int | None = None) -> "Box":
+        dy = dx if dy is None else dy
+        return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+
+def snap(value: float) -> int:
+    """Round down to the manufacturing grid (nm)."""
+    return int(value // r.GRID) * r.GRID
+
+
+class Canvas:
+    """One flat cell of a layout, in nm."""
+
+    def __init__(self, name: str):
+        self.layout = kdb.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self._layers = {}
+
+    def layer(self, key: tuple[int, int]) -> int:
+        if key not in self._layers:
+            self._layers[key] = self.layout.layer(*key)
+        return self._layers[key]
+
+    def rect(self, layer: str, box: Box) -> Box:
+        for value in (box.x1, box.y1, box.x2, box.y2):
+            if value % r.GRID:
+                raise LayoutError(f"{layer} shape {box} is off the {r.GRID} nm grid")
+        if box.x2 <= box.x1 or box.y2 <= box.y1:
+            raise LayoutError(f"{layer} shape {box} is empty")
+        self.cell.shapes(self.layer(r.LAYERS[layer])).insert(kdb.Box(box.x1, box.y1, box.x2, box.y2))
+        return box
+
+    def pin(self, layer: str, box: Box, text: str) -> None:
+        self.rect(layer, box)
+        self.cell.shapes(self.layer(r.PINS[layer])).insert(kdb.Box(box.x1, box.y1, box.x2, box.y2))
+        self.cell.shapes(self.layer(r.LABELS[layer])).insert(kdb.Text(text, kdb.Trans(box.cx, box.cy)))
+
+    def write(self, path: str) -> None:
+        self.layout.write(str(path))
+
+
+def cut_positions(low: int, high: int, size: int, space: int) -> list[int]:
+    """Lower edges of as many cuts as fit between low and high, centred."""
+    room = high - low
+    count = (room + space) // (size + space)
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    start = low + snap((room - used) / 2)
+    return [start + index * (size + space) for index in range(count)]
+
+
+def cut_column(canvas: Canvas, layer: str, cx: int, low: int, high: int, size: int, space: int) -> list[Box]:
+    boxes = []
+    for y in cut_positions(low, high, size, space):
+        boxes.append(canvas.rect(layer, Box(cx - size // 2, y, cx + size // 2, y + size)))
+    if not boxes:
+        raise LayoutError(f"no {layer} fits between {low} and {high} nm")
+    return boxes
+
+
+def cut_row(canvas: Canvas, layer: str, cy: int, low: int, high: int, size: int, space: int) -> list[Box]:
+    boxes = []
+    for x in cut_positions(low, high, size, space):
+        boxes.append(canvas.rect(layer, Box(x, cy - size // 2, x + size, cy + size // 2)))
+    if not boxes:
+        raise LayoutError(f"no {layer} fits between {low} and {high} nm")
+    return boxes
+
+
+# Source and drain column width: room for a licon, its gate spacing and a met1 strip
+SD_WIDTH = 480
+STRIP_WIDTH = 290
+BAR_GAP = 300
+BAR_HEIGHT = 350
+
+
+@dataclass
+class MosUnit:
+    """Multi-finger MOS on one diffusion island, gates joined by a poly bar."""
+
+    diff: Box
+    columns: list[int]
+    gates: list[int]
+    bar: Box
+    gate_contact_y: int
+    strips: list[Box] = field(default_factory=list)
+
+    def column_net(self, index: int) -> str:
+        return "s" if index % 2 == 0 else "d"
+
+
+def mos_unit(canvas: Canvas, x0: int, y0: int, fingers: int, width: int, length: int,
+             bar_below: bool = True) -> MosUnit:
+    """Draw diffusion, gates, poly bar and every contact up to met1 over the island."""
+    if width % r.GRID or length % r.GRID:
+        raise LayoutError("finger width and length must lie on the grid")
+    pitch = length + SD_WIDTH
+    # Gate contacts sit between the source and drain strips, so both fit only above this length
+    if pitch // 2 < STRIP_WIDTH + r.MET1_SPACE:
+        raise LayoutError(f"L = {length} nm leaves no room for a gate contact between the met1 strips")
+
+    diff = canvas.rect("diff", Box(x0, y0, x0 + fingers * pitch + SD_WIDTH, y0 + width))
+    columns = [x0 + SD_WIDTH // 2 + index * pitch for index in range(fingers + 1)]
+    gates = [x0 + SD_WIDTH + index * pitch + length // 2 for index in range(fingers)]
+
+    # Place the poly bar
+    if bar_below:
+        bar = Box(x0 + SD_WIDTH, y0 - BAR_GAP - BAR_HEIGHT, gates[-1] + length - length // 2, y0 - BAR_GAP)
+        gate_low, gate_high = bar.y1, diff.y2 + r.POLY_ENDCAP
+    else:
+        bar = Box(x0 + SD_WIDTH, diff.y2 + BAR_GAP, gates[-1] + length - length // 2, diff.y2 + BAR_GAP + BAR_HEIGHT)
+        gate_low, gate_high = diff.y1 - r.POLY_ENDCAP, bar.y2
+    canvas.rect("poly", bar)
+    for gate in gates:
+        left = gate - length // 2
+        canvas.rect("poly", Box(left, gate_low, left + length, gate_high))
+
+    # Contact the gates through the bar
+    contact_y = bar.cy
+    half = r.LICON // 2
+    for gate in gates:
+        canvas.rect("licon", Box(gate - half, contact_y - half, gate + half, contact_y + half))
+        mcon_half = r.MCON // 2
+        canvas.rect("mcon", Box(gate - mcon_half, contact_y - mcon_half, gate + mcon_half, contact_y + mcon_half))
+    li_half_height = half + 30
+    canvas.rect("li1", Box(gates[0] - half - r.LI_ENCLOSE_LICON_ONE, contact_y - li_half_height,
+                           gates[-1] + half + r.LI_ENCLOSE_LICON_ONE, contact_y + li_half_height))
+    npc_half = half + r.NPC_ENCLOSE_LICON
+    canvas.rect("npc", Box(gates[0] - npc_half, contact_y - npc_half, gates[-1] + npc_half, contact_y + npc_half))
+
+    # Contact every source and drain column
+    low = y0 + r.LICON_DIFF_ENCLOSE_ONE
+    high = y0 + width - r.LICON_DIFF_ENCLOSE_ONE
+    unit = MosUnit(diff, columns, gates, bar, contact_y)
+    for column in columns:
+        licons = cut_column(canvas, "licon", column, low, high, r.LICON, r.LICON_SPACE)
+        li = canvas.rect("li1", Box(column - half, licons[0].y1 - r.LI_ENCLOSE_LICON_ONE,
+                                    column + half, licons[-1].y2 + r.LI_ENCLOSE_LICON_ONE))
+        mcons = cut_column(canvas, "mcon", column, li.y1, li.y2, r.MCON, r.MCON_SPACE)
+        unit.strips.append(Box(column - STRIP_WIDTH // 2, mcons[0].y1 - r.MET1_ENCLOSE_MCON_ONE,
+                               column + STRIP_WIDTH // 2, mcons[-1].y2 + r.MET1_ENCLOSE_MCON_ONE))
+    return unit
+
+
+def via1(canvas: Canvas, cx: int, cy: int) -> Box:
+    half = r.VIA // 2
+    return canvas.rect("via", Box(cx - half, cy - half, cx + half, cy + half))
+
+
+def via2(canvas: Canvas, cx: int, cy: int) -> Box:
+    half = r.VIA2 // 2
+    return canvas.rect("via2", Box(cx - half, cy - half, cx + half, cy + half))
+
+
+RING_TAP_WIDTH = r.LICON + 2 * r.LICON_TAP_ENCLOSE_ONE
+RING_METAL_WIDTH = 290
+
+
+def tap_ring(canvas: Canvas, outer: Box, kind: str = "p") -> list[Box]:
+    """Substrate (p) or n-well (n) tap ring with contacts all round, up to met1."""
+    if kind not in ("p", "n"):
+        raise LayoutError(f"tap ring kind must be p or n, got {kind!r}")
+    width = RING_TAP_WIDTH
+    sides = [
+        Box(outer.x1, outer.y2 - width, outer.x2, outer.y2),
+        Box(outer.x1, outer.y1, outer.x2, outer.y1 + width),
+        Box(outer.x1, outer.y1 + width, outer.x1 + width, outer.y2 - width),
+        Box(outer.x2 - width, outer.y1 + width, outer.x2, outer.y2 - width),
+    ]
+    for side in sides:
+        canvas.rect("tap", side)
+
+    implant = "psdm" if kind == "p" else "nsdm"
+    enclose = r.SDM_ENCLOSE_DIFF
+    canvas.rect(implant, Box(outer.x1 - enclose, outer.y2 - width - enclose, outer.x2 + enclose, outer.y2 + enclose))
+    canvas.rect(implant, Box(outer.x1 - enclose, outer.y1 - enclose, outer.x2 + enclose, outer.y1 + width + enclose))
+    canvas.rect(implant, Box(outer.x1 - enclose, outer.y1 - enclose, outer.x1 + width + enclose, outer.y2 + enclose))
+    canvas.rect(implant, Box(outer.x2 - width - enclose, outer.y1 - enclose, outer.x2 + enclose, outer.y2 + enclose))
+    if kind == "n":
+        well = r.NWELL_ENCLOSE_PDIFF
+        canvas.rect("nwell", outer.grown(well))
+
+    # Contact all round, corners from the horizontal sides only
+    metal = []
+    inset = (width - RING_METAL_WIDTH) // 2
+    half = r.LICON // 2
+    centre_top = outer.y2 - width // 2
+    centre_bottom = outer.y1 + width // 2
+    centre_left = outer.x1 + width // 2
+    centre_right = outer.x2 - width // 2
+    for cy in (centre_top, centre_bottom):
+        cut_row(canvas, "licon", cy, outer.x1 + r.LICON_TAP_ENCLOSE_ONE, outer.x2 - r.LICON_TAP_ENCLOSE_ONE,
+                r.LICON, r.LICON_SPACE)
+        cut_row(canvas, "mcon", cy, outer.x1 + inset + r.MET1_ENCLOSE_MCON_ONE,
+                outer.x2 - inset - r.MET1_ENCLOSE_MCON_ONE, r.MCON, r.MCON_SPACE)
+    for cx in (centre_left, centre_right):
+        cut_column(canvas, "licon", cx, outer.y1 + width + r.LICON_SPACE, outer.y2 - width - r.LICON_SPACE,
+                   r.LICON, r.LICON_SPACE)
+        cut_column(canvas, "mcon", cx, outer.y1 + width + r.MCON_SPACE, outer.y2 - width - r.MCON_SPACE,
+                   r.MCON, r.MCON_SPACE)
+    ring = outer.grown(-inset)
+    for layer in ("li1", "met1"):
+        canvas.rect(layer, Box(ring.x1, ring.y2 - RING_METAL_WIDTH, ring.x2, ring.y2))
+        canvas.rect(layer, Box(ring.x1, ring.y1, ring.x2, ring.y1 + RING_METAL_WIDTH))
+        canvas.rect(layer, Box(ring.x1, ring.y1, ring.x1 + RING_METAL_WIDTH, ring.y2))
+        metal.append(canvas.rect(layer, Box(ring.x2 - RING_METAL_WIDTH, ring.y1, ring.x2, ring.y2)))
+    del half
+    return sides

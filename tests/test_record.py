@@ -1,0 +1,257 @@
+# Design record tests
+
+import os
+from pathlib import Path
+
+import pytest
+
+from davga_sizer import kit, record
+from davga_sizer.record import PairDesign, RecordError, VgaDesign
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+DEFAULT_DESIGN = ROOT / "designs" / "vga_pair.toml"
+
+PAIR_FIELDS = dict(w_um=200.0, l_um=2.0, fingers=40, rows=2, dummies=1, guard_ring=True)
+PAIR_REQUIRED = ("w_um", "l_um", "fingers", "rows", "dummies", "guard_ring")
+
+
+def say(message: str) -> None:
+    print(f"record: {message}")
+
+
+def pair_table(**changes) -> dict:
+    return {**PAIR_FIELDS, **changes}
+
+
+def design_table(**pair_changes) -> dict:
+    return {"name": "vga_pair", "kit": "sky130A",
+            "ports": ["inp", "inn", "dp", "dn", "sp", "sn", "vss"],
+            "pair": pair_table(**pair_changes)}
+
+
+def refused_field(**changes) -> str:
+    with pytest.raises(RecordError) as error:
+        PairDesign(**pair_table(**changes))
+    return str(error.value)
+
+
+def load_then_save(source: Path, target: Path) -> None:
+    record.save(record.load(source), target)
+
+
+# Size limits, just past, at and just inside each one
+LIMIT_CASES = [
+    ("l_um under minimum", dict(l_um=0.145), "l_um"),
+    ("l_um over maximum", dict(l_um=20.005), "l_um"),
+    ("finger width under minimum", dict(w_um=1.66, fingers=4), "w_um"),
+    ("finger width over maximum", dict(w_um=400.02, fingers=4), "w_um"),
+]
+INSIDE_CASES = [
+    ("l_um at minimum", dict(l_um=0.15)),
+    ("l_um just over minimum", dict(l_um=0.155)),
+    ("l_um at maximum", dict(l_um=20.0)),
+    ("l_um just under maximum", dict(l_um=19.995)),
+    ("finger width at minimum", dict(w_um=1.68, fingers=4)),
+    ("finger width just over minimum", dict(w_um=1.70, fingers=4)),
+    ("finger width at maximum", dict(w_um=400.0, fingers=4)),
+    ("finger width just under maximum", dict(w_um=399.98, fingers=4)),
+]
+
+
+@pytest.mark.parametrize("title, changes, field_name", LIMIT_CASES, ids=[case[0] for case in LIMIT_CASES])
+def test_limit_refused(title, changes, field_name):
+    say(f"{title} {changes} is refused naming {field_name}")
+    assert refused_field(**changes).startswith(f"{field_name}:")
+
+
+@pytest.mark.parametrize("title, changes", INSIDE_CASES, ids=[case[0] for case in INSIDE_CASES])
+def test_limit_accepted(title, changes):
+    say(f"{title} {changes} is accepted")
+    pair = PairDesign(**pair_table(**changes))
+    assert pair.finger_w_um * pair.fingers == pytest.approx(pair.w_um)
+
+
+# Grid and common-centroid arrangement
+ARRANGEMENT_CASES = [
+    ("width off the 5 nm grid", dict(w_um=200.002), "w_um"),
+    ("length off the 5 nm grid", dict(l_um=2.001), "l_um"),
+    ("fingers leave a finger width off the grid", dict(w_um=10.01, fingers=4), "fingers"),
+    ("fingers do not divide the width", dict(fingers=48), "fingers"),
+    ("odd row count", dict(rows=3, fingers=12, w_um=60.0), "rows"),
+    ("one row", dict(rows=1, fingers=4, w_um=20.0), "rows"),
+    ("no rows", dict(rows=0), "rows"),
+    ("fingers not a multiple of 2*rows", dict(fingers=42, w_um=210.0), "fingers"),
+    ("zero fingers", dict(fingers=0), "fingers"),
+    ("zero dummies", dict(dummies=0), "dummies"),
+]
+
+
+@pytest.mark.parametrize("title, changes, field_name", ARRANGEMENT_CASES,
+                         ids=[case[0] for case in ARRANGEMENT_CASES])
+def test_arrangement_refused(title, changes, field_name):
+    say(f"{title} {changes} is refused naming {field_name}")
+    assert refused_field(**changes).startswith(f"{field_name}:")
+
+
+# Wrong value types
+TYPE_CASES = [
+    ("bool for fingers", dict(fingers=True), "fingers"),
+    ("bool for rows", dict(rows=True), "rows"),
+    ("bool for dummies", dict(dummies=True), "dummies"),
+    ("float for fingers", dict(fingers=40.0), "fingers"),
+    ("string for w_um", dict(w_um="200.0"), "w_um"),
+    ("string for l_um", dict(l_um="2.0"), "l_um"),
+    ("bool for w_um", dict(w_um=True), "w_um"),
+    ("nan for l_um", dict(l_um=float("nan")), "l_um"),
+    ("string for guard_ring", dict(guard_ring="yes"), "guard_ring"),
+]
+
+
+@pytest.mark.parametrize("title, changes, field_name", TYPE_CASES, ids=[case[0] for case in TYPE_CASES])
+def test_wrong_type_refused(title, changes, field_name):
+    say(f"{title} is refused naming pair.{field_name}")
+    with pytest.raises(RecordError) as error:
+        record.from_dict(design_table(**changes))
+    assert str(error.value).startswith(f"pair.{field_name}:")
+
+
+# Missing fields
+@pytest.mark.parametrize("field_name", PAIR_REQUIRED)
+def test_missing_pair_field_refused(field_name):
+    say(f"a pair table without {field_name} is refused naming it")
+    data = design_table()
+    del data["pair"][field_name]
+    with pytest.raises(RecordError) as error:
+        record.from_dict(data)
+    assert str(error.value) == f"pair.{field_name}: missing field"
+
+
+@pytest.mark.parametrize("field_name", ("pair", "name", "kit"))
+def test_missing_top_field_refused(field_name):
+    say(f"a record without {field_name} is refused naming it")
+    data = design_table()
+    del data[field_name]
+    with pytest.raises(RecordError) as error:
+        record.from_dict(data)
+    assert str(error.value) == f"design.{field_name}: missing field"
+
+
+def test_unknown_field_refused():
+    say("an unknown pair field is refused naming it")
+    with pytest.raises(RecordError, match=r"^pair\.width: unknown field"):
+        record.from_dict(design_table(width=200.0))
+
+
+def test_wrong_port_order_refused():
+    say("a port list in another order is refused naming ports")
+    data = design_table()
+    data["ports"] = ["inn", "inp", "dp", "dn", "sp", "sn", "vss"]
+    with pytest.raises(RecordError, match=r"^design\.ports:"):
+        record.from_dict(data)
+
+
+# Cases found by probing the record
+def test_unknown_device_refused():
+    say("an unknown device name is refused as a RecordError naming pair.device")
+    with pytest.raises(RecordError, match=r"^pair\.device:"):
+        record.from_dict(design_table(device="nofet"))
+
+
+def test_port_type_refused():
+    say("ports given as numbers are refused as a RecordError naming ports")
+    data = design_table()
+    data["ports"] = [1, 2, 3, 4, 5, 6, 7]
+    with pytest.raises(RecordError, match=r"^design\.ports:"):
+        record.from_dict(data)
+
+
+def test_length_past_model_bins_refused():
+    say("l_um = 50, outside every nfet_01v8 model bin of the kit, is refused")
+    assert refused_field(l_um=50.0).startswith("l_um:")
+
+
+# TOML round trip
+def test_round_trip_equal():
+    say("the default design survives dumps and loads unchanged")
+    design = record.load(DEFAULT_DESIGN)
+    assert record.loads(record.dumps(design)) == design
+
+
+def test_default_file_matches_dumps():
+    say("dumps of the default design reproduces its file text")
+    assert record.dumps(record.load(DEFAULT_DESIGN)) == DEFAULT_DESIGN.read_text()
+
+
+def test_round_trip_other_sizes():
+    say("a record with other sizes and the default device left out round-trips")
+    design = VgaDesign("pair_small", "sky130A", PairDesign(w_um=1.68, l_um=0.15, fingers=4, rows=2,
+                                                           dummies=2, guard_ring=False))
+    assert record.loads(record.dumps(design)) == design
+
+
+def test_save_loads_back(tmp_path):
+    say("save writes a file that loads back equal")
+    design = record.load(DEFAULT_DESIGN)
+    target = tmp_path / "saved.toml"
+    record.save(design, target)
+    assert record.load(target) == design
+
+
+@pytest.mark.parametrize("case", ("garbled.toml", "incomplete.toml", "nokit.toml"))
+def test_bad_file_writes_nothing(case, tmp_path):
+    say(f"{case} is refused and a load-then-save run leaves no output")
+    target = tmp_path / "out.toml"
+    with pytest.raises(RecordError):
+        load_then_save(CASES / case, target)
+    assert not target.exists()
+
+
+def test_incomplete_file_names_field():
+    say("the incomplete file is refused naming pair.l_um")
+    with pytest.raises(RecordError, match=r"pair\.l_um: missing field"):
+        record.load(CASES / "incomplete.toml")
+
+
+def test_not_utf8_file_refused(tmp_path):
+    say("a file with bytes that are not UTF-8 is refused and nothing is written")
+    target = tmp_path / "out.toml"
+    with pytest.raises(RecordError):
+        load_then_save(CASES / "not_utf8.toml", target)
+    assert not target.exists()
+
+
+def test_missing_file_refused(tmp_path):
+    say("a file that does not exist is refused")
+    with pytest.raises(RecordError):
+        record.load(tmp_path / "absent.toml")
+
+
+# Process kit
+def test_unknown_kit_refused():
+    say("kit nokit in the record is refused naming kit")
+    data = design_table()
+    data["kit"] = "nokit"
+    with pytest.raises(RecordError, match=r"^design\.kit:"):
+        record.from_dict(data)
+
+
+def test_unknown_kit_file_names_field():
+    say("kit nokit in a file is refused naming kit")
+    with pytest.raises(RecordError, match=r"design\.kit:"):
+        record.load(CASES / "nokit.toml")
+
+
+def test_kit_root_unknown():
+    say("kit_root of nokit raises KitError")
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.kit_root("nokit")
+
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set, so no kit can be found")
+def test_spice_library_found():
+    say("spice_library finds the combined library of sky130A")
+    library = kit.spice_library("sky130A")
+    assert library.is_file()
+    assert library.name == "sky130.lib.spice"
+    assert library.parent.name == "combined"

@@ -1,0 +1,34 @@
+# davga-sizer
+
+davga-sizer sizes receiver baseband VGAs on SKY130. It keeps each design in one frozen record (`designs/*.toml`) and writes the SPICE netlist and the GDS from that record, so nothing downstream is edited by hand. The first block is the gm-boosted feedback VGA. At present the tool builds its input pair cell, `vga_pair`: two nfet_01v8 devices of W/L = 200/2 µm each, placed common-centroid (ABBA over BAAB) in 40 fingers a side, with a dummy finger at each row end and a p+ guard ring tied to vss.
+
+## Set-up
+
+On a fresh machine, run these two commands from the project's root:
+
+    make
+    make test
+
+`make` installs the Python dependencies and writes the netlist and layout of the default design to `build/netlist/vga_pair.spice` and `build/gds/vga_pair.gds`. `make test` runs the tests.
+
+The project needs these tools on the PATH: ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. The process kit sky130A must lie under `$PDK_ROOT`. Layout is drawn with the `klayout` Python package (klayout.db), which stands in for gdstk. numpy, scipy and pandas are not used yet.
+
+## Sign-off
+
+    make signoff
+
+runs `signoff run signoff/vga.toml`, which checks DRC (the kit's KLayout deck and Magic's full rules), LVS with Netgen, extraction, and every row of the specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every specification row and every part of the plan not yet met or built. The specification's limits are in `signoff/vga.limits.toml`. That file and `signoff/pending` are locked copies, and the project may only drop or narrow pending rows.
+
+## Commands
+
+| Command | Result |
+|---|---|
+| `davga-sizer check DESIGN.toml` | reads and validates a design record |
+| `davga-sizer netlist DESIGN.toml -o FILE` | writes the SPICE subcircuit |
+| `davga-sizer layout DESIGN.toml -o FILE` | writes the GDS |
+
+A record that breaks a rule (a size under the kit's minimum, a finger count that does not divide the width, an odd common-centroid arrangement, a missing field) is refused with a message that names the field, and nothing is written.
+
+## Documents
+
+- `doc/design_review.rst`: the findings of the plan's design reviews and how each is covered.
