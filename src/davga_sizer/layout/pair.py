@@ -50,12 +50,17 @@ def _half_nets(half: str) -> dict[str, str]:
 
 
 def _track_orders(row: int) -> tuple[list[str], list[str]]:
-    """Drain and gate-source tracks, nearest the row first; odd rows swap A and B."""
+    """Drain and gate-source tracks of a row, nearest the row first.
+
+    Odd rows are the even rows turned by 180 degrees with A and B exchanged, so every
+    wire of one half has a twin of the same shape in the other half.
+    """
     drains = ["dp", "dn"]
     gate_sources = ["inp", "sp", "sn", "inn"]
     if row % 2:
-        drains = drains[::-1]
-        gate_sources = gate_sources[::-1]
+        swap = {"dp": "dn", "dn": "dp", "inp": "inn", "inn": "inp", "sp": "sn", "sn": "sp"}
+        drains = [swap[net] for net in drains]
+        gate_sources = [swap[net] for net in gate_sources]
     return drains, gate_sources
 
 
@@ -99,24 +104,35 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
     y = 0
     for row, pattern in enumerate(pair.pattern()):
         drain_order, gate_source_order = _track_orders(row)
-        drain_tracks = {}
-        for index, net in enumerate(reversed(drain_order)):
-            drain_tracks[net] = y - index * TRACK_PITCH
-        near_drain = y - (len(drain_order) - 1) * TRACK_PITCH
-        diff_top = near_drain - DRAIN_TRACK_OFFSET
-        diff_bottom = diff_top - width
-        bar_bottom = diff_bottom - 300 - 350
-        gate_source_tracks = {}
-        for index, net in enumerate(gate_source_order):
-            gate_source_tracks[net] = bar_bottom - GATE_TRACK_OFFSET - index * TRACK_PITCH
-        y = bar_bottom - GATE_TRACK_OFFSET - len(gate_source_order) * TRACK_PITCH
-        row_tracks = {**drain_tracks, **gate_source_tracks}
+        flipped = row % 2 == 1
+        row_tracks = {}
+        if not flipped:
+            # Drain band above, poly bar and gate-source band below
+            for index, net in enumerate(reversed(drain_order)):
+                row_tracks[net] = y - index * TRACK_PITCH
+            diff_top = y - (len(drain_order) - 1) * TRACK_PITCH - DRAIN_TRACK_OFFSET
+            diff_bottom = diff_top - width
+            bar_edge = diff_bottom - 300 - 350
+            for index, net in enumerate(gate_source_order):
+                row_tracks[net] = bar_edge - GATE_TRACK_OFFSET - index * TRACK_PITCH
+            y = bar_edge - GATE_TRACK_OFFSET - len(gate_source_order) * TRACK_PITCH
+        else:
+            # Gate-source band above, poly bar and drain band below
+            for index, net in enumerate(reversed(gate_source_order)):
+                row_tracks[net] = y - index * TRACK_PITCH
+            bar_edge = y - (len(gate_source_order) - 1) * TRACK_PITCH - GATE_TRACK_OFFSET
+            diff_top = bar_edge - 350 - 300
+            diff_bottom = diff_top - width
+            for index, net in enumerate(drain_order):
+                row_tracks[net] = diff_bottom - DRAIN_TRACK_OFFSET - index * TRACK_PITCH
+            y = diff_bottom - DRAIN_TRACK_OFFSET - len(drain_order) * TRACK_PITCH
         for net, track_y in row_tracks.items():
             tracks[net].append(track_y)
 
         # Draw the slots and wire each to its tracks
         for slot, half in enumerate(pattern):
-            unit = mos_unit(canvas, slot_x[slot], diff_bottom, pair.slot_fingers, width, length)
+            unit = mos_unit(canvas, slot_x[slot], diff_bottom, pair.slot_fingers, width, length,
+                            bar_below=not flipped)
             nets = _half_nets(half)
             for gate in unit.gates:
                 placement.gates[half].append(Box(gate - length // 2, diff_bottom, gate - length // 2 + length, diff_top))
@@ -129,14 +145,19 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
                     canvas.rect("met1", Box(strip.x1, track_y - STRIP_END, strip.x2, strip.y2))
                 via1(canvas, strip.cx, track_y)
             gate_track = row_tracks[nets["g"]]
+            pad_half = r.MCON // 2 + r.MET1_ENCLOSE_MCON_ONE
             for gate in unit.gates:
-                pad_top = unit.gate_contact_y + r.MCON // 2 + r.MET1_ENCLOSE_MCON_ONE
-                canvas.rect("met1", Box(gate - 145, gate_track - STRIP_END, gate + 145, pad_top))
+                if gate_track < unit.gate_contact_y:
+                    stub = Box(gate - 145, gate_track - STRIP_END, gate + 145, unit.gate_contact_y + pad_half)
+                else:
+                    stub = Box(gate - 145, unit.gate_contact_y - pad_half, gate + 145, gate_track + STRIP_END)
+                canvas.rect("met1", stub)
                 via1(canvas, gate, gate_track)
 
         # Draw the dummies, every terminal on the ring
         for dummy_x in (dummy_left_x, dummy_right_x):
-            dummy_units.append(mos_unit(canvas, dummy_x, diff_bottom, pair.dummies, width, length))
+            dummy_units.append(mos_unit(canvas, dummy_x, diff_bottom, pair.dummies, width, length,
+                                        bar_below=not flipped))
 
         # Cover the row with n+ implant
         canvas.rect("nsdm", Box(dummy_left_x - r.SDM_ENCLOSE_DIFF, diff_bottom - r.SDM_ENCLOSE_DIFF,
@@ -170,8 +191,9 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
     # Tie each dummy to the ring in met1
     ring_metal_inner = (RING_TAP_WIDTH - 290) // 2 + 290
     for unit in dummy_units:
-        top = max(strip.y2 for strip in unit.strips)
-        bottom = unit.gate_contact_y - r.MCON // 2 - r.MET1_ENCLOSE_MCON_ONE
+        pad_half = r.MCON // 2 + r.MET1_ENCLOSE_MCON_ONE
+        top = max(max(strip.y2 for strip in unit.strips), unit.gate_contact_y + pad_half)
+        bottom = min(min(strip.y1 for strip in unit.strips), unit.gate_contact_y - pad_half)
         if unit.diff.x1 < slots_left:
             box = Box(outer.x1 + ring_metal_inner - 290, bottom, unit.strips[-1].x2, top)
         else:

@@ -72,7 +72,9 @@ class Canvas:
     def pin(self, layer: str, box: Box, text: str) -> None:
         self.rect(layer, box)
         self.cell.shapes(self.layer(r.PINS[layer])).insert(kdb.Box(box.x1, box.y1, box.x2, box.y2))
-        self.cell.shapes(self.layer(r.LABELS[layer])).insert(kdb.Text(text, kdb.Trans(box.cx, box.cy)))
+        # Snap the label down to the grid, because the centre of an odd-sized box falls between grid points
+        position = kdb.Trans(snap(box.cx), snap(box.cy))
+        self.cell.shapes(self.layer(r.LABELS[layer])).insert(kdb.Text(text, position))
 
     def write(self, path: str) -> None:
         self.layout.write(str(path))
