@@ -24,7 +24,7 @@ def designs() -> list[VgaDesign]:
             VgaDesign("pair_four_rows", "sky130A", PairDesign(w_um=8.0, l_um=0.5, fingers=16, rows=4,
                                                               dummies=2, guard_ring=True)),
             VgaDesign("pair_small", "sky130A", PairDesign(w_um=1.68, l_um=0.15, fingers=4, rows=2,
-                                                          dummies=1, guard_ring=False))]
+                                                          dummies=1, guard_ring=True))]
 
 
 # Split each X line into instance, nets, model and parameters

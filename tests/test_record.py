@@ -105,6 +105,7 @@ TYPE_CASES = [
     ("bool for w_um", dict(w_um=True), "w_um"),
     ("nan for l_um", dict(l_um=float("nan")), "l_um"),
     ("string for guard_ring", dict(guard_ring="yes"), "guard_ring"),
+    ("no guard ring", dict(guard_ring=False), "guard_ring"),
 ]
 
 
@@ -186,7 +187,7 @@ def test_default_file_matches_dumps():
 def test_round_trip_other_sizes():
     say("a record with other sizes and the default device left out round-trips")
     design = VgaDesign("pair_small", "sky130A", PairDesign(w_um=1.68, l_um=0.15, fingers=4, rows=2,
-                                                           dummies=2, guard_ring=False))
+                                                           dummies=2, guard_ring=True))
     assert record.loads(record.dumps(design)) == design
 
 

@@ -6,8 +6,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from davga_sizer import kit, netlist, record
+from davga_sizer import checks, kit, netlist, record
 from davga_sizer.layout.pair import write_pair
+from davga_sizer.layout.probe import build_probe, probe_subckt
 from davga_sizer.layout.primitives import LayoutError
 
 
@@ -44,6 +45,25 @@ def cmd_layout(args: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_probe(args: argparse.Namespace) -> int:
+    for path in (Path(args.gds), Path(args.netlist)):
+        path.parent.mkdir(parents=True, exist_ok=True)
+    build_probe().write(args.gds)
+    Path(args.netlist).write_text(probe_subckt())
+    print(f"wrote {args.gds} and {args.netlist}")
+    return 0
+
+
+def cmd_symmetry(args: argparse.Namespace) -> int:
+    passed, lines = checks.check_symmetry(args.netlist)
+    for line in lines:
+        print(line)
+    limit = checks.SYMMETRY_TOLERANCE * 100
+    print(f"symmetry: {'PASS' if passed else 'FAIL'} (every twin coupling within {limit:g} % "
+          f"or {checks.SYMMETRY_FLOOR_F * 1e15:g} fF)")
+    return 0 if passed else 1
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="davga-sizer", description="VGA sizer for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -62,10 +82,19 @@ def main(argv: list[str] | None = None) -> int:
     gds.add_argument("-o", "--out", required=True)
     gds.set_defaults(run=cmd_layout)
 
+    probe = commands.add_parser("probe", help="write the PMOS primitive probe cell, GDS and netlist")
+    probe.add_argument("--gds", required=True)
+    probe.add_argument("--netlist", required=True)
+    probe.set_defaults(run=cmd_probe)
+
+    symmetry = commands.add_parser("symmetry", help="compare the wiring of the pair's two halves in an extracted netlist")
+    symmetry.add_argument("netlist")
+    symmetry.set_defaults(run=cmd_symmetry)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (record.RecordError, kit.KitError, LayoutError) as error:
+    except (record.RecordError, kit.KitError, LayoutError, checks.CheckError) as error:
         print(f"davga-sizer: {error}", file=sys.stderr)
         return 2
 

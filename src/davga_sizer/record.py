@@ -55,6 +55,8 @@ class PairDesign:
         _require(isinstance(self.dummies, int) and not isinstance(self.dummies, bool),
                  "dummies", f"must be an integer, got {self.dummies!r}")
         _require(isinstance(self.guard_ring, bool), "guard_ring", "must be true or false")
+        _require(self.guard_ring, "guard_ring",
+                 "the pair's only substrate tie, and the tie of its dummies, is its guard ring")
         for name in ("w_um", "l_um"):
             value = getattr(self, name)
             _require(isinstance(value, (int, float)) and not isinstance(value, bool)
@@ -169,7 +171,7 @@ def loads(text: str) -> VgaDesign:
 def load(path: str | Path) -> VgaDesign:
     path = Path(path)
     try:
-        text = path.read_text()
+        text = path.read_text(encoding="utf-8")
     except OSError as error:
         raise RecordError(f"{path}: {error.strerror}") from None
     except UnicodeDecodeError:

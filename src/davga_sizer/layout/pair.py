@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from davga_sizer.layout import rules as r
 from davga_sizer.layout.primitives import (
-    RING_TAP_WIDTH, Box, Canvas, LayoutError, MosUnit, mos_unit, tap_ring, via1, via2,
+    RING_TAP_WIDTH, Box, Canvas, LayoutError, MosUnit, mos_unit, tap_ring, tap_strip, via1, via2,
 )
 from davga_sizer.netlist import HALF_NETS
 from davga_sizer.record import VgaDesign
@@ -102,9 +102,15 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
     tracks: dict[str, list[int]] = {net: [] for net in left_nets + right_nets}
     dummy_units: list[MosUnit] = []
     y = 0
+    strip_tops = []
     for row, pattern in enumerate(pair.pattern()):
         drain_order, gate_source_order = _track_orders(row)
         flipped = row % 2 == 1
+
+        # Put a substrate tap between row pairs to keep every diffusion in reach of a tap
+        if row and not flipped:
+            strip_tops.append(y)
+            y -= RING_TAP_WIDTH + TRACK_PITCH
         row_tracks = {}
         if not flipped:
             # Drain band above, poly bar and gate-source band below
@@ -134,8 +140,8 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
             unit = mos_unit(canvas, slot_x[slot], diff_bottom, pair.slot_fingers, width, length,
                             bar_below=not flipped)
             nets = _half_nets(half)
-            for gate in unit.gates:
-                placement.gates[half].append(Box(gate - length // 2, diff_bottom, gate - length // 2 + length, diff_top))
+            for left in unit.gate_lefts:
+                placement.gates[half].append(Box(left, diff_bottom, left + length, diff_top))
             for index, strip in enumerate(unit.strips):
                 net = nets[unit.column_net(index)]
                 track_y = row_tracks[net]
@@ -184,8 +190,9 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
     inner = Box(content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
                 content.right + RING_CLEARANCE, content.top + RING_CLEARANCE)
     outer = inner.grown(RING_TAP_WIDTH)
-    if pair.guard_ring:
-        tap_ring(canvas, outer, "p")
+    tap_ring(canvas, outer, "p")
+    for strip_top in strip_tops:
+        tap_strip(canvas, outer, strip_top, "p")
     placement.ring = outer
 
     # Tie each dummy to the ring in met1

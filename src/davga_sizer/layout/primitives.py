@@ -61,6 +61,8 @@ class Canvas:
         return self._layers[key]
 
     def rect(self, layer: str, box: Box) -> Box:
+        if layer not in r.LAYERS:
+            raise LayoutError(f"unknown layer {layer!r}")
         for value in (box.x1, box.y1, box.x2, box.y2):
             if value % r.GRID:
                 raise LayoutError(f"{layer} shape {box} is off the {r.GRID} nm grid")
@@ -123,6 +125,7 @@ class MosUnit:
     diff: Box
     columns: list[int]
     gates: list[int]
+    gate_lefts: list[int]
     bar: Box
     gate_contact_y: int
     strips: list[Box] = field(default_factory=list)
@@ -136,6 +139,8 @@ def mos_unit(canvas: Canvas, x0: int, y0: int, fingers: int, width: int, length:
     """Draw diffusion, gates, poly bar and every contact up to met1 over the island."""
     if width % r.GRID or length % r.GRID:
         raise LayoutError("finger width and length must lie on the grid")
+    if fingers < 1:
+        raise LayoutError(f"a MOS unit needs at least one finger, got {fingers}")
     pitch = length + SD_WIDTH
     # Gate contacts sit between the source and drain strips, so both fit only above this length
     if pitch // 2 < STRIP_WIDTH + r.MET1_SPACE:
@@ -143,18 +148,19 @@ def mos_unit(canvas: Canvas, x0: int, y0: int, fingers: int, width: int, length:
 
     diff = canvas.rect("diff", Box(x0, y0, x0 + fingers * pitch + SD_WIDTH, y0 + width))
     columns = [x0 + SD_WIDTH // 2 + index * pitch for index in range(fingers + 1)]
-    gates = [x0 + SD_WIDTH + index * pitch + length // 2 for index in range(fingers)]
+    gate_lefts = [x0 + SD_WIDTH + index * pitch for index in range(fingers)]
+    # Contacts sit on the grid point nearest the gate centre, which is off grid for an odd L
+    gates = [left + snap(length / 2) for left in gate_lefts]
 
     # Place the poly bar
     if bar_below:
-        bar = Box(x0 + SD_WIDTH, y0 - BAR_GAP - BAR_HEIGHT, gates[-1] + length - length // 2, y0 - BAR_GAP)
+        bar = Box(gate_lefts[0], y0 - BAR_GAP - BAR_HEIGHT, gate_lefts[-1] + length, y0 - BAR_GAP)
         gate_low, gate_high = bar.y1, diff.y2 + r.POLY_ENDCAP
     else:
-        bar = Box(x0 + SD_WIDTH, diff.y2 + BAR_GAP, gates[-1] + length - length // 2, diff.y2 + BAR_GAP + BAR_HEIGHT)
+        bar = Box(gate_lefts[0], diff.y2 + BAR_GAP, gate_lefts[-1] + length, diff.y2 + BAR_GAP + BAR_HEIGHT)
         gate_low, gate_high = diff.y1 - r.POLY_ENDCAP, bar.y2
     canvas.rect("poly", bar)
-    for gate in gates:
-        left = gate - length // 2
+    for left in gate_lefts:
         canvas.rect("poly", Box(left, gate_low, left + length, gate_high))
 
     # Contact the gates through the bar
@@ -173,7 +179,7 @@ def mos_unit(canvas: Canvas, x0: int, y0: int, fingers: int, width: int, length:
     # Contact every source and drain column
     low = y0 + r.LICON_DIFF_ENCLOSE_ONE
     high = y0 + width - r.LICON_DIFF_ENCLOSE_ONE
-    unit = MosUnit(diff, columns, gates, bar, contact_y)
+    unit = MosUnit(diff, columns, gates, gate_lefts, bar, contact_y)
     for column in columns:
         licons = cut_column(canvas, "licon", column, low, high, r.LICON, r.LICON_SPACE)
         li = canvas.rect("li1", Box(column - half, licons[0].y1 - r.LI_ENCLOSE_LICON_ONE,
@@ -223,16 +229,14 @@ def tap_ring(canvas: Canvas, outer: Box, kind: str = "p") -> list[Box]:
         canvas.rect("nwell", outer.grown(well))
 
     # Contact all round, corners from the horizontal sides only
-    metal = []
     inset = (width - RING_METAL_WIDTH) // 2
-    half = r.LICON // 2
     centre_top = outer.y2 - width // 2
     centre_bottom = outer.y1 + width // 2
     centre_left = outer.x1 + width // 2
     centre_right = outer.x2 - width // 2
     for cy in (centre_top, centre_bottom):
-        cut_row(canvas, "licon", cy, outer.x1 + r.LICON_TAP_ENCLOSE_ONE, outer.x2 - r.LICON_TAP_ENCLOSE_ONE,
-                r.LICON, r.LICON_SPACE)
+        cut_row(canvas, "licon", cy, outer.x1 + inset + r.LI_ENCLOSE_LICON_ONE,
+                outer.x2 - inset - r.LI_ENCLOSE_LICON_ONE, r.LICON, r.LICON_SPACE)
         cut_row(canvas, "mcon", cy, outer.x1 + inset + r.MET1_ENCLOSE_MCON_ONE,
                 outer.x2 - inset - r.MET1_ENCLOSE_MCON_ONE, r.MCON, r.MCON_SPACE)
     for cx in (centre_left, centre_right):
@@ -245,6 +249,21 @@ def tap_ring(canvas: Canvas, outer: Box, kind: str = "p") -> list[Box]:
         canvas.rect(layer, Box(ring.x1, ring.y2 - RING_METAL_WIDTH, ring.x2, ring.y2))
         canvas.rect(layer, Box(ring.x1, ring.y1, ring.x2, ring.y1 + RING_METAL_WIDTH))
         canvas.rect(layer, Box(ring.x1, ring.y1, ring.x1 + RING_METAL_WIDTH, ring.y2))
-        metal.append(canvas.rect(layer, Box(ring.x2 - RING_METAL_WIDTH, ring.y1, ring.x2, ring.y2)))
-    del half
+        canvas.rect(layer, Box(ring.x2 - RING_METAL_WIDTH, ring.y1, ring.x2, ring.y2))
     return sides
+
+
+def tap_strip(canvas: Canvas, ring: Box, y_top: int, kind: str = "p") -> Box:
+    """Tap strip across a tap ring, joined to its two sides, top edge at y_top."""
+    width = RING_TAP_WIDTH
+    strip = canvas.rect("tap", Box(ring.x1, y_top - width, ring.x2, y_top))
+    implant = "psdm" if kind == "p" else "nsdm"
+    canvas.rect(implant, strip.grown(r.SDM_ENCLOSE_DIFF))
+    inset = (width - RING_METAL_WIDTH) // 2
+    low, high = ring.x1 + width + r.LICON_SPACE, ring.x2 - width - r.LICON_SPACE
+    cut_row(canvas, "licon", strip.cy, low, high, r.LICON, r.LICON_SPACE)
+    cut_row(canvas, "mcon", strip.cy, low, high, r.MCON, r.MCON_SPACE)
+    metal = Box(ring.x1 + inset, strip.y1 + inset, ring.x2 - inset, strip.y2 - inset)
+    canvas.rect("li1", metal)
+    canvas.rect("met1", metal)
+    return strip

@@ -21,6 +21,7 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "lvtn": (125, 44),
 }
 
 LABELS = {
@@ -115,3 +116,7 @@ MET3_AREA = 240000
 
 # latch-up: every diffusion lies within this distance of a substrate or well tap
 TAP_REACH = 15000
+
+# lvtn
+LVTN_ENCLOSE_GATE = 180
+LVTN_WIDTH = 380
