@@ -6,7 +6,9 @@ VGA plan, and of how each one is covered.
 
 Only the input pair cell (vga_pair) is built so far, with its layout, netlist,
 and LVS and DRC through ``signoff``. No test covers any of the nine findings
-yet. The fixes for findings 1 and 2 depend on the step 1 tables, which are not
+yet. The pair's two devices already have the area of at least 400 µm² each
+that finding 4 asks for (W/L = 200/2 µm in ``designs/vga_pair.toml``), but
+their noise has not been simulated. The fixes for findings 1 and 2 depend on the step 1 tables, which are not
 built yet either.
 
 Findings
@@ -152,7 +154,8 @@ requires of its other loops. Every figure in the case holds.
 The case is recorded as not built yet. When you build the CMFB, the sizer must
 budget and compensate its loop at all four gain settings. A common-mode loop
 probe at the MSNK gates and a common-mode step transient must be added to the
-benches, each judged by binding project rows at every corner.
+benches, each judged by binding project rows at every corner. The rule stands in the
+pending rows brief:netlist:vga and brief:bench:loop of ``signoff/pending``.
 
 Supply rejection with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -166,6 +169,7 @@ output carries 0.015 of the ripple. That is a rejection of 36.5 dB, under the
 
 The case is recorded as not built yet. When you build the psrr bench, it must
 run with the kit's mismatch models over a fixed set of seeded samples at each
-gain setting and print the worst sample as psrr_1m_db. Note that the psrr row
+gain setting and print the worst sample as psrr_1m_db. The rule stands in the pending row
+brief:bench:psrr. Note that the psrr row
 of the locked specification is a stretch row, so it is printed and gates
 nothing.

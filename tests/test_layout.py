@@ -234,3 +234,14 @@ def test_probe_on_grid_in_nwell(tmp_path):
     diff = kdb.Region(top.shapes(layout.find_layer(65, 20)))
     assert (diff - well).is_empty()
     assert (diff - well.sized(-rules.NWELL_ENCLOSE_PDIFF)).is_empty()
+
+
+def test_centroid_by_hand():
+    say("the default pair's centroid is x = 58.32 um, as worked out by hand from the slot positions")
+    # Three verticals of 0.9 um, a 0.6 um gap, a 2.96 um dummy and a 0.6 um gap put slot 0 at 6.86 um.
+    # Slots are 25.28 um wide (10 fingers of 2.48 um plus 0.48 um) with 0.6 um between them.
+    slot_centres = [6860 + index * (25280 + 600) + 12640 for index in range(4)]
+    assert slot_centres == [19500, 45380, 71260, 97140]
+    _, placement = build_pair(record.load(DEFAULT_DESIGN))
+    for half in "AB":
+        assert placement.centroid(half)[0] == pytest.approx(sum(slot_centres) / 4, abs=0.5)

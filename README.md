@@ -9,7 +9,7 @@ On a fresh machine, run these two commands from the project's root:
     make
     make test
 
-`make` installs the Python dependencies and writes the netlist and layout of the default design to `build/netlist/vga_pair.spice` and `build/gds/vga_pair.gds`. `make test` runs the tests.
+`make` installs the Python dependencies and writes the netlist and layout of the default design to `build/netlist/vga_pair.spice` and `build/gds/vga_pair.gds`, together with the PMOS probe cell `vga_pfet_probe`. `make test` runs the tests.
 
 The project needs these tools on the PATH: ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. The process kit sky130A must lie under `$PDK_ROOT`. Layout is drawn with the `klayout` Python package (klayout.db), which stands in for gdstk. numpy, scipy and pandas are not used yet.
 
@@ -17,7 +17,11 @@ The project needs these tools on the PATH: ngspice, Magic, Netgen, KLayout and `
 
     make signoff
 
-runs `signoff run signoff/vga.toml`, which checks DRC (the kit's KLayout deck and Magic's full rules), LVS with Netgen, extraction, and every row of the specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every specification row and every part of the plan not yet met or built. The specification's limits are in `signoff/vga.limits.toml`. That file and `signoff/pending` are locked copies, and the project may only drop or narrow pending rows.
+runs `signoff run signoff/vga.toml`, which checks DRC (the kit's KLayout deck and Magic's full rules), LVS with Netgen, extraction, and every row of the specification. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every specification row and every part of the plan not yet met or built. The specification's limits are in `signoff/vga.limits.toml`.
+
+    make symmetry
+
+extracts the pair and compares the wiring of its two halves (see `doc/pair.rst`). CI runs it after `signoff run`, and the planted fault `pair_rows_not_turned` in `tests/faults/` shows that it catches an unsymmetric layout. That file and `signoff/pending` are locked copies, and the project may only drop or narrow pending rows.
 
 ## Commands
 
@@ -26,9 +30,12 @@ runs `signoff run signoff/vga.toml`, which checks DRC (the kit's KLayout deck an
 | `davga-sizer check DESIGN.toml` | reads and validates a design record |
 | `davga-sizer netlist DESIGN.toml -o FILE` | writes the SPICE subcircuit |
 | `davga-sizer layout DESIGN.toml -o FILE` | writes the GDS |
+| `davga-sizer probe --gds FILE --netlist FILE` | writes the PMOS probe cell |
+| `davga-sizer symmetry NETLIST` | compares the twin couplings of the pair's halves in an extracted netlist |
 
 A record that breaks a rule (a size under the kit's minimum, a finger count that does not divide the width, an odd common-centroid arrangement, a missing field) is refused with a message that names the field, and nothing is written.
 
 ## Documents
 
+- `doc/pair.rst`: the input pair cell, its ports, placement and wiring-symmetry check.
 - `doc/design_review.rst`: the findings of the plan's design reviews and how each is covered.
