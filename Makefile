@@ -1,12 +1,11 @@
 # davga-sizer build
 
 PYTHON ?= python3
-DESIGN ?= designs/vga_pair.toml
 CELL ?= vga_pair
 BUILD ?= build
 
-NETLIST = $(BUILD)/netlist/$(CELL).spice
-GDS = $(BUILD)/gds/$(CELL).gds
+DESIGNS = $(wildcard designs/*.toml)
+PAIRS = $(basename $(notdir $(DESIGNS)))
 RUN = PYTHONPATH=src $(PYTHON) -m davga_sizer.cli
 PROBE = vga_pfet_probe
 SOURCES = $(wildcard src/davga_sizer/*.py src/davga_sizer/layout/*.py)
@@ -18,16 +17,16 @@ all: install views
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-views: $(NETLIST) $(GDS) $(BUILD)/gds/$(PROBE).gds
+views: $(PAIRS:%=$(BUILD)/netlist/%.spice) $(PAIRS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/$(PROBE).gds
 
 $(BUILD)/gds/$(PROBE).gds: $(SOURCES)
 	$(RUN) probe --gds $@ --netlist $(BUILD)/netlist/$(PROBE).spice
 
-$(NETLIST): $(DESIGN) $(SOURCES)
-	$(RUN) netlist $(DESIGN) -o $@
+$(BUILD)/netlist/%.spice: designs/%.toml $(SOURCES)
+	$(RUN) netlist $< -o $@
 
-$(GDS): $(DESIGN) $(SOURCES)
-	$(RUN) layout $(DESIGN) -o $@
+$(BUILD)/gds/%.gds: designs/%.toml $(SOURCES)
+	$(RUN) layout $< -o $@
 
 test:
 	$(PYTHON) -m pytest -v -p no:cacheprovider tests
@@ -36,8 +35,8 @@ signoff: views
 	signoff run signoff/vga.toml
 
 symmetry: views
-	signoff extract signoff/vga.toml $(CELL)
-	$(RUN) symmetry $(BUILD)/extracted/$(CELL).spice
+	signoff extract signoff/vga.toml $(PAIRS)
+	for cell in $(PAIRS); do $(RUN) symmetry $(BUILD)/extracted/$$cell.spice || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

@@ -59,7 +59,10 @@ of the larger one, or within 0.05 fF. The command fails on an unreadable
 netlist, on a missing pair net and on a coupling that has no twin.
 
 A run of ``make symmetry`` on the default record gave a worst mismatch of
-0.58 % (dn–vss 11.10 fF against dp–vss 11.16 fF). The same run on a copy with
+0.58 % (dn–vss 11.10 fF against dp–vss 11.16 fF). The same run gave 1.34 % on
+``designs/vga_pair_4row.toml`` (W/L = 96/1 µm in 48 fingers and four rows),
+which is signed off beside the default to keep the builder honest at another
+size. The same run on a copy with
 the odd rows left unturned gave 70 % (dn–inp against dp–inn). That copy is the
 planted fault ``pair_rows_not_turned``, which ``signoff run`` applies on every
 run.

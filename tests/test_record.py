@@ -256,3 +256,11 @@ def test_spice_library_found():
     assert library.is_file()
     assert library.name == "sky130.lib.spice"
     assert library.parent.name == "combined"
+
+
+def test_saved_designs_named_after_their_files():
+    say("every record under designs/ loads, and its cell name is its file name, as the Makefile assumes")
+    paths = sorted((ROOT / "designs").glob("*.toml"))
+    assert paths
+    for path in paths:
+        assert record.load(path).name == path.stem, path
