@@ -6,22 +6,17 @@ from dataclasses import dataclass, field
 
 from davga_sizer.layout import rules as r
 from davga_sizer.layout.primitives import (
-    RING_TAP_WIDTH, Box, Canvas, LayoutError, MosUnit, mos_unit, tap_ring, tap_strip, via1, via2,
+    BAR_GAP, BAR_HEIGHT, RING_METAL_WIDTH, RING_TAP_WIDTH, SD_WIDTH, TRACK_PITCH, TRACK_WIDTH, Box,
+    Canvas, LayoutError, MosUnit, mos_unit, ring_around, ring_pin, tap_strip, via2, wire_to_tracks,
 )
 from davga_sizer.netlist import HALF_NETS
 from davga_sizer.record import VgaDesign
 
 SLOT_GAP = 600
-TRACK_WIDTH = 300
-TRACK_PITCH = 600
 DRAIN_TRACK_OFFSET = 700
 GATE_TRACK_OFFSET = 600
 VERTICAL_WIDTH = 500
 VERTICAL_PITCH = 900
-RING_CLEARANCE = 1000
-
-# Via1 and its met1 end cap, measured from the track centre
-STRIP_END = r.VIA // 2 + r.MET1_ENCLOSE_VIA_ONE
 TRACK_END = r.VIA2 // 2 + 150
 
 
@@ -71,9 +66,9 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
     canvas = Canvas(design.name)
     placement = Placement(patterns=pair.pattern())
 
-    pitch = length + 480
-    slot_width = pair.slot_fingers * pitch + 480
-    dummy_width = pair.dummies * pitch + 480
+    pitch = length + SD_WIDTH
+    slot_width = pair.slot_fingers * pitch + SD_WIDTH
+    dummy_width = pair.dummies * pitch + SD_WIDTH
 
     # Columns: verticals, dummy, four slots, dummy, verticals
     left_nets = ["inp", "sp", "dp"]
@@ -118,7 +113,7 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
                 row_tracks[net] = y - index * TRACK_PITCH
             diff_top = y - (len(drain_order) - 1) * TRACK_PITCH - DRAIN_TRACK_OFFSET
             diff_bottom = diff_top - width
-            bar_edge = diff_bottom - 300 - 350
+            bar_edge = diff_bottom - BAR_GAP - BAR_HEIGHT
             for index, net in enumerate(gate_source_order):
                 row_tracks[net] = bar_edge - GATE_TRACK_OFFSET - index * TRACK_PITCH
             y = bar_edge - GATE_TRACK_OFFSET - len(gate_source_order) * TRACK_PITCH
@@ -127,7 +122,7 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
             for index, net in enumerate(reversed(gate_source_order)):
                 row_tracks[net] = y - index * TRACK_PITCH
             bar_edge = y - (len(gate_source_order) - 1) * TRACK_PITCH - GATE_TRACK_OFFSET
-            diff_top = bar_edge - 350 - 300
+            diff_top = bar_edge - BAR_HEIGHT - BAR_GAP
             diff_bottom = diff_top - width
             for index, net in enumerate(drain_order):
                 row_tracks[net] = diff_bottom - DRAIN_TRACK_OFFSET - index * TRACK_PITCH
@@ -142,23 +137,8 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
             nets = _half_nets(half)
             for left in unit.gate_lefts:
                 placement.gates[half].append(Box(left, diff_bottom, left + length, diff_top))
-            for index, strip in enumerate(unit.strips):
-                net = nets[unit.column_net(index)]
-                track_y = row_tracks[net]
-                if track_y > strip.y2:
-                    canvas.rect("met1", Box(strip.x1, strip.y1, strip.x2, track_y + STRIP_END))
-                else:
-                    canvas.rect("met1", Box(strip.x1, track_y - STRIP_END, strip.x2, strip.y2))
-                via1(canvas, strip.cx, track_y)
-            gate_track = row_tracks[nets["g"]]
-            pad_half = r.MCON // 2 + r.MET1_ENCLOSE_MCON_ONE
-            for gate in unit.gates:
-                if gate_track < unit.gate_contact_y:
-                    stub = Box(gate - 145, gate_track - STRIP_END, gate + 145, unit.gate_contact_y + pad_half)
-                else:
-                    stub = Box(gate - 145, unit.gate_contact_y - pad_half, gate + 145, gate_track + STRIP_END)
-                canvas.rect("met1", stub)
-                via1(canvas, gate, gate_track)
+            strip_tracks = [row_tracks[nets[unit.column_net(index)]] for index in range(len(unit.strips))]
+            wire_to_tracks(canvas, unit, strip_tracks, row_tracks[nets["g"]])
 
         # Draw the dummies, every terminal on the ring
         for dummy_x in (dummy_left_x, dummy_right_x):
@@ -186,30 +166,25 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
         canvas.pin("met3", vertical, net)
 
     # Place the guard ring round everything
-    content = canvas.cell.bbox()
-    inner = Box(content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
-                content.right + RING_CLEARANCE, content.top + RING_CLEARANCE)
-    outer = inner.grown(RING_TAP_WIDTH)
-    tap_ring(canvas, outer, "p")
+    outer = ring_around(canvas, "p")
     for strip_top in strip_tops:
         tap_strip(canvas, outer, strip_top, "p")
     placement.ring = outer
 
     # Tie each dummy to the ring in met1
-    ring_metal_inner = (RING_TAP_WIDTH - 290) // 2 + 290
+    inset = (RING_TAP_WIDTH - RING_METAL_WIDTH) // 2
     for unit in dummy_units:
         pad_half = r.MCON // 2 + r.MET1_ENCLOSE_MCON_ONE
         top = max(max(strip.y2 for strip in unit.strips), unit.gate_contact_y + pad_half)
         bottom = min(min(strip.y1 for strip in unit.strips), unit.gate_contact_y - pad_half)
         if unit.diff.x1 < slots_left:
-            box = Box(outer.x1 + ring_metal_inner - 290, bottom, unit.strips[-1].x2, top)
+            box = Box(outer.x1 + inset, bottom, unit.strips[-1].x2, top)
         else:
-            box = Box(unit.strips[0].x1, bottom, outer.x2 - ring_metal_inner + 290, top)
+            box = Box(unit.strips[0].x1, bottom, outer.x2 - inset, top)
         canvas.rect("met1", box)
 
     # Label the substrate tie on the ring
-    canvas.pin("met1", Box(outer.x1 + (RING_TAP_WIDTH - 290) // 2, outer.cy - 500,
-                           outer.x1 + (RING_TAP_WIDTH - 290) // 2 + 290, outer.cy + 500), "vss")
+    ring_pin(canvas, outer, "vss")
     bbox = canvas.cell.bbox()
     placement.bbox = Box(bbox.left, bbox.bottom, bbox.right, bbox.top)
     return canvas, placement

@@ -190,6 +190,32 @@ def mos_unit(canvas: Canvas, x0: int, y0: int, fingers: int, width: int, length:
     return unit
 
 
+# Met2 tracks, and the met1 end cap of a strip that lands on one through a via1
+TRACK_WIDTH = 300
+TRACK_PITCH = 600
+STRIP_END = r.VIA // 2 + r.MET1_ENCLOSE_VIA_ONE
+GATE_STUB_WIDTH = 290
+
+
+def wire_to_tracks(canvas: Canvas, unit: MosUnit, strip_tracks: list[int], gate_track: int) -> None:
+    """Run every source/drain strip and gate contact of a unit in met1 to its track's y, with a via1."""
+    for strip, track in zip(unit.strips, strip_tracks, strict=True):
+        if track > strip.y2:
+            canvas.rect("met1", Box(strip.x1, strip.y1, strip.x2, track + STRIP_END))
+        else:
+            canvas.rect("met1", Box(strip.x1, track - STRIP_END, strip.x2, strip.y2))
+        via1(canvas, strip.cx, track)
+    pad_half = r.MCON // 2 + r.MET1_ENCLOSE_MCON_ONE
+    half = GATE_STUB_WIDTH // 2
+    for gate in unit.gates:
+        if gate_track < unit.gate_contact_y:
+            stub = Box(gate - half, gate_track - STRIP_END, gate + half, unit.gate_contact_y + pad_half)
+        else:
+            stub = Box(gate - half, unit.gate_contact_y - pad_half, gate + half, gate_track + STRIP_END)
+        canvas.rect("met1", stub)
+        via1(canvas, gate, gate_track)
+
+
 def via1(canvas: Canvas, cx: int, cy: int) -> Box:
     half = r.VIA // 2
     return canvas.rect("via", Box(cx - half, cy - half, cx + half, cy + half))
@@ -202,6 +228,23 @@ def via2(canvas: Canvas, cx: int, cy: int) -> Box:
 
 RING_TAP_WIDTH = r.LICON + 2 * r.LICON_TAP_ENCLOSE_ONE
 RING_METAL_WIDTH = 290
+RING_CLEARANCE = 1000
+
+
+def ring_around(canvas: Canvas, kind: str) -> Box:
+    """Tap ring round everything drawn so far; returns its outer edge."""
+    content = canvas.cell.bbox()
+    inner = Box(content.left - RING_CLEARANCE, content.bottom - RING_CLEARANCE,
+                content.right + RING_CLEARANCE, content.top + RING_CLEARANCE)
+    outer = inner.grown(RING_TAP_WIDTH)
+    tap_ring(canvas, outer, kind)
+    return outer
+
+
+def ring_pin(canvas: Canvas, outer: Box, net: str) -> None:
+    """Label a ring's met1 on its left side."""
+    inset = (RING_TAP_WIDTH - RING_METAL_WIDTH) // 2
+    canvas.pin("met1", Box(outer.x1 + inset, outer.cy - 500, outer.x1 + inset + RING_METAL_WIDTH, outer.cy + 500), net)
 
 
 def tap_ring(canvas: Canvas, outer: Box, kind: str = "p") -> list[Box]:
