@@ -29,7 +29,7 @@ $(BUILD)/gds/%.gds: designs/%.toml $(SOURCES)
 	$(RUN) layout $< -o $@
 
 test:
-	$(PYTHON) -m pytest -v -p no:cacheprovider tests
+	$(PYTHON) -m pytest -v -s -p no:cacheprovider tests
 
 signoff: views
 	signoff run signoff/vga.toml

@@ -11,7 +11,7 @@ On a fresh machine, run these two commands from the project's root:
 
 `make` installs the Python dependencies and writes the netlist and layout of the default design to `build/netlist/vga_pair.spice` and `build/gds/vga_pair.gds`, together with the PMOS probe cell `vga_pfet_probe`. `make test` runs the tests.
 
-The project needs these tools on the PATH: ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. The process kit sky130A must lie under `$PDK_ROOT`. Layout is drawn with the `klayout` Python package (klayout.db), which stands in for gdstk. numpy, scipy and pandas are not used yet.
+The project needs these tools on the PATH: ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. The process kit sky130A must lie under `$PDK_ROOT`. Layout is drawn with klayout.db, from the `klayout` Python package, and the tests run under pytest. numpy, scipy and pandas are not used yet.
 
 ## Sign-off
 
