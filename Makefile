@@ -1,7 +1,6 @@
 # davga-sizer build
 
 PYTHON ?= python3
-CELL ?= vga_pair
 BUILD ?= build
 
 DESIGNS = $(wildcard designs/*.toml)

@@ -10,7 +10,7 @@ HALF_NETS = {"A": ("dp", "inp", "sp"), "B": ("dn", "inn", "sn")}
 HALF_NAMES = {"A": "MINP", "B": "MINN"}
 
 
-def _size(value_um: float) -> str:
+def spice_size(value_um: float) -> str:
     return f"{value_um:.3f}".rstrip("0").rstrip(".")
 
 
@@ -34,7 +34,7 @@ def pair_devices(design: VgaDesign) -> list[tuple[str, tuple[str, str, str, str]
 def pair_subckt(design: VgaDesign) -> str:
     pair = design.pair
     model = kit.device_limits(pair.device).model
-    size = f"L={_size(pair.l_um)} W={_size(pair.finger_w_um)}"
+    size = f"L={spice_size(pair.l_um)} W={spice_size(pair.finger_w_um)}"
     lines = [f"* {design.name}: input pair, {pair.fingers} fingers a side, "
              f"{pair.rows} rows, written by davga-sizer from its design record",
              f".subckt {design.name} {' '.join(PAIR_PORTS)}"]

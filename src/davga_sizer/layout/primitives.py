@@ -194,7 +194,6 @@ def mos_unit(canvas: Canvas, x0: int, y0: int, fingers: int, width: int, length:
 TRACK_WIDTH = 300
 TRACK_PITCH = 600
 STRIP_END = r.VIA // 2 + r.MET1_ENCLOSE_VIA_ONE
-GATE_STUB_WIDTH = 290
 
 
 def wire_to_tracks(canvas: Canvas, unit: MosUnit, strip_tracks: list[int], gate_track: int) -> None:
@@ -206,7 +205,7 @@ def wire_to_tracks(canvas: Canvas, unit: MosUnit, strip_tracks: list[int], gate_
             canvas.rect("met1", Box(strip.x1, track - STRIP_END, strip.x2, strip.y2))
         via1(canvas, strip.cx, track)
     pad_half = r.MCON // 2 + r.MET1_ENCLOSE_MCON_ONE
-    half = GATE_STUB_WIDTH // 2
+    half = STRIP_WIDTH // 2
     for gate in unit.gates:
         if gate_track < unit.gate_contact_y:
             stub = Box(gate - half, gate_track - STRIP_END, gate + half, unit.gate_contact_y + pad_half)

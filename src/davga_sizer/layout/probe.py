@@ -3,6 +3,7 @@
 from __future__ import annotations
 
 from davga_sizer import kit
+from davga_sizer.netlist import spice_size
 from davga_sizer.layout import rules as r
 from davga_sizer.layout.primitives import (
     TRACK_PITCH, TRACK_WIDTH, Box, Canvas, mos_unit, ring_around, ring_pin, wire_to_tracks,
@@ -42,7 +43,7 @@ def build_probe() -> Canvas:
 
 def probe_subckt() -> str:
     model = kit.device_limits(PROBE_DEVICE).model
-    size = f"L={PROBE_LENGTH / 1000:g} W={PROBE_WIDTH / 1000:g}"
+    size = f"L={spice_size(PROBE_LENGTH / 1000)} W={spice_size(PROBE_WIDTH / 1000)}"
     lines = [f"* {PROBE_NAME}: PMOS primitive probe, written by davga-sizer",
              f".subckt {PROBE_NAME} {' '.join(PROBE_PORTS)}"]
     for index in range(PROBE_FINGERS):
