@@ -9,7 +9,7 @@ RUN = PYTHONPATH=src $(PYTHON) -m davga_sizer.cli
 PROBE = vga_pfet_probe
 SOURCES = $(wildcard src/davga_sizer/*.py src/davga_sizer/layout/*.py)
 
-.PHONY: all install views test signoff symmetry clean
+.PHONY: all install views test signoff symmetry tables mismatch figures clean
 
 all: install views
 
@@ -29,6 +29,16 @@ $(BUILD)/gds/%.gds: designs/%.toml $(SOURCES)
 
 test:
 	$(PYTHON) -m pytest -v -s -p no:cacheprovider tests
+
+# Characterisation data under data/, regenerated on request only, because the full sweep takes minutes
+tables:
+	$(RUN) tables
+
+mismatch:
+	$(RUN) mismatch --plot doc/figures/pelgrom.png
+
+figures:
+	$(RUN) figures
 
 signoff: views
 	signoff run signoff/vga.toml

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from davga_sizer import checks, kit, netlist, record
+from davga_sizer import checks, figures, kit, mismatch, netlist, record, spice, tables
 from davga_sizer.layout.pair import write_pair
 from davga_sizer.layout.probe import build_probe, probe_subckt
 from davga_sizer.layout.primitives import LayoutError
@@ -64,6 +64,18 @@ def cmd_symmetry(args: argparse.Namespace) -> int:
     return 0 if passed else 1
 
 
+def cmd_tables(args: argparse.Namespace) -> int:
+    pieces = tables.slices(args.device, args.corner, args.temperature, args.l)
+    print(f"tables: {len(pieces)} ngspice runs on {args.jobs} workers into {args.out}", flush=True)
+    tables.build(pieces, Path(args.out), Path(args.run_dir), args.jobs)
+    return 0
+
+
+def cmd_figures(args: argparse.Namespace) -> int:
+    figures.write_all(Path(args.out))
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(prog="davga-sizer", description="VGA sizer for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -72,10 +84,10 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("design")
     check.set_defaults(run=cmd_check)
 
-    spice = commands.add_parser("netlist", help="write the SPICE subcircuit of a design record")
-    spice.add_argument("design")
-    spice.add_argument("-o", "--out", required=True)
-    spice.set_defaults(run=cmd_netlist)
+    subckt = commands.add_parser("netlist", help="write the SPICE subcircuit of a design record")
+    subckt.add_argument("design")
+    subckt.add_argument("-o", "--out", required=True)
+    subckt.set_defaults(run=cmd_netlist)
 
     gds = commands.add_parser("layout", help="write the GDS of a design record")
     gds.add_argument("design")
@@ -91,10 +103,27 @@ def main(argv: list[str] | None = None) -> int:
     symmetry.add_argument("netlist")
     symmetry.set_defaults(run=cmd_symmetry)
 
+    sweep = commands.add_parser("tables", help="write the gm/ID tables of the kit's devices")
+    sweep.add_argument("-o", "--out", default=str(tables.DATA))
+    sweep.add_argument("--device", nargs="+", default=list(tables.LENGTHS_UM))
+    sweep.add_argument("--corner", nargs="+", default=list(tables.CORNERS))
+    sweep.add_argument("--temperature", nargs="+", type=int, default=list(tables.TEMPERATURES))
+    sweep.add_argument("--l", nargs="+", type=float, help="table lengths in um (default: every one)")
+    sweep.add_argument("--jobs", type=int, default=spice.default_workers())
+    sweep.add_argument("--run-dir", default="build/tables")
+    sweep.set_defaults(run=cmd_tables)
+
+    mismatch.register(commands)
+
+    plots = commands.add_parser("figures", help="draw the characterisation figures from the tables")
+    plots.add_argument("-o", "--out", default="doc/figures")
+    plots.set_defaults(run=cmd_figures)
+
     args = parser.parse_args(argv)
     try:
         return args.run(args)
-    except (record.RecordError, kit.KitError, LayoutError, checks.CheckError) as error:
+    except (record.RecordError, kit.KitError, LayoutError, checks.CheckError, tables.TableError,
+            mismatch.MismatchError, spice.SpiceError) as error:
         print(f"davga-sizer: {error}", file=sys.stderr)
         return 2
 

@@ -1,0 +1,383 @@
+Device characterisation
+=======================
+
+The sizer never simulates a device while it sizes. It reads every small-signal
+figure from gm/ID tables of the kit's devices and every mismatch figure from a
+Pelgrom fit, both made by ngspice from the kit's own models and committed under
+``data/``. This page tells you what the tables and the fit hold, how to read
+them, and how far they agree with independent runs.
+
+gm/ID tables
+------------
+
+``davga-sizer tables`` sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the
+process corners tt, ss and ff and at −40 °C, 27 °C and 125 °C, using the
+sections of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``. Each
+device, corner and temperature is one ngspice run with one thread in its own
+folder under ``build/tables/``. Every length and gate voltage of the run is its
+own instance of W = 5 µm and nf = 1 with its own gate source, all sharing ideal
+drain and body sources, so one operating point gives every curve at one drain
+and body voltage. Each operating point is followed by a 1 MHz AC analysis,
+which gives Cgg from the gate current, and a .noise analysis at 100 kHz, which
+gives the drain-current noise of every instance from ngspice's per-device noise
+contributions.
+
+.. list-table:: Axes
+   :header-rows: 1
+
+   * - Axis
+     - Values
+   * - L (µm)
+     - 0.15, 0.25, 0.5, 1, 2, 4, 8 (pfet_01v8_lvt from its minimum of 0.35)
+   * - VGS (V)
+     - 0 to 1.8 in steps of 25 mV, trimmed as described below
+   * - VDS (V)
+     - 0.2, 0.5, 0.9, 1.4
+   * - VSB (V)
+     - 0, 0.3, 0.6 for nfet_01v8, 0 for both pfets
+
+.. list-table:: Columns
+   :header-rows: 1
+
+   * - Column
+     - Unit
+     - Content
+   * - l_um, vds, vsb, vgs
+     - µm, V
+     - the axes, as magnitudes for the pfets
+   * - id_w
+     - A/µm
+     - drain current per µm of width
+   * - gm_id, gmb_id, gds_id
+     - 1/V
+     - gm, gmb and gds, each divided by ID
+   * - ft_hz
+     - Hz
+     - gm/(2π·Cgg)
+   * - vdsat, vth
+     - V
+     - the model's VDSAT and VTH at that bias, as magnitudes
+   * - cgg_w
+     - F/µm
+     - gate capacitance with the drain, source and body at AC ground, overlap included
+   * - sid_w
+     - A²/Hz/µm
+     - drain-current noise density at 100 kHz per µm of width, flicker, thermal and
+       the model's series resistances together
+
+Note that the model's own ``cgg`` vector leaves out the gate overlap
+capacitance, which is why Cgg comes from the gate current. At L = 0.15 µm the
+overlap is 40 % of Cgg.
+
+Each curve keeps only its strong-inversion side: from the highest gate voltage
+down to the point where gm/ID stops rising, with gm/ID of at least 2 1/V and
+ID/W of at least 1 nA/µm. One gm/ID then gives one bias. The kit's pfet models
+put a dip or a plateau of gm/ID into weak inversion at several lengths, so
+those curves end early. The table then refuses a higher gm/ID rather than
+return a bias the model does not give uniquely.
+
+.. list-table:: Highest gm/ID in the tables, least and greatest over the curves of one file (1/V)
+   :header-rows: 1
+
+   * - Device
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - nfet_01v8 (tt)
+     - 30.6 to 36.0
+     - 23.8 to 28.3
+     - 17.9 to 21.5
+   * - pfet_01v8 (tt)
+     - 19.5 to 22.3
+     - 15.3 to 23.8
+     - 11.7 to 20.4
+   * - pfet_01v8_lvt (tt)
+     - 21.4 to 32.6
+     - 19.5 to 25.9
+     - 16.1 to 19.0
+
+The least values belong to the shortest pfet lengths. For example, pfet_01v8 at
+L = 0.15 µm and 125 °C stops at 11.7 1/V, and pfet_01v8 at L = 2 µm to 8 µm
+and 27 °C stops near 17.3 1/V.
+
+Files
+~~~~~
+
+The tables are ``data/gmid/DEVICE_CORNER_TEMPERATURE.csv``, for example
+``nfet_01v8_ss_125.csv`` or ``pfet_01v8_lvt_ff_m40.csv``. Each begins with
+comment lines that name the generating command, the kit section and the units,
+followed by a header line and one row per bias. The 27 files range from 78 kB
+(pfet_01v8 at −40 °C) to 334 kB (nfet_01v8 at 125 °C) and hold 4.6 MB in
+all.
+
+A full build is 27 ngspice runs. On this machine's 8 cores with
+``davga-sizer tables --jobs 8`` it took 72 s of wall time and 8.4 minutes of
+processor time. A single nfet_01v8 run took 35 s alone on one core, and two
+pfet runs side by side took 15 s. Run ``make tables`` after the kit changes, and ``make figures`` to redraw
+the figures below.
+
+Lookup
+~~~~~~
+
+``tables.lookup(device, corner, temperature, l_um, vds, vsb, gm_id)`` returns
+ID/W, gm/ID, gmb/ID, gds/ID, fT, VDSAT, VTH, Cgg/W and the noise density, and
+the VGS that goes with them. Along each curve it interpolates linearly in
+gm/ID. Between curves it interpolates linearly in VDS, VSB and temperature, and
+in log L between lengths. ID/W, gds/ID, fT, Cgg/W and the noise density are
+interpolated on a log scale. At a table length, drain or body voltage, the
+lookup uses that curve alone.
+
+A corner must be one of tt, ss and ff. A point outside any axis, or a gm/ID
+outside a curve that the point needs, is refused with a ``TableError`` whose
+message begins with the axis (``temperature``, ``l_um``, ``vds``, ``vsb`` or
+``gm_id``). Nothing is extrapolated. A missing file, a wrong header, a row with
+a wrong field count or a field that is not a number is refused as well.
+
+Figures
+~~~~~~~
+
+The figures below were drawn by ``davga-sizer figures`` from the committed
+tables. Each shows ID/W and fT against gm/ID at L = 1 µm and |VDS| = 0.5 V for
+every corner and temperature.
+
+.. figure:: figures/gmid_nfet_01v8.png
+
+   nfet_01v8, from ``data/gmid/nfet_01v8_*.csv``.
+
+.. figure:: figures/gmid_pfet_01v8.png
+
+   pfet_01v8, from ``data/gmid/pfet_01v8_*.csv``. The 27 °C curves show the
+   weak-inversion plateau near 17 1/V.
+
+.. figure:: figures/gmid_pfet_01v8_lvt.png
+
+   pfet_01v8_lvt, from ``data/gmid/pfet_01v8_lvt_*.csv``.
+
+In the gm/ID plane the three process corners nearly coincide at each
+temperature, while temperature moves the curves far apart. The corners differ
+in threshold voltage (for nfet_01v8 at L = 1 µm and 27 °C, VTH is 0.574 V at
+ff, 0.590 V at tt and 0.605 V at ss), which the gm/ID plane hides.
+
+Pelgrom fit
+-----------
+
+``davga-sizer mismatch`` runs the kit's ``tt_mm`` section, in which every
+instance of a kit device draws its own mismatch. Each deck holds 200 instances
+of one size, and its ``.option seed`` is fixed (4101 to 4124, one seed a deck,
+listed in ``data/pelgrom_samples.csv``). Two runs gave identical files.
+
+* ΔVTH of each FET comes from the model's VTH at |VGS| = 0.9 V and
+  |VDS| = 50 mV.
+* β of each FET comes from the peak gm of a VGS sweep at |VDS| = 50 mV,
+  β = gm,max/VDS, which a pure threshold shift does not move.
+* ΔR/R of each res_high_po comes from the voltage at 100 µA.
+
+Each FET is run at six sizes from 0.5 µm² to 100 µm² (W/L = 1/0.5, 2/0.75,
+2.5/2, 5/3, 8/5 and 10/10 µm), and res_high_po at five sizes from 0.69 µm² to
+46 µm² plus the ladder unit. The fit is σ = A/√(W·L) by least squares on the
+relative deviations, and the residual is the rms relative deviation of the
+sizes from the fitted line.
+
+.. list-table:: Fitted coefficients (``data/pelgrom.csv``)
+   :header-rows: 1
+
+   * - Device
+     - A of one device
+     - Pair, √2·A
+     - Residual
+     - Kit constant
+   * - nfet_01v8, VTH
+     - 3.53 mV·µm
+     - 4.99 mV·µm
+     - 19.6 %
+     - 3.356 mV·µm
+   * - pfet_01v8, VTH
+     - 5.73 mV·µm
+     - 8.10 mV·µm
+     - 6.1 %
+     - 5.856 mV·µm
+   * - pfet_01v8_lvt, VTH
+     - 10.74 mV·µm
+     - 15.18 mV·µm
+     - 2.4 %
+     - 10.89 mV·µm
+   * - res_high_po, R
+     - 2.82 %·µm
+     - 3.99 %·µm
+     - 3.7 %
+     - 2.06 %·µm (body only)
+
+The coefficients are those of one device against its nominal value. The
+mismatch of two matched devices is √2 times larger, and ``data/pelgrom.csv``
+holds both. The kit scales the nfet's threshold mismatch with an extra length
+and width factor, which is 1.51 at 1/0.5 µm, so small nfets lie above the line
+and the nfet residual is large. Large nfets lie below it, and at 100 µm² the
+measured σ is 14 % under the line, so the fit errs on the safe side for the
+input pair. The kit applies no such factor to the pfets' mismatch.
+
+The kit's models hold no β mismatch, because their mobility and oxide mismatch
+lines are commented out. The fitted Aβ (0.07, 0.12 and 0.51 %·µm for one
+device) is the threshold draw acting through the mobility term, and it does not
+follow 1/√(W·L) (residuals of 11 % to 36 %). Treat the independent β mismatch
+as zero.
+
+The res_high_po coefficient is larger than the kit's body constant because
+every size carries a share of the head resistance, whose mismatch scales with
+1/√W alone. The R2 ladder unit candidate is W/L = 5.73/0.5 µm, 101.08 Ω
+nominal at tt and 27 °C, with σ(ΔR/R) = 1.67 % for one unit (2.36 % for a pair).
+The fit predicts 1.67 % at that size. Magic's device generator for the kit sets
+a least res_high_po length of 0.5 µm, so 100 Ω exactly (L = 0.48 µm) is not
+used.
+
+.. figure:: figures/pelgrom.png
+
+   σ against 1/√(W·L) with the fitted lines, drawn by
+   ``davga-sizer mismatch --plot doc/figures/pelgrom.png`` from the run that
+   wrote ``data/pelgrom.csv``.
+
+The full fit is 25 ngspice runs (one nominal run that picks the unit length and
+24 mismatch decks). With ``--jobs 8`` on this machine it took 20 s.
+
+Second opinions
+---------------
+
+Every kind of figure that the tables and the fit report was compared once with
+an independent ngspice run, tightly enough to catch a factor of 2 or a wrong
+sign. The comparisons are tests, ``tests/test_tables_second_opinion.py`` and
+the pair test in ``tests/test_mismatch.py``, and they run in CI. The figures
+below are from one run of ``python3 -m pytest -s`` on those files on this
+machine.
+
+Table points
+~~~~~~~~~~~~
+
+Each device was compared at tt, 27 °C, L = 1 µm, VDS = 0.5 V and
+gm/ID = 12 1/V (nfet_01v8 at VSB = 0.3 V) with one device of another width
+carrying the table's ID/W. The bias of that device is found without the
+tables: an ideal current source forces the current and a high-gain loop sets
+the gate so that the drain sits at VDS. Its noise is read with the drain fed
+through a large inductor, as gate-referred noise times gm². Its fT is read
+both from gm and the gate current and from the AC short-circuit current gain
+at 1 MHz. The tolerances are 10 % for every figure but the noise (20 %) and
+VGS (25 mV).
+
+.. list-table:: Table against a direct device of W = 20 µm, nf = 1, difference in % of the direct value
+   :header-rows: 1
+
+   * - Figure
+     - nfet_01v8
+     - pfet_01v8
+     - pfet_01v8_lvt
+   * - VGS at the table ID/W
+     - +5.8 mV
+     - −13.8 mV
+     - −11.4 mV
+   * - gm/ID
+     - −2.8
+     - +0.1
+     - −3.3
+   * - gds/ID
+     - +4.0
+     - −2.4
+     - +12.9 (miss)
+   * - fT, gm/(2π·Cgg)
+     - −4.0
+     - +1.9
+     - −9.3
+   * - fT, current gain
+     - −3.7
+     - +2.1
+     - −9.2
+   * - Cgg/W
+     - +1.2
+     - −1.8
+     - +6.6
+   * - VTH
+     - +0.4
+     - −1.1
+     - −5.8
+   * - VDSAT
+     - −2.1
+     - +1.9
+     - 0.0
+   * - noise density
+     - −4.0
+     - +6.3
+     - −13.1
+
+A 20 µm device falls into another width bin of the kit's models. The
+pfet_01v8_lvt bin at 20 µm has a VTH 27 mV above that of the 5 µm bin, and its
+gds/ID misses the 10 % tolerance. At W = 10 µm in two fingers of 5 µm, which
+stays in the table's bin, every figure of every device agrees within 0.7 %
+and VGS within 0.2 mV. A further nfet_01v8 point at L = 0.15 µm, W = 20 µm gives an fT
+of 27.1 GHz from the table against 25.0 GHz from the current gain (+8.3 %).
+
+Note that the tables hold one width. A device drawn with fingers much wider or
+narrower than 5 µm can fall into another bin and differ by about 10 %, as the
+pfet_01v8_lvt gds/ID above shows.
+
+Body effect
+~~~~~~~~~~~
+
+gmb/ID was compared with an nfet_01v8 source follower (W/L = 20/2 µm, gate at
+1.4 V DC, drain at 1.8 V, body on ground, an ideal 100 µA sink at the source).
+The tables are read at the follower's own VSB and VDS, and
+gm/(gm + gmb + gds) is compared with the AC gain at 100 kHz within 1 %.
+
+.. list-table:: Source follower gain
+   :header-rows: 1
+
+   * - Corner
+     - VSB, VDS (V)
+     - From the tables
+     - AC run
+     - Difference
+   * - tt, 27 °C
+     - 0.473, 1.327
+     - 0.8351
+     - 0.8360
+     - −0.11 %
+   * - ss, 125 °C
+     - 0.468, 1.332
+     - 0.8300
+     - 0.8301
+     - −0.01 %
+
+A gate at 1.2 V, as in the VGA, would put VDS at 1.49 V, outside the tables'
+VDS axis, so the follower runs at 1.4 V.
+
+Matched pairs
+~~~~~~~~~~~~~
+
+The fitted threshold coefficient was compared with a Monte Carlo of 1000
+diode-connected pairs at 5 µA each, at sizes outside the fit. The standard
+deviation of VGS1 − VGS2 must be √2·A/√(W·L) within 9.1 %, three standard
+errors of this deck and of the fit together.
+
+.. list-table:: Pair offset
+   :header-rows: 1
+
+   * - Pair
+     - Seed
+     - Measured σ
+     - From the fit
+     - Ratio
+   * - nfet_01v8, 6/1.5 µm
+     - 5101
+     - 1.663 mV
+     - 1.662 mV
+     - 1.00
+   * - pfet_01v8_lvt, 4/2.5 µm
+     - 5102
+     - 3.515 mV
+     - 4.803 mV
+     - 0.73 (miss)
+
+The pfet_01v8_lvt pair misses. Its threshold draws are as fitted (4.79 mV for
+the difference), but in the kit's lvt models a higher threshold also raises
+the mobility, so VGS at a fixed current moves by only 0.74 to 0.90 of the
+threshold shift, depending on the current. The fitted pfet_01v8_lvt
+coefficient therefore overstates the offset of an lvt pair by up to 1.37
+times. A yield estimate built on it errs on the safe side. This miss is listed
+in ``signoff/pending``, and its test is kept as an expected failure that turns
+into a failure if the kit changes.

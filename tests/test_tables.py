@@ -1,0 +1,247 @@
+# gm/ID table tests
+
+import math
+from pathlib import Path
+
+import pytest
+
+from davga_sizer import spice, tables
+from davga_sizer.tables import Slice, Table, TableError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# Regenerated slice against the committed file; both come from the same deck, so only the
+# five significant digits of the CSV separate them
+SLICE_TOLERANCE = 2e-4
+
+
+def say(message: str) -> None:
+    print(f"tables: {message}")
+
+
+def case_table(name: str) -> Table:
+    return Table(tables.read_table(CASES / name), name)
+
+
+# Loader refusals on the committed tables
+INSIDE = dict(device="nfet_01v8", corner="tt", temperature=27.0, l_um=2.0, vds=0.5, vsb=0.3, gm_id=10.0)
+AXIS_CASES = [
+    ("temperature", 125.1, 124.9),
+    ("temperature", -40.1, -39.9),
+    ("l_um", 0.149, 0.151),
+    ("l_um", 8.01, 7.99),
+    ("vds", 0.199, 0.201),
+    ("vds", 1.401, 1.399),
+    ("vsb", -0.001, 0.001),
+    ("vsb", 0.601, 0.599),
+]
+
+
+@pytest.mark.parametrize("axis, outside, inside", AXIS_CASES)
+def test_lookup_refuses_just_outside_each_axis(axis, outside, inside):
+    say(f"{axis} = {outside} refused, {inside} accepted")
+    point = tables.lookup(**dict(INSIDE, **{axis: inside}))
+    assert point.id_w > 0
+    with pytest.raises(TableError, match=f"^{axis}:"):
+        tables.lookup(**dict(INSIDE, **{axis: outside}))
+
+
+def test_lookup_refuses_gm_id_past_the_curve():
+    curve = tables.load("nfet_01v8", "tt", 27).curves[(2.0, 0.5, 0.3)]
+    low, high = curve[0]["gm_id"], curve[-1]["gm_id"]
+    say(f"gm/ID range {low:.4g} to {high:.4g} 1/V")
+    for inside in (low * 1.001, high * 0.999):
+        tables.lookup(**dict(INSIDE, gm_id=inside))
+    for outside in (low * 0.999, high * 1.001):
+        with pytest.raises(TableError, match="^gm_id:"):
+            tables.lookup(**dict(INSIDE, gm_id=outside))
+
+
+def test_lookup_refuses_unknown_corner_and_device():
+    say("corner sf and device nfet_03v3 refused")
+    with pytest.raises(TableError, match="^corner:"):
+        tables.lookup(**dict(INSIDE, corner="sf"))
+    with pytest.raises(TableError, match="^device:"):
+        tables.lookup(**dict(INSIDE, device="nfet_03v3"))
+
+
+def test_pfet_has_no_body_axis():
+    say("pfet_01v8_lvt at VSB = 0.1 V refused")
+    point = dict(INSIDE, device="pfet_01v8_lvt", vsb=0.0)
+    assert tables.lookup(**point).id_w > 0
+    with pytest.raises(TableError, match="^vsb:"):
+        tables.lookup(**dict(point, vsb=0.1))
+
+
+def test_lookup_returns_the_table_row_at_a_table_point():
+    table = tables.load("nfet_01v8", "ss", 125)
+    row = table.curves[(2.0, 0.5, 0.0)][10]
+    say(f"row at VGS = {row['vgs']} V read back")
+    point = tables.lookup("nfet_01v8", "ss", 125, 2.0, 0.5, 0.0, row["gm_id"])
+    for name in tables.FIGURES:
+        assert getattr(point, name) == pytest.approx(row[name], rel=1e-9)
+
+
+# Length columns
+@pytest.mark.parametrize("name", ["tables_two_lengths.csv", "tables_two_lengths_reversed.csv"])
+def test_lookup_picks_the_length_column(name):
+    table = case_table(name)
+    short = table.point(1.0, 0.5, 0.0, 15.0)
+    long = table.point(2.0, 0.5, 0.0, 15.0)
+    say(f"{name}: ID/W {short['id_w']:.3g} at L = 1 um, {long['id_w']:.3g} at L = 2 um")
+    assert short["id_w"] == pytest.approx(2e-6)
+    assert long["id_w"] == pytest.approx(4e-6)
+    assert short["vth"] == pytest.approx(0.4)
+    assert long["vth"] == pytest.approx(0.8)
+    middle = table.point(math.sqrt(2.0), 0.5, 0.0, 15.0)
+    assert middle["id_w"] == pytest.approx(2e-6 * math.sqrt(2.0))
+    assert middle["vth"] == pytest.approx(0.6)
+
+
+def test_lookup_interpolates_along_gm_id():
+    table = case_table("tables_two_lengths.csv")
+    found = table.point(1.0, 0.5, 0.0, 12.5)
+    say(f"gm/ID 12.5 between rows at VGS 0.5 and 0.6 V gives VGS {found['vgs']:.4g} V")
+    assert found["vgs"] == pytest.approx(0.55)
+    assert found["id_w"] == pytest.approx(math.sqrt(2e-6 * 3e-6))
+
+
+# Bad files
+@pytest.mark.parametrize("name, message", [
+    ("tables_wrong_header.csv", "header"),
+    ("tables_garbled_row.csv", "not a number"),
+    ("tables_short_row.csv", "fields"),
+    ("tables_no_rows.csv", "no rows"),
+    ("tables_missing.csv", "no such table"),
+])
+def test_bad_table_files_fail(name, message):
+    say(f"{name} refused")
+    with pytest.raises(TableError, match=message):
+        tables.read_table(CASES / name)
+
+
+def test_missing_table_fails_in_lookup(tmp_path):
+    say("lookup in an empty folder refused")
+    tables.clear_cache()
+    with pytest.raises(TableError, match="no such table"):
+        tables.lookup(**dict(INSIDE, data=tmp_path))
+
+
+# Curve trimming
+def curve(values):
+    return [{"vgs": 0.1 * index, "gm_id": value, "id_w": 1e-6} for index, value in enumerate(values)]
+
+
+@pytest.mark.parametrize("values, kept", [
+    ([25, 24, 20, 10, 5, 1.5], [25, 24, 20, 10, 5]),
+    ([20, 24, 25, 10, 5, 1.5], [25, 10, 5]),
+    ([24, 20, 21, 10, 5], [21, 10, 5]),
+    ([21, 20, 24, 10, 5], [24, 10, 5]),
+])
+def test_trim_keeps_the_falling_side_next_to_strong_inversion(values, kept):
+    say(f"{values} keeps {kept}")
+    assert [row["gm_id"] for row in tables.trim(curve(values))] == kept
+
+
+def test_trim_drops_currents_under_the_floor():
+    rows = curve([25, 20, 10])
+    rows[0]["id_w"] = tables.ID_W_FLOOR * 0.99
+    rows[1]["id_w"] = tables.ID_W_FLOOR
+    say("a row just under 1 nA/um dropped, one at it kept")
+    assert [row["gm_id"] for row in tables.trim(rows)] == [20, 10]
+
+
+# ngspice output
+def fake_output(piece: Slice, drop: str | None = None, garble: str | None = None) -> str:
+    lines = []
+    for dindex in range(len(tables.VDS_VALUES)):
+        for bindex in range(len(tables.VSB_VALUES[piece.device])):
+            lines.append(f"point d{dindex}b{bindex}")
+            for lindex in range(len(piece.lengths_um)):
+                for index in range(tables.VGS_POINTS):
+                    instance = f"xl{lindex}g{index}"
+                    current = 1e-9 * math.exp(index / 5)
+                    gm = current * max(25 - index / 3, 2.5)
+                    for name, value in (("id", current), ("gm", gm), ("gmbs", gm / 4), ("gds", gm / 50),
+                                        ("vdsat", 0.1), ("vth", 0.5)):
+                        lines.append(f"{spice.device_param(instance, piece.device, name)} = {value:e}")
+                    lines.append(f"imag(v{instance}#branch) = {-2 * math.pi * tables.CGG_HZ * 1e-14:e}")
+                    lines.append(f"onoise.m.{instance}.m{spice.MODEL_NAMES[piece.device]} = 1e-12")
+    text = "\n".join(lines) + "\n"
+    if drop:
+        text = "\n".join(line for line in text.splitlines() if not line.startswith(drop)) + "\n"
+    if garble:
+        text = text.replace(f"{garble} = ", f"{garble} = nan-ish ", 1)
+    return text
+
+
+PIECE = Slice("pfet_01v8_lvt", "tt", 27, (2.0,))
+
+
+def test_parse_reads_every_curve():
+    rows = tables.parse(PIECE, fake_output(PIECE))
+    say(f"{len(rows)} rows from a made-up output")
+    assert {row["vds"] for row in rows} == set(tables.VDS_VALUES)
+    assert all(row["sid_w"] == pytest.approx(1e-24 / tables.WIDTH_UM) for row in rows)
+
+
+def test_parse_fails_on_a_missing_value():
+    missing = spice.device_param("xl0g40", PIECE.device, "gds")
+    say(f"output without {missing} refused")
+    with pytest.raises(TableError, match="no value"):
+        tables.parse(PIECE, fake_output(PIECE, drop=missing))
+
+
+def test_parse_fails_on_a_missing_noise_value():
+    say("output without the noise of xl0g3 refused")
+    with pytest.raises(TableError, match="noise"):
+        tables.parse(PIECE, fake_output(PIECE, drop="onoise.m.xl0g3."))
+
+
+def test_parse_fails_on_a_missing_gate_capacitance():
+    say("output without the Cgg of xl0g50 refused")
+    with pytest.raises(TableError, match="gate capacitance"):
+        tables.parse(PIECE, fake_output(PIECE, drop="imag(vxl0g50#branch)"))
+
+
+def test_parse_fails_on_a_missing_operating_point():
+    say("output without point d2b0 refused")
+    text = fake_output(PIECE).replace("point d2b0", "point dXb0")
+    with pytest.raises(TableError, match="d2b0"):
+        tables.parse(PIECE, text)
+
+
+def test_parse_fails_on_a_garbled_value():
+    say("a garbled value refused")
+    with pytest.raises(spice.SpiceError):
+        spice.values("@m.xl0g1.msky130_fd_pr__pfet_01v8_lvt[gm] = 1.2e-0x4\n")
+
+
+def test_slice_refuses_a_wrong_length_and_device():
+    say("L = 0.15 um of pfet_01v8_lvt and device nokit_fet refused")
+    with pytest.raises(TableError, match="l_um"):
+        tables.deck(Slice("pfet_01v8_lvt", "tt", 27, (0.15,)))
+    with pytest.raises(TableError, match="device"):
+        tables.deck(Slice("nokit_fet", "tt", 27, (1.0,)))
+
+
+# Regenerated slice
+def test_regenerated_slice_matches_the_committed_table(tmp_path):
+    piece = Slice("nfet_01v8", "tt", 27, (2.0,))
+    say("regenerating nfet_01v8 tt 27 C at L = 2 um (1 ngspice run)")
+    written = tables.build([piece], tmp_path / "data", tmp_path / "runs", workers=1)
+    fresh = tables.read_table(written[0])
+    committed = [row for row in tables.read_table(tables.DATA / f"{piece.name}.csv") if row["l_um"] == 2.0]
+    say(f"{len(fresh)} rows regenerated, {len(committed)} committed at L = 2 um")
+    assert tables.compare(committed, fresh, SLICE_TOLERANCE) == []
+    assert tables.compare(fresh, committed, SLICE_TOLERANCE) == []
+
+
+def test_compare_finds_a_changed_figure_and_a_missing_row():
+    rows = tables.read_table(CASES / "tables_two_lengths.csv")
+    changed = [dict(row) for row in rows]
+    changed[1]["gds_id"] *= 1 + 2 * SLICE_TOLERANCE
+    say("a 0.04 % change in gds/ID and a dropped row are found")
+    assert len(tables.compare(rows, changed, SLICE_TOLERANCE)) == 1
+    assert len(tables.compare(changed, rows, SLICE_TOLERANCE)) == 1
+    assert tables.compare(rows[1:], rows, SLICE_TOLERANCE) == [f"no reference row at {dict(l_um=1.0, vds=0.5, vsb=0.0, vgs=0.4)}"]

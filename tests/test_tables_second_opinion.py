@@ -1,0 +1,366 @@
+# gm/ID table second opinions
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from davga_sizer import spice, tables
+
+# Tolerances
+# The 20 um direct device lies in another W bin of the kit than the 5 um table device, and a factor of 2 is still 50 % away
+FIGURE_TOLERANCE = 0.10
+# Flicker noise is binned in W as well, so the noise density gets twice the room of the other figures
+NOISE_TOLERANCE = 0.20
+# A factor of 2 in ID/W moves VGS by ln 2 / (gm/ID), which is 58 mV at gm/ID = 12 1/V
+VGS_TOLERANCE_V = 0.025
+# gmb/ID off by 2x moves the follower gain by about 0.15 and a wrong sign by about 0.4
+GAIN_TOLERANCE = 0.01
+
+CORNER = "tt"
+TEMPERATURE = 27
+SUPPLY_V = 1.8
+AC_HZ = 1e6
+LOOP_GAIN = 1e5
+# Feeds the drain at DC and is 630 Mohm at 100 kHz, far above the device output resistance
+FEED_HENRY = 1e3
+
+POINTS = {
+    "nfet_01v8": dict(l_um=1.0, vds=0.5, vsb=0.3, gm_id=12.0),
+    "pfet_01v8": dict(l_um=1.0, vds=0.5, vsb=0.0, gm_id=12.0),
+    "pfet_01v8_lvt": dict(l_um=1.0, vds=0.5, vsb=0.0, gm_id=12.0),
+}
+SHORT_POINT = dict(l_um=0.15, vds=0.5, vsb=0.3, gm_id=12.0)
+
+# Direct device sizes as (W um, nf): another W bin, and the table's own finger width in two fingers
+SIZES = ((20.0, 1), (10.0, 2))
+
+# Source follower
+FOLLOWER_WIDTH_UM = 20.0
+FOLLOWER_LENGTH_UM = 2.0
+FOLLOWER_GATE_V = 1.4
+FOLLOWER_CURRENT_A = 100e-6
+FOLLOWER_CORNERS = (("tt", 27), ("ss", 125))
+
+# Figures compared with the direct device, as (table column, label, unit, tolerance)
+FIGURES = {
+    "vgs": ("vgs", "VGS at the table ID/W", "V", VGS_TOLERANCE_V),
+    "gm_id": ("gm_id", "gm/ID", "1/V", FIGURE_TOLERANCE),
+    "gds_id": ("gds_id", "gds/ID", "1/V", FIGURE_TOLERANCE),
+    "ft_hz": ("ft_hz", "fT, gm/(2 pi Cgg) with Cgg from the gate current", "Hz", FIGURE_TOLERANCE),
+    "ft_ac": ("ft_hz", "fT, AC current gain", "Hz", FIGURE_TOLERANCE),
+    "cgg_w": ("cgg_w", "Cgg/W from the gate current", "F/um", FIGURE_TOLERANCE),
+    "vth": ("vth", "VTH", "V", FIGURE_TOLERANCE),
+    "vdsat": ("vdsat", "VDSAT", "V", FIGURE_TOLERANCE),
+    "sid_w": ("sid_w", "SID/W at 100 kHz", "A^2/Hz/um", NOISE_TOLERANCE),
+}
+
+
+def say(message: str) -> None:
+    print(f"second opinion: {message}", flush=True)
+
+
+def need(found: dict[str, float], name: str) -> float:
+    if name.lower() not in found:
+        raise AssertionError(f"ngspice printed no value for {name}")
+    return found[name.lower()]
+
+
+def describe(point: dict[str, float]) -> str:
+    return (f"L {point['l_um']:g} um, VDS {point['vds']:g} V, VSB {point['vsb']:g} V, "
+            f"gm/ID {point['gm_id']:g} 1/V")
+
+
+def report_row(device: str, corner: str, point: str, figure: str, table: float, direct: float,
+               unit: str, tolerance: str, verdict: str) -> None:
+    difference = f"{100 * (table / direct - 1):+.2f} %"
+    if unit == "V" and tolerance.endswith("mV"):
+        difference += f" ({(table - direct) * 1e3:+.1f} mV)"
+    say(f"row | {device} | {corner} | {point} | {figure} | {table:.4g} {unit} | {direct:.4g} {unit} | "
+        f"{difference} | {tolerance} | {verdict}")
+
+
+# Direct device
+
+@dataclass(frozen=True)
+class Direct:
+    vgs: float
+    gm_id: float
+    gds_id: float
+    ft_hz: float
+    ft_ac: float
+    cgg_w: float
+    vth: float
+    vdsat: float
+    sid_w: float
+
+
+def terminals(device: str, point: dict[str, float]) -> tuple[float, float, float, float]:
+    """Source, body and drain voltages and the sign of the gate drive."""
+    if device.startswith("pfet"):
+        return SUPPLY_V, SUPPLY_V, SUPPLY_V - point["vds"], -1.0
+    return point["vsb"], 0.0, point["vsb"] + point["vds"], 1.0
+
+
+def bias_deck(device: str, point: dict[str, float], width_um: float, fingers: int, current: float) -> str:
+    source, body, drain, sign = terminals(device, point)
+    feed = f"idrain 0 d {current:.6e}" if sign > 0 else f"idrain d 0 {current:.6e}"
+    return "\n".join([
+        f"* bias of {device} W {width_um:g} um nf {fingers} at {current:.4g} A",
+        spice.library_line(CORNER),
+        f".temp {TEMPERATURE}",
+        ".option seed=1",
+        f"vs s 0 {source:.4f}",
+        f"vb b 0 {body:.4f}",
+        f"vref ref 0 {drain:.4f}",
+        feed,
+        f"eloop g 0 d ref {LOOP_GAIN:g}",
+        f"x1 d g s b {spice.MODEL_NAMES[device]} w={width_um:g} l={point['l_um']:g} nf={fingers}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"print v(g) v(d) {spice.device_param('x1', device, 'id')}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def figures_deck(device: str, point: dict[str, float], width_um: float, fingers: int, vgs: float) -> str:
+    """x1 has its drain fed through a large inductor for the noise, x2 its drain on a source for fT."""
+    source, body, drain, sign = terminals(device, point)
+    model = spice.MODEL_NAMES[device]
+    size = f"w={width_um:g} l={point['l_um']:g} nf={fingers}"
+    gate = source + sign * vgs
+    names = " ".join(spice.device_param("x1", device, name)
+                     for name in ("id", "gm", "gds", "vth", "vdsat"))
+    return "\n".join([
+        f"* figures of {device} W {width_um:g} um nf {fingers} at VGS {vgs:.4f} V",
+        spice.library_line(CORNER),
+        f".temp {TEMPERATURE}",
+        ".option seed=1",
+        f"vs s 0 {source:.4f}",
+        f"vb b 0 {body:.4f}",
+        f"vd feed 0 {drain:.4f}",
+        f"lfeed feed d {FEED_HENRY:g}",
+        f"vg g 0 dc {gate:.6f} ac 1",
+        f"x1 d g s b {model} {size}",
+        f"vdshort dshort 0 {drain:.4f}",
+        f"vgshort gshort 0 dc {gate:.6f} ac 1",
+        f"x2 dshort gshort s b {model} {size}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"print v(d) {names}",
+        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+        "print mag(i(vdshort)) mag(i(vgshort)) imag(i(vgshort))",
+        f"noise v(d) vg dec 1 {tables.NOISE_HZ:g} {tables.NOISE_HZ:g}",
+        "print inoise_spectrum onoise_spectrum",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def measure(folder: Path, device: str, point: dict[str, float], width_um: float, fingers: int) -> Direct:
+    table = tables.lookup(device, CORNER, TEMPERATURE, **point)
+    current = table.id_w * width_um
+    label = f"{device}_w{width_um:g}_nf{fingers}_l{point['l_um']:g}"
+    source, _, drain, sign = terminals(device, point)
+
+    # Find the gate voltage that carries the table ID/W
+    say(f"{device} W {width_um:g} um nf {fingers}: forcing {current:.4g} A at {describe(point)}")
+    found = spice.values(spice.run(spice.Job(f"bias_{label}", folder / f"bias_{label}",
+                                             bias_deck(device, point, width_um, fingers, current))))
+    vgs = sign * (need(found, "v(g)") - source)
+    assert abs(need(found, "v(d)") - drain) < 1e-3, "the bias loop did not hold VDS"
+    assert abs(need(found, spice.device_param("x1", device, "id"))) == pytest.approx(current, rel=1e-3)
+    say(f"{device} W {width_um:g} um nf {fingers}: VGS {vgs:.4f} V, table {table.vgs:.4f} V")
+
+    # Read the operating point, the current gain and the noise at that gate voltage
+    found = spice.values(spice.run(spice.Job(f"figures_{label}", folder / f"figures_{label}",
+                                             figures_deck(device, point, width_um, fingers, vgs))))
+
+    def get(name: str) -> float:
+        return need(found, spice.device_param("x1", device, name))
+
+    assert abs(need(found, "v(d)") - drain) < 1e-6, "the feed inductor did not hold VDS"
+    drain_current = abs(get("id"))
+    assert drain_current == pytest.approx(current, rel=2e-3), "the figures run left the forced current"
+    gm = get("gm")
+    cgg = abs(need(found, "imag(i(vgshort))")) / (2 * math.pi * AC_HZ)
+    short_gain = need(found, "mag(i(vdshort))") / need(found, "mag(i(vgshort))")
+
+    # Refer the gate-referred noise to the drain and take it per um
+    gate_noise = need(found, "inoise_spectrum")
+    assert need(found, "onoise_spectrum") > 0
+    return Direct(
+        vgs=vgs,
+        gm_id=gm / drain_current,
+        gds_id=get("gds") / drain_current,
+        ft_hz=gm / (2 * math.pi * cgg),
+        ft_ac=AC_HZ * short_gain,
+        cgg_w=cgg / width_um,
+        vth=abs(get("vth")),
+        vdsat=abs(get("vdsat")),
+        sid_w=(gate_noise * gm) ** 2 / width_um,
+    )
+
+
+@pytest.fixture(scope="module")
+def direct(tmp_path_factory):
+    found: dict[tuple, Direct] = {}
+
+    def get(device: str, point: dict[str, float], width_um: float, fingers: int) -> Direct:
+        key = (device, tuple(point.items()), width_um, fingers)
+        if key not in found:
+            folder = tmp_path_factory.mktemp("second_opinion")
+            found[key] = measure(folder, device, point, width_um, fingers)
+        return found[key]
+
+    return get
+
+
+def compare(device: str, point: dict[str, float], width_um: float, fingers: int, figure: str,
+            measured: Direct) -> None:
+    table = tables.lookup(device, CORNER, TEMPERATURE, **point)
+    column, label, unit, tolerance = FIGURES[figure]
+    expected = getattr(table, column)
+    got = getattr(measured, figure)
+    if figure == "vgs":
+        def within(value: float) -> bool:
+            return abs(value - got) <= tolerance
+
+        step = math.log(2) / point["gm_id"]
+        wrong = (expected + step, expected - step)
+        allowed = f"{tolerance * 1e3:g} mV"
+    else:
+        def within(value: float) -> bool:
+            return abs(value / got - 1) <= tolerance
+
+        wrong = (2 * expected, expected / 2, -expected)
+        allowed = f"{tolerance * 100:g} %"
+    inside = within(expected)
+    where = f"{describe(point)}, W {width_um:g} um nf {fingers}"
+    report_row(device, f"{CORNER} {TEMPERATURE} C", where, label, expected, got, unit, allowed,
+               "pass" if inside else "miss")
+    assert inside, f"{label}: table {expected:.4g}, direct {got:.4g} {unit}, tolerance {allowed}"
+
+    # Check that a factor of 2 or a swapped sign would have missed
+    assert not any(within(value) for value in wrong), f"{label}: the tolerance {allowed} is too wide"
+
+
+# Table points against a direct device of another width
+
+# The 20 um pfet_01v8_lvt sits in a W bin whose VTH is 27 mV above that of the 5 um bin
+KNOWN_MISSES = {
+    ("pfet_01v8_lvt", 20.0, "gds_id"): "miss: gds/ID 0.2340 in the table against 0.2074 1/V at W 20 um (+12.8 %)",
+}
+
+
+def direct_cases():
+    for device in POINTS:
+        for width_um, fingers in SIZES:
+            for figure in FIGURES:
+                reason = KNOWN_MISSES.get((device, width_um, figure))
+                marks = [pytest.mark.xfail(strict=True, reason=reason)] if reason else []
+                yield pytest.param(device, width_um, fingers, figure, marks=marks,
+                                   id=f"{device}-w{width_um:g}nf{fingers}-{figure}")
+
+
+@pytest.mark.parametrize("device, width_um, fingers, figure", list(direct_cases()))
+def test_table_figure_against_a_direct_device(direct, device, width_um, fingers, figure):
+    point = POINTS[device]
+    compare(device, point, width_um, fingers, figure, direct(device, point, width_um, fingers))
+
+
+def test_short_device_ft_against_the_current_gain(direct):
+    compare("nfet_01v8", SHORT_POINT, 20.0, 1, "ft_ac", direct("nfet_01v8", SHORT_POINT, 20.0, 1))
+
+
+# gmb/ID against a source follower
+
+def follower_deck(corner: str, temperature: int) -> str:
+    model = spice.MODEL_NAMES["nfet_01v8"]
+    names = " ".join(spice.device_param("x1", "nfet_01v8", name) for name in ("id", "gm", "gmbs", "gds"))
+    return "\n".join([
+        f"* nfet_01v8 source follower {corner} {temperature} C",
+        spice.library_line(corner),
+        f".temp {temperature}",
+        ".option seed=1",
+        f"vg g 0 dc {FOLLOWER_GATE_V:g} ac 1",
+        f"vd d 0 {SUPPLY_V:g}",
+        f"isink s 0 {FOLLOWER_CURRENT_A:g}",
+        f"x1 d g s 0 {model} w={FOLLOWER_WIDTH_UM:g} l={FOLLOWER_LENGTH_UM:g} nf=1",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"print v(s) {names}",
+        f"ac lin 1 {tables.NOISE_HZ:g} {tables.NOISE_HZ:g}",
+        "print real(v(s)) imag(v(s))",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def point_at_current(device: str, corner: str, temperature: int, l_um: float, vds: float, vsb: float,
+                     id_w: float) -> tables.Point:
+    """The table point at a current density, by bisection on gm/ID."""
+    table = tables.load(device, corner, temperature)
+    curves = [curve for key, curve in table.curves.items() if key[0] == l_um]
+    assert curves, f"no table curve at L = {l_um} um"
+    low = max(curve[0]["gm_id"] for curve in curves)
+    high = min(curve[-1]["gm_id"] for curve in curves)
+
+    def density(gm_id: float) -> float:
+        return tables.lookup(device, corner, temperature, l_um, vds, vsb, gm_id).id_w
+
+    assert density(high) <= id_w <= density(low), f"ID/W {id_w:.4g} A/um is outside the table at L = {l_um} um"
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if density(middle) > id_w:
+            low = middle
+        else:
+            high = middle
+    found = tables.lookup(device, corner, temperature, l_um, vds, vsb, 0.5 * (low + high))
+    assert found.id_w == pytest.approx(id_w, rel=1e-6)
+    return found
+
+
+@pytest.mark.parametrize("corner, temperature", FOLLOWER_CORNERS)
+def test_gmb_against_a_source_follower(tmp_path, corner, temperature):
+    say(f"source follower {corner} {temperature} C, W {FOLLOWER_WIDTH_UM:g} um L {FOLLOWER_LENGTH_UM:g} um, "
+        f"gate {FOLLOWER_GATE_V:g} V, {FOLLOWER_CURRENT_A * 1e6:g} uA")
+    output = spice.run(spice.Job(f"follower_{corner}_{temperature}", tmp_path / "follower",
+                                 follower_deck(corner, temperature)))
+    found = spice.values(output)
+    vsb = need(found, "v(s)")
+    vds = SUPPLY_V - vsb
+    current = abs(need(found, spice.device_param("x1", "nfet_01v8", "id")))
+    assert current == pytest.approx(FOLLOWER_CURRENT_A, rel=1e-3)
+    gain = need(found, "real(v(s))")
+    assert abs(need(found, "imag(v(s))")) < 1e-3 * gain
+    say(f"VSB {vsb:.4f} V, VDS {vds:.4f} V, gain {gain:.5f} at {tables.NOISE_HZ / 1e3:g} kHz")
+
+    # Look the device up at the follower's own bias
+    table = point_at_current("nfet_01v8", corner, temperature, FOLLOWER_LENGTH_UM, vds, vsb,
+                             FOLLOWER_CURRENT_A / FOLLOWER_WIDTH_UM)
+    expected = table.gm_id / (table.gm_id + table.gmb_id + table.gds_id)
+    for name, value in (("gm_id", table.gm_id), ("gmb_id", table.gmb_id), ("gds_id", table.gds_id)):
+        op_name = "gmbs" if name == "gmb_id" else name.removesuffix("_id")
+        op_value = need(found, spice.device_param("x1", "nfet_01v8", op_name)) / current
+        say(f"{name}: table {value:.4g}, follower op {op_value:.4g} 1/V")
+
+    inside = abs(expected / gain - 1) <= GAIN_TOLERANCE
+    wrong = [table.gm_id / (table.gm_id + scale * table.gmb_id + table.gds_id) for scale in (2, 0.5, -1)]
+    where = (f"L {FOLLOWER_LENGTH_UM:g} um, VDS {vds:.3f} V, VSB {vsb:.3f} V, "
+             f"ID/W {FOLLOWER_CURRENT_A / FOLLOWER_WIDTH_UM * 1e6:g} uA/um, W {FOLLOWER_WIDTH_UM:g} um nf 1")
+    report_row("nfet_01v8", f"{corner} {temperature} C", where, "follower gain gm/(gm+gmb+gds)",
+               expected, gain, "V/V", f"{GAIN_TOLERANCE * 100:g} %", "pass" if inside else "miss")
+    assert inside, f"follower gain: table {expected:.5f}, AC {gain:.5f}"
+
+    # Check that gmb/ID off by 2x or with a swapped sign would have missed
+    say("gain with gmb/ID doubled, halved, negated: " + ", ".join(f"{value:.4f}" for value in wrong))
+    assert all(abs(value / gain - 1) > GAIN_TOLERANCE for value in wrong)
