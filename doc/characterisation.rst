@@ -116,6 +116,11 @@ processor time. A single nfet_01v8 run took 35 s alone on one core, and two
 pfet runs side by side took 15 s. Run ``make tables`` after the kit changes, and ``make figures`` to redraw
 the figures below.
 
+``make test`` regenerates one slice in a single ngspice run (nfet_01v8, tt,
+27 °C, L = 2 µm) and compares every row and figure with the committed file
+within 0.02 %. Both come from the same deck, so only the five significant
+digits of the CSV separate them.
+
 Lookup
 ~~~~~~
 
@@ -174,7 +179,8 @@ listed in ``data/pelgrom_samples.csv``). Two runs gave identical files.
 
 Each FET is run at six sizes from 0.5 µm² to 100 µm² (W/L = 1/0.5, 2/0.75,
 2.5/2, 5/3, 8/5 and 10/10 µm), and res_high_po at five sizes from 0.69 µm² to
-46 µm² plus the ladder unit. The fit is σ = A/√(W·L) by least squares on the
+46 µm² (W/L = 0.69/1, 0.69/4, 1.41/3, 2.85/4 and 5.73/8 µm) plus the ladder
+unit. The fit is σ = A/√(W·L) by least squares on the
 relative deviations, and the residual is the rms relative deviation of the
 sizes from the fitted line.
 
@@ -225,7 +231,7 @@ The res_high_po coefficient is larger than the kit's body constant because
 every size carries a share of the head resistance, whose mismatch scales with
 1/√W alone. The R2 ladder unit candidate is W/L = 5.73/0.5 µm, 101.08 Ω
 nominal at tt and 27 °C, with σ(ΔR/R) = 1.67 % for one unit (2.36 % for a pair).
-The fit predicts 1.67 % at that size. Magic's device generator for the kit sets
+The unit is one of the six sizes of the res_high_po fit, and the fitted line gives the same 1.67 % at its size. Magic's device generator for the kit sets
 a least res_high_po length of 0.5 µm, so 100 Ω exactly (L = 0.48 µm) is not
 used.
 
