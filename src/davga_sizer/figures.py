@@ -12,7 +12,8 @@ FIGURE_L_UM = 1.0
 FIGURE_VDS = 0.5
 
 
-def _pyplot():
+def matplotlib_pyplot():
+    """matplotlib's pyplot on the file-only Agg backend, imported only when a figure is drawn."""
     import matplotlib
 
     matplotlib.use("Agg")
@@ -23,7 +24,7 @@ def _pyplot():
 
 def table_figure(device: str, out: Path, data: Path = tables.DATA) -> Path:
     """ID/W and fT against gm/ID at every corner and temperature, at L = 1 um and VDS = 0.5 V."""
-    pyplot = _pyplot()
+    pyplot = matplotlib_pyplot()
     figure, (current_axis, speed_axis) = pyplot.subplots(1, 2, figsize=(9, 3.6), constrained_layout=True)
     for corner in tables.CORNERS:
         for temperature in tables.TEMPERATURES:

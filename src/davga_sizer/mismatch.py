@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Iterable
 
-from davga_sizer import kit, spice
+from davga_sizer import figures, kit, spice
 from davga_sizer.spice import Job, SpiceError
 
 KIT = "sky130A"
@@ -605,10 +605,7 @@ def load_pelgrom(path: str | Path) -> dict[str, Pelgrom]:
 
 # Figure
 def plot_pelgrom(path: Path, result: Measurement) -> None:
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
+    pyplot = figures.matplotlib_pyplot()
     figure, (fets, resistors) = pyplot.subplots(1, 2, figsize=(10, 4.2), constrained_layout=True)
 
     # dVTH of the FETs
@@ -620,11 +617,8 @@ def plot_pelgrom(path: Path, result: Measurement) -> None:
         end = 1.05 * max(inverse_roots)
         fets.plot([0, end], [0, fit.coefficient * end], "-", color=colour,
                   label=f"{device}: {fit.coefficient:.2f} mV·µm (rms dev. {100 * fit.residual:.0f} %)")
-    fets.set_xlabel("1 / sqrt(W·L)  (1/µm)")
     fets.set_ylabel("σ(ΔVTH) of one device  (mV)")
     fets.set_title(f"FET threshold, {result.samples} samples a size")
-    fets.legend(fontsize=8)
-    fets.grid(alpha=0.3)
 
     # dR/R of res_high_po
     fit = result.fits[RESISTOR]
@@ -639,13 +633,13 @@ def plot_pelgrom(path: Path, result: Measurement) -> None:
     end = 1.05 * max(inverse_roots + [1 / math.sqrt(unit.size.area)])
     resistors.plot([0, end], [0, fit.coefficient * end], "-", color="tab:purple",
                    label=f"fit {fit.coefficient:.2f} %·µm (rms dev. {100 * fit.residual:.0f} %)")
-    resistors.set_xlabel("1 / sqrt(W·L)  (1/µm)")
     resistors.set_ylabel("σ(ΔR/R) of one resistor  (%)")
     resistors.set_title(f"{RESISTOR}, {result.samples} samples a size")
-    resistors.legend(fontsize=8)
-    resistors.grid(alpha=0.3)
 
     for axes in (fets, resistors):
+        axes.set_xlabel("1 / sqrt(W·L)  (1/µm)")
+        axes.legend(fontsize=8)
+        axes.grid(alpha=0.3)
         axes.set_xlim(left=0)
         axes.set_ylim(bottom=0)
     path.parent.mkdir(parents=True, exist_ok=True)
