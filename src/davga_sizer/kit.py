@@ -29,6 +29,8 @@ _DEVICES = {
     "pfet_01v8_lvt": DeviceLimits("sky130_fd_pr__pfet_01v8_lvt", 0.42, 100.0, 0.35, 20.0),
 }
 
+DEVICE_NAMES = tuple(_DEVICES)
+
 
 def device_limits(device: str) -> DeviceLimits:
     try:

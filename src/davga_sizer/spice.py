@@ -23,12 +23,8 @@ _VALUE = re.compile(r"^(\S+)\s+=\s+(\S+)$")
 _FAILURE = re.compile(r"^\s*error|fatal|not available|aborted|singular matrix|timestep too small",
                       re.IGNORECASE)
 
-# The kit's model families under their instance names inside the kit's subcircuits
-MODEL_NAMES = {
-    "nfet_01v8": "sky130_fd_pr__nfet_01v8",
-    "pfet_01v8": "sky130_fd_pr__pfet_01v8",
-    "pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt",
-}
+# The kit's model families, which are also the instance names inside the kit's subcircuits
+MODEL_NAMES = {device: kit.device_limits(device).model for device in kit.DEVICE_NAMES}
 
 
 class SpiceError(RuntimeError):
