@@ -3,23 +3,46 @@
 PYTHON ?= python3
 BUILD ?= build
 
-DESIGNS = $(wildcard designs/*.toml)
-PAIRS = $(basename $(notdir $(DESIGNS)))
 RUN = PYTHONPATH=src $(PYTHON) -m davga_sizer.cli
-PROBE = vga_pfet_probe
 SOURCES = $(wildcard src/davga_sizer/*.py src/davga_sizer/layout/*.py)
 
-.PHONY: all install views test signoff symmetry tables mismatch figures clean
+# Pair cells, each written to designs/ by davga-sizer record with these sizes
+PAIRS = vga_pair vga_pair_4row vga_pair_wide
+SIZES_vga_pair = --w-um 200 --l-um 2 --fingers 40 --rows 2
+SIZES_vga_pair_4row = --w-um 96 --l-um 1 --fingers 48 --rows 4
+SIZES_vga_pair_wide = --w-um 979.6 --l-um 0.15 --fingers 80 --rows 2
+
+# Device probe cells of fixed sizes
+PROBES = vga_pfet_probe vga_nfet_lmin vga_pfet_lmin vga_pfet_lvt_lmin
+
+.PHONY: all install views records check-records test signoff symmetry tables mismatch figures clean
 
 all: install views
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-views: $(PAIRS:%=$(BUILD)/netlist/%.spice) $(PAIRS:%=$(BUILD)/gds/%.gds) $(BUILD)/gds/$(PROBE).gds
+views: check-records $(PAIRS:%=$(BUILD)/netlist/%.spice) $(PAIRS:%=$(BUILD)/gds/%.gds) $(PROBES:%=$(BUILD)/gds/%.gds)
 
-$(BUILD)/gds/$(PROBE).gds: $(SOURCES)
-	$(RUN) probe --gds $@ --netlist $(BUILD)/netlist/$(PROBE).spice
+# Records
+$(BUILD)/records/%.toml: $(SOURCES) Makefile
+	$(RUN) record $* $(SIZES_$*) -o $@
+
+records: $(PAIRS:%=$(BUILD)/records/%.toml)
+	for cell in $(PAIRS); do cp $(BUILD)/records/$$cell.toml designs/$$cell.toml; done
+
+check-records: $(PAIRS:%=$(BUILD)/records/%.toml)
+	@test "$(sort $(notdir $(wildcard designs/*.toml)))" = "$(sort $(PAIRS:%=%.toml))" || \
+		{ echo "designs/ holds other records than $(PAIRS)"; exit 1; }
+	@for cell in $(PAIRS); do \
+		cmp -s designs/$$cell.toml $(BUILD)/records/$$cell.toml || \
+		{ echo "designs/$$cell.toml differs from what davga-sizer record writes; run make records"; exit 1; }; \
+	done
+	@echo "records: designs/ equals what davga-sizer record writes"
+
+# Views
+$(PROBES:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(SOURCES)
+	$(RUN) probe $* --gds $@ --netlist $(BUILD)/netlist/$*.spice
 
 $(BUILD)/netlist/%.spice: designs/%.toml $(SOURCES)
 	$(RUN) netlist $< -o $@
@@ -45,7 +68,7 @@ signoff: views
 
 symmetry: views
 	signoff extract signoff/vga.toml $(PAIRS)
-	for cell in $(PAIRS); do $(RUN) symmetry $(BUILD)/extracted/$$cell.spice || exit 1; done
+	for cell in $(PAIRS); do $(RUN) symmetry $(BUILD)/extracted/$$cell.spice --cell $$cell || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

@@ -15,8 +15,16 @@ def say(message: str) -> None:
     print(f"checks: {message}")
 
 
-def run_case(name: str) -> tuple[bool, list[str]]:
-    return checks.check_symmetry(CASES / name)
+def run_case(name: str, cell: str | None = None) -> tuple[bool, list[str]]:
+    return checks.check_symmetry(CASES / name, cell)
+
+
+def case_couplings(name: str, cell: str | None = None) -> dict[frozenset, float]:
+    return checks.read_couplings((CASES / name).read_text(), cell)
+
+
+def coupling_ff(couplings: dict[frozenset, float], first: str, second: str) -> float:
+    return couplings[frozenset((first, second))] / FEMTO
 
 
 def worst_pct(lines: list[str]) -> float:
@@ -55,6 +63,10 @@ VALUE_CASES = [
     ("1.5fF", 1.5e-15),
     ("10pF", 10e-12),
     ("500aF", 500e-18),
+    ("1mil", 25.4e-6),
+    ("2mil", 50.8e-6),
+    ("1MIL", 25.4e-6),
+    ("0.5Mil", 12.7e-6),
 ]
 
 
@@ -201,6 +213,15 @@ BAD_CASES = [
     ("missing_net.spice", "nets missing from the netlist: sn"),
     ("not_utf8.spice", "cannot read"),
     ("absent.spice", "cannot read"),
+    ("symmetry_continuation_garbled.spice", "lines 9-10: not a SPICE number: '1.1q5f'"),
+    ("symmetry_continuation_no_value.spice", "lines 9-10: capacitor line cut short"),
+    ("symmetry_orphan_continuation.spice", "line 4: continuation with no line before it"),
+    ("symmetry_two_cells.spice", "holds 2 subcircuits .*--cell"),
+    ("symmetry_two_cells_reversed.spice", "holds 2 subcircuits .*--cell"),
+    ("symmetry_unclosed_cell.spice", "line 3: subcircuit vga_pair has no .ends"),
+    ("symmetry_unknown_parameter.spice", "line 3: capacitor parameter 'tc1=0.001' is not read"),
+    ("symmetry_stray_ends.spice", "line 11: .ends with no .subckt open"),
+    ("symmetry_ends_mismatch.spice", "line 10: .ends vga_pair_4row closes subcircuit vga_pair"),
 ]
 
 
@@ -215,6 +236,74 @@ def test_truncated_exponent_refused():
     say("a value cut to 1.2e raises CheckError")
     with pytest.raises(CheckError):
         run_case("truncated_exponent.spice")
+
+
+# Netlist lines, comments and title
+READ_CASES = [
+    ("symmetry_continuation.spice", "11.1 fF on continuation lines adds in past a comment and a blank line",
+     ("dp", "vss"), 31.1e-15),
+    ("symmetry_continuation.spice", "11.1 fF on continuation lines adds in past a comment and a blank line",
+     ("dn", "vss"), 31.1e-15),
+    ("symmetry_continuation.spice", "a value on its own continuation line is read", ("sn", "vss"), 12e-15),
+    ("symmetry_end_of_line_comments.spice", "a value after a ; comment on the line before is read",
+     ("sn", "vss"), 12e-15),
+    ("symmetry_end_of_line_comments.spice", "capacitors behind $ and ; count nothing", ("dp", "vss"), 20e-15),
+    ("symmetry_end_of_line_comments.spice", "capacitors behind $ and ; count nothing", ("dn", "vss"), 20e-15),
+    ("symmetry_title_c.spice", "a title that reads as C1 dp vss 5f is not counted", ("dp", "vss"), 20e-15),
+    ("symmetry_mil.spice", "1mil reads as 25.4u", ("dp", "vss"), 25.4e-6),
+    ("symmetry_mil.spice", "2MIL reads as 50.8u", ("sp", "vss"), 50.8e-6),
+    ("symmetry_multiplier.spice", "10f m=2 reads as 20 fF", ("dp", "vss"), 20e-15),
+    ("symmetry_top_level.spice", "a netlist with no subcircuit reads its top level up to .end",
+     ("dp", "vss"), 20e-15),
+]
+
+
+@pytest.mark.parametrize("case, message, nets, farads", READ_CASES,
+                         ids=[f"{row[0]} {'-'.join(row[2])}" for row in READ_CASES])
+def test_case_read(case, message, nets, farads):
+    say(f"{case}: {message}, so {'-'.join(nets)} is {farads:g} F and the case passes")
+    couplings = case_couplings(case)
+    assert couplings[frozenset(nets)] == pytest.approx(farads, rel=1e-12)
+    passed, lines = run_case(case)
+    assert passed
+    assert lines[-1] == "symmetry_worst_pct = 0.000"
+
+
+# Choice of subcircuit
+TWO_CELLS = ("symmetry_two_cells.spice", "symmetry_two_cells_reversed.spice")
+
+
+CELL_READS = [
+    ("vga_pair", (20.0, 20.0, 8.0), True),
+    ("VGA_PAIR_4ROW", (40.0, 42.0, 16.0), False),
+]
+
+
+@pytest.mark.parametrize("case", TWO_CELLS)
+@pytest.mark.parametrize("cell, expected, passes", CELL_READS, ids=[row[0] for row in CELL_READS])
+def test_named_cell_read(case, cell, expected, passes):
+    say(f"{case}: {cell} reads dp-vss, dn-vss and inp-vss as {expected} fF, without its instances "
+        f"or the top level")
+    couplings = case_couplings(case, cell)
+    assert tuple(coupling_ff(couplings, net, "vss") for net in ("dp", "dn", "inp")) == pytest.approx(expected)
+    passed, lines = run_case(case, cell)
+    assert passed == passes
+    if not passes:
+        assert verdict_line(lines, "dn-vss") == "FAIL dn-vss 42.000 fF against dp-vss 40.000 fF (4.76 %)"
+
+
+def test_only_cell_read():
+    say("a netlist holding only vga_pair_4row reads it when no cell is named")
+    couplings = case_couplings("symmetry_cell_missing.spice")
+    assert coupling_ff(couplings, "dn", "vss") == pytest.approx(42.0)
+
+
+@pytest.mark.parametrize("case, cell", [("symmetry_cell_missing.spice", "vga_pair"),
+                                        ("symmetry_two_cells.spice", "vga_pair_wide")])
+def test_missing_cell_refused(case, cell):
+    say(f"{case}: asking for {cell} raises CheckError")
+    with pytest.raises(CheckError, match=f"no subcircuit {cell} in the netlist"):
+        run_case(case, cell)
 
 
 # Command line
@@ -237,3 +326,14 @@ def test_cli_symmetric_exits_0(capsys):
     out = capsys.readouterr().out
     assert "symmetry_worst_pct = 0.000" in out
     assert "symmetry: PASS" in out
+
+
+@pytest.mark.parametrize("cell, status", [("vga_pair", 0), ("vga_pair_4row", 1), ("vga_pair_wide", 2)])
+def test_cli_cell_option(cell, status, capsys):
+    say(f"symmetry symmetry_two_cells.spice --cell {cell} exits {status}")
+    assert cli.main(["symmetry", str(CASES / "symmetry_two_cells.spice"), "--cell", cell]) == status
+    captured = capsys.readouterr()
+    if status == 2:
+        assert f"no subcircuit {cell}" in captured.err
+    else:
+        assert ("symmetry: PASS" if status == 0 else "symmetry: FAIL") in captured.out

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from davga_sizer import kit, record
+from davga_sizer import cli, kit, record
 from davga_sizer.record import PairDesign, RecordError, VgaDesign
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -45,7 +45,8 @@ LIMIT_CASES = [
     ("l_um under minimum", dict(l_um=0.145), "l_um"),
     ("l_um over maximum", dict(l_um=20.005), "l_um"),
     ("finger width under minimum", dict(w_um=1.66, fingers=4), "w_um"),
-    ("finger width over maximum", dict(w_um=400.02, fingers=4), "w_um"),
+    ("finger width over the kit's maximum", dict(w_um=400.02, fingers=4), "w_um"),
+    ("finger width one step past the tap reach", dict(w_um=49.0, fingers=4), "w_um"),
 ]
 INSIDE_CASES = [
     ("l_um at minimum", dict(l_um=0.15)),
@@ -54,8 +55,8 @@ INSIDE_CASES = [
     ("l_um just under maximum", dict(l_um=19.995)),
     ("finger width at minimum", dict(w_um=1.68, fingers=4)),
     ("finger width just over minimum", dict(w_um=1.70, fingers=4)),
-    ("finger width at maximum", dict(w_um=400.0, fingers=4)),
-    ("finger width just under maximum", dict(w_um=399.98, fingers=4)),
+    ("finger width at the tap reach", dict(w_um=48.98, fingers=4)),
+    ("finger width just under the tap reach", dict(w_um=48.96, fingers=4)),
 ]
 
 
@@ -157,6 +158,19 @@ def test_unknown_device_refused():
     say("an unknown device name is refused as a RecordError naming pair.device")
     with pytest.raises(RecordError, match=r"^pair\.device:"):
         record.from_dict(design_table(device="nofet"))
+
+
+@pytest.mark.parametrize("device", ["pfet_01v8", "pfet_01v8_lvt"])
+def test_pair_of_pmos_refused(device):
+    say(f"a pair of {device} is refused naming pair.device, because the pair cell draws nfet_01v8 only")
+    with pytest.raises(RecordError, match=r"^pair\.device:.*nfet_01v8"):
+        record.from_dict(design_table(device=device))
+
+
+def test_tap_reach_refusal_names_distance():
+    say("a 12.25 um finger is refused with its distance of 15.005 um from a tap contact's centre")
+    message = refused_field(w_um=49.0, fingers=4)
+    assert "15.005 um" in message and "15 um" in message
 
 
 def test_port_type_refused():
@@ -264,3 +278,27 @@ def test_saved_designs_named_after_their_files():
     assert paths
     for path in paths:
         assert record.load(path).name == path.stem, path
+
+
+# Record command
+def test_record_command_writes_default(tmp_path):
+    say("davga-sizer record with the Makefile's sizes writes designs/vga_pair.toml byte for byte")
+    target = tmp_path / "vga_pair.toml"
+    status = cli.main(["record", "vga_pair", "--w-um", "200", "--l-um", "2", "--fingers", "40",
+                       "--rows", "2", "-o", str(target)])
+    assert status == 0
+    assert target.read_bytes() == DEFAULT_DESIGN.read_bytes()
+    assert target.read_text().splitlines()[0] == "# VGA design record, written by davga-sizer record (make records)"
+
+
+@pytest.mark.parametrize("arguments, field_name", [
+    (["--w-um", "200", "--l-um", "0.145", "--fingers", "40", "--rows", "2"], "l_um"),
+    (["--w-um", "49", "--l-um", "2", "--fingers", "4", "--rows", "2"], "w_um"),
+    (["--w-um", "200", "--l-um", "2", "--fingers", "40", "--rows", "3"], "rows"),
+], ids=["short", "wide finger", "odd rows"])
+def test_record_command_refuses(arguments, field_name, tmp_path, capsys):
+    say(f"davga-sizer record {' '.join(arguments)} exits 2 naming {field_name} and writes nothing")
+    target = tmp_path / "out.toml"
+    assert cli.main(["record", "vga_pair", *arguments, "-o", str(target)]) == 2
+    assert f"pair.{field_name}:" in capsys.readouterr().err
+    assert not target.exists()

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from davga_sizer import checks, figures, kit, mismatch, netlist, record, spice, tables
 from davga_sizer.layout.pair import write_pair
-from davga_sizer.layout.probe import build_probe, probe_subckt
+from davga_sizer.layout.probe import PROBES, build_probe, probe_subckt
 from davga_sizer.layout.primitives import LayoutError
 
 
@@ -23,6 +23,18 @@ def cmd_check(args: argparse.Namespace) -> int:
     pair = design.pair
     print(f"{args.design}: {design.name} on {design.kit}, pair W/L = {pair.w_um}/{pair.l_um} um "
           f"in {pair.fingers} fingers of {pair.finger_w_um} um, {pair.rows} rows")
+    return 0
+
+
+def cmd_record(args: argparse.Namespace) -> int:
+    pair = dict(w_um=args.w_um, l_um=args.l_um, fingers=args.fingers, rows=args.rows, dummies=args.dummies,
+                guard_ring=True)
+    design = record.from_dict({"name": args.name, "kit": args.kit, "pair": pair})
+    kit.kit_root(design.kit)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    record.save(design, out)
+    print(f"wrote {out}")
     return 0
 
 
@@ -48,14 +60,15 @@ def cmd_layout(args: argparse.Namespace) -> int:
 def cmd_probe(args: argparse.Namespace) -> int:
     for path in (Path(args.gds), Path(args.netlist)):
         path.parent.mkdir(parents=True, exist_ok=True)
-    build_probe().write(args.gds)
-    Path(args.netlist).write_text(probe_subckt())
+    probe = PROBES[args.cell]
+    build_probe(probe).write(args.gds)
+    Path(args.netlist).write_text(probe_subckt(probe))
     print(f"wrote {args.gds} and {args.netlist}")
     return 0
 
 
 def cmd_symmetry(args: argparse.Namespace) -> int:
-    passed, lines = checks.check_symmetry(args.netlist)
+    passed, lines = checks.check_symmetry(args.netlist, args.cell)
     for line in lines:
         print(line)
     limit = checks.SYMMETRY_TOLERANCE * 100
@@ -84,6 +97,17 @@ def main(argv: list[str] | None = None) -> int:
     check.add_argument("design")
     check.set_defaults(run=cmd_check)
 
+    write = commands.add_parser("record", help="write the design record of an input pair cell")
+    write.add_argument("name")
+    write.add_argument("--w-um", type=float, required=True, help="width of each device")
+    write.add_argument("--l-um", type=float, required=True)
+    write.add_argument("--fingers", type=int, required=True, help="fingers of each device")
+    write.add_argument("--rows", type=int, required=True)
+    write.add_argument("--dummies", type=int, default=1, help="dummy fingers at each row end")
+    write.add_argument("--kit", default="sky130A")
+    write.add_argument("-o", "--out", required=True)
+    write.set_defaults(run=cmd_record)
+
     subckt = commands.add_parser("netlist", help="write the SPICE subcircuit of a design record")
     subckt.add_argument("design")
     subckt.add_argument("-o", "--out", required=True)
@@ -94,13 +118,15 @@ def main(argv: list[str] | None = None) -> int:
     gds.add_argument("-o", "--out", required=True)
     gds.set_defaults(run=cmd_layout)
 
-    probe = commands.add_parser("probe", help="write the PMOS primitive probe cell, GDS and netlist")
+    probe = commands.add_parser("probe", help="write a device probe cell, GDS and netlist")
+    probe.add_argument("cell", choices=list(PROBES))
     probe.add_argument("--gds", required=True)
     probe.add_argument("--netlist", required=True)
     probe.set_defaults(run=cmd_probe)
 
     symmetry = commands.add_parser("symmetry", help="compare the wiring of the pair's two halves in an extracted netlist")
     symmetry.add_argument("netlist")
+    symmetry.add_argument("--cell", metavar="NAME", help="subcircuit to read when the netlist holds several")
     symmetry.set_defaults(run=cmd_symmetry)
 
     sweep = commands.add_parser("tables", help="write the gm/ID tables of the kit's devices")

@@ -30,6 +30,9 @@ def _require(condition: bool, field_name: str, message: str) -> None:
         raise RecordError(f"{field_name}: {message}")
 
 
+PAIR_DEVICE = "nfet_01v8"
+
+
 @dataclass(frozen=True)
 class PairDesign:
     """Input pair MIN+/MIN-, both devices alike."""
@@ -44,6 +47,8 @@ class PairDesign:
 
     def __post_init__(self) -> None:
         _require(isinstance(self.device, str), "device", f"must be a device name, got {self.device!r}")
+        _require(self.device == PAIR_DEVICE, "device",
+                 f"the input pair cell draws {PAIR_DEVICE} in a p+ ring only, got {self.device!r}")
         try:
             limits = kit.device_limits(self.device)
         except kit.KitError as error:
@@ -75,6 +80,14 @@ class PairDesign:
         _require(self.finger_w_um <= limits.w_max_um, "w_um",
                  f"finger width {self.finger_w_um} um is over the kit's maximum of "
                  f"{limits.w_max_um} um for {self.device}")
+
+        # Hold every diffusion of the cell within the kit's latch-up distance of a tap contact
+        from davga_sizer.layout.pair import tap_distance_nm
+        from davga_sizer.layout.rules import TAP_REACH
+        reach = tap_distance_nm(_nm(self.finger_w_um))
+        _require(reach <= TAP_REACH, "w_um",
+                 f"finger width {self.finger_w_um} um puts diffusion {reach / 1000} um from the nearest "
+                 f"tap contact's centre, over the kit's {TAP_REACH / 1000:g} um; use more fingers")
         _require(self.rows >= 2 and self.rows % 2 == 0, "rows",
                  f"common centroid needs an even number of rows, at least 2, got {self.rows}")
         _require(self.fingers % (2 * self.rows) == 0, "fingers",
@@ -194,9 +207,12 @@ def _toml_value(value) -> str:
     raise RecordError(f"cannot write {value!r} to TOML")
 
 
-def dumps(design: VgaDesign) -> str:
+WRITER = "davga-sizer record (make records)"
+
+
+def dumps(design: VgaDesign, writer: str = WRITER) -> str:
     data = to_dict(design)
-    lines = ["# VGA design record, written by davga-sizer"]
+    lines = [f"# VGA design record, written by {writer}"]
     tables = {key: value for key, value in data.items() if isinstance(value, dict)}
     for key, value in data.items():
         if key not in tables:
@@ -209,8 +225,8 @@ def dumps(design: VgaDesign) -> str:
     return "\n".join(lines) + "\n"
 
 
-def save(design: VgaDesign, path: str | Path) -> None:
-    text = dumps(design)
+def save(design: VgaDesign, path: str | Path, writer: str = WRITER) -> None:
+    text = dumps(design, writer)
     if loads(text) != design:
         raise RecordError("the record does not survive its own TOML form")
     Path(path).write_text(text)

@@ -6,8 +6,8 @@ from dataclasses import dataclass, field
 
 from davga_sizer.layout import rules as r
 from davga_sizer.layout.primitives import (
-    BAR_GAP, BAR_HEIGHT, RING_METAL_WIDTH, RING_TAP_WIDTH, SD_WIDTH, TRACK_PITCH, TRACK_WIDTH, Box,
-    Canvas, LayoutError, MosUnit, mos_unit, ring_around, ring_pin, tap_strip, via2, wire_to_tracks,
+    BAR_GAP, BAR_HEIGHT, RING_CLEARANCE, RING_METAL_WIDTH, RING_TAP_WIDTH, SD_WIDTH, TRACK_PITCH, TRACK_WIDTH,
+    Box, Canvas, LayoutError, MosUnit, mos_unit, ring_around, ring_pin, tap_strip, via2, wire_to_tracks,
 )
 from davga_sizer.netlist import HALF_NETS
 from davga_sizer.record import VgaDesign
@@ -18,6 +18,17 @@ GATE_TRACK_OFFSET = 600
 VERTICAL_WIDTH = 500
 VERTICAL_PITCH = 900
 TRACK_END = r.VIA2 // 2 + 150
+
+
+def tap_distance_nm(finger_width_nm: int) -> int:
+    """Farthest distance from a finger's diffusion to the centre of a tap contact across the drain band.
+
+    Each outer row has taps only beyond its drain band, so the far edge of its diffusion sets
+    the reach. Inner rows sit closer to their tap strip, and the ring's sides lie beyond the
+    dummies.
+    """
+    band = DRAIN_TRACK_OFFSET + (len(_track_orders(0)[0]) - 1) * TRACK_PITCH + TRACK_END
+    return finger_width_nm + band + RING_CLEARANCE + r.LICON_TAP_ENCLOSE_ONE + r.LICON // 2
 
 
 @dataclass
@@ -59,6 +70,11 @@ def _track_orders(row: int) -> tuple[list[str], list[str]]:
     return drains, gate_sources
 
 
+def _source_first(flipped: bool, fingers: int) -> bool:
+    # An island with an odd finger count ends in a drain, so the turned one must start with it
+    return not flipped or fingers % 2 == 0
+
+
 def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
     pair = design.pair
     length = round(pair.l_um * 1000)
@@ -86,7 +102,7 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
         slot_x.append(x)
         x += slot_width + SLOT_GAP
     dummy_right_x = x
-    x += dummy_width + SLOT_GAP
+    x += dummy_width + SLOT_GAP + VERTICAL_PITCH - VERTICAL_WIDTH
     for net in reversed(right_nets):
         verticals[net] = x + VERTICAL_WIDTH // 2
         x += VERTICAL_PITCH
@@ -133,7 +149,7 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
         # Draw the slots and wire each to its tracks
         for slot, half in enumerate(pattern):
             unit = mos_unit(canvas, slot_x[slot], diff_bottom, pair.slot_fingers, width, length,
-                            bar_below=not flipped)
+                            bar_below=not flipped, source_first=_source_first(flipped, pair.slot_fingers))
             nets = _half_nets(half)
             for left in unit.gate_lefts:
                 placement.gates[half].append(Box(left, diff_bottom, left + length, diff_top))
@@ -143,7 +159,7 @@ def build_pair(design: VgaDesign) -> tuple[Canvas, Placement]:
         # Draw the dummies, every terminal on the ring
         for dummy_x in (dummy_left_x, dummy_right_x):
             dummy_units.append(mos_unit(canvas, dummy_x, diff_bottom, pair.dummies, width, length,
-                                        bar_below=not flipped))
+                                        bar_below=not flipped, source_first=_source_first(flipped, pair.dummies)))
 
         # Cover the row with n+ implant
         canvas.rect("nsdm", Box(dummy_left_x - r.SDM_ENCLOSE_DIFF, diff_bottom - r.SDM_ENCLOSE_DIFF,

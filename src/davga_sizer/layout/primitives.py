@@ -82,20 +82,25 @@ class Canvas:
         self.layout.write(str(path))
 
 
-def cut_positions(low: int, high: int, size: int, space: int) -> list[int]:
-    """Lower edges of as many cuts as fit between low and high, centred."""
+def cut_positions(low: int, high: int, size: int, space: int, round_up: bool = False) -> list[int]:
+    """Lower edges of as many cuts as fit between low and high, centred.
+
+    Where the centred row falls between grid points it moves down, or up with round_up.
+    """
     room = high - low
     count = (room + space) // (size + space)
     if count < 1:
         return []
     used = count * size + (count - 1) * space
-    start = low + snap((room - used) / 2)
+    offset = -snap(-(room - used) / 2) if round_up else snap((room - used) / 2)
+    start = low + offset
     return [start + index * (size + space) for index in range(count)]
 
 
-def cut_column(canvas: Canvas, layer: str, cx: int, low: int, high: int, size: int, space: int) -> list[Box]:
+def cut_column(canvas: Canvas, layer: str, cx: int, low: int, high: int, size: int, space: int,
+               round_up: bool = False) -> list[Box]:
     boxes = []
-    for y in cut_positions(low, high, size, space):
+    for y in cut_positions(low, high, size, space, round_up):
         boxes.append(canvas.rect(layer, Box(cx - size // 2, y, cx + size // 2, y + size)))
     if not boxes:
         raise LayoutError(f"no {layer} fits between {low} and {high} nm")
@@ -128,36 +133,57 @@ class MosUnit:
     gate_lefts: list[int]
     bar: Box
     gate_contact_y: int
+    gate_contacts: list[int]
+    source_first: bool = True
     strips: list[Box] = field(default_factory=list)
 
     def column_net(self, index: int) -> str:
-        return "s" if index % 2 == 0 else "d"
+        return "s" if (index % 2 == 0) == self.source_first else "d"
+
+
+def gate_contacts_between_strips(length: int) -> bool:
+    """Whether a gate stub fits between the met1 strips of its two neighbouring columns."""
+    return (length + SD_WIDTH) // 2 >= STRIP_WIDTH + r.MET1_SPACE
 
 
 def mos_unit(canvas: Canvas, x0: int, y0: int, fingers: int, width: int, length: int,
-             bar_below: bool = True) -> MosUnit:
-    """Draw diffusion, gates, poly bar and every contact up to met1 over the island."""
+             bar_below: bool = True, source_first: bool = True) -> MosUnit:
+    """Draw diffusion, gates, poly bar and every contact up to met1 over the island.
+
+    Columns alternate source and drain from the left, starting with a source unless
+    source_first is false.
+    """
     if width % r.GRID or length % r.GRID:
         raise LayoutError("finger width and length must lie on the grid")
     if fingers < 1:
         raise LayoutError(f"a MOS unit needs at least one finger, got {fingers}")
+    if length < r.POLY_WIDTH:
+        raise LayoutError(f"L = {length} nm is under the poly width of {r.POLY_WIDTH} nm")
     pitch = length + SD_WIDTH
-    # Gate contacts sit between the source and drain strips, so both fit only above this length
-    if pitch // 2 < STRIP_WIDTH + r.MET1_SPACE:
-        raise LayoutError(f"L = {length} nm leaves no room for a gate contact between the met1 strips")
 
     diff = canvas.rect("diff", Box(x0, y0, x0 + fingers * pitch + SD_WIDTH, y0 + width))
     columns = [x0 + SD_WIDTH // 2 + index * pitch for index in range(fingers + 1)]
     gate_lefts = [x0 + SD_WIDTH + index * pitch for index in range(fingers)]
-    # Contacts sit on the grid point nearest the gate centre, which is off grid for an odd L
-    gates = [left + snap(length / 2) for left in gate_lefts]
+    # Round an odd L's gate centre down to the grid, or up in a unit with its bar above, which is
+    # then the turned image of one with its bar below
+    turned = not bar_below
+    gates = [left + (-snap(-length / 2) if turned else snap(length / 2)) for left in gate_lefts]
+
+    # Contact short gates under the drain columns, whose strips leave on the far side of the island
+    if gate_contacts_between_strips(length):
+        contacts = gates
+    else:
+        contacts = [column for index, column in enumerate(columns) if (index % 2 == 1) == source_first]
+    half = r.LICON // 2
+    bar_left = min(gate_lefts[0], contacts[0] - half - r.LICON_POLY_ENCLOSE)
+    bar_right = max(gate_lefts[-1] + length, contacts[-1] + half + r.LICON_POLY_ENCLOSE)
 
     # Place the poly bar
     if bar_below:
-        bar = Box(gate_lefts[0], y0 - BAR_GAP - BAR_HEIGHT, gate_lefts[-1] + length, y0 - BAR_GAP)
+        bar = Box(bar_left, y0 - BAR_GAP - BAR_HEIGHT, bar_right, y0 - BAR_GAP)
         gate_low, gate_high = bar.y1, diff.y2 + r.POLY_ENDCAP
     else:
-        bar = Box(gate_lefts[0], diff.y2 + BAR_GAP, gate_lefts[-1] + length, diff.y2 + BAR_GAP + BAR_HEIGHT)
+        bar = Box(bar_left, diff.y2 + BAR_GAP, bar_right, diff.y2 + BAR_GAP + BAR_HEIGHT)
         gate_low, gate_high = diff.y1 - r.POLY_ENDCAP, bar.y2
     canvas.rect("poly", bar)
     for left in gate_lefts:
@@ -165,26 +191,27 @@ def mos_unit(canvas: Canvas, x0: int, y0: int, fingers: int, width: int, length:
 
     # Contact the gates through the bar
     contact_y = bar.cy
-    half = r.LICON // 2
-    for gate in gates:
-        canvas.rect("licon", Box(gate - half, contact_y - half, gate + half, contact_y + half))
+    for contact in contacts:
+        canvas.rect("licon", Box(contact - half, contact_y - half, contact + half, contact_y + half))
         mcon_half = r.MCON // 2
-        canvas.rect("mcon", Box(gate - mcon_half, contact_y - mcon_half, gate + mcon_half, contact_y + mcon_half))
+        canvas.rect("mcon", Box(contact - mcon_half, contact_y - mcon_half,
+                                contact + mcon_half, contact_y + mcon_half))
     li_half_height = half + 30
-    canvas.rect("li1", Box(gates[0] - half - r.LI_ENCLOSE_LICON_ONE, contact_y - li_half_height,
-                           gates[-1] + half + r.LI_ENCLOSE_LICON_ONE, contact_y + li_half_height))
+    canvas.rect("li1", Box(contacts[0] - half - r.LI_ENCLOSE_LICON_ONE, contact_y - li_half_height,
+                           contacts[-1] + half + r.LI_ENCLOSE_LICON_ONE, contact_y + li_half_height))
     npc_half = half + r.NPC_ENCLOSE_LICON
-    canvas.rect("npc", Box(gates[0] - npc_half, contact_y - npc_half, gates[-1] + npc_half, contact_y + npc_half))
+    canvas.rect("npc", Box(contacts[0] - npc_half, contact_y - npc_half,
+                           contacts[-1] + npc_half, contact_y + npc_half))
 
     # Contact every source and drain column
     low = y0 + r.LICON_DIFF_ENCLOSE_ONE
     high = y0 + width - r.LICON_DIFF_ENCLOSE_ONE
-    unit = MosUnit(diff, columns, gates, gate_lefts, bar, contact_y)
+    unit = MosUnit(diff, columns, gates, gate_lefts, bar, contact_y, contacts, source_first)
     for column in columns:
-        licons = cut_column(canvas, "licon", column, low, high, r.LICON, r.LICON_SPACE)
+        licons = cut_column(canvas, "licon", column, low, high, r.LICON, r.LICON_SPACE, turned)
         li = canvas.rect("li1", Box(column - half, licons[0].y1 - r.LI_ENCLOSE_LICON_ONE,
                                     column + half, licons[-1].y2 + r.LI_ENCLOSE_LICON_ONE))
-        mcons = cut_column(canvas, "mcon", column, li.y1, li.y2, r.MCON, r.MCON_SPACE)
+        mcons = cut_column(canvas, "mcon", column, li.y1, li.y2, r.MCON, r.MCON_SPACE, turned)
         unit.strips.append(Box(column - STRIP_WIDTH // 2, mcons[0].y1 - r.MET1_ENCLOSE_MCON_ONE,
                                column + STRIP_WIDTH // 2, mcons[-1].y2 + r.MET1_ENCLOSE_MCON_ONE))
     return unit
@@ -198,6 +225,11 @@ STRIP_END = r.VIA // 2 + r.MET1_ENCLOSE_VIA_ONE
 
 def wire_to_tracks(canvas: Canvas, unit: MosUnit, strip_tracks: list[int], gate_track: int) -> None:
     """Run every source/drain strip and gate contact of a unit in met1 to its track's y, with a via1."""
+    # Refuse a strip that would meet the gate stub on its own column
+    gate_side_low = gate_track < unit.diff.y1
+    for strip, track in zip(unit.strips, strip_tracks, strict=True):
+        if strip.cx in unit.gate_contacts and (track < unit.diff.y1) == gate_side_low:
+            raise LayoutError(f"the strip at x = {strip.cx} nm leaves on the side of its own gate contact")
     for strip, track in zip(unit.strips, strip_tracks, strict=True):
         if track > strip.y2:
             canvas.rect("met1", Box(strip.x1, strip.y1, strip.x2, track + STRIP_END))
@@ -206,13 +238,13 @@ def wire_to_tracks(canvas: Canvas, unit: MosUnit, strip_tracks: list[int], gate_
         via1(canvas, strip.cx, track)
     pad_half = r.MCON // 2 + r.MET1_ENCLOSE_MCON_ONE
     half = STRIP_WIDTH // 2
-    for gate in unit.gates:
+    for contact in unit.gate_contacts:
         if gate_track < unit.gate_contact_y:
-            stub = Box(gate - half, gate_track - STRIP_END, gate + half, unit.gate_contact_y + pad_half)
+            stub = Box(contact - half, gate_track - STRIP_END, contact + half, unit.gate_contact_y + pad_half)
         else:
-            stub = Box(gate - half, unit.gate_contact_y - pad_half, gate + half, gate_track + STRIP_END)
+            stub = Box(contact - half, unit.gate_contact_y - pad_half, contact + half, gate_track + STRIP_END)
         canvas.rect("met1", stub)
-        via1(canvas, gate, gate_track)
+        via1(canvas, contact, gate_track)
 
 
 def via1(canvas: Canvas, cx: int, cy: int) -> Box:

@@ -114,7 +114,7 @@ MET3_WIDTH = 300
 MET3_SPACE = 300
 MET3_AREA = 240000
 
-# latch-up: every diffusion lies within this distance of a substrate or well tap
+# latch-up: every diffusion lies within this distance of the centre of a tap contact, in x and in y
 TAP_REACH = 15000
 
 # lvtn

@@ -1,0 +1,18 @@
+* vga_pair wiring, ports, nets and values carried onto continuation lines
+
+.subckt vga_pair inp inn dp dn
++ sp sn vss
+C0 dp vss 20.000f
+C1 dn vss 20.000f
+C2 inp vss 8.000f
+C3 inn vss 8.000f
+C4 sp vss 12.000f
+C5 sn vss 12.000f
+C6 dp vss
+* wrapped by the extractor
++ 11.1f
+C7 dn
++ vss
+
++ 11.1f
+.ends

@@ -1,0 +1,11 @@
+* vga_pair wiring, a second .ends with no subcircuit open
+
+.subckt vga_pair inp inn dp dn sp sn vss
+C0 dp vss 20.000f
+C1 dn vss 20.000f
+C2 inp vss 8.000f
+C3 inn vss 8.000f
+.ends
+C4 sp vss 12.000f
+C5 sn vss 12.000f
+.ends

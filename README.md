@@ -9,7 +9,7 @@ On a fresh machine, run these two commands from the project's root:
     make
     make test
 
-`make` installs the Python dependencies and writes the netlist and layout of the default design to `build/netlist/vga_pair.spice` and `build/gds/vga_pair.gds`, together with the PMOS probe cell `vga_pfet_probe`. `make test` runs the tests.
+`make` installs the Python dependencies, checks that every record in `designs/` equals what `davga-sizer record` writes, and writes the netlist and layout of each pair record (for example `build/netlist/vga_pair.spice` and `build/gds/vga_pair.gds`), together with the device probe cells. `make test` runs the tests.
 
 The project needs these tools on the PATH: ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. The process kit sky130A must lie under `$PDK_ROOT`. Layout is drawn with klayout.db, from the `klayout` Python package, the figures are drawn with matplotlib, and the tests run under pytest.
 
@@ -21,27 +21,28 @@ runs `signoff run signoff/vga.toml`, which checks DRC (the kit's KLayout deck an
 
     make symmetry
 
-extracts the pair and compares the wiring of its two halves (see `doc/pair.rst`). CI runs it after `signoff run`, and the planted fault `pair_rows_not_turned` in `tests/faults/` shows that it catches an unsymmetric layout. That file and `signoff/pending` are locked copies, and the project may only drop or narrow pending rows.
+extracts each pair cell and compares the wiring of its two halves (see `doc/pair.rst`). CI runs it after `signoff run`, and the planted fault `pair_rows_not_turned` in `tests/faults/` shows that it catches an unsymmetric layout. `signoff/vga.limits.toml` and `signoff/pending` are locked copies, and the project may only drop or narrow pending rows.
 
 ## Commands
 
 | Command | Result |
 |---|---|
+| `davga-sizer record NAME --w-um W --l-um L --fingers N --rows R -o FILE` | writes the design record of a pair cell (`make records` writes every one in `designs/`) |
 | `davga-sizer check DESIGN.toml` | reads and validates a design record |
 | `davga-sizer netlist DESIGN.toml -o FILE` | writes the SPICE subcircuit |
 | `davga-sizer layout DESIGN.toml -o FILE` | writes the GDS |
-| `davga-sizer probe --gds FILE --netlist FILE` | writes the PMOS probe cell |
-| `davga-sizer symmetry NETLIST` | compares the twin couplings of the pair's halves in an extracted netlist |
+| `davga-sizer probe CELL --gds FILE --netlist FILE` | writes a device probe cell (`vga_pfet_probe`, `vga_nfet_lmin`, `vga_pfet_lmin` or `vga_pfet_lvt_lmin`) |
+| `davga-sizer symmetry NETLIST [--cell NAME]` | compares the twin couplings of the pair's halves in an extracted netlist |
 | `davga-sizer tables` | sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt in ngspice and writes the gm/ID tables to `data/gmid/` |
 | `davga-sizer mismatch` | fits the Pelgrom coefficients from the kit's mismatch models and writes `data/pelgrom.csv` |
 | `davga-sizer figures` | draws the gm/ID figures of `doc/characterisation.rst` from the tables |
 
 The tables and the Pelgrom fit are committed, so `make` does not rerun them. `make tables`, `make mismatch` and `make figures` regenerate them, and `make test` regenerates one slice of the tables and compares it with the committed file.
 
-A record that breaks a rule (a size under the kit's minimum, a finger count that does not divide the width, an odd common-centroid arrangement, a missing field) is refused with a message that names the field, and nothing is written.
+A record that breaks a rule (a size under the kit's minimum, a finger too wide for the taps to reach, a finger count that does not divide the width, an odd common-centroid arrangement, a missing field) is refused with a message that names the field, and nothing is written.
 
 ## Documents
 
-- `doc/pair.rst`: the input pair cell, its ports, placement and wiring-symmetry check.
+- `doc/pair.rst`: the input pair cell, its placement, gate contacts and tap reach, the wiring-symmetry check, the records and the device probe cells.
 - `doc/characterisation.rst`: the gm/ID tables, the Pelgrom fit and their second opinions.
 - `doc/design_review.rst`: the findings of the plan's design reviews and how each is covered.
