@@ -39,6 +39,18 @@ def device_limits(device: str) -> DeviceLimits:
         raise KitError(f"unknown device {device!r}; known: {', '.join(_DEVICES)}") from None
 
 
+def check_size(device: str, w_um: float, l_um: float) -> None:
+    """Refuse a device name or a drawn size outside the kit's model families, naming the field."""
+    try:
+        limits = device_limits(device)
+    except KitError as error:
+        raise KitError(f"device: {error}") from None
+    if not limits.w_min_um <= w_um <= limits.w_max_um:
+        raise KitError(f"w_um: {device} W = {w_um:g} um lies outside {limits.w_min_um:g} to {limits.w_max_um:g} um")
+    if not limits.l_min_um <= l_um <= limits.l_max_um:
+        raise KitError(f"l_um: {device} L = {l_um:g} um lies outside {limits.l_min_um:g} to {limits.l_max_um:g} um")
+
+
 def kit_root(name: str) -> Path:
     if name not in KITS:
         raise KitError(f"unknown kit {name!r}; known: {', '.join(KITS)}")

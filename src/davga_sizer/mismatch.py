@@ -216,11 +216,10 @@ def fit_pelgrom(areas: Iterable[float], sigmas: Iterable[float]) -> Fit:
 
 # Size rules
 def check_fet_size(device: str, w_um: float, l_um: float) -> None:
-    limits = kit.device_limits(device)
-    if not limits.w_min_um <= w_um <= limits.w_max_um:
-        raise MismatchError(f"{device} W = {w_um:g} um lies outside {limits.w_min_um:g} to {limits.w_max_um:g} um")
-    if not limits.l_min_um <= l_um <= limits.l_max_um:
-        raise MismatchError(f"{device} L = {l_um:g} um lies outside {limits.l_min_um:g} to {limits.l_max_um:g} um")
+    try:
+        kit.check_size(device, w_um, l_um)
+    except kit.KitError as error:
+        raise MismatchError(str(error)) from None
 
 
 def check_resistor_size(w_um: float, l_um: float) -> None:

@@ -26,15 +26,9 @@ class Probe:
 
     def __post_init__(self) -> None:
         try:
-            limits = kit.device_limits(self.device)
+            kit.check_size(self.device, self.width_nm / 1000, self.length_nm / 1000)
         except kit.KitError as error:
-            raise LayoutError(f"device: {error}") from None
-        if self.length_nm < round(limits.l_min_um * 1000):
-            raise LayoutError(f"l_um: {self.length_nm / 1000} um is under the kit's minimum of "
-                              f"{limits.l_min_um} um for {self.device}")
-        if self.width_nm < round(limits.w_min_um * 1000):
-            raise LayoutError(f"w_um: {self.width_nm / 1000} um is under the kit's minimum of "
-                              f"{limits.w_min_um} um for {self.device}")
+            raise LayoutError(str(error)) from None
 
     @property
     def pmos(self) -> bool:
