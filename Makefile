@@ -12,10 +12,15 @@ SIZES_vga_pair = --w-um 200 --l-um 2 --fingers 40 --rows 2
 SIZES_vga_pair_4row = --w-um 96 --l-um 1 --fingers 48 --rows 4
 SIZES_vga_pair_wide = --w-um 979.6 --l-um 0.15 --fingers 80 --rows 2
 
+# The VGA, sized from its specification by davga-sizer size
+BLOCKS = vga
+LIMITS = signoff/vga.limits.toml
+DATA = $(wildcard data/*.csv data/gmid/*.csv)
+
 # Device probe cells of fixed sizes
 PROBES = vga_pfet_probe vga_nfet_lmin vga_pfet_lmin vga_pfet_lvt_lmin
 
-.PHONY: all install views records check-records test signoff symmetry tables mismatch figures clean
+.PHONY: all install views records check-records predict benchmark test signoff symmetry tables passives mismatch figures clean
 
 all: install views
 
@@ -28,17 +33,33 @@ views: check-records $(PAIRS:%=$(BUILD)/netlist/%.spice) $(PAIRS:%=$(BUILD)/gds/
 $(BUILD)/records/%.toml: $(SOURCES) Makefile
 	$(RUN) record $* $(SIZES_$*) -o $@
 
-records: $(PAIRS:%=$(BUILD)/records/%.toml)
-	for cell in $(PAIRS); do cp $(BUILD)/records/$$cell.toml designs/$$cell.toml; done
+$(BUILD)/records/vga.toml: $(LIMITS) $(DATA) $(SOURCES) Makefile
+	$(RUN) size $(LIMITS) -o $@
 
-check-records: $(PAIRS:%=$(BUILD)/records/%.toml)
-	@test "$(sort $(notdir $(wildcard designs/*.toml)))" = "$(sort $(PAIRS:%=%.toml))" || \
-		{ echo "designs/ holds other records than $(PAIRS)"; exit 1; }
-	@for cell in $(PAIRS); do \
+$(BUILD)/doc/sizing.rst: $(BUILD)/records/vga.toml $(LIMITS) $(DATA) $(SOURCES)
+	@mkdir -p $(dir $@)
+	$(RUN) predict $< --limits $(LIMITS) --doc $@
+
+records: $(PAIRS:%=$(BUILD)/records/%.toml) $(BLOCKS:%=$(BUILD)/records/%.toml)
+	for cell in $(PAIRS) $(BLOCKS); do cp $(BUILD)/records/$$cell.toml designs/$$cell.toml; done
+
+predict: $(BUILD)/doc/sizing.rst
+	cp $< doc/sizing.rst
+
+check-records: $(PAIRS:%=$(BUILD)/records/%.toml) $(BLOCKS:%=$(BUILD)/records/%.toml) $(BUILD)/doc/sizing.rst
+	@test "$(sort $(notdir $(wildcard designs/*.toml)))" = "$(sort $(PAIRS:%=%.toml) $(BLOCKS:%=%.toml))" || \
+		{ echo "designs/ holds other records than $(PAIRS) $(BLOCKS)"; exit 1; }
+	@for cell in $(PAIRS) $(BLOCKS); do \
 		cmp -s designs/$$cell.toml $(BUILD)/records/$$cell.toml || \
-		{ echo "designs/$$cell.toml differs from what davga-sizer record writes; run make records"; exit 1; }; \
+		{ echo "designs/$$cell.toml differs from what davga-sizer writes; run make records"; exit 1; }; \
 	done
-	@echo "records: designs/ equals what davga-sizer record writes"
+	@cmp -s doc/sizing.rst $(BUILD)/doc/sizing.rst || \
+		{ echo "doc/sizing.rst differs from what davga-sizer predict writes; run make predict"; exit 1; }
+	@echo "records: designs/ and doc/sizing.rst equal what davga-sizer writes"
+
+# Wall time of size and predict, regenerated on request only
+benchmark:
+	$(RUN) benchmark --limits $(LIMITS)
 
 # Views
 $(PROBES:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(SOURCES)
@@ -56,6 +77,9 @@ test:
 # Characterisation data under data/, regenerated on request only, because the full sweep takes minutes
 tables:
 	$(RUN) tables
+
+passives:
+	$(RUN) passives
 
 mismatch:
 	$(RUN) mismatch --plot doc/figures/pelgrom.png

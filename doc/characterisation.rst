@@ -387,3 +387,362 @@ coefficient therefore overstates the offset of an lvt pair by up to 1.37
 times. A yield estimate built on it errs on the safe side. This miss is listed
 in ``signoff/pending``, and its test is kept as an expected failure that turns
 into a failure if the kit changes.
+
+Passives and the tap switch
+---------------------------
+
+The sizer reads the R2 ladder unit, the sense resistor, the MIM capacitors, the
+on-resistance of the tap switch and the drain junctions of the FETs from
+``data/passives.csv``, made by ``davga-sizer passives`` (``make passives``).
+Every library section of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``
+that the file needs runs at −40 °C, 27 °C and 125 °C, each in one ngspice run
+with one thread and its own folder under ``build/passives/``, 15 runs in all.
+The decks hold no random draws, and two runs gave identical files.
+
+The kit's passive corners are the sections tt (nominal), hh (resistors and
+capacitors high) and ll (both low), which carry typical transistors. The
+transistor corners are the sections tt, ss and ff, which carry nominal
+passives.
+
+.. list-table:: Measurements
+   :header-rows: 1
+
+   * - Kind
+     - Device and size
+     - Sections
+     - Temperatures
+     - Method
+   * - resistance
+     - res_high_po, the ladder unit W/L = 5.73/0.5 µm and the sense segment
+       W/L = 0.35/50 µm
+     - tt, hh, ll
+     - −40, 27, 125 °C
+     - voltage at 100 µA in an operating point
+   * - capacitance
+     - cap_mim_m3_1, 10 × 10 µm and 20 × 20 µm
+     - tt, hh, ll
+     - 27 °C
+     - imaginary part of the current of a 1 V AC source at 1 MHz, C = Im(I)/(2πf)
+   * - ron_w
+     - nfet_01v8, W/L = 5/0.15 µm, nf = 1, VDS = 0
+     - tt, ss, ff
+     - −40, 27, 125 °C
+     - W over the real part of the drain admittance at 1 kHz
+   * - drain_cap_w
+     - nfet_01v8, pfet_01v8 and pfet_01v8_lvt, W/L = 5/0.5 µm, off
+     - tt, ss, ff
+     - 27 °C
+     - imaginary part of the drain current at 1 MHz, divided by W
+
+The switch runs with its drain and source both at VSB above the bulk and its
+gate at VSB + VGS, over VGS = 0.8 V to 1.8 V in steps of 0.1 V and
+VSB = 0.3, 0.45, 0.6 and 0.75 V. The off devices have their gate, source and
+bulk tied together, ad = as = W·0.29 µm and pd = ps = 2·(W + 0.29) µm, and
+their drain reverse biased from the bulk by 0.5 V and 1.0 V.
+
+The MIM runs also take place at −40 °C and 125 °C, and the command refuses to
+write the file if either differs from 27 °C by more than 1 ppm. The kit's
+model has no temperature term, so only the 27 °C rows are kept.
+
+File
+~~~~
+
+``data/passives.csv`` begins with comment lines that name the generating
+command, the kit library and its sections, and the method and unit of each
+kind. One header line and 438 rows follow, one row per value.
+
+.. list-table:: Columns
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - kind
+     - resistance (ohm), capacitance (F), ron_w (ohm·µm) or drain_cap_w (F/µm)
+   * - device
+     - res_high_po, cap_mim_m3_1, nfet_01v8, pfet_01v8 or pfet_01v8_lvt
+   * - section
+     - library section, tt, ss, ff, hh or ll
+   * - temp_c
+     - temperature in °C
+   * - w_um, l_um
+     - drawn width and length in µm
+   * - vgs, vsb
+     - gate-to-source and source-to-bulk voltage of the switch, empty for other kinds
+   * - vdb
+     - reverse drain-to-bulk voltage of an off device as a magnitude, empty for other kinds
+   * - value
+     - the measured value, six significant digits
+   * - unit
+     - the unit of value, fixed by the kind
+
+Results
+~~~~~~~
+
+The figures below are from ``davga-sizer passives --jobs 4`` on this machine,
+which wrote the committed file in 21 s of wall time.
+
+.. list-table:: res_high_po (Ω)
+   :header-rows: 1
+
+   * - Resistor
+     - Section
+     - −40 °C
+     - 27 °C
+     - 125 °C
+   * - unit, 5.73/0.5 µm
+     - tt
+     - 99.87
+     - 101.08
+     - 103.68
+   * - unit, 5.73/0.5 µm
+     - hh
+     - 112.91
+     - 114.28
+     - 117.24
+   * - unit, 5.73/0.5 µm
+     - ll
+     - 86.46
+     - 87.48
+     - 89.70
+   * - sense segment, 0.35/50 µm
+     - tt
+     - 49 285
+     - 50 710
+     - 53 783
+   * - sense segment, 0.35/50 µm
+     - hh
+     - 56 099
+     - 57 722
+     - 61 220
+   * - sense segment, 0.35/50 µm
+     - ll
+     - 42 022
+     - 43 237
+     - 45 856
+
+In the kit's res_high_po model the body has a temperature coefficient and the
+contact heads have none. The head term is one resistance of 345.8 Ω·µm over
+the effective width plus 0.156 µm, which covers both ends. Widths under
+0.69 µm are narrowed by a further 0.0672·(0.69 − W) µm, so the 0.35 µm segment
+is 0.326 µm wide in the model.
+
+.. list-table:: cap_mim_m3_1 at 27 °C
+   :header-rows: 1
+
+   * - Section
+     - Area part (fF/µm²)
+     - Perimeter part (fF/µm)
+   * - tt
+     - 1.9998
+     - 0.1517
+   * - hh
+     - 2.2293
+     - 0.2782
+   * - ll
+     - 1.7800
+     - 0.0491
+
+The two parts are solved from the two squares, C = area·W·L +
+perimeter·2·(W + L). The kit's formula is C = ca·(W + dw)·(L + dw), and its
+small constant term ca·dw² is shared between the two parts. The two-part form
+therefore reproduces both measured sizes exactly, stays within 0.1 % of the
+kit's formula for sides of 5 µm and more, and falls 0.9 % under it at 2 × 2 µm
+in section hh.
+
+.. list-table:: Ron·W of the tap switch at VSB = 0.45 V (Ω·µm)
+   :header-rows: 1
+
+   * - Section
+     - Temperature
+     - VGS = 0.8 V
+     - 1.1 V
+     - 1.4 V
+     - 1.8 V
+   * - tt
+     - −40 °C
+     - 28 159
+     - 1591
+     - 843
+     - 628
+   * - tt
+     - 27 °C
+     - 16 494
+     - 1929
+     - 1095
+     - 808
+   * - tt
+     - 125 °C
+     - 11 167
+     - 2259
+     - 1382
+     - 1032
+   * - ss
+     - −40 °C
+     - 63 792
+     - 2080
+     - 1040
+     - 724
+   * - ss
+     - 27 °C
+     - 27 825
+     - 2298
+     - 1248
+     - 883
+   * - ss
+     - 125 °C
+     - 15 747
+     - 2607
+     - 1536
+     - 1117
+   * - ff
+     - −40 °C
+     - 14 454
+     - 1403
+     - 774
+     - 545
+   * - ff
+     - 27 °C
+     - 10 578
+     - 1563
+     - 907
+     - 732
+   * - ff
+     - 125 °C
+     - 10 082
+     - 2413
+     - 1510
+     - 1154
+
+At −40 °C and 27 °C the sections order as expected at every point, ss above
+tt above ff. At 125 °C they do not. Ron·W of section ff lies above that of tt
+from VGS = 1.0 V up and above that of ss from VGS = 1.7 V up, at every VSB
+(1154 against 1117 Ω·µm at 1.8 V and VSB = 0.45 V). You must therefore take
+the worst case of the switch over all three sections rather than assume ss.
+
+Near the threshold the grid is coarse. From VGS = 0.8 V to 0.9 V, Ron·W falls
+by up to 10.7 times (ss, −40 °C, VSB = 0.75 V), and a linear value between
+those two points overstates it.
+
+The model's own gds leaves out the kit's diffusion sheet resistance, which the
+kit places outside the channel as rsh·nrd and rsh·nrs with nrd = nrs = 0.14/W.
+At tt, 27 °C, VGS = 1.1 V and VSB = 0.45 V, W/gds alone is 1806.7 Ω·µm,
+6.3 % under the tabulated 1928.7 Ω·µm, which is why the table reads the drain
+admittance instead.
+
+.. list-table:: Drain capacitance of an off device per µm of width at 27 °C (fF/µm)
+   :header-rows: 1
+
+   * - Device
+     - Section
+     - VDB = 0.5 V
+     - VDB = 1.0 V
+   * - nfet_01v8
+     - tt
+     - 0.768
+     - 0.689
+   * - nfet_01v8
+     - ss
+     - 0.837
+     - 0.746
+   * - nfet_01v8
+     - ff
+     - 0.692
+     - 0.626
+   * - pfet_01v8
+     - tt
+     - 0.522
+     - 0.457
+   * - pfet_01v8
+     - ss
+     - 0.549
+     - 0.479
+   * - pfet_01v8
+     - ff
+     - 0.493
+     - 0.431
+   * - pfet_01v8_lvt
+     - tt
+     - 0.476
+     - 0.412
+   * - pfet_01v8_lvt
+     - ss
+     - 0.504
+     - 0.436
+   * - pfet_01v8_lvt
+     - ff
+     - 0.445
+     - 0.386
+
+This is the junction and overlap capacitance of an off device with the
+diffusion given above, to be used as an estimate for a drain node.
+
+Lookup
+~~~~~~
+
+``passives.load()`` reads ``data/passives.csv`` once and returns an object
+with the methods below. Every value is interpolated linearly between table
+points.
+
+.. list-table:: Reader
+   :header-rows: 1
+
+   * - Method
+     - Returns
+   * - ``unit_ohm(res_corner, temp_c)``
+     - ladder unit in Ω
+   * - ``sense_segment_ohm(res_corner, temp_c)``
+     - sense segment in Ω
+   * - ``mim_parts(cap_corner)``
+     - area part in F/µm² and perimeter part in F/µm
+   * - ``mim_f(cap_corner, w_um, l_um)``
+     - capacitance of a W × L MIM in F
+   * - ``switch_ron_ohm_um(process, temp_c, vgs, vsb)``
+     - Ron·W of the tap switch in Ω·µm
+   * - ``drain_cap_f_per_um(device, process, vdb)``
+     - drain capacitance per µm of width in F/µm, at 27 °C
+
+``res_corner`` and ``cap_corner`` are typ, high or low, which stand for the
+sections tt, hh and ll. ``process`` is tt, ss or ff. A name outside these, a
+point outside the table on any axis (−40 °C to 125 °C, VGS 0.8 V to 1.8 V,
+VSB 0.3 V to 0.75 V, VDB 0.5 V to 1.0 V) or a MIM side that is not positive is
+refused with a ``PassivesError`` whose message begins with the argument name,
+for example ``temp_c:``. Nothing is extrapolated. A missing file, a wrong
+header, a row with a wrong field count or a field that is not a number is
+refused with the file and line, and so is a file that lacks any of the rows
+listed above.
+
+Checks
+~~~~~~
+
+``tests/test_passives.py`` runs in CI. It regenerates the run of section tt at
+27 °C and compares its 54 values with the committed file within 0.05 %. It
+also checks the committed file against figures from elsewhere, listed below
+from one run of ``python3 -m pytest -s tests/test_passives.py``.
+
+.. list-table:: Committed values against independent figures
+   :header-rows: 1
+
+   * - Value
+     - File
+     - Reference
+     - Tolerance
+   * - ladder unit, tt, 27 °C
+     - 101.078 Ω
+     - 101.08 Ω from the Pelgrom run (``data/pelgrom.csv``)
+     - 0.2 %
+   * - sense segment, tt, 27 °C
+     - 50 710.4 Ω
+     - 50 710.4 Ω by hand from the kit's res_high_po formula
+     - 5 %
+   * - MIM area part, tt
+     - 1.9998 fF/µm²
+     - 2 fF/µm², the kit's nominal sw_cap_mim_ca
+     - 10 %
+   * - Ron·W, tt, 27 °C, VGS = 1.1 V, VSB = 0.45 V
+     - 1928.7 Ω·µm
+     - 1932.4 Ω·µm from a 1 mV DC step across the switch
+     - 1 %
+
+The test further checks that the unit resistor orders high above typ above low
+at every temperature and that Ron·W falls as VGS rises at every section,
+temperature and VSB.

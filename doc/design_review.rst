@@ -4,12 +4,14 @@ Design review findings
 This page is the project's record of the findings of the design review of the
 VGA plan, and of how each one is covered.
 
-Only the input pair cell (vga_pair) is built so far, with its layout, netlist,
-and LVS and DRC through ``signoff``. No test covers any of the nine findings
-yet. The pair's two devices already have the area of at least 400 µm² each
-that finding 4 asks for (W/L = 200/2 µm in ``designs/vga_pair.toml``), but
-their noise has not been simulated. The fixes for findings 1 and 2 depend on the step 1 tables, which are not
-built yet either.
+The input pair cell (vga_pair) is built with its layout, netlist, and LVS and
+DRC through ``signoff``. The gm/ID tables, the Pelgrom fit and the passive data
+of step 1 are built, and the sizer of step 2 sizes the whole block from them
+and predicts its figures (``doc/sizing.rst``). The block's netlist, its
+benches and its layout are not built yet, so no covering test that simulates
+the block has been run. Where a row below names the sizer's prediction, the
+figure is computed from the tables and has not been compared with a
+simulation of the block, apart from the half-circuit comparison of step 2.
 
 Findings
 --------
@@ -36,8 +38,9 @@ that belongs to a later step has not been run.
        that corner). Headroom is held at ss, −40 °C and at ff, 125 °C, and
        the sizer may set the input common mode within 1.1 V to 1.3 V.
      - Headroom rows of the op bench at every corner, and the crossing study
-       (benches). Not run yet. The fix needs the pfet_01v8_lvt tables of
-       step 1 tables, which are not built yet.
+       (benches). Not run yet. The sizer predicts every headroom margin at
+       the three corners and the four crossings from the tables
+       (``doc/sizing.rst``).
    * - 2
      - MIN's body sits on vss, so its source follows the input by only 0.83
        and every setting loses about 1.6 dB. The 24 dB setting gave 21.85 dB
@@ -45,9 +48,10 @@ that belongs to a later step has not been run.
      - high
      - The gain expression carries β. The tables carry gmb/ID over a VSB
        axis, and every tap is corrected for β.
-     - The four gain rows at every corner (benches), and the prediction check
-       on gain (step 2 sizing and prediction). Not run yet. The fix needs the
-       gmb/ID tables of step 1 tables, which are not built yet.
+     - The four gain rows at every corner (benches), not run yet, and the
+       prediction check on gain (step 2), whose half-circuit comparison at
+       ss_hot runs in ``tests/test_half_circuit.py``. The sizer's β uses
+       gmb/ID from the tables at each corner's VSB.
    * - 3
      - The output conductance divides the gain by 1 + gL·R2/(1 + k). At
        ss_hot with gL = 56 µS and R2 = 22 kΩ the 24 dB setting loses 1.6 dB.
@@ -173,3 +177,74 @@ gain setting and print the worst sample as psrr_1m_db. The rule stands in the pe
 brief:bench:psrr. Note that the psrr row
 of the locked specification is a stretch row, so it is printed and gates
 nothing.
+
+Third review
+------------
+
+A third review read the plan and the next three pieces of work against the
+specification, by reading and hand calculation only, and raised five findings.
+The rows below say how each is covered now that the sizer exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 12
+     - A tap holds a whole number of units. Half a unit of about 100 Ω is
+       0.18 dB at 6 dB with R1h = 1 kΩ and 0.35 dB with R1h = 0.5 kΩ, which
+       with the other budget terms passes the ±0.5 dB limit.
+     - high
+     - Rounding is a budget term of 0.05 dB, and the ladder offers half and
+       quarter units made of two or four units in parallel.
+     - ``tests/test_sizing.py::test_committed_taps_round_within_budget``
+       checks every tap of ``designs/vga.toml`` against the best fractional
+       tap at every corner and crossing (largest extra error 0.021 dB, at
+       12 dB, in ``doc/sizing.rst`` from ``make predict``). The four gain rows
+       on the block are not run yet.
+   * - 13
+     - A sizer that exits non-zero and writes nothing on any missed margin
+       stops ``make``, so a row out of reach can never be built and listed.
+     - high
+     - The sizer always writes its best record with a shortfall table. Only
+       ``--strict``, which ``make`` does not use, refuses.
+     - ``tests/test_sizing.py::test_impossible_noise_names_its_row`` and
+       ``test_strict_writes_nothing_on_a_missed_limit``, on a limits copy
+       with noise at 1 nV/√Hz. ``make`` writes ``designs/vga.toml`` with its
+       shortfall table in the record's header.
+   * - 14
+     - The compensation capacitor's lower bound lies at ff_cold and its upper
+       bound at ss_hot, so a capacitor chosen at one corner can fail the
+       other.
+     - medium
+     - The sizer takes the lower bound from the margins at ff_cold and the
+       upper bound from the 24 dB bandwidth at ss_hot, and falls back to a
+       constant-gm bias where the window is empty. The common-mode capacitor
+       is bounded the same way.
+     - ``davga-sizer predict`` prints both windows (``doc/sizing.rst``).
+       ``tests/test_sizing.py::test_crossed_window_is_reported_empty`` and
+       ``test_empty_window_switches_to_constant_gm``. The pm_main, pm_boost
+       and pm_cm rows on the block are not run yet.
+   * - 15
+     - An op post script that fails on a 99 mV margin hides the figure that
+       the pending list must quote, and a script keyed on the corner's name
+       has no entry for the crossings.
+     - medium
+     - The script only measures, reads SIGNOFF_PROCESS and SIGNOFF_TEMP,
+       and fails only on a missing or garbled input. The rows judge the bar.
+     - Not built yet. The op bench and its post script belong to step 3.
+   * - 16
+     - At R1h = 0.5 kΩ and κ = 0.8 the planned MBST and MOUT currents sit
+       exactly on the 1 Vpp swing floor, and a few percent of mirror error
+       in tail/2 − Ib1 removes 15 % of MBST's current.
+     - medium
+     - The sizer holds the floor with a margin of 1.5 at the corner where
+       tail/2 − Ib1 is least, with the mirrors 3 σ apart and off by their
+       systematic error.
+     - The swing floor ratio at every corner and crossing in
+       ``doc/sizing.rst``, written by ``make predict`` (least 1.66, at
+       ff_cold). The hd3 bench at 6 dB is not built yet.

@@ -107,27 +107,224 @@ class PairDesign:
         return ["ABBA" if row % 2 == 0 else "BAAB" for row in range(self.rows)]
 
 
+RESISTOR_WIDTHS_UM = (0.35, 0.69, 1.41, 2.85, 5.73)
+RESISTOR_L_MIN_UM = 0.5
+MIM_SIDE_UM = (2.0, 30.0)
+VCM_RANGE_V = (1.1, 1.3)
+SETTINGS_DB = (6, 12, 18, 24)
+SENSE_MIN_OHM = 1e6
+
+
+def _number(value, field_name: str) -> None:
+    _require(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value),
+             field_name, f"must be a number, got {value!r}")
+
+
+def _count(value, field_name: str, least: int = 1) -> None:
+    _require(isinstance(value, int) and not isinstance(value, bool), field_name,
+             f"must be an integer, got {value!r}")
+    _require(value >= least, field_name, f"must be at least {least}, got {value}")
+
+
+def _grid(value, field_name: str) -> None:
+    _number(value, field_name)
+    _require(_on_grid(value), field_name, f"{value} um is off the {GRID_NM} nm grid")
+
+
+@dataclass(frozen=True)
+class Fet:
+    """A transistor drawn as repeated fingers of one width."""
+
+    device: str
+    w_um: float
+    l_um: float
+    fingers: int
+
+    def __post_init__(self) -> None:
+        _require(self.device in kit.DEVICE_NAMES, "device",
+                 f"unknown device {self.device!r}; known: {', '.join(kit.DEVICE_NAMES)}")
+        _grid(self.w_um, "w_um")
+        _grid(self.l_um, "l_um")
+        _count(self.fingers, "fingers")
+        try:
+            kit.check_size(self.device, self.w_um, self.l_um)
+        except kit.KitError as error:
+            field_name, _, message = str(error).partition(": ")
+            raise RecordError(f"{field_name}: {message}") from None
+
+        # Hold every finger within the latch-up reach of a ring like the pair's
+        from davga_sizer.layout.pair import tap_distance_nm
+        from davga_sizer.layout.rules import TAP_REACH
+        _require(tap_distance_nm(_nm(self.w_um)) <= TAP_REACH, "w_um",
+                 f"finger width {self.w_um} um is too wide for the taps to reach; use more fingers")
+
+    @property
+    def total_w_um(self) -> float:
+        return _nm(self.w_um) * self.fingers / 1000
+
+
+@dataclass(frozen=True)
+class Resistor:
+    """One res_high_po segment."""
+
+    w_um: float
+    l_um: float
+
+    def __post_init__(self) -> None:
+        _grid(self.w_um, "w_um")
+        _grid(self.l_um, "l_um")
+        _require(self.w_um in RESISTOR_WIDTHS_UM, "w_um",
+                 f"res_high_po is drawn at {', '.join(map(str, RESISTOR_WIDTHS_UM))} um, got {self.w_um}")
+        _require(self.l_um >= RESISTOR_L_MIN_UM, "l_um",
+                 f"{self.l_um} um is under the drawn minimum of {RESISTOR_L_MIN_UM} um")
+
+
+@dataclass(frozen=True)
+class Mim:
+    """Square MIM capacitors in parallel."""
+
+    side_um: float
+    count: int
+
+    def __post_init__(self) -> None:
+        _grid(self.side_um, "side_um")
+        low, high = MIM_SIDE_UM
+        _require(low <= self.side_um <= high, "side_um",
+                 f"a MIM side of {self.side_um} um lies outside {low:g} to {high:g} um")
+        _count(self.count, "count")
+
+
+BIAS_MODES = ("fixed", "constant_gm")
+
+
+@dataclass(frozen=True)
+class BlockDesign:
+    """Everything of the VGA but its input pair, per half where a device has a twin."""
+
+    vcm_v: float
+    bias_mode: str
+    ibias_ua: float
+    unit_ua: float
+    k: int
+    r1h_units: int
+    taps_quarters: tuple[int, ...]
+    ladder_dummies: int
+    sense_segments: int
+    nmirror_ref: int
+    nmirror_tail: int
+    nmirror_pbias: int
+    nmirror_cm_source: int
+    pmirror_ref: int
+    pmirror_load: int
+    pmirror_cm_tail: int
+    cm_diode_fingers: int
+    unit: Resistor
+    sense: Resistor
+    nmirror: Fet
+    pmirror: Fet
+    boost: Fet
+    sink: Fet
+    cm_pair: Fet
+    switch: Fet
+    comp: Mim
+    cm_comp: Mim
+    sense_cap: Mim
+
+    def __post_init__(self) -> None:
+        _number(self.vcm_v, "vcm_v")
+        low, high = VCM_RANGE_V
+        _require(low <= self.vcm_v <= high, "vcm_v", f"{self.vcm_v} V lies outside {low} to {high} V")
+        _require(abs(self.vcm_v * 1000 - round(self.vcm_v * 1000)) < 1e-6, "vcm_v", "must be a whole number of mV")
+        _require(self.bias_mode in BIAS_MODES, "bias_mode", f"must be one of {', '.join(BIAS_MODES)}")
+        for name in ("ibias_ua", "unit_ua"):
+            _number(getattr(self, name), name)
+            _require(getattr(self, name) > 0, name, "must be positive")
+        for name in ("k", "r1h_units", "sense_segments", "nmirror_ref", "nmirror_tail", "nmirror_pbias",
+                     "nmirror_cm_source", "pmirror_ref", "pmirror_load", "pmirror_cm_tail", "cm_diode_fingers"):
+            _count(getattr(self, name), name)
+        _count(self.ladder_dummies, "ladder_dummies")
+        _require(self.ibias_ua == self.unit_ua * self.nmirror_ref, "nmirror_ref",
+                 f"{self.nmirror_ref} mirror units of {self.unit_ua} uA do not carry the {self.ibias_ua} uA of ibias")
+        _require(self.nmirror_pbias == self.pmirror_ref, "nmirror_pbias",
+                 "the PMOS reference carries what its NMOS sink draws, so both need as many units")
+        _require(self.tail_ua / 2 > self.load_ua, "nmirror_tail",
+                 f"half the tail ({self.tail_ua / 2:g} uA) must exceed the load current ({self.load_ua:g} uA)")
+        _require(self.nmirror_cm_source * 2 < self.pmirror_cm_tail, "nmirror_cm_source",
+                 "the current sources beside the CMFB loads must leave the diodes some current")
+
+        # Taps, in quarter units from the output, one per setting
+        _require(isinstance(self.taps_quarters, tuple) and len(self.taps_quarters) == len(SETTINGS_DB),
+                 "taps_quarters", f"must hold one tap for each of {SETTINGS_DB} dB")
+        for tap in self.taps_quarters:
+            _count(tap, "taps_quarters", 4)
+        _require(all(later > earlier for earlier, later in zip(self.taps_quarters, self.taps_quarters[1:])),
+                 "taps_quarters", "taps must rise with the gain")
+
+        for name, device in (("nmirror", "nfet_01v8"), ("pmirror", "pfet_01v8"), ("boost", "pfet_01v8_lvt"),
+                             ("sink", "nfet_01v8"), ("cm_pair", "pfet_01v8_lvt"), ("switch", "nfet_01v8")):
+            part = getattr(self, name)
+            _require(isinstance(part, Fet), name, "must be a transistor table")
+            _require(part.device == device, f"{name}.device", f"must be {device}, got {part.device!r}")
+        for name in ("unit", "sense"):
+            _require(isinstance(getattr(self, name), Resistor), name, "must be a resistor table")
+        for name in ("comp", "cm_comp", "sense_cap"):
+            _require(isinstance(getattr(self, name), Mim), name, "must be a capacitor table")
+
+    @property
+    def load_ua(self) -> float:
+        return self.pmirror_load * self.unit_ua
+
+    @property
+    def tail_ua(self) -> float:
+        return self.nmirror_tail * self.unit_ua
+
+    @property
+    def boost_ua(self) -> float:
+        return self.tail_ua / 2 - self.load_ua
+
+    @property
+    def cm_tail_ua(self) -> float:
+        return self.pmirror_cm_tail * self.unit_ua
+
+    @property
+    def cm_source_ua(self) -> float:
+        return self.nmirror_cm_source * self.unit_ua
+
+    @property
+    def out_fet(self) -> Fet:
+        return Fet(self.boost.device, self.boost.w_um, self.boost.l_um, self.boost.fingers * self.k)
+
+    @property
+    def ladder_quarters(self) -> int:
+        return self.taps_quarters[-1]
+
+
 @dataclass(frozen=True)
 class VgaDesign:
-    """One VGA, as far as it is sized."""
+    """One VGA: its input pair and, once sized, the rest of the block."""
 
     name: str
     kit: str
     pair: PairDesign
     ports: tuple[str, ...] = field(default=("inp", "inn", "dp", "dn", "sp", "sn", "vss"))
+    block: BlockDesign | None = None
 
     def __post_init__(self) -> None:
         _require(isinstance(self.name, str) and self.name.isidentifier(), "name",
                  f"must be a plain cell name, got {self.name!r}")
         _require(self.kit in kit.KITS, "kit", f"unknown kit {self.kit!r}; known: {', '.join(kit.KITS)}")
         _require(isinstance(self.pair, PairDesign), "pair", "must be a pair record")
+        _require(self.block is None or isinstance(self.block, BlockDesign), "block", "must be a block table")
         _require(isinstance(self.ports, tuple) and all(isinstance(port, str) for port in self.ports),
                  "ports", f"must be a list of names, got {self.ports!r}")
-        _require(self.ports == PAIR_PORTS, "ports",
-                 f"the pair cell's ports are {' '.join(PAIR_PORTS)}, got {' '.join(self.ports)}")
+        expected = PAIR_PORTS if self.block is None else VGA_PORTS
+        what = "pair cell" if self.block is None else "VGA"
+        _require(self.ports == expected, "ports",
+                 f"the {what}'s ports are {' '.join(expected)}, got {' '.join(self.ports)}")
 
 
 PAIR_PORTS = ("inp", "inn", "dp", "dn", "sp", "sn", "vss")
+VGA_PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "g6", "g12", "g18", "g24")
 
 
 def _fields_of(cls) -> list[str]:
@@ -154,22 +351,43 @@ def _build(cls, table: dict, where: str):
         raise RecordError(f"{where}.{error}") from None
 
 
+_BLOCK_PARTS = {"unit": Resistor, "sense": Resistor, "nmirror": Fet, "pmirror": Fet, "boost": Fet, "sink": Fet,
+                "cm_pair": Fet, "switch": Fet, "comp": Mim, "cm_comp": Mim, "sense_cap": Mim}
+
+
+def _block(data, where: str = "block") -> BlockDesign:
+    if not isinstance(data, dict):
+        raise RecordError(f"{where}: must be a table")
+    table = dict(data)
+    for name, cls in _BLOCK_PARTS.items():
+        if name in table:
+            table[name] = _build(cls, table[name], f"{where}.{name}")
+    if isinstance(table.get("taps_quarters"), list):
+        table["taps_quarters"] = tuple(table["taps_quarters"])
+    return _build(BlockDesign, table, where)
+
+
 def from_dict(data: dict) -> VgaDesign:
     if not isinstance(data, dict):
         raise RecordError("design: must be a table")
-    top = {key: value for key, value in data.items() if key != "pair"}
+    top = {key: value for key, value in data.items() if key not in ("pair", "block")}
     if "pair" not in data:
         raise RecordError("design.pair: missing field")
-    pair = _build(PairDesign, data["pair"], "pair")
-    if "ports" in top:
-        if isinstance(top["ports"], list):
-            top["ports"] = tuple(top["ports"])
-    return _build(VgaDesign, {**top, "pair": pair}, "design")
+    top["pair"] = _build(PairDesign, data["pair"], "pair")
+    if "block" in data:
+        top["block"] = _block(data["block"])
+    if isinstance(top.get("ports"), list):
+        top["ports"] = tuple(top["ports"])
+    return _build(VgaDesign, top, "design")
 
 
 def to_dict(design: VgaDesign) -> dict:
     data = dataclasses.asdict(design)
     data["ports"] = list(design.ports)
+    if design.block is None:
+        del data["block"]
+    else:
+        data["block"]["taps_quarters"] = list(design.block.taps_quarters)
     return data
 
 
@@ -210,23 +428,30 @@ def _toml_value(value) -> str:
 WRITER = "davga-sizer record (make records)"
 
 
-def dumps(design: VgaDesign, writer: str = WRITER) -> str:
+def _table_lines(name: str, values: dict) -> list[str]:
+    lines = ["", f"[{name}]"]
+    nested = {key: value for key, value in values.items() if isinstance(value, dict)}
+    lines += [f"{key} = {_toml_value(value)}" for key, value in values.items() if key not in nested]
+    for key, value in nested.items():
+        lines += _table_lines(f"{name}.{key}", value)
+    return lines
+
+
+def dumps(design: VgaDesign, writer: str = WRITER, preamble: str = "") -> str:
     data = to_dict(design)
     lines = [f"# VGA design record, written by {writer}"]
+    lines += [f"# {line}" if line else "#" for line in preamble.splitlines()]
     tables = {key: value for key, value in data.items() if isinstance(value, dict)}
     for key, value in data.items():
         if key not in tables:
             lines.append(f"{key} = {_toml_value(value)}")
     for table, values in tables.items():
-        lines.append("")
-        lines.append(f"[{table}]")
-        for key, value in values.items():
-            lines.append(f"{key} = {_toml_value(value)}")
+        lines += _table_lines(table, values)
     return "\n".join(lines) + "\n"
 
 
-def save(design: VgaDesign, path: str | Path, writer: str = WRITER) -> None:
-    text = dumps(design, writer)
+def save(design: VgaDesign, path: str | Path, writer: str = WRITER, preamble: str = "") -> None:
+    text = dumps(design, writer, preamble)
     if loads(text) != design:
         raise RecordError("the record does not survive its own TOML form")
     Path(path).write_text(text)

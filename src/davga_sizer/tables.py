@@ -319,9 +319,9 @@ class Table:
 
     def point(self, l_um: float, vds: float, vsb: float, gm_id: float) -> dict[str, float]:
         spans = [
-            _span("l_um", self.lengths, l_um, logarithmic=True),
-            _span("vds", self.vds, vds),
-            _span("vsb", self.vsb, vsb),
+            span("l_um", self.lengths, l_um, logarithmic=True),
+            span("vds", self.vds, vds),
+            span("vsb", self.vsb, vsb),
         ]
         total: dict[str, list[tuple[float, float]]] = {}
         for length, length_weight in spans[0]:
@@ -334,7 +334,7 @@ class Table:
         return {name: _mix(name, pairs) for name, pairs in total.items()}
 
 
-def _span(axis: str, grid: Sequence[float], value: float, logarithmic: bool = False) -> list[tuple[float, float]]:
+def span(axis: str, grid: Sequence[float], value: float, logarithmic: bool = False) -> list[tuple[float, float]]:
     """The one or two grid values around value, with their weights."""
     if not grid[0] - 1e-9 <= value <= grid[-1] + 1e-9:
         raise TableError(f"{axis}: {value:g} is outside the table's {grid[0]:g} to {grid[-1]:g}")
@@ -355,8 +355,14 @@ def _blend(name: str, below: float, above: float, weight: float) -> float:
 
 
 def _mix(name: str, pairs: Sequence[tuple[float, float]]) -> float:
-    if name in _LOG_FIGURES and all(value > 0 for value, _ in pairs):
-        return math.exp(sum(math.log(value) * weight for value, weight in pairs))
+    if name in _LOG_FIGURES:
+        total = 0.0
+        for value, weight in pairs:
+            if value <= 0:
+                break
+            total += math.log(value) * weight
+        else:
+            return math.exp(total)
     return sum(value * weight for value, weight in pairs)
 
 
@@ -379,7 +385,7 @@ def lookup(device: str, corner: str, temperature: float, l_um: float, vds: float
            gm_id: float, data: Path = DATA) -> Point:
     """Figures at a gm/ID, interpolated between table points and never beyond them."""
     pairs: dict[str, list[tuple[float, float]]] = {}
-    for grid_temperature, weight in _span("temperature", [float(value) for value in TEMPERATURES], temperature):
+    for grid_temperature, weight in span("temperature", [float(value) for value in TEMPERATURES], temperature):
         table = load(device, corner, int(grid_temperature), data)
         for name, value in table.point(l_um, vds, vsb, gm_id).items():
             pairs.setdefault(name, []).append((value, weight))
@@ -440,3 +446,58 @@ def compare(reference: Sequence[dict[str, float]], candidate: Sequence[dict[str,
             if scale > 0 and abs(expected - got) > relative * scale:
                 problems.append(f"{name} at {dict(zip(AXES, key))}: {got:.5g} against {expected:.5g}")
     return problems
+
+
+# Lookup by current
+
+def gm_id_span(device: str, corner: str, temperature: float, l_um: float, vds: float, vsb: float,
+               data: Path = DATA) -> tuple[float, float]:
+    """The gm/ID range over which every curve that a lookup blends is defined."""
+    low, high = -math.inf, math.inf
+    for grid_temperature, _ in span("temperature", [float(value) for value in TEMPERATURES], temperature):
+        table = load(device, corner, int(grid_temperature), data)
+        for length, _ in span("l_um", table.lengths, l_um, logarithmic=True):
+            for drain, _ in span("vds", table.vds, vds):
+                for body, _ in span("vsb", table.vsb, vsb):
+                    curve = table.curves[(length, drain, body)]
+                    low = max(low, curve[0]["gm_id"])
+                    high = min(high, curve[-1]["gm_id"])
+    if low >= high:
+        raise TableError(f"gm_id: the curves at L = {l_um:g} um, VDS = {vds:g} V, VSB = {vsb:g} V share no range")
+    return low, high
+
+
+def at_current(device: str, corner: str, temperature: float, l_um: float, vds: float, vsb: float,
+               id_w: float, data: Path = DATA) -> Point:
+    """Figures at a current density, found by regula falsi on gm/ID, since log(ID/W) falls steadily as gm/ID rises."""
+    low, high = gm_id_span(device, corner, temperature, l_um, vds, vsb, data)
+    dense = lookup(device, corner, temperature, l_um, vds, vsb, low, data)
+    sparse = lookup(device, corner, temperature, l_um, vds, vsb, high, data)
+    if not sparse.id_w <= id_w <= dense.id_w:
+        raise TableError(f"id_w: {id_w:.4g} A/um is outside {sparse.id_w:.4g} to {dense.id_w:.4g} A/um for "
+                         f"{device} at L = {l_um:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+    target = math.log(id_w)
+    low_error, high_error = math.log(dense.id_w) - target, math.log(sparse.id_w) - target
+    found = dense if low_error == 0 else sparse
+    side = 0
+    for _ in range(40):
+        if low_error == 0 or high_error == 0 or high - low < 1e-7:
+            break
+        middle = (low * high_error - high * low_error) / (high_error - low_error)
+        found = lookup(device, corner, temperature, l_um, vds, vsb, middle, data)
+        error = math.log(found.id_w) - target
+        if abs(error) < 1e-7:
+            break
+
+        # Illinois step: halve the error kept on the side that stays, so that both ends move
+        if (error > 0) == (low_error > 0):
+            low, low_error = middle, error
+            if side == -1:
+                high_error /= 2
+            side = -1
+        else:
+            high, high_error = middle, error
+            if side == 1:
+                low_error /= 2
+            side = 1
+    return found

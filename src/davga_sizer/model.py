@@ -1,0 +1,301 @@
+"""Small-signal model of the VGA"""
+
+from __future__ import annotations
+
+import cmath
+import math
+from dataclasses import dataclass
+from typing import Callable, Sequence
+
+BOLTZMANN = 1.380649e-23
+NOISE_HZ = 100e3
+GAIN_HZ = 100e3
+
+# Sweep from 10 kHz to 10 GHz, 24 points a decade
+SWEEP_HZ = tuple(10 ** (4 + index / 24) for index in range(6 * 24 + 1))
+
+
+class ModelError(ValueError):
+    """The model cannot give a figure, for example a loop with no unity crossing."""
+
+
+@dataclass(frozen=True)
+class Half:
+    """Element values of one half at one operating point, in S, F, ohm and A^2/Hz."""
+
+    gm_in: float
+    gmb_in: float
+    gds_in: float
+    gds_ld: float
+    gm_boost: float
+    gds_boost: float
+    gm_out: float
+    gds_out: float
+    gds_sink: float
+    gm_sink: float
+    r1h: float
+    r2: float
+    r_sense: float
+    c_s: float
+    c_d: float
+    c_out: float
+    c_load: float
+    c_sense: float
+    temp_c: float
+
+    # Common-mode loop
+    gm_cm: float = 0.0
+    g_cm_gate: float = 1.0
+    c_cm_gate: float = 0.0
+    c_cm_input: float = 0.0
+    gds_tail: float = 0.0
+    c_tail: float = 0.0
+
+    # Drain-current noise densities
+    s_in: float = 0.0
+    s_ld: float = 0.0
+    s_boost: float = 0.0
+    s_out: float = 0.0
+    s_sink: float = 0.0
+
+    @property
+    def k(self) -> float:
+        return self.gm_out / self.gm_boost
+
+    @property
+    def g_l(self) -> float:
+        return self.gds_out + self.gds_sink + 1 / self.r_sense
+
+
+# Expression
+
+def boost_gain(half: Half) -> float:
+    """A, the current gain from MIN's drain current to MBST's, gm(MBST) over the conductance at d."""
+    return half.gm_boost / (half.gds_ld + half.gds_in)
+
+
+def kappa(half: Half) -> float:
+    gain = boost_gain(half)
+    return half.k * gain / (1 + gain * (1 + half.k))
+
+
+def source_resistance(half: Half) -> float:
+    """R1h with MBST's output resistance and the source sense resistor, which load the same node."""
+    return 1 / (1 / half.r1h + half.gds_boost + 1 / half.r_sense)
+
+
+def beta(half: Half) -> float:
+    big_g = half.gm_in * (1 + boost_gain(half) * (1 + half.k))
+    return 1 / (1 + (half.gmb_in + half.gds_in) / half.gm_in + 1 / (big_g * source_resistance(half)))
+
+
+def gain_expression(half: Half) -> float:
+    """Av = beta (1 + kappa R2/R1h) / (1 + gL R2/(1 + k)), with R2 holding the switch."""
+    r1h = source_resistance(half)
+    return beta(half) * (1 + kappa(half) * half.r2 / r1h) / (1 + half.g_l * half.r2 / (1 + half.k))
+
+
+# Nodal solution
+
+def solve(matrix: list[list[complex]], rhs: list[complex]) -> list[complex]:
+    """Gaussian elimination with partial pivoting on a small complex system."""
+    size = len(rhs)
+    rows = [list(row) + [value] for row, value in zip(matrix, rhs)]
+    for column in range(size):
+        pivot = max(range(column, size), key=lambda index: abs(rows[index][column]))
+        if abs(rows[pivot][column]) == 0:
+            raise ModelError("the small-signal matrix is singular")
+        rows[column], rows[pivot] = rows[pivot], rows[column]
+        for index in range(column + 1, size):
+            factor = rows[index][column] / rows[column][column]
+            if factor:
+                for other in range(column, size + 1):
+                    rows[index][other] -= factor * rows[column][other]
+    result = [0j] * size
+    for index in reversed(range(size)):
+        total = rows[index][size] - sum(rows[index][other] * result[other] for other in range(index + 1, size))
+        result[index] = total / rows[index][index]
+    return result
+
+
+S, D, OUT = 0, 1, 2
+
+
+def differential(half: Half, frequency: float, boost_test: bool = False, out_test: bool = False,
+                 main_open: bool = False) -> list[list[complex]]:
+    """Admittance matrix of the differential half circuit at nodes s, d and out.
+
+    With boost_test or out_test the control of MBST or MOUT is taken out of the matrix, so that
+    the caller can drive it with a test voltage. With main_open, R2 ends in AC ground instead of s.
+    """
+    omega = 2j * math.pi * frequency
+    g1, g2 = 1 / half.r1h, 1 / half.r2
+    g_sense = 1 / half.r_sense + omega * half.c_sense
+    g_s2 = 0.0 if main_open else g2
+    matrix = [[0j] * 3 for _ in range(3)]
+    matrix[S][S] = (g1 + g_s2 + omega * half.c_s + g_sense + half.gds_boost + half.gm_in + half.gmb_in
+                    + half.gds_in)
+    matrix[S][D] = (0.0 if boost_test else half.gm_boost) - half.gds_in
+    matrix[S][OUT] = -g_s2
+    matrix[D][S] = -(half.gm_in + half.gmb_in + half.gds_in)
+    matrix[D][D] = half.gds_ld + half.gds_in + omega * half.c_d
+    matrix[OUT][S] = -g_s2
+    matrix[OUT][D] = 0.0 if out_test else half.gm_out
+    matrix[OUT][OUT] = g2 + half.gds_out + half.gds_sink + g_sense + omega * (half.c_out + half.c_load)
+    return matrix
+
+
+def closed_loop(half: Half, frequency: float) -> complex:
+    """vout/vin of one half, the differential gain."""
+    rhs = [half.gm_in + 0j, -half.gm_in + 0j, 0j]
+    return solve(differential(half, frequency), rhs)[OUT]
+
+
+def boost_return(half: Half, frequency: float) -> complex:
+    """Return ratio of MBST with the main loop opened at R2's end on s."""
+    rhs = [-half.gm_boost + 0j, 0j, 0j]
+    return -solve(differential(half, frequency, boost_test=True, main_open=True), rhs)[D]
+
+
+def main_return(half: Half, frequency: float) -> complex:
+    """Return ratio of MOUT, with the boosting loop closed."""
+    rhs = [0j, 0j, -half.gm_out + 0j]
+    return -solve(differential(half, frequency, out_test=True), rhs)[D]
+
+
+# Common mode: nodes s, d, out, c, MSNK gates, output sense and source sense
+C_NODE, GATE, SENSE_OUT, SENSE_S = 3, 4, 5, 6
+
+
+def common_mode(half: Half, frequency: float, sink_test: bool = False) -> list[list[complex]]:
+    """Admittance matrix of one half in common mode, shared nodes split in two."""
+    omega = 2j * math.pi * frequency
+    g1, g2 = 1 / half.r1h, 1 / half.r2
+    g_sense = 1 / half.r_sense + omega * half.c_sense
+    matrix = [[0j] * 7 for _ in range(7)]
+    matrix[S][S] = (g1 + g2 + omega * half.c_s + g_sense + half.gds_boost + half.gm_in + half.gmb_in
+                    + half.gds_in)
+    matrix[S][D] = half.gm_boost - half.gds_in
+    matrix[S][OUT] = -g2
+    matrix[S][C_NODE] = -g1
+    matrix[S][SENSE_S] = -g_sense
+    matrix[D][S] = -(half.gm_in + half.gmb_in + half.gds_in)
+    matrix[D][D] = half.gds_ld + half.gds_in + omega * half.c_d
+    matrix[OUT][S] = -g2
+    matrix[OUT][D] = half.gm_out
+    matrix[OUT][OUT] = g2 + half.gds_out + half.gds_sink + g_sense + omega * half.c_out
+    matrix[OUT][GATE] = 0.0 if sink_test else half.gm_sink
+    matrix[OUT][SENSE_OUT] = -g_sense
+    matrix[C_NODE][S] = -g1
+    matrix[C_NODE][C_NODE] = g1 + half.gds_tail / 2 + omega * half.c_tail / 2
+    matrix[GATE][GATE] = (half.g_cm_gate + omega * half.c_cm_gate) / 2
+    matrix[GATE][SENSE_OUT] = -half.gm_cm / 4
+    matrix[GATE][SENSE_S] = half.gm_cm / 4
+    matrix[SENSE_OUT][SENSE_OUT] = g_sense + omega * half.c_cm_input / 2
+    matrix[SENSE_OUT][OUT] = -g_sense
+    matrix[SENSE_S][SENSE_S] = g_sense + omega * half.c_cm_input / 2
+    matrix[SENSE_S][S] = -g_sense
+    return matrix
+
+
+def cm_return(half: Half, frequency: float) -> complex:
+    """Return ratio of the MSNK gates, the break of the common-mode loop."""
+    rhs = [0j] * 7
+    rhs[OUT] = -half.gm_sink + 0j
+    return -solve(common_mode(half, frequency, sink_test=True), rhs)[GATE]
+
+
+# Figures from a response
+
+def response(function: Callable[[Half, float], complex], half: Half,
+             frequencies: Sequence[float] = SWEEP_HZ) -> list[complex]:
+    return [function(half, frequency) for frequency in frequencies]
+
+
+def unwrap(values: Sequence[complex]) -> list[float]:
+    """Phases in degrees, continuous from the first point."""
+    phases: list[float] = []
+    for value in values:
+        phase = math.degrees(cmath.phase(value))
+        if phases:
+            while phase - phases[-1] > 180:
+                phase -= 360
+            while phase - phases[-1] < -180:
+                phase += 360
+        phases.append(phase)
+    return phases
+
+
+@dataclass(frozen=True)
+class Margin:
+    degrees: float
+    crossing_hz: float
+    crossings: int
+
+
+def phase_margin(values: Sequence[complex], frequencies: Sequence[float] = SWEEP_HZ) -> Margin:
+    """Least margin over every unity crossing of a return ratio; no crossing is an error."""
+    if len(values) != len(frequencies) or len(values) < 2:
+        raise ModelError("a return ratio needs one value for each of at least two frequencies")
+    phases = unwrap(values)
+    magnitudes = [abs(value) for value in values]
+    found: list[tuple[float, float]] = []
+    for index in range(1, len(values)):
+        low, high = magnitudes[index - 1], magnitudes[index]
+        if (low - 1) * (high - 1) > 0 or low == high:
+            continue
+        weight = math.log(low) / (math.log(low) - math.log(high)) if low > 0 and high > 0 else 0.5
+        frequency = math.exp(math.log(frequencies[index - 1]) * (1 - weight) + math.log(frequencies[index]) * weight)
+        phase = phases[index - 1] * (1 - weight) + phases[index] * weight
+        found.append((180 + phase, frequency))
+    if not found:
+        raise ModelError(f"the return ratio never crosses unity (|T| from {min(magnitudes):.3g} "
+                         f"to {max(magnitudes):.3g})")
+    degrees, frequency = min(found)
+    return Margin(degrees, frequency, len(found))
+
+
+def bandwidth(values: Sequence[complex], frequencies: Sequence[float] = SWEEP_HZ,
+              reference_hz: float = GAIN_HZ) -> float:
+    """The first frequency above the reference where the gain is 3 dB under its value there."""
+    start = min(range(len(frequencies)), key=lambda index: abs(math.log(frequencies[index] / reference_hz)))
+    limit = abs(values[start]) / math.sqrt(2)
+    for index in range(start + 1, len(values)):
+        if abs(values[index]) < limit:
+            low, high = abs(values[index - 1]), abs(values[index])
+            weight = (math.log(low) - math.log(limit)) / (math.log(low) - math.log(high))
+            return math.exp(math.log(frequencies[index - 1]) * (1 - weight) + math.log(frequencies[index]) * weight)
+    raise ModelError(f"the gain stays within 3 dB up to {frequencies[-1]:.3g} Hz")
+
+
+# Noise
+
+def noise_sources(half: Half) -> dict[str, tuple[float, tuple[int, int | None]]]:
+    """Current noise densities (A^2/Hz) and the nodes they flow between, None for AC ground."""
+    four_kt = 4 * BOLTZMANN * (half.temp_c + 273.15)
+    return {
+        "MIN": (half.s_in, (D, S)),
+        "MLD": (half.s_ld, (D, None)),
+        "MBST": (half.s_boost, (S, None)),
+        "MOUT": (half.s_out, (OUT, None)),
+        "MSNK": (half.s_sink, (OUT, None)),
+        "R1": (four_kt / half.r1h, (S, None)),
+        "R2": (four_kt / half.r2, (OUT, S)),
+        "sense": (four_kt / half.r_sense, (OUT, None)),
+        "sense_s": (four_kt / half.r_sense, (S, None)),
+    }
+
+
+def input_noise(half: Half, frequency: float = NOISE_HZ) -> dict[str, float]:
+    """Differential input-referred noise density of each source in V^2/Hz, both halves together."""
+    matrix = differential(half, frequency)
+    gain = abs(closed_loop(half, frequency))
+    found: dict[str, float] = {}
+    for name, (density, (into, back)) in noise_sources(half).items():
+        rhs = [0j, 0j, 0j]
+        rhs[into] += 1
+        if back is not None:
+            rhs[back] -= 1
+        transfer = abs(solve(matrix, rhs)[OUT])
+        found[name] = 2 * density * (transfer / gain) ** 2
+    return found

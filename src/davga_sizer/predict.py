@@ -1,0 +1,324 @@
+"""Predicted figures of a sized VGA"""
+
+from __future__ import annotations
+
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from davga_sizer import mismatch, model, passives, sizing
+from davga_sizer.record import VgaDesign
+
+GENERATOR = "davga-sizer predict designs/vga.toml (make predict)"
+SPEED_FILE = Path(__file__).resolve().parents[2] / "data" / "sizer_speed.csv"
+SPEED_COLUMNS = ("size_s", "predict_s", "runs", "corner_evaluations", "setting_evaluations", "cores")
+
+
+class PredictError(ValueError):
+    """A prediction cannot be made or written."""
+
+
+@dataclass
+class Prediction:
+    design: VgaDesign
+    spec: sizing.Spec
+    figures: dict[str, sizing.CornerFigures]
+    windows: list[sizing.Window]
+    shortfalls: list[sizing.Shortfall]
+    rounding_db: dict[int, float]
+    yield_share: float
+    gain_sigma_db: dict[int, float]
+
+
+def rounding(design: VgaDesign, sizer: sizing.Sizer, ops: dict[str, sizing.Op]) -> dict[int, float]:
+    """Extra worst gain error of each committed tap over the best fractional tap, in dB."""
+    found = {}
+    for setting, quarters in zip(sizing.SETTINGS, design.block.taps_quarters):
+        def errors_at(value: float, setting: int = setting) -> list[float]:
+            return [sizing.gain_db(sizing.replace(sizing.half_circuit(design, op, 4, sizer.data),
+                                                  r2=value / 4 * op.unit_ohm + op.ron)) - setting
+                    for op in ops.values()]
+        _, _, ideal = sizing.minimax_quarters(errors_at)
+        found[setting] = max(abs(error) for error in errors_at(quarters)) - ideal
+    return found
+
+
+def windows(design: VgaDesign, sizer: sizing.Sizer, ops: dict[str, sizing.Op]) -> list[sizing.Window]:
+    """Both capacitor windows under the planned margins and under the limits."""
+    found = []
+    bars = {"comp": [(sizing.PLANNED["pm_deg"], sizing.PLANNED["bandwidth_mhz"], "planned"),
+                     (sizer.spec.rows["pm_main"].low, sizer.spec.rows["bandwidth"].low, "limits")],
+            "cm_comp": [(sizing.PLANNED["pm_deg"], sizing.PLANNED["bandwidth_mhz"], "planned"),
+                        (sizing.PM_CM_DEG, sizer.spec.rows["bandwidth"].low, "limits")]}
+    corner = sizer.sizing
+    for part, pairs in bars.items():
+        chosen = sizing.mim_f(sizer.data, getattr(design.block, part), corner)
+        for pm_bar, bandwidth_bar, what in pairs:
+            low, high, choices = sizer.window(design, ops, part, pm_bar, bandwidth_bar)
+            found.append(sizing.Window(
+                f"{part} ({what})",
+                None if low is None else sizing.mim_f(sizer.data, choices[low], corner),
+                None if high is None else sizing.mim_f(sizer.data, choices[high], corner),
+                chosen))
+    return found
+
+
+def predict(design: VgaDesign, spec: sizing.Spec, data: passives.Passives | None = None,
+            pelgrom: dict[str, mismatch.Pelgrom] | None = None) -> Prediction:
+    if design.block is None:
+        raise PredictError(f"{design.name} is a pair record with no block to predict")
+    data = data or passives.load()
+    pelgrom = pelgrom or mismatch.load_pelgrom(sizing.PELGROM_FILE)
+    sizer = sizing.Sizer(spec, data, pelgrom)
+    ops = sizer.ops(design)
+    figures = sizing.evaluate(design, spec, data, pelgrom)
+    share = sizing.yield_estimate(design, figures[sizing.SIZING_CORNER], spec, pelgrom)
+    extra = rounding(design, sizer, ops)
+    sigma = {setting: sizing.gain_sigma_db(design, figures[sizing.SIZING_CORNER], setting, pelgrom)
+             for setting in sizing.SETTINGS}
+    return Prediction(design, spec, figures, windows(design, sizer, ops),
+                      sizing.shortfalls(design, figures, spec, extra, share), extra, share, sigma)
+
+
+# Text
+
+def shortfall_lines(found: list[sizing.Shortfall]) -> list[str]:
+    if not found:
+        return ["Shortfalls: none, every row meets its planned margin at every corner and crossing."]
+    lines = ["Shortfalls (row, where, figure, planned, limit, limit missed):"]
+    for item in found:
+        lines.append(f"  {item.row:15s} {item.corner:16s} {item.figure:24s} {item.planned:12s} {item.limit:16s} "
+                     f"{'yes' if item.misses_limit else 'no'}")
+    return lines
+
+
+def _margin_text(margin: model.Margin | str) -> str:
+    return "none" if isinstance(margin, str) else f"{margin.degrees:.1f}"
+
+
+def _number(value: float | None, digits: int = 2) -> str:
+    return "none" if value is None else f"{value:.{digits}f}"
+
+
+def _table(title: str, header: list[str], rows: list[list[str]]) -> list[str]:
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def _pf(value: float | None) -> str:
+    return "none" if value is None else f"{value * 1e12:.2f}"
+
+
+def read_speed(path: Path = SPEED_FILE) -> dict[str, float]:
+    if not path.is_file():
+        raise PredictError(f"{path}: no benchmark; run make benchmark")
+    rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    if len(rows) != 2:
+        raise PredictError(f"{path}: expected a header and one row")
+    header, values = next(csv.reader([rows[0]])), next(csv.reader([rows[1]]))
+    if tuple(header) != SPEED_COLUMNS or len(values) != len(SPEED_COLUMNS):
+        raise PredictError(f"{path}: the header is not {','.join(SPEED_COLUMNS)}")
+    try:
+        return {name: float(value) for name, value in zip(header, values)}
+    except ValueError:
+        raise PredictError(f"{path}: a field is not a number") from None
+
+
+def report(found: Prediction, speed: dict[str, float]) -> str:
+    design, block, spec = found.design, found.design.block, found.spec
+    figures = found.figures
+    corners = list(figures)
+    lines = [
+        "..",
+        f"   Generated by {GENERATOR}; regenerate it rather than edit it.",
+        "",
+        "VGA sizing",
+        "==========",
+        "",
+        "``davga-sizer size signoff/vga.limits.toml -o designs/vga.toml`` sizes the",
+        "gm-boosted feedback VGA at ss, 1.62 V and 125 °C with high passives, and",
+        "``davga-sizer predict designs/vga.toml`` computes every figure below from the",
+        "record, the gm/ID tables, the passive data and the Pelgrom fit. No figure on",
+        "this page comes from a simulation of the block. The crossings ss_cold, ff_hot,",
+        "ss_low and ff_high are checked beside the three sign-off corners.",
+        "",
+        "Gain comes from the closed expression with β, G, κ, gL and the switch",
+        "resistance, with R1h taken in parallel with MBST's output resistance and the",
+        "source sense resistor. Bandwidth, noise and every phase margin come from the",
+        "small-signal half circuit, solved at each frequency. The main-loop margin is",
+        "the return ratio of MOUT with the boosting loop closed, the boosting-loop",
+        "margin is that of MBST with R2 ended in AC ground, and the common-mode margin",
+        "is that of the MSNK gates.",
+        "",
+        "Design",
+        "------",
+        "",
+    ]
+    pair = design.pair
+    out = block.out_fet
+    def fet_row(label: str, fet, units: int, current: float) -> list[str]:
+        return [label, fet.device, f"{fet.total_w_um * units:g}", f"{fet.l_um:g}",
+                f"{fet.fingers * units} of {fet.w_um:g}", f"{current:g}"]
+
+    device_rows = [
+        ["MIN", pair.device, f"{pair.w_um:g}", f"{pair.l_um:g}", f"{pair.fingers} of {pair.finger_w_um:g}",
+         f"{block.load_ua:g}"],
+        fet_row("MLD", block.pmirror, block.pmirror_load, block.load_ua),
+        fet_row("MBST", block.boost, 1, block.boost_ua),
+        fet_row("MOUT", out, 1, block.boost_ua * block.k),
+        fet_row("MTAIL", block.nmirror, block.nmirror_tail, block.tail_ua),
+        fet_row("MSNK", block.sink, 1, block.boost_ua * block.k),
+        fet_row("CMFB pair", block.cm_pair, 1, block.cm_tail_ua / 2),
+        fet_row("tap switch", block.switch, 1, 0),
+    ]
+    lines += _table("Devices of one half (MTAIL and the CMFB pair are shared)",
+                    ["Device", "Kind", "W (µm)", "L (µm)", "Fingers of W (µm)", "Current (µA)"], device_rows)
+    typical = figures["tt"].op
+    lines += [
+        f"R1h is {block.r1h_units} ladder units ({typical.r1h:.0f} Ω at tt), k = {block.k}, and the input common "
+        f"mode is {block.vcm_v:.2f} V. The unit is res_high_po of {block.unit.w_um:g}/{block.unit.l_um:g} µm "
+        f"({typical.unit_ohm:.2f} Ω at tt, 27 °C). The taps, in quarter units from the output, are "
+        f"{', '.join(str(tap) for tap in block.taps_quarters)} for 6, 12, 18 and 24 dB. Each sense resistor is "
+        f"{block.sense_segments} segments of {block.sense.w_um:g}/{block.sense.l_um:g} µm "
+        f"({typical.sense_ohm / 1e6:.2f} MΩ at tt). The bias is {block.bias_mode.replace('_', '-')}.",
+        "",
+    ]
+
+    # Windows
+    rows = [[window.name, _pf(window.low), _pf(window.high), _pf(window.chosen),
+             "empty" if window.empty or window.high is None or window.low is None else "open"]
+            for window in found.windows]
+    lines += ["Capacitor windows", "-----------------", "",
+              "The lower bound of each window is the least capacitor whose margins hold at ff_cold and ss_hot "
+              "(for the common-mode capacitor, at every corner and crossing). The upper bound of the compensation "
+              "capacitor at d is the largest one that keeps every bandwidth at ss_hot above the bar, and that of "
+              "the common-mode capacitor is the largest one whose crossover at ss_hot settles within 500 ns. "
+              "Values are at ss_hot, on the MIM list of the sizer.", ""]
+    lines += _table("Windows (pF)", ["Capacitor", "Lower bound", "Upper bound", "Drawn", "Window"], rows)
+
+    # Gain and bandwidth
+    for title, key in (("Gain (dB)", "gain"), ("Gain error (dB)", "error"), ("−3 dB bandwidth (MHz)", "bandwidth"),
+                       ("Main-loop phase margin (degrees)", "pm_main"),
+                       ("Boosting-loop phase margin (degrees)", "pm_boost"),
+                       ("Common-mode phase margin (degrees)", "pm_cm"),
+                       ("Boosting-loop gain at 100 kHz", "boost")):
+        rows = []
+        for name in corners:
+            figure = figures[name]
+            cells = []
+            for setting in sizing.SETTINGS:
+                if key == "gain":
+                    cells.append(f"{figure.gain_db[setting]:.3f}")
+                elif key == "error":
+                    cells.append(f"{figure.error_db(setting):+.3f}")
+                elif key == "bandwidth":
+                    cells.append(_number(figure.bandwidth_mhz[setting], 1))
+                elif key == "boost":
+                    cells.append(f"{figure.boost_gain_100k[setting]:.1f}")
+                else:
+                    cells.append(_margin_text(getattr(figure, key)[setting]))
+            rows.append([name] + cells)
+        lines += _table(title, ["Corner", "6 dB", "12 dB", "18 dB", "24 dB"], rows)
+    gain_rows = [spec.rows[f"gain_{setting}db"] for setting in sizing.SETTINGS]
+    worst = {setting: sizing.worst({name: abs(figures[name].error_db(setting)) for name in corners}, largest=True)
+             for setting in sizing.SETTINGS}
+    lines += [
+        "The gain limits are " + ", ".join(f"{row.low:g} to {row.high:g} dB" for row in gain_rows) + ", a margin of "
+        "0.5 dB, of which the plan budgets 0.35 dB. The largest errors over the corners and crossings are "
+        + ", ".join(f"{worst[setting][1]:.3f} dB at {setting} dB ({worst[setting][0]})" for setting in sizing.SETTINGS)
+        + ". The taps round within " + ", ".join(f"{found.rounding_db[setting]:.3f}" for setting in sizing.SETTINGS)
+        + " dB of the best fractional tap, against 0.05 dB. "
+        f"The bandwidth limit is {spec.rows['bandwidth'].low:g} MHz (plan 15 MHz), and both loop limits are "
+        f"{spec.rows['pm_main'].low:g}° (plan 60°, common mode 55°).", ""]
+
+    # Per corner
+    rows = []
+    for name in corners:
+        figure = figures[name]
+        headroom = figure.op.headroom_mv
+        rows.append([name, f"{figure.noise_nv:.2f}", f"{figure.supply_ma:.3f}", f"{headroom['min']:.0f}",
+                     f"{headroom['mld']:.0f}", f"{headroom['tail']:.0f}", f"{headroom['snk']:.0f}",
+                     f"{figure.gm_in_ms:.3f}", f"{figure.floor.ratio:.2f}"])
+    lines += _table("Figures at each corner",
+                    ["Corner", "Noise at 100 kHz, 24 dB (nV/√Hz)", "Supply at 1.8 V (mA)", "MIN headroom (mV)",
+                     "MLD headroom (mV)", "MTAIL headroom (mV)", "MSNK headroom (mV)", "gm of MIN (mS)",
+                     "Swing floor ratio"], rows)
+    least_bandwidth = sizing.worst({f"{name} at {setting} dB": figures[name].bandwidth_mhz[setting] or 0.0
+                                    for name in corners for setting in sizing.SETTINGS}, largest=False)
+    least_floor = sizing.worst({name: figures[name].floor.ratio for name in corners}, largest=False)
+    least_headroom = sizing.worst({f"{device.upper()} at {name}": figures[name].op.headroom_mv[device]
+                                   for name in corners for device in ("min", "mld", "tail", "snk")}, largest=False)
+    lines += [
+        f"The least bandwidth is {least_bandwidth[1]:.1f} MHz ({least_bandwidth[0]}), the least headroom "
+        f"{least_headroom[1]:.0f} mV ({least_headroom[0]}), and the least swing floor ratio {least_floor[1]:.2f} "
+        f"({least_floor[0]}, where tail/2 − Ib1 with the mirror error is least against its need).", "",
+        f"Noise is held to {spec.rows['noise_24db'].high:g} nV/√Hz (plan 20), supply current to "
+        f"{spec.rows['supply_current'].high:g} mA (plan 0.9), each headroom to 100 mV of VDS over VDSAT, and the "
+        "swing floor to 1.5 times the MBST and MOUT currents that a 1 Vpp output at 6 dB needs, with the tail and "
+        "load mirrors 3 sigma apart and off by their systematic error.", ""]
+    parts = figures[sizing.SIZING_CORNER].noise_parts
+    lines += _table("Noise contributions at ss_hot, 24 dB (nV/√Hz, differential, input-referred)",
+                    ["Source"] + list(parts), [["ss_hot"] + [f"{value:.2f}" for value in parts.values()]])
+    sigma = ", ".join(f"{found.gain_sigma_db[setting]:.3f} dB at {setting} dB" for setting in sizing.SETTINGS)
+    lines += [
+        "Yield",
+        "-----",
+        "",
+        f"The estimated share of mismatch samples at ss_hot that meet every gain row and the bandwidth row is "
+        f"{found.yield_share:.4f} (limit {spec.rows['mc_yield'].low:g}). The spread of the differential gain from "
+        f"the ladder and R1 units, from the fitted unit spread, is {sigma}. The settings are taken as independent "
+        "and the transistors' mismatch is left out of the gain, because feedback holds it to a few thousandths of "
+        "a dB.",
+        "",
+    ]
+
+    # Shortfalls
+    lines += ["Shortfalls", "----------", ""]
+    if found.shortfalls:
+        rows = [[item.row, item.corner, item.figure, item.planned, item.limit, "yes" if item.misses_limit else "no"]
+                for item in found.shortfalls]
+        lines += _table("Rows that miss their planned margin or their limit",
+                        ["Row", "Where", "Figure", "Planned", "Limit", "Limit missed"], rows)
+        lines += ["A cm_settle figure is the settling of an output common-mode current step to 1 % from a "
+                  "one-pole fit of the common-mode loop (its gain at 1 Hz and its crossover). It is an estimate "
+                  "that only points to the setting to watch on the common-mode step bench.", ""]
+    else:
+        lines += ["Every row meets its planned margin at every corner and crossing.", ""]
+
+    clamped = sorted({note.split(" read at")[0].rsplit(" ", 1)[0] for figure in figures.values()
+                      for note in figure.op.clamped})
+    if clamped:
+        lines += [f"Some biases lie past the tables' axes and are read at the edge: {', '.join(clamped)}.", ""]
+
+    lines += [
+        "Speed",
+        "-----",
+        "",
+        f"On this machine ({speed['cores']:.0f} cores, one used), ``make benchmark`` timed "
+        f"``davga-sizer size`` at {speed['size_s']:.1f} s and ``davga-sizer predict`` at {speed['predict_s']:.1f} s, "
+        f"the median of {speed['runs']:.0f} runs each. One sizing evaluates {speed['corner_evaluations']:.0f} "
+        f"operating points at a corner or crossing, and one prediction {speed['setting_evaluations']:.0f} "
+        "settings at a corner or crossing.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def summary(found: Prediction) -> list[str]:
+    lines = []
+    for name, figure in found.figures.items():
+        errors = " ".join(f"{figure.error_db(setting):+.3f}" for setting in sizing.SETTINGS)
+        bandwidth = " ".join(_number(figure.bandwidth_mhz[setting], 1) for setting in sizing.SETTINGS)
+        pm = min((margin.degrees for margins in (figure.pm_main, figure.pm_boost, figure.pm_cm)
+                  for margin in margins.values() if not isinstance(margin, str)), default=math.nan)
+        lines.append(f"{name:8s} error {errors} dB, bandwidth {bandwidth} MHz, noise {figure.noise_nv:.2f} nV/rtHz, "
+                     f"supply {figure.supply_ma:.3f} mA, least margin {pm:.1f} deg, least headroom "
+                     f"{min(figure.op.headroom_mv.values()):.0f} mV")
+    lines.append(f"yield estimate at {sizing.SIZING_CORNER}: {found.yield_share:.4f}")
+    for window in found.windows:
+        lines.append(f"window {window.name}: {_pf(window.low)} to {_pf(window.high)} pF, drawn {_pf(window.chosen)} pF")
+    return lines + shortfall_lines(found.shortfalls)

@@ -1,0 +1,1039 @@
+"""VGA sizing at the worst corner"""
+
+from __future__ import annotations
+
+import functools
+import math
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+from davga_sizer import mismatch, model, passives, record, tables
+from davga_sizer.record import BlockDesign, Fet, Mim, PairDesign, Resistor, VgaDesign
+
+SETTINGS = record.SETTINGS_DB
+SIZING_CORNER = "ss_hot"
+PELGROM_FILE = Path(__file__).resolve().parents[2] / "data" / "pelgrom.csv"
+
+# Plan budgets at ss, 1.62 V, 125 C; the limits come from the specification
+PLANNED = {
+    "gain_error_db": 0.35,
+    "bandwidth_mhz": 15.0,
+    "noise_nv": 20.0,
+    "pm_deg": 60.0,
+    "supply_ma": 0.9,
+    "rounding_db": 0.05,
+    "floor_ratio": 1.5,
+}
+HEADROOM_MV = 100.0
+PM_CM_DEG = 55.0
+SETTLE_NS = 500.0
+
+# Crossings of the ranges, checked beside the three corners
+CROSSINGS = (
+    ("ss_cold", "ss", 1.62, -40, "typ"),
+    ("ff_hot", "ff", 1.62, 125, "typ"),
+    ("ss_low", "ss", 1.62, 125, "low"),
+    ("ff_high", "ff", 1.98, -40, "high"),
+)
+
+# Fixed parts of the topology
+IBIAS_UA = 10.0
+UNIT_UA = 5.0
+LOAD_UA = 100.0
+CM_TAIL_UA = 70.0
+CM_SOURCE_UA = 30.0
+CM_DIODE_FINGERS = 2
+LOAD_PF_DIFFERENTIAL = 1.0
+WIRE_F = 50e-15
+SWING_V = 0.125
+MAX_FINGER_UM = 8.0
+SENSE_MIN_OHM = record.SENSE_MIN_OHM
+UNIT_RESISTOR = Resistor(5.73, 0.5)
+SENSE_RESISTOR = Resistor(0.35, 50.0)
+MIRROR_SIGMAS = 3.0
+
+# Table axes; a bias beyond them is read at the edge and counted
+VDS_RANGE = (tables.VDS_VALUES[0], tables.VDS_VALUES[-1])
+VSB_RANGE = (0.0, tables.VSB_VALUES["nfet_01v8"][-1])
+
+
+class SizingError(ValueError):
+    """The specification or the data cannot be sized."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str
+    crossing: bool = False
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    low: float | None
+    high: float | None
+    unit: str
+
+
+@dataclass(frozen=True)
+class Spec:
+    corners: tuple[Corner, ...]
+    rows: dict[str, Row]
+
+    def corner(self, name: str) -> Corner:
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise SizingError(f"corner: no corner named {name}")
+
+
+# Specification
+
+REQUIRED_ROWS = ("gain_6db", "gain_12db", "gain_18db", "gain_24db", "bandwidth", "noise_24db", "pm_main",
+                 "pm_boost", "supply_current", "mc_yield")
+
+
+def read_spec(path: str | Path) -> Spec:
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text(encoding="utf-8"))
+    except OSError as error:
+        raise SizingError(f"{path}: {error.strerror}") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SizingError(f"{path}: not a readable TOML file: {error}") from None
+    corners = []
+    for entry in data.get("corner", []):
+        try:
+            res = entry.get("res", "typ")
+            corners.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]), res))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{path}: corner {entry.get('name', '?')}: {error}") from None
+    names = {corner.name for corner in corners}
+    for needed in ("tt", SIZING_CORNER, "ff_cold"):
+        if needed not in names:
+            raise SizingError(f"{path}: corner {needed} is missing")
+    corners += [Corner(name, process, vdd, temp, res, crossing=True) for name, process, vdd, temp, res in CROSSINGS]
+    rows = {}
+    for entry in data.get("spec", []):
+        if "name" not in entry:
+            raise SizingError(f"{path}: a spec row has no name")
+        low, high = entry.get("min"), entry.get("max")
+        for value in (low, high):
+            if value is not None and not isinstance(value, (int, float)):
+                raise SizingError(f"{path}: spec {entry['name']}: a bound is not a number")
+        rows[entry["name"]] = Row(entry["name"], low, high, entry.get("unit", ""))
+    missing = [name for name in REQUIRED_ROWS if name not in rows]
+    if missing:
+        raise SizingError(f"{path}: spec row {missing[0]} is missing")
+    return Spec(tuple(corners), rows)
+
+
+# Operating point
+
+@dataclass(frozen=True)
+class DeviceOp:
+    device: str
+    w_um: float
+    l_um: float
+    current: float
+    point: tables.Point
+
+    @property
+    def gm(self) -> float:
+        return self.point.gm_id * self.current
+
+    @property
+    def gmb(self) -> float:
+        return self.point.gmb_id * self.current
+
+    @property
+    def gds(self) -> float:
+        return self.point.gds_id * self.current
+
+    @property
+    def cgg(self) -> float:
+        return self.point.cgg_w * self.w_um
+
+    @property
+    def noise(self) -> float:
+        return self.point.sid_w * self.w_um
+
+
+@dataclass
+class Op:
+    corner: Corner
+    scale: float
+    vs: float
+    vd: float
+    vc: float
+    devices: dict[str, DeviceOp]
+    unit_ohm: float
+    r1h: float
+    sense_ohm: float
+    ron: float
+    headroom_mv: dict[str, float]
+    currents_ua: dict[str, float]
+    clamped: list[str] = field(default_factory=list)
+
+
+def _clamp(value: float, bounds: tuple[float, float], label: str, clamped: list[str]) -> float:
+    low, high = bounds
+    if value < low or value > high:
+        clamped.append(f"{label} {value:.3f} V read at {min(max(value, low), high):g} V")
+    return min(max(value, low), high)
+
+
+def _fet(fet: Fet, current_a: float, corner: Corner, vds: float, vsb: float, label: str,
+         clamped: list[str]) -> DeviceOp:
+    vds = _clamp(vds, VDS_RANGE, f"{label} VDS", clamped)
+    vsb = _clamp(vsb, VSB_RANGE if fet.device == "nfet_01v8" else (0.0, 0.0), f"{label} VSB", clamped)
+    point = _at_current(fet.device, corner.process, corner.temp, fet.l_um, round(vds, 3), round(vsb, 3),
+                        float(f"{current_a / fet.total_w_um:.6g}"))
+    return DeviceOp(fet.device, fet.total_w_um, fet.l_um, current_a, point)
+
+
+@functools.lru_cache(maxsize=None)
+def _at_current(device: str, process: str, temp: float, l_um: float, vds: float, vsb: float,
+                id_w: float) -> tables.Point:
+    """Table figures at a current density, with the bias rounded to 1 mV so that repeated points are read once."""
+    return tables.at_current(device, process, temp, l_um, vds, vsb, id_w)
+
+
+def _mirror(unit: Fet, units: int) -> Fet:
+    return Fet(unit.device, unit.w_um, unit.l_um, unit.fingers * units)
+
+
+def constant_gm_scale(design: VgaDesign, corner: Corner, reference: Corner, data: passives.Passives) -> float:
+    """Current scale at a corner that holds gm(MIN) against the reference corner, as a beta-multiplier does.
+
+    Such a reference sets gm in proportion to 1/R, so gm follows the unit resistor across corners.
+    """
+    block, pair = design.block, design.pair
+    fet = Fet(pair.device, pair.finger_w_um, pair.l_um, pair.fingers)
+    current = block.load_ua * 1e-6
+
+    def gm_at(where: Corner, scale: float) -> float:
+        found = _fet(fet, current * scale, where, 0.5, 0.45, "MIN", [])
+        return found.gm
+
+    target = gm_at(reference, 1.0) * data.unit_ohm(reference.res, reference.temp) / data.unit_ohm(corner.res, corner.temp)
+    low, high = 0.3, 3.0
+    for _ in range(40):
+        middle = math.sqrt(low * high)
+        if gm_at(corner, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def operating_point(design: VgaDesign, corner: Corner, data: passives.Passives, scale: float = 1.0,
+                    vdd: float | None = None, core_only: bool = False) -> Op:
+    block, pair = design.block, design.pair
+    supply = corner.vdd if vdd is None else vdd
+    clamped: list[str] = []
+    micro = 1e-6 * scale
+    load, boost, tail = block.load_ua * micro, block.boost_ua * micro, block.tail_ua * micro
+    out = boost * block.k
+    diode = (block.cm_tail_ua / 2 - block.cm_source_ua) * micro
+    unit = data.unit_ohm(corner.res, corner.temp)
+    r1h = block.r1h_units * unit
+    min_fet = Fet(pair.device, pair.finger_w_um, pair.l_um, pair.fingers)
+    load_fet = _mirror(block.pmirror, block.pmirror_load)
+    tail_fet = _mirror(block.nmirror, block.nmirror_tail)
+    sink_fet = block.sink
+    diode_fet = Fet(block.sink.device, block.sink.w_um, block.sink.l_um, block.cm_diode_fingers)
+
+    # Settle the source and drain nodes, since MIN's VGS and body effect depend on both
+    vs, vd = block.vcm_v - 0.7, supply - 0.7
+    for _ in range(4):
+        scratch: list[str] = []
+        min_op = _fet(min_fet, load, corner, vd - vs, vs, "MIN", scratch)
+        vs = block.vcm_v - min_op.point.vgs
+        boost_op = _fet(block.boost, boost, corner, supply - vs, 0.0, "MBST", scratch)
+        vd = supply - boost_op.point.vgs
+    min_op = _fet(min_fet, load, corner, vd - vs, vs, "MIN", clamped)
+    boost_op = _fet(block.boost, boost, corner, supply - vs, 0.0, "MBST", clamped)
+    out_op = DeviceOp(boost_op.device, block.out_fet.total_w_um, boost_op.l_um, out, boost_op.point)
+    load_op = _fet(load_fet, load, corner, supply - vd, 0.0, "MLD", clamped)
+    vc = vs - (load + boost) * r1h
+    tail_op = _fet(tail_fet, tail, corner, vc, 0.0, "MTAIL", clamped)
+    sink_op = _fet(sink_fet, out, corner, vs, 0.0, "MSNK", clamped)
+    headroom = {
+        "min": 1000 * (vd - vs - min_op.point.vdsat),
+        "mld": 1000 * (supply - vd - load_op.point.vdsat),
+        "tail": 1000 * (vc - tail_op.point.vdsat),
+        "snk": 1000 * (vs - sink_op.point.vdsat),
+    }
+    devices = {"MIN": min_op, "MBST": boost_op, "MOUT": out_op, "MLD": load_op, "MTAIL": tail_op, "MSNK": sink_op}
+    if core_only:
+        return Op(corner, scale, vs, vd, vc, devices, unit, r1h, 0.0, 0.0, headroom, {}, clamped)
+
+    # CMFB: the diode's VDS is its own VGS, and the PMOS pair's wells sit on their sources
+    diode_vgs = 0.6
+    for _ in range(3):
+        diode_op = _fet(diode_fet, diode, corner, diode_vgs, 0.0, "CM diode", [])
+        diode_vgs = diode_op.point.vgs
+    diode_op = _fet(diode_fet, diode, corner, diode_vgs, 0.0, "CM diode", clamped)
+    source_fet = _mirror(block.nmirror, block.nmirror_cm_source)
+    source_op = _fet(source_fet, block.cm_source_ua * micro, corner, diode_vgs, 0.0, "CM source", clamped)
+    pair_op = _fet(block.cm_pair, block.cm_tail_ua * micro / 2, corner, 0.5, 0.0, "CM pair", [])
+    pair_vds = vs + pair_op.point.vgs - diode_vgs
+    pair_op = _fet(block.cm_pair, block.cm_tail_ua * micro / 2, corner, pair_vds, 0.0, "CM pair", clamped)
+
+    # Mirror references, diode connected at one unit current
+    nref_op = _fet(_mirror(block.nmirror, block.nmirror_ref), block.ibias_ua * micro, corner, 0.6, 0.0, "n ref", [])
+    pref_op = _fet(_mirror(block.pmirror, block.pmirror_ref), block.ibias_ua * micro, corner, 0.8, 0.0, "p ref", [])
+
+    # Tap switch, on with its gate at vdd and no DC current
+    gate_drive = supply - vs
+    ron_w = data.switch_ron_ohm_um(corner.process, corner.temp,
+                                   _clamp(gate_drive, (0.8, 1.8), "switch VGS", clamped),
+                                   _clamp(vs, (0.3, 0.75), "switch VSB", clamped))
+    ron = ron_w / block.switch.total_w_um
+
+    currents = {"load": load * 1e6, "boost": boost * 1e6, "out": out * 1e6, "tail": tail * 1e6,
+                "cm_tail": block.cm_tail_ua * scale, "reference": 2 * block.ibias_ua * scale}
+    devices.update({"CM diode": diode_op, "CM source": source_op, "CM pair": pair_op, "n ref": nref_op,
+                    "p ref": pref_op})
+    sense = block.sense_segments * data.sense_segment_ohm(corner.res, corner.temp)
+    return Op(corner, scale, vs, vd, vc, devices, unit, r1h, sense, ron, headroom, currents, clamped)
+
+
+def mim_f(data: passives.Passives, cap: Mim, corner: Corner) -> float:
+    return cap.count * data.mim_f(corner.res, cap.side_um, cap.side_um)
+
+
+def r2_ohm(op: Op, quarters: int) -> float:
+    return quarters / 4 * op.unit_ohm + op.ron
+
+
+def half_circuit(design: VgaDesign, op: Op, quarters: int, data: passives.Passives) -> model.Half:
+    block = design.block
+    devices = op.devices
+    corner = op.corner
+
+    def junction(device: str, width: float, vdb: float) -> float:
+        return width * data.drain_cap_f_per_um(device, corner.process, min(max(vdb, 0.5), 1.0))
+
+    supply = corner.vdd
+    min_op, boost_op, out_op = devices["MIN"], devices["MBST"], devices["MOUT"]
+    sink_op, load_op = devices["MSNK"], devices["MLD"]
+    switch_w = block.switch.total_w_um
+    c_s = (min_op.cgg + junction("nfet_01v8", min_op.w_um, op.vs) + junction("pfet_01v8_lvt", boost_op.w_um, supply - op.vs)
+           + 4 * junction("nfet_01v8", switch_w, op.vs) + WIRE_F)
+    c_d = (boost_op.cgg + out_op.cgg + mim_f(data, block.comp, corner) + junction("pfet_01v8", load_op.w_um, supply - op.vd)
+           + junction("nfet_01v8", min_op.w_um, op.vd) + WIRE_F)
+    c_out = junction("pfet_01v8_lvt", out_op.w_um, supply - op.vs) + junction("nfet_01v8", sink_op.w_um, op.vs) + WIRE_F
+    diode_op, source_op, pair_op = devices["CM diode"], devices["CM source"], devices["CM pair"]
+    return model.Half(
+        gm_in=min_op.gm, gmb_in=min_op.gmb, gds_in=min_op.gds, gds_ld=load_op.gds,
+        gm_boost=boost_op.gm, gds_boost=boost_op.gds, gm_out=out_op.gm, gds_out=out_op.gds,
+        gds_sink=sink_op.gds, gm_sink=sink_op.gm,
+        r1h=op.r1h, r2=r2_ohm(op, quarters), r_sense=op.sense_ohm,
+        c_s=c_s, c_d=c_d, c_out=c_out, c_load=2 * LOAD_PF_DIFFERENTIAL * 1e-12,
+        c_sense=mim_f(data, block.sense_cap, corner), temp_c=corner.temp,
+        gm_cm=pair_op.gm, g_cm_gate=diode_op.gm + diode_op.gds + source_op.gds + pair_op.gds,
+        c_cm_gate=2 * sink_op.cgg + diode_op.cgg + mim_f(data, block.cm_comp, corner) + 2 * WIRE_F,
+        c_cm_input=pair_op.cgg, gds_tail=devices["MTAIL"].gds,
+        c_tail=junction("nfet_01v8", devices["MTAIL"].w_um, op.vc) + WIRE_F,
+        s_in=min_op.noise, s_ld=load_op.noise, s_boost=boost_op.noise, s_out=out_op.noise, s_sink=sink_op.noise,
+    )
+
+
+def worst(values: dict[str, float], largest: bool) -> tuple[str, float]:
+    """The corner with the largest (or least) figure; the first corner listed wins a tie."""
+    if not values:
+        raise SizingError("no figures to pick the worst of")
+    pick = max if largest else min
+    name = pick(values, key=lambda key: values[key])
+    return name, values[name]
+
+
+# Mirror error and swing floor
+
+def mirror_error(op: Op, output: str, reference: str, output_vds: float, units: int, reference_units: int,
+                 pelgrom: dict[str, mismatch.Pelgrom]) -> tuple[float, float]:
+    """Systematic and 1-sigma random error of a mirror's output current, relative."""
+    out_op, ref_op = op.devices[output], op.devices[reference]
+    systematic = out_op.point.gds_id * (output_vds - ref_op.point.vgs)
+    coefficients = pelgrom[out_op.device]
+    area_unit = out_op.w_um * out_op.l_um / units
+    sigmas = []
+    for count in (units, reference_units):
+        area = area_unit * count
+        vt = coefficients.avt_mv_um * 1e-3 / math.sqrt(area)
+        gain = coefficients.abeta_pct_um * 1e-2 / math.sqrt(area)
+        sigmas.append((out_op.point.gm_id * vt) ** 2 + gain ** 2)
+    return systematic, math.sqrt(sum(sigmas))
+
+
+@dataclass(frozen=True)
+class Floor:
+    boost_ua: float
+    out_ua: float
+    boost_need_ua: float
+    out_need_ua: float
+
+    @property
+    def ratio(self) -> float:
+        return min(self.boost_ua / self.boost_need_ua, self.out_ua / self.out_need_ua)
+
+
+def swing_floor(design: VgaDesign, op: Op, half: model.Half, pelgrom: dict[str, mismatch.Pelgrom]) -> Floor:
+    """MBST and MOUT currents with the mirrors off by 3 sigma and their systematic error, against the swing's needs."""
+    block = design.block
+    tail_sys, tail_sigma = mirror_error(op, "MTAIL", "n ref", op.vc, block.nmirror_tail, block.nmirror_ref, pelgrom)
+    load_sys, load_sigma = mirror_error(op, "MLD", "p ref", op.corner.vdd - op.vd, block.pmirror_load,
+                                        block.pmirror_ref, pelgrom)
+    tail = block.tail_ua * op.scale * (1 + tail_sys - MIRROR_SIGMAS * tail_sigma)
+    load = block.load_ua * op.scale * (1 + load_sys + MIRROR_SIGMAS * load_sigma)
+    boost = tail / 2 - load
+    coefficients = pelgrom["pfet_01v8_lvt"]
+    area = block.boost.total_w_um * block.boost.l_um
+    out_sigma = math.hypot(op.devices["MBST"].point.gm_id * coefficients.avt_mv_um * 1e-3 / math.sqrt(area),
+                           coefficients.abeta_pct_um * 1e-2 / math.sqrt(area))
+    out = boost * block.k * (1 - MIRROR_SIGMAS * out_sigma)
+    share = model.kappa(half)
+    swing_ua = SWING_V / op.r1h * 1e6
+    return Floor(boost, out, (1 - share) * swing_ua, share * swing_ua)
+
+
+# Gain and taps
+
+def gain_db(half: model.Half) -> float:
+    return 20 * math.log10(model.gain_expression(half))
+
+
+def minimax_quarters(errors_at) -> tuple[int, float, float]:
+    """The whole number of quarter units whose largest gain error over the corners is least.
+
+    errors_at(q) returns the gain errors in dB at every corner for a tap of q quarters, q may be fractional.
+    Returns the chosen q, its largest error and the largest error of the best fractional q.
+    """
+    def worst(q: float) -> float:
+        return max(abs(error) for error in errors_at(q))
+
+    low, high = 4.0, 4.0
+    while max(errors_at(high)) < 0:
+        high *= 2
+        if high > 1e6:
+            raise SizingError("taps_quarters: no ladder length reaches the gain")
+    # Bisect on the balance of the highest and lowest errors, which both rise with q
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        errors = errors_at(middle)
+        if max(errors) + min(errors) < 0:
+            low = middle
+        else:
+            high = middle
+    best = 0.5 * (low + high)
+    candidates = [max(4, math.floor(best)), max(4, math.ceil(best))]
+    chosen = min(candidates, key=lambda q: (worst(q), q))
+    return chosen, worst(chosen), worst(best)
+
+
+# Figures at one corner
+
+@dataclass
+class CornerFigures:
+    corner: Corner
+    op: Op
+    halves: dict[int, model.Half]
+    gain_db: dict[int, float]
+    nodal_gain_db: dict[int, float]
+    bandwidth_mhz: dict[int, float | None]
+    pm_main: dict[int, model.Margin | str]
+    pm_boost: dict[int, model.Margin | str]
+    pm_cm: dict[int, model.Margin | str]
+    boost_gain_100k: dict[int, float]
+    noise_nv: float
+    noise_parts: dict[str, float]
+    supply_ma: float
+    floor: Floor
+    gm_in_ms: float
+
+    def error_db(self, setting: int) -> float:
+        return self.gain_db[setting] - setting
+
+
+def _margin(function, half: model.Half) -> model.Margin | str:
+    try:
+        return model.phase_margin(model.response(function, half))
+    except model.ModelError as error:
+        return str(error)
+
+
+def _bandwidth(half: model.Half) -> float | None:
+    try:
+        return model.bandwidth(model.response(model.closed_loop, half)) / 1e6
+    except model.ModelError:
+        return None
+
+
+def cm_settle_ns(half: model.Half, margin: model.Margin) -> float:
+    """Settling of an output common-mode current step to 1 % of its final value, from a one-pole fit of the loop.
+
+    The fit puts the open-loop pole at fc / sqrt(T0^2 - 1) and the closed-loop pole at (1 + T0) times that, and
+    the step starts T0 times its final value away from it.
+    """
+    low = abs(model.cm_return(half, 1.0))
+    if low <= 1:
+        return math.inf
+    pole = margin.crossing_hz / math.sqrt(low * low - 1)
+    return math.log(100 * low) / (2 * math.pi * pole * (1 + low)) * 1e9
+
+
+def supply_ma(design: VgaDesign, op: Op, pelgrom: dict[str, mismatch.Pelgrom]) -> float:
+    """Current from vdd with the mirrors' systematic error, ibias counted as drawn from the same rail."""
+    block = design.block
+    tail_sys, _ = mirror_error(op, "MTAIL", "n ref", op.vc, block.nmirror_tail, block.nmirror_ref, pelgrom)
+    load_sys, _ = mirror_error(op, "MLD", "p ref", op.corner.vdd - op.vd, block.pmirror_load, block.pmirror_ref, pelgrom)
+    tail = block.tail_ua * op.scale * (1 + tail_sys)
+    load = block.load_ua * op.scale * (1 + load_sys)
+    boost = tail / 2 - load
+    total = 2 * (load + boost * (1 + block.k)) + block.cm_tail_ua * op.scale + 2 * block.ibias_ua * op.scale
+    return total / 1000
+
+
+def corner_figures(design: VgaDesign, corner: Corner, data: passives.Passives,
+                   pelgrom: dict[str, mismatch.Pelgrom], scale: float = 1.0) -> CornerFigures:
+    block = design.block
+    op = operating_point(design, corner, data, scale)
+    halves = {setting: half_circuit(design, op, quarters, data)
+              for setting, quarters in zip(SETTINGS, block.taps_quarters)}
+    figures = CornerFigures(
+        corner=corner, op=op, halves=halves,
+        gain_db={setting: gain_db(half) for setting, half in halves.items()},
+        nodal_gain_db={setting: 20 * math.log10(abs(model.closed_loop(half, model.GAIN_HZ)))
+                       for setting, half in halves.items()},
+        bandwidth_mhz={setting: _bandwidth(half) for setting, half in halves.items()},
+        pm_main={setting: _margin(model.main_return, half) for setting, half in halves.items()},
+        pm_boost={setting: _margin(model.boost_return, half) for setting, half in halves.items()},
+        pm_cm={setting: _margin(model.cm_return, half) for setting, half in halves.items()},
+        boost_gain_100k={setting: abs(model.boost_return(half, model.GAIN_HZ)) for setting, half in halves.items()},
+        noise_nv=0.0, noise_parts={},
+        supply_ma=supply_ma(design, operating_point(design, corner, data, scale, vdd=1.8), pelgrom),
+        floor=swing_floor(design, op, halves[6], pelgrom),
+        gm_in_ms=op.devices["MIN"].gm * 1e3,
+    )
+    parts = model.input_noise(halves[24])
+    figures.noise_parts = {name: math.sqrt(value) * 1e9 for name, value in parts.items()}
+    figures.noise_nv = math.sqrt(sum(parts.values())) * 1e9
+    return figures
+
+
+def scales(design: VgaDesign, spec: Spec, data: passives.Passives) -> dict[str, float]:
+    """Bias current scale at each corner: 1 for the fixed reference, gm-holding for the constant-gm one."""
+    if design.block.bias_mode == "fixed":
+        return {corner.name: 1.0 for corner in spec.corners}
+    reference = spec.corner(SIZING_CORNER)
+    return {corner.name: constant_gm_scale(design, corner, reference, data) for corner in spec.corners}
+
+
+def evaluate(design: VgaDesign, spec: Spec, data: passives.Passives,
+             pelgrom: dict[str, mismatch.Pelgrom]) -> dict[str, CornerFigures]:
+    factors = scales(design, spec, data)
+    return {corner.name: corner_figures(design, corner, data, pelgrom, factors[corner.name])
+            for corner in spec.corners}
+
+
+# Yield
+
+def _normal(value: float) -> float:
+    return 0.5 * (1 + math.erf(value / math.sqrt(2)))
+
+
+def gain_sigma_db(design: VgaDesign, figures: CornerFigures, setting: int, pelgrom: dict[str, mismatch.Pelgrom]) -> float:
+    """Spread of the differential gain from the ladder and R1 units, each unit drawn alone."""
+    block = design.block
+    unit = pelgrom[mismatch.UNIT].sigma_r_pct / 100
+    quarters = block.taps_quarters[SETTINGS.index(setting)]
+
+    # Series units add their variances; a half is two units in parallel and a quarter four
+    remainder = quarters % 4
+    variance = quarters // 4 + (1 / 8 if remainder in (2, 3) else 0) + (1 / 64 if remainder in (1, 3) else 0)
+    r2_sigma = unit * math.sqrt(variance) / (quarters / 4)
+    r1_sigma = unit / math.sqrt(block.r1h_units)
+    half = figures.halves[setting]
+    sensitivity = 1 - model.beta(half) / model.gain_expression(half)
+    relative = sensitivity * math.hypot(r2_sigma, r1_sigma) / math.sqrt(2)
+    return 20 / math.log(10) * relative
+
+
+def yield_estimate(design: VgaDesign, figures: CornerFigures, spec: Spec,
+                   pelgrom: dict[str, mismatch.Pelgrom]) -> float:
+    """Share of samples in which every gain row holds and the bandwidth holds, settings taken as independent."""
+    share = 1.0
+    for setting in SETTINGS:
+        row = spec.rows[f"gain_{setting}db"]
+        sigma = gain_sigma_db(design, figures, setting, pelgrom)
+        gain = figures.gain_db[setting]
+        share *= _normal((row.high - gain) / sigma) - _normal((row.low - gain) / sigma)
+        bandwidth = figures.bandwidth_mhz[setting]
+        if bandwidth is None or bandwidth < spec.rows["bandwidth"].low:
+            share = 0.0
+    return share
+
+
+# Starting choices: device, length and gm/ID at the sizing corner
+TARGETS = {
+    "pmirror": ("pfet_01v8", 4.0, 8.0),
+    "nmirror": ("nfet_01v8", 2.0, 12.0),
+    "boost": ("pfet_01v8_lvt", 1.0, 8.0),
+    "sink": ("nfet_01v8", 2.0, 6.0),
+    "cm_pair": ("pfet_01v8_lvt", 0.5, 15.0),
+}
+PAIR = PairDesign(w_um=200.0, l_um=2.0, fingers=40, rows=2, dummies=1, guard_ring=True)
+SWITCH_L_UM = 0.15
+SWITCH_FINGER_UM = 5.0
+R1H_UNITS = (4, 5, 6, 8, 10)
+K_VALUES = (4, 6)
+VCM_STEP_V = 0.01
+COMP_SIDES_UM = tuple(float(side) for side in range(4, 31, 2))
+COMP_COUNTS = (1, 2, 4, 6, 8)
+
+
+def _grid_um(value: float) -> float:
+    return round(value * 1000 / record.GRID_NM) * record.GRID_NM / 1000
+
+
+def fet_for(name: str, current_a: float, corner: Corner, vds: float, vsb: float = 0.0,
+            fingers_multiple: int = 1) -> Fet:
+    """A device that carries current_a at its target gm/ID at the sizing corner."""
+    device, length, gm_id = TARGETS[name]
+    point = tables.lookup(device, corner.process, corner.temp, length, vds, vsb, gm_id)
+    width = current_a / point.id_w
+    fingers = max(1, math.ceil(width / MAX_FINGER_UM))
+    fingers = math.ceil(fingers / fingers_multiple) * fingers_multiple
+    limits = record.kit.device_limits(device)
+    return Fet(device, max(limits.w_min_um, _grid_um(width / fingers)), length, fingers)
+
+
+@dataclass
+class Window:
+    name: str
+    low: float | None
+    high: float | None
+    chosen: float
+    note: str = ""
+
+    @property
+    def empty(self) -> bool:
+        return self.low is not None and self.high is not None and self.low > self.high
+
+
+@dataclass
+class Shortfall:
+    row: str
+    corner: str
+    figure: str
+    planned: str
+    limit: str
+    misses_limit: bool
+
+
+@dataclass
+class Result:
+    design: VgaDesign
+    figures: dict[str, CornerFigures]
+    windows: list[Window]
+    shortfalls: list[Shortfall]
+    rounding_db: dict[int, float]
+    yield_share: float
+    evaluations: int
+    log: list[str]
+
+
+def mims() -> list[Mim]:
+    return sorted({Mim(side, count) for side in COMP_SIDES_UM for count in COMP_COUNTS},
+                  key=lambda cap: (cap.count * cap.side_um ** 2, cap.count))
+
+
+def block_for(r1h_units: int, k: int, boost_ua: float, vcm: float, switch_fingers: int, taps: tuple[int, ...],
+              comp: Mim, cm_comp: Mim, sense_cap: Mim, sense_segments: int, bias_mode: str,
+              corner: Corner) -> BlockDesign:
+    """The block at its currents, every device at its target density at the sizing corner."""
+    tail_ua = 2 * (LOAD_UA + boost_ua)
+    sink_unit_a = (CM_TAIL_UA / 2 - CM_SOURCE_UA) * 1e-6 / CM_DIODE_FINGERS
+    sink_reference = fet_for("sink", sink_unit_a * CM_DIODE_FINGERS, corner, 0.5)
+    sink_finger = Fet(sink_reference.device, _grid_um(sink_reference.total_w_um / CM_DIODE_FINGERS),
+                      sink_reference.l_um, 1)
+    sink_fingers = round(k * boost_ua * 1e-6 / sink_unit_a)
+    return BlockDesign(
+        vcm_v=round(vcm, 3), bias_mode=bias_mode, ibias_ua=IBIAS_UA, unit_ua=UNIT_UA, k=k, r1h_units=r1h_units,
+        taps_quarters=taps, ladder_dummies=1, sense_segments=sense_segments,
+        nmirror_ref=round(IBIAS_UA / UNIT_UA), nmirror_tail=round(tail_ua / UNIT_UA), nmirror_pbias=2,
+        nmirror_cm_source=round(CM_SOURCE_UA / UNIT_UA), pmirror_ref=2, pmirror_load=round(LOAD_UA / UNIT_UA),
+        pmirror_cm_tail=round(CM_TAIL_UA / UNIT_UA), cm_diode_fingers=CM_DIODE_FINGERS,
+        unit=UNIT_RESISTOR, sense=SENSE_RESISTOR,
+        nmirror=fet_for("nmirror", UNIT_UA * 1e-6, corner, 0.3),
+        pmirror=fet_for("pmirror", UNIT_UA * 1e-6, corner, 0.5),
+        boost=fet_for("boost", boost_ua * 1e-6, corner, 1.0),
+        sink=Fet(sink_finger.device, sink_finger.w_um, sink_finger.l_um, sink_fingers),
+        cm_pair=fet_for("cm_pair", CM_TAIL_UA / 2 * 1e-6, corner, 0.5),
+        switch=Fet("nfet_01v8", SWITCH_FINGER_UM, SWITCH_L_UM, switch_fingers),
+        comp=comp, cm_comp=cm_comp, sense_cap=sense_cap,
+    )
+
+
+# Search
+
+class Sizer:
+    """One sizing run: its data, its corners and a count of the corner evaluations it makes."""
+
+    def __init__(self, spec: Spec, data: passives.Passives, pelgrom: dict[str, mismatch.Pelgrom]):
+        self.spec = spec
+        self.data = data
+        self.pelgrom = pelgrom
+        self.sizing = spec.corner(SIZING_CORNER)
+        self.fast = spec.corner("ff_cold")
+        self.evaluations = 0
+        self.log: list[str] = []
+
+    def say(self, message: str) -> None:
+        self.log.append(message)
+
+    # Operating points of a block at every corner, which caps and taps do not move
+    def ops(self, design: VgaDesign, core_only: bool = False) -> dict[str, Op]:
+        factors = scales(design, self.spec, self.data)
+        self.evaluations += len(self.spec.corners)
+        return {corner.name: operating_point(design, corner, self.data, factors[corner.name], core_only=core_only)
+                for corner in self.spec.corners}
+
+    def halves(self, design: VgaDesign, ops: dict[str, Op], setting: int, quarters: int | None = None
+               ) -> dict[str, model.Half]:
+        if quarters is None:
+            quarters = design.block.taps_quarters[SETTINGS.index(setting)]
+        return {name: half_circuit(design, op, quarters, self.data) for name, op in ops.items()}
+
+    def least_headroom(self, ops: dict[str, Op]) -> float:
+        return min(min(op.headroom_mv.values()) for op in ops.values())
+
+    def choose_vcm(self, design: VgaDesign) -> tuple[VgaDesign, dict[str, Op]]:
+        """The input common mode, on a 10 mV grid, that gives the largest least headroom."""
+        def at(vcm: float) -> tuple[float, VgaDesign, dict[str, Op]]:
+            trial = replace(design, block=replace(design.block, vcm_v=round(vcm, 3)))
+            ops = self.ops(trial, core_only=True)
+            return self.least_headroom(ops), trial, ops
+
+        low, high = record.VCM_RANGE_V
+        steps = round((high - low) / VCM_STEP_V)
+        cache: dict[int, tuple[float, VgaDesign, dict[str, Op]]] = {}
+
+        def value(step: int) -> tuple[float, VgaDesign, dict[str, Op]]:
+            if step not in cache:
+                cache[step] = at(low + step * VCM_STEP_V)
+            return cache[step]
+
+        # Golden-section search, since the least headroom rises and then falls with the common mode
+        left, right = 0, steps
+        while right - left > 2:
+            first, second = left + (right - left) // 3, right - (right - left) // 3
+            if value(first)[0] < value(second)[0]:
+                left = first
+            else:
+                right = second
+        best = max(range(left, right + 1), key=lambda step: (value(step)[0], -step))
+        chosen = value(best)[1]
+        return chosen, self.ops(chosen)
+
+    def choose_switch(self, design: VgaDesign, ops: dict[str, Op]) -> VgaDesign:
+        """The narrowest tap switch whose Ron spread over the corners moves the 6 dB gain by at most 0.1 dB."""
+        quarters = design.block.taps_quarters[0]
+        for fingers in (4, 8, 12, 16, 24, 32):
+            trial = replace(design, block=replace(design.block, switch=replace(design.block.switch, fingers=fingers)))
+            gains = [gain_db(half_circuit(trial, replace(op, ron=op.ron * design.block.switch.fingers / fingers),
+                                          quarters, self.data)) - gain_db(half_circuit(
+                                              trial, replace(op, ron=0.0), quarters, self.data))
+                     for op in ops.values()]
+            if max(gains) - min(gains) <= 2 * PLANNED["rounding_db"]:
+                return trial
+        return trial
+
+    def choose_taps(self, design: VgaDesign, ops: dict[str, Op]) -> tuple[VgaDesign, dict[int, float]]:
+        taps, rounding = [], {}
+        for setting in SETTINGS:
+            def errors_at(quarters: float, setting: int = setting) -> list[float]:
+                return [gain_db(replace(half_circuit(design, op, 4, self.data), r2=quarters / 4 * op.unit_ohm + op.ron))
+                        - setting for op in ops.values()]
+            chosen, worst, ideal = minimax_quarters(errors_at)
+            taps.append(chosen)
+            rounding[setting] = worst - ideal
+        # Taps must rise; equal neighbours only happen for a gain step under a quarter unit
+        for index in range(1, len(taps)):
+            taps[index] = max(taps[index], taps[index - 1] + 1)
+        return replace(design, block=replace(design.block, taps_quarters=tuple(taps))), rounding
+
+    def margins_hold(self, design: VgaDesign, ops: dict[str, Op], corner: str, pm_bar: float, cm: bool) -> bool:
+        for setting in SETTINGS:
+            half = half_circuit(design, ops[corner], design.block.taps_quarters[SETTINGS.index(setting)], self.data)
+            functions = (model.cm_return,) if cm else (model.main_return, model.boost_return)
+            for function in functions:
+                margin = _margin(function, half)
+                if isinstance(margin, str) or margin.degrees < pm_bar:
+                    return False
+        return True
+
+    def fast_enough(self, design: VgaDesign, ops: dict[str, Op], bandwidth_bar: float, cm: bool) -> bool:
+        """Bandwidth of every setting at the slow corner, or for the common-mode loop a crossover fast
+        enough to settle to 1 % within the settling bar."""
+        op = ops[self.sizing.name]
+        for setting in SETTINGS:
+            half = half_circuit(design, op, design.block.taps_quarters[SETTINGS.index(setting)], self.data)
+            if cm:
+                margin = _margin(model.cm_return, half)
+                if isinstance(margin, str) or cm_settle_ns(half, margin) > SETTLE_NS:
+                    return False
+            else:
+                found = _bandwidth(half)
+                if found is None or found < bandwidth_bar:
+                    return False
+        return True
+
+    def window(self, design: VgaDesign, ops: dict[str, Op], part: str, pm_bar: float, bandwidth_bar: float
+               ) -> tuple[int | None, int | None, list[Mim]]:
+        """Indices into the capacitor list: the least capacitor whose margins hold at the fast and the slow
+        corner, and the largest that keeps the slow corner fast enough."""
+        choices = mims()
+        cm = part == "cm_comp"
+
+        def with_cap(index: int) -> VgaDesign:
+            return replace(design, block=replace(design.block, **{part: choices[index]}))
+
+        # The common-mode loop's gain changes with the crossings as much as with the corners, so all are held
+        corners = [name for name in ops] if cm else [self.fast.name, self.sizing.name]
+
+        def stable(index: int) -> bool:
+            return all(self.margins_hold(with_cap(index), ops, corner, pm_bar, cm) for corner in corners)
+
+        def fast(index: int) -> bool:
+            return self.fast_enough(with_cap(index), ops, bandwidth_bar, cm)
+
+        return self._first(stable, len(choices)), self._last(fast, len(choices)), choices
+
+    @staticmethod
+    def _first(holds, count: int) -> int | None:
+        if not holds(count - 1):
+            return None
+        low, high = -1, count - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if holds(middle):
+                high = middle
+            else:
+                low = middle
+        return high
+
+    @staticmethod
+    def _last(holds, count: int) -> int | None:
+        if not holds(0):
+            return None
+        low, high = 0, count
+        while high - low > 1:
+            middle = (low + high) // 2
+            if holds(middle):
+                low = middle
+            else:
+                high = middle
+        return low
+
+    def pick(self, design: VgaDesign, ops: dict[str, Op], part: str) -> tuple[VgaDesign, Window]:
+        """A capacitor inside its window, the planned bars first and the limits where the plan leaves none."""
+        label = "comp" if part == "comp" else "cm_comp"
+        bars = [(PLANNED["pm_deg"], PLANNED["bandwidth_mhz"], "planned"),
+                (self.spec.rows["pm_main"].low if part == "comp" else PM_CM_DEG, self.spec.rows["bandwidth"].low, "limits")]
+        last = None
+        for pm_bar, bandwidth_bar, what in bars:
+            low, high, choices = self.window(design, ops, part, pm_bar, bandwidth_bar)
+            picked = self._middle(low, high, choices)
+            low_f = None if low is None else mim_f(self.data, choices[low], self.sizing)
+            high_f = None if high is None else mim_f(self.data, choices[high], self.sizing)
+            if picked is not None:
+                chosen = replace(design, block=replace(design.block, **{part: choices[picked]}))
+                return chosen, Window(label, low_f, high_f, mim_f(self.data, choices[picked], self.sizing),
+                                      f"bounds from the {what} margins")
+            last = (low, high, choices, low_f, high_f, what)
+        low, high, choices, low_f, high_f, what = last
+        fallback = low if low is not None else (len(choices) - 1 if high is None else high)
+        chosen = replace(design, block=replace(design.block, **{part: choices[fallback]}))
+        return chosen, Window(label, low_f, high_f, mim_f(self.data, choices[fallback], self.sizing),
+                              "empty under the limits as well")
+
+    @staticmethod
+    def _middle(low: int | None, high: int | None, choices: list[Mim]) -> int | None:
+        if low is None or high is None or low > high:
+            return None
+        # The geometric middle of the window, by capacitance
+        target = math.sqrt((choices[low].count * choices[low].side_um ** 2) * (choices[high].count * choices[high].side_um ** 2))
+        return min(range(low, high + 1), key=lambda index: abs(math.log(choices[index].count * choices[index].side_um ** 2 / target)))
+
+    def floor_boost_ua(self, r1h_units: int, k: int) -> float:
+        """MBST current that holds the swing floor with the planned ratio and some room for mirror error."""
+        least_unit = min(self.data.unit_ohm(corner.res, corner.temp) for corner in self.spec.corners)
+        need = PLANNED["floor_ratio"] * SWING_V / (r1h_units * least_unit) / (1 + k) * 1e6
+        return math.ceil(need * 1.1 / (UNIT_UA / 2)) * (UNIT_UA / 2)
+
+    def start(self, r1h_units: int, k: int, bias_mode: str, vcm: float) -> tuple[VgaDesign, dict[str, Op]]:
+        """A block at the planned floor, its MBST current raised until the floor holds at every corner."""
+        sense_segments = math.ceil(SENSE_MIN_OHM / min(self.data.sense_segment_ohm(corner.res, corner.temp)
+                                                       for corner in self.spec.corners))
+        boost_ua = self.floor_boost_ua(r1h_units, k)
+        for _ in range(20):
+            block = block_for(r1h_units, k, boost_ua, vcm, 8, (8, 16, 32, 64), Mim(20.0, 1), Mim(10.0, 1),
+                              Mim(2.0, 1), sense_segments, bias_mode, self.sizing)
+            design = VgaDesign("vga", "sky130A", PAIR, record.VGA_PORTS, block)
+            ops = self.ops(design)
+            floors = [swing_floor(design, op, half_circuit(design, op, block.taps_quarters[0], self.data),
+                                  self.pelgrom).ratio for op in ops.values()]
+            if min(floors) >= PLANNED["floor_ratio"]:
+                break
+            boost_ua += UNIT_UA / 2
+        return design, ops
+
+    def quick(self, r1h_units: int, k: int, bias_mode: str, vcm: float) -> tuple[tuple, VgaDesign]:
+        """Rank a candidate by its low-frequency figures alone: gain errors, noise, headroom, floor and supply."""
+        design, ops = self.start(r1h_units, k, bias_mode, vcm)
+        design, rounding = self.choose_taps(design, ops)
+        found = []
+        for op in ops.values():
+            for setting, quarters in zip(SETTINGS, design.block.taps_quarters):
+                error = abs(gain_db(half_circuit(design, op, quarters, self.data)) - setting)
+                found.append((error > 0.5, error > PLANNED["gain_error_db"]))
+            noise = math.sqrt(sum(model.input_noise(half_circuit(design, op, design.block.taps_quarters[-1],
+                                                                  self.data)).values())) * 1e9
+            found.append((noise > self.spec.rows["noise_24db"].high, noise > PLANNED["noise_nv"]))
+            least = min(op.headroom_mv.values())
+            found.append((least < HEADROOM_MV, least < HEADROOM_MV))
+        extra = max(rounding.values())
+        found.append((extra > PLANNED["rounding_db"], extra > PLANNED["rounding_db"]))
+        supply = max(supply_ma(design, op, self.pelgrom) for op in ops.values())
+        rank = (sum(limit for limit, _ in found), sum(plan for _, plan in found), round(supply, 4))
+        self.say(f"R1h = {r1h_units} units, k = {k}: {rank[0]} limit and {rank[1]} planned misses before the "
+                 f"loops are compensated, {supply:.3f} mA")
+        return rank, design
+
+    def candidate(self, r1h_units: int, k: int, bias_mode: str, vcm: float = 1.2
+                  ) -> tuple[VgaDesign, dict[str, Op], list[Window], dict[int, float]]:
+        sizing = self.sizing
+        design, ops = self.start(r1h_units, k, bias_mode, vcm)
+        design, ops = self.choose_vcm(design)
+
+        # Sense capacitor as large as the CMFB input capacitance, so that its zero sits near the sense pole
+        input_f = ops[sizing.name].devices["CM pair"].cgg
+        for cap in mims():
+            if mim_f(self.data, cap, replace(sizing, res="low")) >= input_f:
+                design = replace(design, block=replace(design.block, sense_cap=cap))
+                break
+
+        design, _ = self.choose_taps(design, ops)
+        design = self.choose_switch(design, ops)
+        ops = self.ops(design)
+        design, rounding = self.choose_taps(design, ops)
+        design, comp = self.pick(design, ops, "comp")
+        design, cm = self.pick(design, ops, "cm_comp")
+        return design, ops, [comp, cm], rounding
+
+
+def shortfalls(design: VgaDesign, figures: dict[str, CornerFigures], spec: Spec, rounding: dict[int, float],
+               yield_share: float) -> list[Shortfall]:
+    """Every row that misses its planned margin or its limit at a corner or crossing."""
+    found: list[Shortfall] = []
+
+    def add(row: str, corner: str, figure: str, planned: str, limit: str, misses: bool) -> None:
+        found.append(Shortfall(row, corner, figure, planned, limit, misses))
+
+    for name, figure in figures.items():
+        for setting in SETTINGS:
+            row = spec.rows[f"gain_{setting}db"]
+            error = figure.error_db(setting)
+            gain = figure.gain_db[setting]
+            misses = not row.low <= gain <= row.high
+            if misses or abs(error) > PLANNED["gain_error_db"]:
+                add(row.name, name, f"{gain:.3f} dB ({error:+.3f} dB)", f"±{PLANNED['gain_error_db']} dB",
+                    f"{row.low} to {row.high} dB", misses)
+            bandwidth = figure.bandwidth_mhz[setting]
+            bar = spec.rows["bandwidth"].low
+            if bandwidth is None or bandwidth < max(PLANNED["bandwidth_mhz"], bar):
+                add("bandwidth", f"{name} {setting} dB", "none" if bandwidth is None else f"{bandwidth:.1f} MHz",
+                    f"{PLANNED['bandwidth_mhz']} MHz", f"{bar} MHz", bandwidth is None or bandwidth < bar)
+            margin = figure.pm_cm[setting]
+            if not isinstance(margin, str):
+                settle_ns = cm_settle_ns(figure.halves[setting], margin)
+                if settle_ns > SETTLE_NS:
+                    add("cm_settle", f"{name} {setting} dB", f"about {settle_ns:.0f} ns", f"{SETTLE_NS:g} ns",
+                        f"{SETTLE_NS:g} ns", True)
+            for row_name, margins, bar in (("pm_main", figure.pm_main, spec.rows["pm_main"].low),
+                                           ("pm_boost", figure.pm_boost, spec.rows["pm_boost"].low),
+                                           ("pm_cm", figure.pm_cm, PM_CM_DEG)):
+                margin = margins[setting]
+                if isinstance(margin, str):
+                    add(row_name, f"{name} {setting} dB", margin, f"{PLANNED['pm_deg']} deg", f"{bar} deg", True)
+                elif margin.degrees < max(PLANNED["pm_deg"], bar):
+                    add(row_name, f"{name} {setting} dB", f"{margin.degrees:.1f} deg", f"{PLANNED['pm_deg']} deg",
+                        f"{bar} deg", margin.degrees < bar)
+        noise = spec.rows["noise_24db"].high
+        if figure.noise_nv > min(PLANNED["noise_nv"], noise):
+            add("noise_24db", name, f"{figure.noise_nv:.2f} nV/rtHz", f"{PLANNED['noise_nv']} nV/rtHz",
+                f"{noise} nV/rtHz", figure.noise_nv > noise)
+        supply = spec.rows["supply_current"].high
+        if figure.supply_ma > min(PLANNED["supply_ma"], supply):
+            add("supply_current", name, f"{figure.supply_ma:.3f} mA", f"{PLANNED['supply_ma']} mA", f"{supply} mA",
+                figure.supply_ma > supply)
+        for device, margin in figure.op.headroom_mv.items():
+            if margin < HEADROOM_MV:
+                add(f"headroom_{device}", name, f"{margin:.0f} mV", f"{HEADROOM_MV:g} mV", f"{HEADROOM_MV:g} mV", True)
+        if figure.floor.ratio < PLANNED["floor_ratio"]:
+            add("swing_floor", name, f"{figure.floor.ratio:.2f}x", f"{PLANNED['floor_ratio']}x", "1x",
+                figure.floor.ratio < 1)
+    for setting, extra in rounding.items():
+        if extra > PLANNED["rounding_db"]:
+            add("tap_rounding", f"{setting} dB", f"{extra:.3f} dB", f"{PLANNED['rounding_db']} dB",
+                f"{PLANNED['rounding_db']} dB", True)
+    bar = spec.rows["mc_yield"].low
+    if yield_share < bar:
+        add("mc_yield", SIZING_CORNER, f"{yield_share:.3f}", f"{bar}", f"{bar}", True)
+    return found
+
+
+def score(found: list[Shortfall], figures: dict[str, CornerFigures]) -> tuple:
+    limit_misses = sum(item.misses_limit for item in found)
+    plan_misses = len(found) - limit_misses
+    worst_supply = max(figure.supply_ma for figure in figures.values())
+    return limit_misses, plan_misses, round(worst_supply, 4)
+
+
+def size(spec: Spec, data: passives.Passives | None = None, pelgrom: dict[str, mismatch.Pelgrom] | None = None,
+         r1h_choices: tuple[int, ...] = R1H_UNITS, k_choices: tuple[int, ...] = K_VALUES) -> Result:
+    data = data or passives.load()
+    pelgrom = pelgrom or mismatch.load_pelgrom(PELGROM_FILE)
+    sizer = Sizer(spec, data, pelgrom)
+
+    # Rank R1h and k on their low-frequency figures, then compensate the best
+    ranked = sorted((sizer.quick(r1h_units, k, "fixed", 1.2)[0], r1h_units, k)
+                    for r1h_units in r1h_choices for k in k_choices)
+    _, r1h_units, k = ranked[0]
+    best = None
+    for bias_mode in record.BIAS_MODES:
+        design, ops, windows, rounding = sizer.candidate(r1h_units, k, bias_mode)
+        figures = evaluate(design, spec, data, pelgrom)
+        sizer.evaluations += len(spec.corners)
+        share = yield_estimate(design, figures[SIZING_CORNER], spec, pelgrom)
+        found = shortfalls(design, figures, spec, rounding, share)
+        rank = score(found, figures)
+        sizer.say(f"R1h = {r1h_units} units, k = {k}, {bias_mode} bias: {rank[0]} limit and {rank[1]} planned "
+                  f"misses, {rank[2]} mA")
+        if best is None or rank < best[0]:
+            best = (rank, Result(design, figures, windows, found, rounding, share, 0, sizer.log))
+
+        # The constant-gm reference is only tried where a fixed reference leaves the compensation window empty
+        if "empty" not in windows[0].note:
+            break
+    result = best[1]
+    result.evaluations = sizer.evaluations
+    return result

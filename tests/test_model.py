@@ -1,0 +1,118 @@
+# Small-signal model tests
+
+import cmath
+import math
+
+import pytest
+
+from davga_sizer import model
+
+ROUND = dict(
+    gm_in=1e-3, gmb_in=0.2e-3, gds_in=0.0, gds_ld=1e-5, gm_boost=1e-3, gds_boost=0.0, gm_out=4e-3,
+    gds_out=1e-5, gds_sink=1e-5, gm_sink=1e-3, r1h=500.0, r2=2000.0, r_sense=1e15,
+    c_s=0.1e-12, c_d=1e-12, c_out=0.1e-12, c_load=2e-12, c_sense=0.0, temp_c=27.0,
+)
+
+
+def say(message: str) -> None:
+    print(f"model: {message}", flush=True)
+
+
+def test_gain_expression_by_hand():
+    # A = 1 mS / 10 uS = 100, k = 4
+    # kappa = 4 * 100 / (1 + 100 * 5) = 400 / 501 = 0.798403
+    # G = 1 mS * 501 = 0.501 S, so 1/(G R1h) = 1/250.5 = 0.003992
+    # beta = 1 / (1 + 0.2 + 0.003992) = 0.830570
+    # gL R2 / (1 + k) = 20 uS * 2 kohm / 5 = 0.008
+    # Av = 0.830570 * (1 + 0.798403 * 4) / 1.008 = 0.830570 * 4.193613 / 1.008 = 3.45542
+    half = model.Half(**ROUND)
+    found = model.gain_expression(half)
+    say(f"kappa {model.kappa(half):.6f}, beta {model.beta(half):.6f}, Av {found:.5f} against 3.45542 by hand")
+    assert model.kappa(half) == pytest.approx(0.798403, abs=1e-6)
+    assert model.beta(half) == pytest.approx(0.830570, abs=1e-6)
+    assert found == pytest.approx(3.45542, abs=2e-4)
+
+
+def test_expression_against_nodal_solution():
+    half = model.Half(**ROUND)
+    expression = 20 * math.log10(model.gain_expression(half))
+    nodal = 20 * math.log10(abs(model.closed_loop(half, 1.0)))
+    say(f"expression {expression:.4f} dB, nodal {nodal:.4f} dB")
+    assert abs(expression - nodal) < 0.02
+
+
+def two_pole(gain: float, first_hz: float, second_hz: float):
+    return lambda frequency: gain / ((1 + 1j * frequency / first_hz) * (1 + 1j * frequency / second_hz))
+
+
+def closed_form_margin(gain: float, first_hz: float, second_hz: float) -> tuple[float, float]:
+    # |T| = 1 where (1 + x^2)(1 + y^2) = T0^2 with y = x p1/p2, a quadratic in x^2
+    ratio = (first_hz / second_hz) ** 2
+    a, b, c = ratio, 1 + ratio, 1 - gain ** 2
+    square = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a)
+    crossing = math.sqrt(square) * first_hz
+    return 180 - math.degrees(math.atan(crossing / first_hz) + math.atan(crossing / second_hz)), crossing
+
+
+@pytest.mark.parametrize("gain, first_hz, second_hz", [(100, 1e5, 1e7), (1000, 1e4, 2e7), (20, 1e6, 5e6)])
+def test_two_pole_margin_against_closed_form(gain, first_hz, second_hz):
+    loop = two_pole(gain, first_hz, second_hz)
+    found = model.phase_margin([loop(frequency) for frequency in model.SWEEP_HZ])
+    expected, crossing = closed_form_margin(gain, first_hz, second_hz)
+    say(f"T0 {gain}, poles {first_hz:g} and {second_hz:g} Hz: {found.degrees:.2f} deg at "
+        f"{found.crossing_hz:.4g} Hz, closed form {expected:.2f} deg at {crossing:.4g} Hz")
+    assert found.degrees == pytest.approx(expected, abs=0.3)
+    assert found.crossing_hz == pytest.approx(crossing, rel=0.02)
+
+
+def test_no_crossing_is_an_error():
+    loop = two_pole(0.5, 1e5, 1e7)
+    with pytest.raises(model.ModelError, match="never crosses"):
+        model.phase_margin([loop(frequency) for frequency in model.SWEEP_HZ])
+
+
+def test_margin_takes_the_least_crossing_in_both_orders():
+    # A loop with a notch crosses unity three times; the margin is the least of the three
+    frequencies = [1e3, 1e4, 1e5, 1e6, 1e7]
+    first = [cmath.rect(2, math.radians(-30)), cmath.rect(0.5, math.radians(-60)), cmath.rect(2, math.radians(-100)),
+             cmath.rect(0.5, math.radians(-120)), cmath.rect(0.1, math.radians(-150))]
+    found = model.phase_margin(first, frequencies)
+    say(f"three crossings: {found.degrees:.1f} deg, {found.crossings} crossings")
+    assert found.crossings == 3
+    assert found.degrees == pytest.approx(70.0, abs=0.1)
+    second = [cmath.rect(2, math.radians(-30)), cmath.rect(0.5, math.radians(-120)), cmath.rect(2, math.radians(-100)),
+              cmath.rect(0.5, math.radians(-60)), cmath.rect(0.1, math.radians(-150))]
+    found = model.phase_margin(second, frequencies)
+    say(f"same crossings in the other order: {found.degrees:.1f} deg")
+    assert found.degrees == pytest.approx(70.0, abs=0.1)
+
+
+def test_garbled_response_is_refused():
+    with pytest.raises(model.ModelError):
+        model.phase_margin([1 + 0j], [1e3, 1e4])
+
+
+def test_bandwidth_of_one_pole():
+    pole = 3.3e6
+    values = [10 / (1 + 1j * frequency / pole) for frequency in model.SWEEP_HZ]
+    found = model.bandwidth(values)
+    say(f"one pole at {pole:g} Hz: -3 dB at {found:.4g} Hz")
+    assert found == pytest.approx(pole, rel=0.01)
+
+
+def test_flat_response_has_no_bandwidth():
+    with pytest.raises(model.ModelError, match="within 3 dB"):
+        model.bandwidth([1 + 0j for _ in model.SWEEP_HZ])
+
+
+def test_resistor_noise_by_hand():
+    # R1h's current 4kT/R1h into s: with A near 1e6 the loop holds s, MBST and MOUT share the current as
+    # 1/(1 + k) and k/(1 + k), and the output moves by i R2 k/(1 + k) = i R1h * 3.2 with R2/R1h = 4 and k = 4.
+    # The gain is beta (1 + 3.2) with beta = 1/(1 + 0.2), so the input-referred weight is
+    # R1h * 3.2 / (4.2 / 1.2) = 0.9143 R1h, and the two halves add in power.
+    half = model.Half(**{**ROUND, "gds_ld": 1e-9, "gds_out": 0.0, "gds_sink": 0.0})
+    parts = model.input_noise(half)
+    hand = math.sqrt(2 * 4 * model.BOLTZMANN * 300.15 / half.r1h) * 0.9143 * half.r1h
+    found = math.sqrt(parts["R1"])
+    say(f"R1: {found * 1e9:.3f} nV/rtHz against {hand * 1e9:.3f} by hand")
+    assert found == pytest.approx(hand, rel=0.01)

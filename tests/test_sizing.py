@@ -1,0 +1,172 @@
+# Sizer tests
+
+from pathlib import Path
+
+import pytest
+
+from davga_sizer import cli, mismatch, passives, predict, record, sizing, tables
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+LIMITS = ROOT / "signoff" / "vga.limits.toml"
+VGA = ROOT / "designs" / "vga.toml"
+
+
+def say(message: str) -> None:
+    print(f"sizing: {message}", flush=True)
+
+
+@pytest.fixture(scope="module")
+def spec():
+    return sizing.read_spec(LIMITS)
+
+
+@pytest.fixture(scope="module")
+def sizer(spec):
+    return sizing.Sizer(spec, passives.load(), mismatch.load_pelgrom(sizing.PELGROM_FILE))
+
+
+# Worst corner
+
+@pytest.mark.parametrize("largest, expected", [(True, ("ff_cold", 0.41)), (False, ("ss_hot", 0.12))])
+def test_worst_pick_in_both_orders(largest, expected):
+    first = {"tt": 0.2, "ss_hot": 0.12, "ff_cold": 0.41}
+    second = dict(reversed(list(first.items())))
+    for values in (first, second):
+        found = sizing.worst(values, largest)
+        say(f"{'largest' if largest else 'least'} of {values}: {found}")
+        assert found == expected
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.worst({}, True)
+
+
+# Taps
+
+@pytest.mark.parametrize("order", ["hot first", "cold first"])
+def test_tap_choice_on_crossing_errors(order):
+    # Two corners whose errors cross: one rises fast with the tap, the other slowly
+    def hot(quarters: float) -> float:
+        return 0.02 * (quarters - 100.3)
+
+    def cold(quarters: float) -> float:
+        return 0.005 * (quarters - 90.0) - 0.2
+
+    corners = [hot, cold] if order == "hot first" else [cold, hot]
+    chosen, worst, ideal = sizing.minimax_quarters(lambda quarters: [corner(quarters) for corner in corners])
+
+    # By hand, the balance 0.02 (q - 100.3) = -(0.005 (q - 90) - 0.2) lies at q = 2.656 / 0.025 = 106.24
+    errors = {q: max(abs(hot(q)), abs(cold(q))) for q in range(90, 121)}
+    best = min(errors, key=errors.get)
+    say(f"{order}: tap {chosen} quarters, worst {worst:.4f} dB, ideal {ideal:.4f} dB; by hand 106.24, best whole {best}")
+    assert chosen == best == 106
+    assert ideal == pytest.approx(0.02 * (106.24 - 100.3), abs=1e-3)
+
+
+def test_committed_taps_round_within_budget(spec, sizer):
+    design = record.load(VGA)
+    found = predict.rounding(design, sizer, sizer.ops(design))
+    for setting, extra in found.items():
+        say(f"{setting} dB: the tap adds {extra:.4f} dB to the best fractional tap's worst error")
+    assert all(0 <= extra <= sizing.PLANNED["rounding_db"] for extra in found.values())
+
+
+# Capacitor windows
+
+def test_crossed_window_is_reported_empty(sizer, monkeypatch):
+    design = record.load(VGA)
+    ops = sizer.ops(design)
+    monkeypatch.setattr(sizing.Sizer, "window", lambda self, *args: (12, 5, sizing.mims()))
+    _, window = sizer.pick(design, ops, "comp")
+    say(f"bounds {window.low:.3g} and {window.high:.3g} F: {window.note}")
+    assert window.empty and "empty" in window.note
+
+
+def test_empty_window_switches_to_constant_gm(spec, monkeypatch):
+    tried = []
+    design = record.load(VGA)
+
+    def candidate(self, r1h_units, k, bias_mode, vcm=1.2):
+        tried.append(bias_mode)
+        note = "empty under the limits as well" if bias_mode == "fixed" else "bounds from the limits margins"
+        chosen = record.from_dict({**record.to_dict(design),
+                                   "block": {**record.to_dict(design)["block"], "bias_mode": bias_mode}})
+        return chosen, {}, [sizing.Window("comp", 2e-12, 1e-12, 2e-12, note), sizing.Window("cm_comp", 1e-12, 2e-12, 1e-12)], \
+            {setting: 0.0 for setting in sizing.SETTINGS}
+
+    monkeypatch.setattr(sizing.Sizer, "candidate", candidate)
+    monkeypatch.setattr(sizing.Sizer, "quick", lambda self, r1h_units, k, bias_mode, vcm: ((0, 0, 1.0), design))
+    result = sizing.size(spec, r1h_choices=(6,), k_choices=(6,))
+    say(f"tried {tried}, kept {result.design.block.bias_mode}")
+    assert tried == ["fixed", "constant_gm"]
+
+
+# Shortfalls and strict mode
+
+def test_impossible_noise_names_its_row(tmp_path, capsys):
+    out = tmp_path / "vga.toml"
+    assert cli.main(["size", str(CASES / "limits_noise_1nv.toml"), "-o", str(out)]) == 0
+    printed = capsys.readouterr().out
+    rows = [line for line in printed.splitlines() if line.strip().startswith("noise_24db")]
+    say(f"{len(rows)} noise rows, first: {rows[0].strip() if rows else 'none'}")
+    assert rows and all("1 nV/rtHz" in line and line.rstrip().endswith("yes") for line in rows)
+    assert "noise_24db" in out.read_text()
+
+
+def test_strict_writes_nothing_on_a_missed_limit(tmp_path):
+    out = tmp_path / "vga.toml"
+    status = cli.main(["size", str(CASES / "limits_noise_1nv.toml"), "-o", str(out), "--strict"])
+    say(f"--strict exit status {status}, record written: {out.exists()}")
+    assert status != 0 and not out.exists()
+
+
+def test_same_inputs_give_the_same_record(tmp_path):
+    out = tmp_path / "vga.toml"
+    assert cli.main(["size", str(LIMITS), "-o", str(out)]) == 0
+    say(f"{out.stat().st_size} bytes against the committed {VGA.stat().st_size}")
+    assert out.read_bytes() == VGA.read_bytes()
+
+
+# Inputs that must fail
+
+@pytest.mark.parametrize("case, message", [("limits_garbled.toml", "not a readable TOML"),
+                                           ("limits_no_rows.toml", "corner ss_hot is missing"),
+                                           ("no_such_limits.toml", "No such file")])
+def test_bad_limits_are_refused(case, message):
+    with pytest.raises(sizing.SizingError) as error:
+        sizing.read_spec(CASES / case)
+    say(str(error.value))
+    assert message in str(error.value)
+
+
+def test_missing_table_fails_clearly(tmp_path):
+    with pytest.raises(tables.TableError) as error:
+        tables.at_current("nfet_01v8", "ss", 125, 2.0, 0.5, 0.5, 5e-7, data=tmp_path)
+    say(str(error.value))
+    assert "no such table" in str(error.value)
+
+
+def test_garbled_table_fails_clearly(tmp_path):
+    (tmp_path / "nfet_01v8_ss_125.csv").write_text((CASES / "garbled.spice").read_text())
+    with pytest.raises(tables.TableError) as error:
+        tables.at_current("nfet_01v8", "ss", 125, 2.0, 0.5, 0.5, 5e-7, data=tmp_path)
+    say(str(error.value))
+
+
+def test_missing_passives_fail_clearly(tmp_path):
+    with pytest.raises(passives.PassivesError):
+        passives.load(tmp_path / "passives.csv")
+
+
+# Second opinion on a figure the sign-off does not simulate in this form
+
+def test_supply_current_by_hand(spec):
+    # Two halves of Ib1 + (1 + k) I(MBST), the CMFB tail, ibias and the PMOS reference it feeds
+    design = record.load(VGA)
+    block = design.block
+    hand = (2 * (block.load_ua + (1 + block.k) * block.boost_ua) + block.cm_tail_ua + 2 * block.ibias_ua) / 1000
+    found = predict.predict(design, spec).figures["tt"].supply_ma
+    say(f"supply at tt: {found:.3f} mA, by hand without mirror error {hand:.3f} mA")
+    assert found == pytest.approx(hand, rel=0.05)

@@ -1,6 +1,6 @@
 # davga-sizer
 
-davga-sizer sizes receiver baseband VGAs on SKY130. It keeps each design in one frozen record (`designs/*.toml`) and writes the SPICE netlist and the GDS from that record, so nothing downstream is edited by hand. The first block is the gm-boosted feedback VGA. At present the tool builds its input pair cell, `vga_pair`: two nfet_01v8 devices of W/L = 200/2 µm each, placed common-centroid (ABBA over BAAB) in 40 fingers a side, with a dummy finger at each row end and a p+ guard ring tied to vss.
+davga-sizer sizes receiver baseband VGAs on SKY130. It keeps each design in one frozen record (`designs/*.toml`) and writes the SPICE netlist and the GDS from that record, so nothing downstream is edited by hand. The first block is the gm-boosted feedback VGA. `davga-sizer size` sizes the whole block from its specification at the worst corner and writes `designs/vga.toml`, and `davga-sizer predict` computes every figure of that record at the corners and crossings (`doc/sizing.rst`). The block's netlist and layout are not written yet. The tool builds its input pair cell, `vga_pair`: two nfet_01v8 devices of W/L = 200/2 µm each, placed common-centroid (ABBA over BAAB) in 40 fingers a side, with a dummy finger at each row end and a p+ guard ring tied to vss.
 
 ## Set-up
 
@@ -9,7 +9,7 @@ On a fresh machine, run these two commands from the project's root:
     make
     make test
 
-`make` installs the Python dependencies, checks that every record in `designs/` equals what `davga-sizer record` writes, and writes the netlist and layout of each pair record (for example `build/netlist/vga_pair.spice` and `build/gds/vga_pair.gds`), together with the device probe cells. `make test` runs the tests.
+`make` installs the Python dependencies, checks that every record in `designs/` equals what `davga-sizer record` and `davga-sizer size` write and that `doc/sizing.rst` equals what `davga-sizer predict` writes, and writes the netlist and layout of each pair record (for example `build/netlist/vga_pair.spice` and `build/gds/vga_pair.gds`), together with the device probe cells. `make test` runs the tests.
 
 The project needs these tools on the PATH: ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. The process kit sky130A must lie under `$PDK_ROOT`. Layout is drawn with klayout.db, from the `klayout` Python package, the figures are drawn with matplotlib, and the tests run under pytest.
 
@@ -28,21 +28,26 @@ extracts each pair cell and compares the wiring of its two halves (see `doc/pair
 | Command | Result |
 |---|---|
 | `davga-sizer record NAME --w-um W --l-um L --fingers N --rows R -o FILE` | writes the design record of a pair cell (`make records` writes every one in `designs/`) |
+| `davga-sizer size signoff/vga.limits.toml -o designs/vga.toml [--strict]` | sizes the VGA at ss, 1.62 V and 125 °C and writes its record with a table of every shortfall; `--strict` writes nothing and fails when a limit is missed |
+| `davga-sizer predict designs/vga.toml [--doc doc/sizing.rst]` | prints the predicted figures at every corner, crossing and setting (`make predict` writes the page) |
+| `davga-sizer benchmark` | times `size` and `predict` and writes `data/sizer_speed.csv` (`make benchmark`) |
 | `davga-sizer check DESIGN.toml` | reads and validates a design record |
-| `davga-sizer netlist DESIGN.toml -o FILE` | writes the SPICE subcircuit |
-| `davga-sizer layout DESIGN.toml -o FILE` | writes the GDS |
+| `davga-sizer netlist DESIGN.toml -o FILE` | writes the SPICE subcircuit of a pair record |
+| `davga-sizer layout DESIGN.toml -o FILE` | writes the GDS of a pair record |
 | `davga-sizer probe CELL --gds FILE --netlist FILE` | writes a device probe cell (`vga_pfet_probe`, `vga_nfet_lmin`, `vga_pfet_lmin` or `vga_pfet_lvt_lmin`) |
 | `davga-sizer symmetry NETLIST [--cell NAME]` | compares the twin couplings of the pair's halves in an extracted netlist |
 | `davga-sizer tables` | sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt in ngspice and writes the gm/ID tables to `data/gmid/` |
+| `davga-sizer passives` | measures the ladder unit, the sense segment, the MIM capacitor, the tap switch and drain junctions in ngspice and writes `data/passives.csv` |
 | `davga-sizer mismatch` | fits the Pelgrom coefficients from the kit's mismatch models and writes `data/pelgrom.csv` |
 | `davga-sizer figures` | draws the gm/ID figures of `doc/characterisation.rst` from the tables |
 
-The tables and the Pelgrom fit are committed, so `make` does not rerun them. `make tables`, `make mismatch` and `make figures` regenerate them, and `make test` regenerates one slice of the tables and compares it with the committed file.
+The tables, the passive data and the Pelgrom fit are committed, so `make` does not rerun them. `make tables`, `make passives`, `make mismatch` and `make figures` regenerate them, and `make test` regenerates one slice of the tables and compares it with the committed file.
 
 A record that breaks a rule (a size under the kit's minimum, a finger too wide for the taps to reach, a finger count that does not divide the width, an odd common-centroid arrangement, a missing field) is refused with a message that names the field, and nothing is written.
 
 ## Documents
 
 - `doc/pair.rst`: the input pair cell, its placement, gate contacts and tap reach, the wiring-symmetry check, the records and the device probe cells.
-- `doc/characterisation.rst`: the gm/ID tables, the Pelgrom fit and their second opinions.
+- `doc/characterisation.rst`: the gm/ID tables, the Pelgrom fit, the passive data and their second opinions.
+- `doc/sizing.rst`: the sized VGA and its predicted figures, written by `make predict`.
 - `doc/design_review.rst`: the findings of the plan's design reviews and how each is covered.
