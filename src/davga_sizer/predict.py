@@ -35,10 +35,7 @@ def rounding(design: VgaDesign, sizer: sizing.Sizer, ops: dict[str, sizing.Op]) 
     """Extra worst gain error of each committed tap over the best fractional tap, in dB."""
     found = {}
     for setting, quarters in zip(sizing.SETTINGS, design.block.taps_quarters):
-        def errors_at(value: float, setting: int = setting) -> list[float]:
-            return [sizing.gain_db(sizing.replace(sizing.half_circuit(design, op, 4, sizer.data),
-                                                  r2=value / 4 * op.unit_ohm + op.ron)) - setting
-                    for op in ops.values()]
+        errors_at = sizer.tap_errors(design, ops, setting)
         _, _, ideal = sizing.minimax_quarters(errors_at)
         found[setting] = max(abs(error) for error in errors_at(quarters)) - ideal
     return found

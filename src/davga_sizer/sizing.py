@@ -69,7 +69,6 @@ class Corner:
     vdd: float
     temp: float
     res: str
-    crossing: bool = False
 
 
 @dataclass(frozen=True)
@@ -117,7 +116,7 @@ def read_spec(path: str | Path) -> Spec:
     for needed in ("tt", SIZING_CORNER, "ff_cold"):
         if needed not in names:
             raise SizingError(f"{path}: corner {needed} is missing")
-    corners += [Corner(name, process, vdd, temp, res, crossing=True) for name, process, vdd, temp, res in CROSSINGS]
+    corners += [Corner(*crossing) for crossing in CROSSINGS]
     rows = {}
     for entry in data.get("spec", []):
         if "name" not in entry:
@@ -177,7 +176,6 @@ class Op:
     sense_ohm: float
     ron: float
     headroom_mv: dict[str, float]
-    currents_ua: dict[str, float]
     clamped: list[str] = field(default_factory=list)
 
 
@@ -272,7 +270,7 @@ def operating_point(design: VgaDesign, corner: Corner, data: passives.Passives, 
     }
     devices = {"MIN": min_op, "MBST": boost_op, "MOUT": out_op, "MLD": load_op, "MTAIL": tail_op, "MSNK": sink_op}
     if core_only:
-        return Op(corner, scale, vs, vd, vc, devices, unit, r1h, 0.0, 0.0, headroom, {}, clamped)
+        return Op(corner, scale, vs, vd, vc, devices, unit, r1h, 0.0, 0.0, headroom, clamped)
 
     # CMFB: the diode's VDS is its own VGS, and the PMOS pair's wells sit on their sources
     diode_vgs = 0.6
@@ -297,12 +295,10 @@ def operating_point(design: VgaDesign, corner: Corner, data: passives.Passives, 
                                    _clamp(vs, (0.3, 0.75), "switch VSB", clamped))
     ron = ron_w / block.switch.total_w_um
 
-    currents = {"load": load * 1e6, "boost": boost * 1e6, "out": out * 1e6, "tail": tail * 1e6,
-                "cm_tail": block.cm_tail_ua * scale, "reference": 2 * block.ibias_ua * scale}
     devices.update({"CM diode": diode_op, "CM source": source_op, "CM pair": pair_op, "n ref": nref_op,
                     "p ref": pref_op})
     sense = block.sense_segments * data.sense_segment_ohm(corner.res, corner.temp)
-    return Op(corner, scale, vs, vd, vc, devices, unit, r1h, sense, ron, headroom, currents, clamped)
+    return Op(corner, scale, vs, vd, vc, devices, unit, r1h, sense, ron, headroom, clamped)
 
 
 def mim_f(data: passives.Passives, cap: Mim, corner: Corner) -> float:
@@ -364,13 +360,15 @@ def mirror_error(op: Op, output: str, reference: str, output_vds: float, units: 
     systematic = out_op.point.gds_id * (output_vds - ref_op.point.vgs)
     coefficients = pelgrom[out_op.device]
     area_unit = out_op.w_um * out_op.l_um / units
-    sigmas = []
-    for count in (units, reference_units):
-        area = area_unit * count
-        vt = coefficients.avt_mv_um * 1e-3 / math.sqrt(area)
-        gain = coefficients.abeta_pct_um * 1e-2 / math.sqrt(area)
-        sigmas.append((out_op.point.gm_id * vt) ** 2 + gain ** 2)
-    return systematic, math.sqrt(sum(sigmas))
+    sigmas = [current_sigma(coefficients, out_op.point.gm_id, area_unit * count) for count in (units, reference_units)]
+    return systematic, math.hypot(*sigmas)
+
+
+def current_sigma(coefficients: mismatch.Pelgrom, gm_id: float, area_um2: float) -> float:
+    """Relative 1-sigma spread of one device's current from its VTH and gain factor spreads."""
+    vt = coefficients.avt_mv_um * 1e-3 / math.sqrt(area_um2)
+    gain = coefficients.abeta_pct_um * 1e-2 / math.sqrt(area_um2)
+    return math.hypot(gm_id * vt, gain)
 
 
 @dataclass(frozen=True)
@@ -394,10 +392,8 @@ def swing_floor(design: VgaDesign, op: Op, half: model.Half, pelgrom: dict[str, 
     tail = block.tail_ua * op.scale * (1 + tail_sys - MIRROR_SIGMAS * tail_sigma)
     load = block.load_ua * op.scale * (1 + load_sys + MIRROR_SIGMAS * load_sigma)
     boost = tail / 2 - load
-    coefficients = pelgrom["pfet_01v8_lvt"]
     area = block.boost.total_w_um * block.boost.l_um
-    out_sigma = math.hypot(op.devices["MBST"].point.gm_id * coefficients.avt_mv_um * 1e-3 / math.sqrt(area),
-                           coefficients.abeta_pct_um * 1e-2 / math.sqrt(area))
+    out_sigma = current_sigma(pelgrom["pfet_01v8_lvt"], op.devices["MBST"].point.gm_id, area)
     out = boost * block.k * (1 - MIRROR_SIGMAS * out_sigma)
     share = model.kappa(half)
     swing_ua = SWING_V / op.r1h * 1e6
@@ -446,7 +442,6 @@ class CornerFigures:
     op: Op
     halves: dict[int, model.Half]
     gain_db: dict[int, float]
-    nodal_gain_db: dict[int, float]
     bandwidth_mhz: dict[int, float | None]
     pm_main: dict[int, model.Margin | str]
     pm_boost: dict[int, model.Margin | str]
@@ -510,8 +505,6 @@ def corner_figures(design: VgaDesign, corner: Corner, data: passives.Passives,
     figures = CornerFigures(
         corner=corner, op=op, halves=halves,
         gain_db={setting: gain_db(half) for setting, half in halves.items()},
-        nodal_gain_db={setting: 20 * math.log10(abs(model.closed_loop(half, model.GAIN_HZ)))
-                       for setting, half in halves.items()},
         bandwidth_mhz={setting: _bandwidth(half) for setting, half in halves.items()},
         pm_main={setting: _margin(model.main_return, half) for setting, half in halves.items()},
         pm_boost={setting: _margin(model.boost_return, half) for setting, half in halves.items()},
@@ -603,14 +596,12 @@ def _grid_um(value: float) -> float:
     return round(value * 1000 / record.GRID_NM) * record.GRID_NM / 1000
 
 
-def fet_for(name: str, current_a: float, corner: Corner, vds: float, vsb: float = 0.0,
-            fingers_multiple: int = 1) -> Fet:
+def fet_for(name: str, current_a: float, corner: Corner, vds: float, vsb: float = 0.0) -> Fet:
     """A device that carries current_a at its target gm/ID at the sizing corner."""
     device, length, gm_id = TARGETS[name]
     point = tables.lookup(device, corner.process, corner.temp, length, vds, vsb, gm_id)
     width = current_a / point.id_w
     fingers = max(1, math.ceil(width / MAX_FINGER_UM))
-    fingers = math.ceil(fingers / fingers_multiple) * fingers_multiple
     limits = record.kit.device_limits(device)
     return Fet(device, max(limits.w_min_um, _grid_um(width / fingers)), length, fingers)
 
@@ -706,12 +697,6 @@ class Sizer:
         return {corner.name: operating_point(design, corner, self.data, factors[corner.name], core_only=core_only)
                 for corner in self.spec.corners}
 
-    def halves(self, design: VgaDesign, ops: dict[str, Op], setting: int, quarters: int | None = None
-               ) -> dict[str, model.Half]:
-        if quarters is None:
-            quarters = design.block.taps_quarters[SETTINGS.index(setting)]
-        return {name: half_circuit(design, op, quarters, self.data) for name, op in ops.items()}
-
     def least_headroom(self, ops: dict[str, Op]) -> float:
         return min(min(op.headroom_mv.values()) for op in ops.values())
 
@@ -731,7 +716,7 @@ class Sizer:
                 cache[step] = at(low + step * VCM_STEP_V)
             return cache[step]
 
-        # Golden-section search, since the least headroom rises and then falls with the common mode
+        # Ternary search, since the least headroom rises and then falls with the common mode
         left, right = 0, steps
         while right - left > 2:
             first, second = left + (right - left) // 3, right - (right - left) // 3
@@ -756,13 +741,18 @@ class Sizer:
                 return trial
         return trial
 
+    def tap_errors(self, design: VgaDesign, ops: dict[str, Op], setting: int):
+        """Gain errors at every corner as a function of the tap in quarter units, fractional ones included."""
+        halves = [(half_circuit(design, op, 4, self.data), op) for op in ops.values()]
+
+        def errors_at(quarters: float) -> list[float]:
+            return [gain_db(replace(half, r2=quarters / 4 * op.unit_ohm + op.ron)) - setting for half, op in halves]
+        return errors_at
+
     def choose_taps(self, design: VgaDesign, ops: dict[str, Op]) -> tuple[VgaDesign, dict[int, float]]:
         taps, rounding = [], {}
         for setting in SETTINGS:
-            def errors_at(quarters: float, setting: int = setting) -> list[float]:
-                return [gain_db(replace(half_circuit(design, op, 4, self.data), r2=quarters / 4 * op.unit_ohm + op.ron))
-                        - setting for op in ops.values()]
-            chosen, worst, ideal = minimax_quarters(errors_at)
+            chosen, worst, ideal = minimax_quarters(self.tap_errors(design, ops, setting))
             taps.append(chosen)
             rounding[setting] = worst - ideal
         # Taps must rise; equal neighbours only happen for a gain step under a quarter unit
