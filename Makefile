@@ -20,14 +20,15 @@ DATA = $(wildcard data/*.csv data/gmid/*.csv)
 # Device probe cells of fixed sizes
 PROBES = vga_pfet_probe vga_nfet_lmin vga_pfet_lmin vga_pfet_lvt_lmin
 
-.PHONY: all install views records check-records predict benchmark test signoff symmetry tables passives mismatch figures clean
+.PHONY: all install views records check-records predict schematic-figures benchmark test signoff symmetry tables passives mismatch figures clean
 
 all: install views
 
 install:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
 
-views: check-records $(PAIRS:%=$(BUILD)/netlist/%.spice) $(PAIRS:%=$(BUILD)/gds/%.gds) $(PROBES:%=$(BUILD)/gds/%.gds)
+views: check-records $(PAIRS:%=$(BUILD)/netlist/%.spice) $(BLOCKS:%=$(BUILD)/netlist/%.spice) \
+	$(PAIRS:%=$(BUILD)/gds/%.gds) $(PROBES:%=$(BUILD)/gds/%.gds)
 
 # Records
 $(BUILD)/records/%.toml: $(SOURCES) Makefile
@@ -36,7 +37,7 @@ $(BUILD)/records/%.toml: $(SOURCES) Makefile
 $(BUILD)/records/vga.toml: $(LIMITS) $(DATA) $(SOURCES) Makefile
 	$(RUN) size $(LIMITS) -o $@
 
-$(BUILD)/doc/sizing.rst: $(BUILD)/records/vga.toml $(LIMITS) $(DATA) $(SOURCES)
+$(BUILD)/doc/sizing.rst: $(BUILD)/records/vga.toml $(LIMITS) $(DATA) data/schematic_vga.csv $(SOURCES)
 	@mkdir -p $(dir $@)
 	$(RUN) predict $< --limits $(LIMITS) --doc $@
 
@@ -57,6 +58,16 @@ check-records: $(PAIRS:%=$(BUILD)/records/%.toml) $(BLOCKS:%=$(BUILD)/records/%.
 		{ echo "doc/sizing.rst differs from what davga-sizer predict writes; run make predict"; exit 1; }
 	@echo "records: designs/ and doc/sizing.rst equal what davga-sizer writes"
 
+# Schematic figures of the last sign-off run, which the prediction page compares; copied on request only
+SCHEMATIC_RUN = $(BUILD)/signoff/vga
+schematic-figures:
+	@test -f $(SCHEMATIC_RUN)/spec/values.csv || { echo "no $(SCHEMATIC_RUN)/spec/values.csv; run signoff run signoff/vga.toml"; exit 1; }
+	{ $(PYTHON) -c 'import json, sys; r = json.load(open(sys.argv[1])); print("# signoff run signoff/vga.toml (signoff %s, verdict %s) on the schematic of designs/vga.toml, %s" % (r["version"], r["verdict"], sys.argv[2]))' \
+	    $(SCHEMATIC_RUN)/report.json "$$(date -u +%Y-%m-%d)"; \
+	  echo "# copied from $(SCHEMATIC_RUN)/spec/values.csv by make schematic-figures"; \
+	  cat $(SCHEMATIC_RUN)/spec/values.csv; } > data/schematic_vga.csv
+	@echo "wrote data/schematic_vga.csv"
+
 # Wall time of size and predict, regenerated on request only
 benchmark:
 	$(RUN) benchmark --limits $(LIMITS)
@@ -67,6 +78,10 @@ $(PROBES:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(SOURCES)
 
 $(BUILD)/netlist/%.spice: designs/%.toml $(SOURCES)
 	$(RUN) netlist $< -o $@
+
+# The block's netlist, with the parameters that the benches take from its record
+$(BLOCKS:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: designs/%.toml $(SOURCES)
+	$(RUN) netlist $< -o $@ --params $(BUILD)/netlist/$*_params.spice
 
 $(BUILD)/gds/%.gds: designs/%.toml $(SOURCES)
 	$(RUN) layout $< -o $@

@@ -7,11 +7,11 @@ VGA plan, and of how each one is covered.
 The input pair cell (vga_pair) is built with its layout, netlist, and LVS and
 DRC through ``signoff``. The gm/ID tables, the Pelgrom fit and the passive data
 of step 1 are built, and the sizer of step 2 sizes the whole block from them
-and predicts its figures (``doc/sizing.rst``). The block's netlist, its
-benches and its layout are not built yet, so no covering test that simulates
-the block has been run. Where a row below names the sizer's prediction, the
-figure is computed from the tables and has not been compared with a
-simulation of the block, apart from the half-circuit comparison of step 2.
+and predicts its figures (``doc/sizing.rst``). Step 3 adds the block's netlist
+and its op and ac benches, which ``signoff run`` holds on the schematic at tt,
+ss_hot and ff_cold (``doc/vga.rst``). The block's layout, and the noise, loop,
+Monte Carlo, HD3, PSRR and common-mode step benches, are not built yet, so a
+row below that names one of them has not been run.
 
 Findings
 --------
@@ -37,10 +37,11 @@ that belongs to a later step has not been run.
      - MBST, MOUT and the CMFB input pair are pfet_01v8_lvt (VSG 0.64 V at
        that corner). Headroom is held at ss, −40 °C and at ff, 125 °C, and
        the sizer may set the input common mode within 1.1 V to 1.3 V.
-     - Headroom rows of the op bench at every corner, and the crossing study
-       (benches). Not run yet. The sizer predicts every headroom margin at
-       the three corners and the four crossings from the tables
-       (``doc/sizing.rst``).
+     - The headroom rows of the op bench at every corner, and the crossing
+       study. ``signoff run`` holds headroom_min, headroom_mld, headroom_tail
+       and headroom_snk on the schematic at tt, ss_hot and ff_cold (least
+       281 mV, MSNK at ss_hot). The CMFB pair's row and the crossing study
+       are not run yet.
    * - 2
      - MIN's body sits on vss, so its source follows the input by only 0.83
        and every setting loses about 1.6 dB. The 24 dB setting gave 21.85 dB
@@ -48,10 +49,11 @@ that belongs to a later step has not been run.
      - high
      - The gain expression carries β. The tables carry gmb/ID over a VSB
        axis, and every tap is corrected for β.
-     - The four gain rows at every corner (benches), not run yet, and the
-       prediction check on gain (step 2), whose half-circuit comparison at
-       ss_hot runs in ``tests/test_half_circuit.py``. The sizer's β uses
-       gmb/ID from the tables at each corner's VSB.
+     - The four gain rows, which the schematic meets at tt, ss_hot and
+       ff_cold, and the prediction check on gain, run on the half circuit in
+       ``tests/test_half_circuit.py`` and on the block's schematic in
+       ``doc/sizing.rst``. The sizer's β uses gmb/ID from the tables at each
+       corner's VSB.
    * - 3
      - The output conductance divides the gain by 1 + gL·R2/(1 + k). At
        ss_hot with gL = 56 µS and R2 = 22 kΩ the 24 dB setting loses 1.6 dB.
@@ -59,9 +61,11 @@ that belongs to a later step has not been run.
      - gL enters the gain expression, the tap correction and the gain budget.
        The sense resistors are at least 1 MΩ, MOUT and MSNK are long, and
        R1h = 0.5 kΩ is the next candidate.
-     - The four gain rows at every corner and at the crossings (benches), and
-       the prediction check on gain (step 2 sizing and prediction). Not run
-       yet.
+     - The four gain rows, which the schematic meets at tt, ss_hot and
+       ff_cold, and the prediction check on gain in ``doc/sizing.rst``. The
+       check misses at ss_hot, 24 dB by 0.135 dB, because the model's output
+       conductance is 8.5 % high (listed in signoff/pending). The crossings
+       are not run yet.
    * - 4
      - With the correct node weights and the starting sizes, the input noise
        at 24 dB, 100 kHz, ss and 125 °C totals 52 nV/√Hz. A tail on each
@@ -92,8 +96,11 @@ that belongs to a later step has not been run.
        tables. The loop command finds its breaks by device type and terminal
        nets over every piece of a net. The op bench prints its margins at
        each corner's own supply, under binding project rows.
-     - The op and loop benches under ``signoff run``, and a loop-command test
-       on a netlist from ``signoff extract`` (benches). Not run yet.
+     - The op bench runs under ``signoff run`` and names no device. It reads
+       labelled nets only (v(xdut.dp) and the like), and its post script
+       takes VDSAT from the tables. The loop command and its test on a
+       netlist from ``signoff extract`` are not built yet, and no extracted
+       netlist of the block exists yet.
    * - 7
      - A quarter-width MBST raises k from 4 to about 16. The 24 dB gain rises
        about 1.2 dB, but the 24 dB bandwidth rises from about 16 MHz to about
@@ -236,7 +243,11 @@ The rows below say how each is covered now that the sizer exists.
      - medium
      - The script only measures, reads SIGNOFF_PROCESS and SIGNOFF_TEMP,
        and fails only on a missing or garbled input. The rows judge the bar.
-     - Not built yet. The op bench and its post script belong to step 3.
+     - ``tests/test_margins.py``: a 99 mV margin prints 99.0 and exits 0, a
+       negative margin prints its figure, and a missing, empty, garbled or
+       short operating-point file, a missing net, and a missing or unknown
+       process or temperature each fail. The script reads SIGNOFF_PROCESS and
+       SIGNOFF_TEMP, so it serves the crossings too.
    * - 16
      - At R1h = 0.5 kΩ and κ = 0.8 the planned MBST and MOUT currents sit
        exactly on the 1 Vpp swing floor, and a few percent of mirror error

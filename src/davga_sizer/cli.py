@@ -7,8 +7,8 @@ import os
 import sys
 from pathlib import Path
 
-from davga_sizer import (checks, figures, kit, mismatch, model, netlist, passives, predict, record, sizing,
-                         spice, tables)
+from davga_sizer import (checks, figures, kit, margins, mismatch, model, netlist, passives, predict, record,
+                         sizing, spice, tables)
 from davga_sizer.layout.pair import write_pair
 from davga_sizer.layout.probe import PROBES, build_probe, probe_subckt
 from davga_sizer.layout.primitives import LayoutError
@@ -48,11 +48,45 @@ def cmd_record(args: argparse.Namespace) -> int:
 
 def cmd_netlist(args: argparse.Namespace) -> int:
     design = _load(args.design)
-    _pair_only(design, "netlist")
+    if design.block is None and args.params:
+        raise record.RecordError(f"{design.name}: a pair record has no bench parameters")
+    text = netlist.pair_subckt(design) if design.block is None else netlist.block_netlist(design)
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(netlist.pair_subckt(design))
+    out.write_text(text)
     print(f"wrote {out}")
+    if args.params:
+        params = Path(args.params)
+        params.parent.mkdir(parents=True, exist_ok=True)
+        params.write_text(netlist.bench_params(design))
+        print(f"wrote {params}")
+    return 0
+
+
+def cmd_margins(args: argparse.Namespace) -> int:
+    design = _load(args.design)
+    if args.op:
+        path = Path(args.op)
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / margins.OP_FILE
+    else:
+        raise margins.MarginError("give --op FILE or set SIGNOFF_DIR")
+    if args.process is not None and args.temp is not None:
+        process, temperature = args.process, args.temp
+    elif args.process is None and args.temp is None:
+        process, temperature = margins.corner_from_environment()
+    else:
+        raise margins.MarginError("give both --process and --temp, or neither")
+    figures_mv, readings, notes = margins.measure(design, margins.read_op(path), process, temperature)
+
+    # Every device first, then the figures that the rows judge
+    for reading in readings:
+        print(f"{reading.label}: VGS {reading.vgs:.4f} V, VDS {reading.vds:.4f} V, VSB {reading.vsb:.4f} V, "
+              f"VDSAT {reading.vdsat:.4f} V, margin {reading.margin_mv:.1f} mV")
+    for note in notes:
+        print(f"note: {note}")
+    for name, value in figures_mv.items():
+        print(f"{name} = {value:.1f}")
     return 0
 
 
@@ -122,13 +156,21 @@ def cmd_predict(args: argparse.Namespace) -> int:
     design = _load(args.design)
     spec = sizing.read_spec(args.limits)
     speed = predict.read_speed(Path(args.speed)) if args.doc else {}
+    schematic = predict.read_schematic(Path(args.schematic)) if args.doc else None
     found = predict.predict(design, spec)
     for line in predict.summary(found):
         print(line)
+    if schematic is not None:
+        comparisons = predict.compare_schematic(found, schematic)
+        misses = [item for item in comparisons if not item.within]
+        print(f"schematic: {len(comparisons) - len(misses)} of {len(comparisons)} figures within tolerance")
+        for item in misses:
+            print(f"schematic miss: {item.figure} at {item.corner} {item.setting}: predicted {item.predicted:.4g}, "
+                  f"simulated {item.simulated:.4g}")
     if args.doc:
         path = Path(args.doc)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(predict.report(found, speed))
+        path.write_text(predict.report(found, speed, schematic))
         print(f"wrote {path}")
     return 0
 
@@ -189,10 +231,19 @@ def main(argv: list[str] | None = None) -> int:
     write.add_argument("-o", "--out", required=True)
     write.set_defaults(run=cmd_record)
 
-    subckt = commands.add_parser("netlist", help="write the SPICE subcircuit of a design record")
+    subckt = commands.add_parser("netlist", help="write the SPICE subcircuits of a design record")
     subckt.add_argument("design")
     subckt.add_argument("-o", "--out", required=True)
+    subckt.add_argument("--params", metavar="FILE", help="also write the benches' parameters of a VGA record")
     subckt.set_defaults(run=cmd_netlist)
+
+    margin = commands.add_parser("margins", help="print the headroom margins at the op bench's operating point")
+    margin.add_argument("design")
+    margin.add_argument("--op", metavar="FILE", help="operating point written by the op bench "
+                        "(default: op.txt in $SIGNOFF_DIR)")
+    margin.add_argument("--process", help="table corner (default: $SIGNOFF_PROCESS)")
+    margin.add_argument("--temp", type=float, help="temperature in C (default: $SIGNOFF_TEMP)")
+    margin.set_defaults(run=cmd_margins)
 
     gds = commands.add_parser("layout", help="write the GDS of a design record")
     gds.add_argument("design")
@@ -234,6 +285,8 @@ def main(argv: list[str] | None = None) -> int:
     predictor.add_argument("--limits", default="signoff/vga.limits.toml")
     predictor.add_argument("--doc", help="also write the prediction page, for example doc/sizing.rst")
     predictor.add_argument("--speed", default=str(predict.SPEED_FILE))
+    predictor.add_argument("--schematic", default=str(predict.SCHEMATIC_FILE),
+                           help="figures of a sign-off run on the schematic, compared in the page")
     predictor.set_defaults(run=cmd_predict)
 
     bench = commands.add_parser("benchmark", help="time size and predict and write the figures to data/")
@@ -251,7 +304,7 @@ def main(argv: list[str] | None = None) -> int:
         return args.run(args)
     except (record.RecordError, kit.KitError, LayoutError, checks.CheckError, tables.TableError,
             mismatch.MismatchError, spice.SpiceError, passives.PassivesError, sizing.SizingError,
-            predict.PredictError, model.ModelError) as error:
+            predict.PredictError, model.ModelError, netlist.NetlistError, margins.MarginError) as error:
         print(f"davga-sizer: {error}", file=sys.stderr)
         return 2
 

@@ -7,12 +7,21 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import pandas
+
 from davga_sizer import mismatch, model, passives, sizing
 from davga_sizer.record import VgaDesign
 
 GENERATOR = "davga-sizer predict designs/vga.toml (make predict)"
 SPEED_FILE = Path(__file__).resolve().parents[2] / "data" / "sizer_speed.csv"
 SPEED_COLUMNS = ("size_s", "predict_s", "runs", "corner_evaluations", "setting_evaluations", "cores")
+SCHEMATIC_FILE = Path(__file__).resolve().parents[2] / "data" / "schematic_vga.csv"
+SCHEMATIC_COLUMNS = ("row", "where", "value", "unit", "netlist")
+SCHEMATIC_CORNERS = ("tt", "ss_hot", "ff_cold")
+
+# Tolerances of the prediction against the schematic: absolute in dB and mV, relative for the rest
+TOLERANCES = {"gain": ("dB", 0.1), "bandwidth": ("%", 0.15), "supply": ("%", 0.10), "headroom": ("mV", 30.0)}
+HEADROOMS = ("min", "mld", "tail", "snk")
 
 
 class PredictError(ValueError):
@@ -125,7 +134,159 @@ def read_speed(path: Path = SPEED_FILE) -> dict[str, float]:
         raise PredictError(f"{path}: a field is not a number") from None
 
 
-def report(found: Prediction, speed: dict[str, float]) -> str:
+# Prediction against the schematic
+
+@dataclass(frozen=True)
+class Schematic:
+    """Figures of the block's schematic from one sign-off run, by row and place."""
+
+    run: str
+    values: dict[tuple[str, tuple], float]
+
+
+def _place(text: str, where: str) -> tuple:
+    """A corner and its settings, as in 'ss_hot gset=6' or 'tt vdd=1.8', with the settings as numbers."""
+    words = text.split()
+    if not words or "=" in words[0]:
+        raise PredictError(f"{where}: place {text!r} names no corner")
+    settings = {}
+    for word in words[1:]:
+        name, _, value = word.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not name.isidentifier() or not math.isfinite(number):
+            raise PredictError(f"{where}: setting {word!r} is not name=number")
+        if name in settings:
+            raise PredictError(f"{where}: setting {name} is given twice in {text!r}")
+        settings[name] = number
+    return (words[0],) + tuple(sorted(settings.items()))
+
+
+@dataclass(frozen=True)
+class Comparison:
+    figure: str
+    corner: str
+    setting: str
+    predicted: float
+    simulated: float
+    kind: str
+
+    @property
+    def difference(self) -> float:
+        if TOLERANCES[self.kind][0] == "%":
+            return (self.predicted - self.simulated) / self.simulated
+        return self.predicted - self.simulated
+
+    @property
+    def within(self) -> bool:
+        return abs(self.difference) <= TOLERANCES[self.kind][1]
+
+
+def read_schematic(path: Path = SCHEMATIC_FILE) -> Schematic:
+    """A copy of a sign-off run's spec/values.csv, whose first line is a comment naming the run."""
+    path = Path(path)
+    if not path.is_file():
+        raise PredictError(f"{path}: no schematic figures; run make schematic-figures after signoff run")
+    lines = path.read_text().splitlines()
+    run = lines[0][1:].strip() if lines and lines[0].startswith("#") else ""
+    if not run:
+        raise PredictError(f"{path}: the first line must name the run")
+
+    # Read the header as a row of its own, so that rows longer or shorter than it are refused
+    try:
+        frame = pandas.read_csv(path, comment="#", header=None, dtype=str, keep_default_na=False)
+    except (pandas.errors.ParserError, pandas.errors.EmptyDataError) as error:
+        raise PredictError(f"{path}: unreadable: {error}") from None
+    if tuple(frame.iloc[0]) != SCHEMATIC_COLUMNS:
+        raise PredictError(f"{path}: the header is not {','.join(SCHEMATIC_COLUMNS)}")
+    numbers = [number for number, line in enumerate(lines, start=1) if line.strip() and not line.startswith("#")]
+    values: dict[tuple[str, tuple], float] = {}
+    for index in range(1, len(frame)):
+        line = dict(zip(SCHEMATIC_COLUMNS, frame.iloc[index]))
+        where = f"{path}: line {numbers[index]}"
+        try:
+            value = float(line["value"])
+        except ValueError:
+            raise PredictError(f"{where}: value {line['value']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise PredictError(f"{where}: value {line['value']!r} is not finite")
+        if line["netlist"] != "schematic":
+            raise PredictError(f"{where}: netlist {line['netlist']!r}, only schematic figures are compared")
+        key = (line["row"], _place(line["where"], where))
+        if key in values:
+            raise PredictError(f"{where}: {line['row']} at {line['where']} is given twice")
+        values[key] = value
+    return Schematic(run, values)
+
+
+def _simulated(schematic: Schematic, row: str, where: str) -> float:
+    try:
+        return schematic.values[(row, _place(where, "compare"))]
+    except KeyError:
+        raise PredictError(f"the schematic figures have no {row} at {where}") from None
+
+
+def compare_schematic(found: Prediction, schematic: Schematic) -> list[Comparison]:
+    """Gain, bandwidth, supply current and headroom, predicted and simulated, at each sign-off corner."""
+    rows = []
+    for corner in SCHEMATIC_CORNERS:
+        if corner not in found.figures:
+            raise PredictError(f"the prediction has no corner {corner}")
+        figure = found.figures[corner]
+        for setting in sizing.SETTINGS:
+            where = f"{corner} gset={setting}"
+            rows.append(Comparison(f"gain_{setting}db", corner, f"{setting} dB", figure.gain_db[setting],
+                                   _simulated(schematic, f"gain_{setting}db", where), "gain"))
+        for setting in sizing.SETTINGS:
+            where = f"{corner} gset={setting}"
+            predicted = figure.bandwidth_mhz[setting]
+            if predicted is None:
+                raise PredictError(f"no predicted bandwidth at {corner}, {setting} dB")
+            rows.append(Comparison("bandwidth", corner, f"{setting} dB", predicted,
+                                   _simulated(schematic, "bandwidth", where), "bandwidth"))
+        rows.append(Comparison("supply_current", corner, "1.8 V", figure.supply_ma,
+                               _simulated(schematic, "supply_current", f"{corner} vdd=1.8"), "supply"))
+        for device in HEADROOMS:
+            rows.append(Comparison(f"headroom_{device}", corner, "", figure.op.headroom_mv[device],
+                                   _simulated(schematic, f"headroom_{device}", corner), "headroom"))
+    return rows
+
+
+def _difference_text(item: Comparison) -> str:
+    unit, _ = TOLERANCES[item.kind]
+    if unit == "%":
+        return f"{100 * item.difference:+.1f} %"
+    return f"{item.difference:+.3f} dB" if unit == "dB" else f"{round(item.difference) + 0:+d} mV"
+
+
+def _tolerance_text(kind: str) -> str:
+    unit, value = TOLERANCES[kind]
+    return f"{100 * value:g} %" if unit == "%" else f"{value:g} {unit}"
+
+
+def comparison_lines(comparisons: list[Comparison], run: str) -> list[str]:
+    digits = {"gain": 3, "bandwidth": 2, "supply": 3, "headroom": 0}
+    rows = [[item.figure, item.corner, item.setting or "own supply", f"{item.predicted:.{digits[item.kind]}f}",
+             f"{item.simulated:.{digits[item.kind]}f}", _difference_text(item), _tolerance_text(item.kind),
+             "yes" if item.within else "no"] for item in comparisons]
+    misses = [item for item in comparisons if not item.within]
+    lines = ["Prediction against the schematic", "--------------------------------", "",
+             f"The schematic figures below come from {run}. Gain and bandwidth are in dB and MHz, supply current "
+             "in mA and headroom in mV. Each headroom is the least over the device's instances, with VDSAT read "
+             "from the tables at the simulated bias.", ""]
+    lines += _table("Predicted and simulated figures of the schematic",
+                    ["Row", "Corner", "Setting", "Predicted", "Schematic", "Difference", "Tolerance", "Within"], rows)
+    if misses:
+        lines += ["Misses: " + "; ".join(f"{item.figure} at {item.corner} {item.setting}".rstrip()
+                                         + f" ({_difference_text(item)})" for item in misses) + ".", ""]
+    else:
+        lines += ["Every compared figure lies within its tolerance.", ""]
+    return lines
+
+
+def report(found: Prediction, speed: dict[str, float], schematic: Schematic | None = None) -> str:
     design, block, spec = found.design, found.design.block, found.spec
     figures = found.figures
     corners = list(figures)
@@ -290,6 +451,9 @@ def report(found: Prediction, speed: dict[str, float]) -> str:
                       for note in figure.op.clamped})
     if clamped:
         lines += [f"Some biases lie past the tables' axes and are read at the edge: {', '.join(clamped)}.", ""]
+
+    if schematic is not None:
+        lines += comparison_lines(compare_schematic(found, schematic), schematic.run)
 
     lines += [
         "Speed",

@@ -9,6 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterable, Sequence
 
+from scipy import optimize
+
 from davga_sizer import spice
 
 DATA = Path(__file__).resolve().parents[2] / "data" / "gmid"
@@ -501,3 +503,23 @@ def at_current(device: str, corner: str, temperature: float, l_um: float, vds: f
                 low_error /= 2
             side = 1
     return found
+
+
+# Lookup by gate voltage
+
+def at_vgs(device: str, corner: str, temperature: float, l_um: float, vds: float, vsb: float,
+           vgs: float, data: Path = DATA) -> Point:
+    """Figures at a gate voltage, on the strong-inversion side that the tables hold, where VGS falls as gm/ID rises."""
+    low, high = gm_id_span(device, corner, temperature, l_um, vds, vsb, data)
+
+    def above(gm_id: float) -> float:
+        return lookup(device, corner, temperature, l_um, vds, vsb, gm_id, data).vgs - vgs
+
+    strongest, weakest = above(low) + vgs, above(high) + vgs
+    if not weakest <= vgs <= strongest:
+        raise TableError(f"vgs: {vgs:.4g} V is outside {weakest:.4g} to {strongest:.4g} V for {device} "
+                         f"at L = {l_um:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+    if vgs in (strongest, weakest):
+        return lookup(device, corner, temperature, l_um, vds, vsb, low if vgs == strongest else high, data)
+    found = optimize.brentq(above, low, high, xtol=1e-9, rtol=1e-12)
+    return lookup(device, corner, temperature, l_um, vds, vsb, found, data)

@@ -1,0 +1,416 @@
+# Block netlist tests
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from davga_sizer import netlist, record, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "designs" / "vga.toml"
+OP_BENCH = ROOT / "benches" / "op.sp"
+CASES = Path(__file__).resolve().parent / "cases"
+TOP_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "g6", "g12", "g18", "g24"]
+GAIN_PINS = ["g6", "g12", "g18", "g24"]
+TAPS = ["t6", "t12", "t18", "t24"]
+
+# Planted element, its first line in the case file, and what the refusal must name
+REFUSED = {
+    "block_ideal_resistor.spice": ("R1 sp c 1k", "plain resistor R1"),
+    "block_voltage_source.spice": ("vpb pbias vss 0.9", "voltage source vpb"),
+    "block_b_source.spice": ("btail c vss i=50u", "behavioural source btail"),
+    "block_multiplier.spice": ("xhalfp vdd dp sp outp pbias vga_half m=2", "m= on xhalfp"),
+    "block_unknown_cell.spice": ("xspare sp sn vss vga_spare", "xspare instantiates vga_spare"),
+    "block_continued_multiplier.spice": ("xhalfn vdd dn sn outn pbias vga_half", "m= on xhalfn"),
+    "block_continued_cell.spice": ("XMSW6_1 t6 g6 s vss", "XMSW6_1 instantiates nosuch_switch"),
+}
+
+# Unusable netlists, which check_block must refuse
+GARBLED = {
+    "block_empty.spice": "an empty netlist",
+    "block_truncated.spice": "a netlist cut off inside vga_cmfb, with no .ends and no top cell",
+    "block_first_line.spice": "a plain resistor on line 1, which ngspice loads when the netlist is included",
+}
+
+# Supply and temperature of each corner. The tt, ss and ff sections of the combined library move the FETs
+# only and keep nominal passives, which is enough for a convergence check.
+CORNERS = {"tt": (27, 1.8), "ss": (125, 1.62), "ff": (-40, 1.98)}
+IDD_RANGE_MA = (0.5, 2.5)
+
+# Test voltage from each tap to s, and the on and off conductance limits
+PROBE_V = 1e-3
+ON_SIEMENS = 1e-3
+OFF_SIEMENS = 1e-6
+
+
+def say(message: str) -> None:
+    print(f"block netlist: {message}")
+
+
+@pytest.fixture(scope="module")
+def design():
+    return record.load(DESIGN)
+
+
+@pytest.fixture(scope="module")
+def text(design):
+    return netlist.block_netlist(design)
+
+
+# Element lines as (first line number, words), continuations joined
+def elements(text: str) -> list[tuple[int, list[str]]]:
+    joined = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            assert joined, f"line {number}: continuation with nothing before it"
+            joined[-1] = (joined[-1][0], joined[-1][1] + line[1:].split())
+        else:
+            joined.append((number, line.split()))
+    return joined
+
+
+# Subcircuits by lower-case name, each with its ports and element words
+def subcircuits(text: str) -> dict[str, dict]:
+    found: dict[str, dict] = {}
+    current = None
+    for number, words in elements(text):
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            assert current is None, f"line {number}: .subckt inside {current['name']}"
+            name = words[1].lower()
+            assert name not in found, f"line {number}: {name} defined twice"
+            current = found[name] = {"name": name, "ports": words[2:], "body": []}
+        elif keyword == ".ends":
+            assert current is not None, f"line {number}: .ends with no .subckt"
+            current = None
+        else:
+            assert current is not None, f"line {number}: {words[0]} outside every subcircuit"
+            current["body"].append(words)
+    assert current is None, f"{current['name']} has no .ends"
+    return found
+
+
+# Split an X line into instance, nets, cell and parameters
+def instance(words: list[str]) -> tuple[str, list[str], str, dict[str, str]]:
+    plain = [word for word in words if "=" not in word]
+    parameters = dict(word.split("=", 1) for word in words if "=" in word)
+    return plain[0], plain[1:-1], plain[-1], parameters
+
+
+# Resistor segments of one subcircuit as (start, end), after checking body and size
+def resistor_edges(cell: dict, unit: record.Resistor) -> list[tuple[str, str]]:
+    edges = []
+    for words in cell["body"]:
+        name, nets, model, parameters = instance(words)
+        assert model == netlist.RESISTOR_MODEL, f"{cell['name']}: {name} is a {model}"
+        assert len(nets) == 3 and nets[2] == "vss", f"{name}: body on {nets[2:]}"
+        assert float(parameters["W"]) == unit.w_um and float(parameters["L"]) == unit.l_um, words
+        edges.append((nets[0], nets[1]))
+    return edges
+
+
+# Resistance between two nodes of a graph of unit resistors
+def resistance(edges: list[tuple[str, str]], start: str, end: str) -> float:
+    nodes = sorted({node for edge in edges for node in edge})
+    for node in (start, end):
+        assert node in nodes, f"{node} touches no resistor"
+
+    # Refuse a node that the start cannot reach, since the solve would then be singular
+    reached, frontier = {start}, [start]
+    while frontier:
+        node = frontier.pop()
+        for first, second in edges:
+            for near, far in ((first, second), (second, first)):
+                if near == node and far not in reached:
+                    reached.add(far)
+                    frontier.append(far)
+    assert reached == set(nodes), f"cut off from {start}: {sorted(set(nodes) - reached)}"
+
+    index = {node: position for position, node in enumerate(nodes)}
+    conductance = numpy.zeros((len(nodes), len(nodes)))
+    for first, second in edges:
+        a, b = index[first], index[second]
+        conductance[a, a] += 1
+        conductance[b, b] += 1
+        conductance[a, b] -= 1
+        conductance[b, a] -= 1
+
+    # Ground the start and drive 1 A into the end
+    kept = [index[node] for node in nodes if node != start]
+    current = numpy.zeros(len(kept))
+    current[kept.index(index[end])] = 1.0
+    voltage = numpy.linalg.solve(conductance[numpy.ix_(kept, kept)], current)
+    return float(voltage[kept.index(index[end])])
+
+
+# Ladder taps whose resistance from out misses taps_quarters / 4, with both figures
+def ladder_misses(text: str, block: record.BlockDesign) -> list[str]:
+    cells = subcircuits(text)
+    assert "vga_ladder" in cells, "no vga_ladder in the netlist"
+    edges = resistor_edges(cells["vga_ladder"], block.unit)
+    active = [edge for edge in edges if edge != ("vss", "vss")]
+    assert all("vss" not in edge for edge in active), "a ladder segment ends on vss"
+    misses = []
+    for tap, quarters in zip(TAPS, block.taps_quarters):
+        units = resistance(active, "out", tap)
+        say(f"ladder out to {tap}: {units:.4f} units, record {quarters / 4:.4f}")
+        if abs(units - quarters / 4) > 1e-9:
+            misses.append(f"{tap}: {units:.4f} units against {quarters / 4:.4f}")
+    return misses
+
+
+# Lines of a bench that drive the gain pins, one per pin
+def gate_sources(bench: str) -> list[str]:
+    lines = [line.strip() for line in bench.splitlines() if re.match(r"vg\w*\s", line.strip(), re.IGNORECASE)]
+    pins = sorted(line.split()[1].lower() for line in lines)
+    assert pins == sorted(GAIN_PINS), f"the bench drives {pins}, not one source on each of {GAIN_PINS}"
+    return lines
+
+
+def taps_deck(text: str, bench: str, setting: int) -> str:
+    block = subcircuits(text)["vga_taps"]
+    body = [f".subckt vga_taps {' '.join(block['ports'])}"] + [" ".join(words) for words in block["body"]]
+    probes = [f"vp{tap} {tap} s {PROBE_V}" for tap in TAPS]
+    gains = [f"let {pin}_siemens = abs(i(vp{tap})) / {PROBE_V}" for pin, tap in zip(GAIN_PINS, TAPS)]
+    return "\n".join([
+        f"* tap switches at gset {setting}",
+        spice.library_line("tt"),
+        ".temp 27",
+        *body, ".ends",
+        ".param vdd = 1.8",
+        f".param gset = {setting}",
+        "vlow vss 0 0",
+        *gate_sources(bench),
+        "vs s 0 0.5",
+        *probes,
+        f"xtaps s {' '.join(TAPS)} {' '.join(GAIN_PINS)} vss vga_taps",
+        ".control", "set num_threads=1", "op", *gains,
+        "print " + " ".join(f"{pin}_siemens" for pin in GAIN_PINS),
+        ".endc", ".end", ""])
+
+
+# Faults of one run: the wrong pins on, or an off pin leaking
+def tap_faults(output: str, setting: int) -> list[str]:
+    found = spice.values(output)
+    faults = []
+    for pin in GAIN_PINS:
+        key = f"{pin}_siemens"
+        if key not in found:
+            faults.append(f"{pin}: no conductance printed")
+            continue
+        siemens = found[key]
+        if pin == f"g{setting}" and not siemens > ON_SIEMENS:
+            faults.append(f"{pin} is on but conducts {siemens:.3g} S")
+        if pin != f"g{setting}" and not siemens < OFF_SIEMENS:
+            faults.append(f"{pin} is off but conducts {siemens:.3g} S")
+    return faults
+
+
+def op_deck(corner: str, bench: str, netlist_path: Path, params_path: Path) -> str:
+    temperature, supply = CORNERS[corner]
+    body = bench.splitlines()[1:]
+    pattern = re.compile(r"^\.param\s+vdd\s*=", re.IGNORECASE)
+    assert sum(bool(pattern.match(line)) for line in body) == 1, "op.sp does not set vdd exactly once"
+    body = [f".param vdd = {supply}" if pattern.match(line) else line for line in body]
+    return "\n".join([f"* VGA operating point at {corner}, {temperature} C, {supply} V",
+                      spice.library_line(corner), f".temp {temperature}",
+                      f".include {netlist_path}", f".include {params_path}", *body, ""])
+
+
+# Kit devices only
+
+def test_kit_devices_only(text):
+    say("the written netlist passes check_block")
+    netlist.check_block(text)
+
+    say("every element is an X line on an own subcircuit or a kit model, with no m=")
+    cells = subcircuits(text)
+    kit_models = {model.lower() for model in netlist.KIT_MODELS}
+    assert not set(cells) & kit_models
+    count = 0
+    for number, words in elements(text):
+        if words[0].startswith("."):
+            assert words[0].lower() in (".subckt", ".ends"), f"line {number}: {words}"
+            continue
+        assert words[0][0] in "xX", f"line {number}: {words[0]} is not an X line"
+        cell = instance(words)[2].lower()
+        assert cell in cells or cell in kit_models, f"line {number}: {cell} is neither own nor the kit's"
+        assert not re.search(r"(^|\s)(m|mult)\s*=", " ".join(words), re.IGNORECASE), f"line {number}: {words}"
+        count += 1
+    say(f"{count} instances, {len(cells)} subcircuits")
+    assert count > 0
+
+
+@pytest.mark.parametrize("case", sorted(REFUSED))
+def test_planted_element_refused(case):
+    planted, named = REFUSED[case]
+    lines = (CASES / case).read_text().splitlines()
+    number = [index for index, line in enumerate(lines, start=1) if line.strip() == planted]
+    assert len(number) == 1, f"{case}: planted line not found once"
+    say(f"{case}: check_block refuses line {number[0]} ({named})")
+    with pytest.raises(netlist.NetlistError) as refusal:
+        netlist.check_block("\n".join(lines))
+    message = str(refusal.value)
+    assert f"line {number[0]}: {named}" in message, message
+    assert message.count("line ") == 1, message
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_netlist_refused(case):
+    say(f"{case}: check_block must refuse it")
+    with pytest.raises(netlist.NetlistError):
+        netlist.check_block((CASES / case).read_text())
+
+
+# Ladder and R1 resistance
+
+def test_ladder_taps(text, design):
+    block = design.block
+    say(f"ladder taps at {block.taps_quarters} quarter units from out")
+    assert ladder_misses(text, block) == []
+
+    say("each ladder has two dummy units with both ends on vss")
+    edges = resistor_edges(subcircuits(text)["vga_ladder"], block.unit)
+    assert edges.count(("vss", "vss")) == 2
+
+
+def test_ladder_with_missing_branch_caught(design):
+    say("block_ladder_branch_missing.spice: one of four parallel units at t6 removed")
+    misses = ladder_misses((CASES / "block_ladder_branch_missing.spice").read_text(), design.block)
+    say(f"caught: {misses}")
+    assert misses and misses[0].startswith("t6:")
+
+
+def test_ladder_of_truncated_netlist_fails(design):
+    say("block_truncated.spice: a netlist without vga_ladder gives no resistance")
+    with pytest.raises(AssertionError):
+        ladder_misses((CASES / "block_truncated.spice").read_text(), design.block)
+
+
+def test_r1_halves(text, design):
+    block = design.block
+    edges = resistor_edges(subcircuits(text)["vga_r1"], block.unit)
+    active = [edge for edge in edges if edge != ("vss", "vss")]
+    for start, end in (("sp", "c"), ("c", "sn")):
+        units = resistance(active, start, end)
+        say(f"R1 {start} to {end}: {units:.4f} units, record {block.r1h_units}")
+        assert units == pytest.approx(block.r1h_units, abs=1e-9)
+    assert edges.count(("vss", "vss")) == 2
+    assert all("vss" not in edge for edge in active)
+
+
+def test_resistance_solver_orders():
+    say("solver: a unit in series with two-thirds of a unit, in both orders, and two units in parallel")
+    assert resistance([("a", "m"), ("m", "b"), ("m", "n"), ("n", "b")], "a", "b") == pytest.approx(5 / 3)
+    assert resistance([("a", "m"), ("a", "n"), ("n", "m"), ("m", "b")], "a", "b") == pytest.approx(5 / 3)
+    assert resistance([("a", "b"), ("a", "b")], "a", "b") == pytest.approx(0.5)
+    with pytest.raises(AssertionError):
+        resistance([("a", "b"), ("c", "d")], "a", "b")
+
+
+# Tap switches
+
+def test_one_switch_on_per_setting(text, tmp_path):
+    bench = OP_BENCH.read_text()
+    jobs = [spice.Job(f"taps_{setting}", tmp_path / f"taps_{setting}", taps_deck(text, bench, setting))
+            for setting in (6, 12, 18, 24)]
+    swapped = (CASES / "block_op_swapped_gates.spice").read_text()
+    jobs.append(spice.Job("swapped_6", tmp_path / "swapped_6", taps_deck(text, swapped, 6)))
+
+    def done(job, output, count, total):
+        say(f"{job.name} ({count}/{total}): " + ", ".join(
+            f"{pin} {spice.values(output).get(pin + '_siemens', math.nan):.3g} S" for pin in GAIN_PINS))
+
+    outputs = spice.run_all(jobs, workers=2, done=done)
+    for setting in (6, 12, 18, 24):
+        assert tap_faults(outputs[f"taps_{setting}"], setting) == []
+
+    say("block_op_swapped_gates.spice: gset 6 driving g12 is caught")
+    faults = tap_faults(outputs["swapped_6"], 6)
+    assert any(fault.startswith("g6 is on") for fault in faults), faults
+    assert any(fault.startswith("g12 is off") for fault in faults), faults
+
+
+def test_gate_sources_garbled():
+    say("a bench without a source on every gain pin is refused")
+    with pytest.raises(AssertionError):
+        gate_sources("* no gates\nvsup vdd 0 1.8\n")
+    with pytest.raises(AssertionError):
+        gate_sources(OP_BENCH.read_text().replace("vg18 g18", "vg18 g24"))
+
+
+# Repeatable output
+
+def test_written_twice_identical(design, text, tmp_path):
+    say("block_netlist from two loads of the record")
+    assert netlist.block_netlist(record.load(DESIGN)) == text
+
+    say("davga_sizer.cli netlist run twice")
+    written = []
+    for run in (1, 2):
+        folder = tmp_path / f"run{run}"
+        folder.mkdir()
+        subprocess.run([sys.executable, "-m", "davga_sizer.cli", "netlist", str(DESIGN), "-o", "A",
+                        "--params", "B"], cwd=folder, check=True, capture_output=True, text=True)
+        written.append(((folder / "A").read_bytes(), (folder / "B").read_bytes()))
+    assert written[0] == written[1]
+    assert written[0][0] == text.encode()
+    assert written[0][1] == netlist.bench_params(design).encode()
+
+
+# Operating point at the corners
+
+def test_op_converges_at_corners(design, text, tmp_path):
+    netlist_path = tmp_path / "vga.spice"
+    params_path = tmp_path / "params.spice"
+    netlist_path.write_text(text)
+    params_path.write_text(netlist.bench_params(design))
+    bench = OP_BENCH.read_text()
+    jobs = [spice.Job(f"op_{corner}", tmp_path / corner, op_deck(corner, bench, netlist_path, params_path))
+            for corner in CORNERS]
+
+    def done(job, output, count, total):
+        say(f"{job.name} ({count}/{total}): idd_ma = {spice.values(output).get('idd_ma', math.nan):.4f}")
+
+    outputs = spice.run_all(jobs, workers=2, done=done)
+    low, high = IDD_RANGE_MA
+    for corner in CORNERS:
+        found = spice.values(outputs[f"op_{corner}"])
+        assert "idd_ma" in found, f"{corner}: idd_ma not printed"
+        assert low <= found["idd_ma"] <= high, f"{corner}: idd_ma = {found['idd_ma']}"
+        rows = (tmp_path / corner / "op.txt").read_text().splitlines()
+        assert len(rows) == 2, f"{corner}: op.txt holds {len(rows) - 1} data rows"
+        assert len(rows[1].split()) == len(rows[0].split())
+        assert all(math.isfinite(float(value)) for value in rows[1].split())
+
+
+def test_op_deck_needs_vdd(tmp_path):
+    say("a bench that does not set vdd is refused")
+    bench = OP_BENCH.read_text()
+    assert ".param vdd = 1.8" in bench
+    with pytest.raises(AssertionError):
+        op_deck("tt", bench.replace(".param vdd = 1.8", ""), tmp_path / "a", tmp_path / "b")
+
+
+# Ports
+
+def test_ports(text):
+    say(f"the top cell's ports are {' '.join(TOP_PORTS)}")
+    cells = subcircuits(text)
+    headers = [words for _, words in elements(text) if words[0].lower() == ".subckt" and words[1] == "vga"]
+    assert len(headers) == 1 and headers[0][2:] == TOP_PORTS
+
+    say("every instance of an own subcircuit connects one net per port")
+    for cell in cells.values():
+        for words in cell["body"]:
+            name, nets, model, _ = instance(words)
+            if model.lower() in cells:
+                assert len(nets) == len(cells[model.lower()]["ports"]), f"{cell['name']}: {name}"
