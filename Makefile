@@ -37,7 +37,8 @@ $(BUILD)/records/%.toml: $(SOURCES) Makefile
 $(BUILD)/records/vga.toml: $(LIMITS) $(DATA) $(SOURCES) Makefile
 	$(RUN) size $(LIMITS) -o $@
 
-$(BUILD)/doc/sizing.rst: $(BUILD)/records/vga.toml $(LIMITS) $(DATA) data/schematic_vga.csv $(SOURCES)
+$(BUILD)/doc/sizing.rst: $(BUILD)/records/vga.toml $(LIMITS) $(DATA) data/schematic_vga.csv benches/op.sp benches/ac.sp \
+		$(SOURCES)
 	@mkdir -p $(dir $@)
 	$(RUN) predict $< --limits $(LIMITS) --doc $@
 
@@ -59,14 +60,8 @@ check-records: $(PAIRS:%=$(BUILD)/records/%.toml) $(BLOCKS:%=$(BUILD)/records/%.
 	@echo "records: designs/ and doc/sizing.rst equal what davga-sizer writes"
 
 # Schematic figures of the last sign-off run, which the prediction page compares; copied on request only
-SCHEMATIC_RUN = $(BUILD)/signoff/vga
 schematic-figures:
-	@test -f $(SCHEMATIC_RUN)/spec/values.csv || { echo "no $(SCHEMATIC_RUN)/spec/values.csv; run signoff run signoff/vga.toml"; exit 1; }
-	{ $(PYTHON) -c 'import json, sys; r = json.load(open(sys.argv[1])); print("# signoff run signoff/vga.toml (signoff %s, verdict %s) on the schematic of designs/vga.toml, %s" % (r["version"], r["verdict"], sys.argv[2]))' \
-	    $(SCHEMATIC_RUN)/report.json "$$(date -u +%Y-%m-%d)"; \
-	  echo "# copied from $(SCHEMATIC_RUN)/spec/values.csv by make schematic-figures"; \
-	  cat $(SCHEMATIC_RUN)/spec/values.csv; } > data/schematic_vga.csv
-	@echo "wrote data/schematic_vga.csv"
+	$(RUN) schematic-figures designs/vga.toml --from $(BUILD)/signoff/vga -o data/schematic_vga.csv
 
 # Wall time of size and predict, regenerated on request only
 benchmark:

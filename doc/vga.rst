@@ -136,7 +136,8 @@ crossings are served as well. A VDS or VSB past a table axis is read at the
 axis's edge and the script prints a note. Each figure is the least over the
 device's instances. The script only measures. It prints every margin, also
 a negative one, and fails only when the operating point, a net, the process or
-the temperature is missing or cannot be read. The rows in
+the temperature is missing or cannot be read, or when a device's VGS lies
+outside its table. The rows in
 ``signoff/vga.toml`` judge the 100 mV bar at each corner's own supply.
 
 .. list-table:: Terminals that the margin script reads
@@ -177,8 +178,13 @@ The schematic at the sign-off corners
 The figures below come from the sign-off run recorded in
 ``data/schematic_vga.csv`` (``signoff run signoff/vga.toml``, signoff 1.6c,
 2026-12-22, on the schematic of ``designs/vga.toml``). ``make
-schematic-figures`` copies a new run's figures there, and ``make predict``
-sets them beside the prediction in ``doc/sizing.rst``.
+schematic-figures`` copies a new run's figures there, with a SHA-256
+fingerprint of the netlist, its bench parameters and the two decks, and
+``make predict`` sets them beside the prediction in ``doc/sizing.rst``. The
+prediction refuses figures whose fingerprint differs from the current
+netlist's, so after a change to the record, the netlist writer or a deck you
+run ``signoff run signoff/vga.toml``, ``make schematic-figures`` and ``make
+predict`` again.
 
 .. list-table:: Gain (dB) and bandwidth (MHz)
    :header-rows: 1
@@ -243,6 +249,15 @@ response peaks by 0.75 dB to 2.39 dB, and 11 of the 12 corner-settings peak
 by more than the 1 dB of the peaking row (most at ff_cold, 18 dB). That miss is listed in
 ``signoff/pending``, and the compensation that causes it is repaired in the
 main-loop step.
+
+``doc/sizing.rst`` compares these figures with the sizer's prediction. Every
+figure lies within its tolerance but one. At ss_hot, 24 dB the prediction is
+23.838 dB against 23.973 dB (−0.135 dB, tolerance 0.1 dB), because the model's
+output conductance is 8.5 % high. An operating point of the block at ss_hot
+gave MOUT 418 µA and 45.9 µS and MSNK 33.6 µS, where the model takes 435 µA,
+51.4 µS and 35.5 µS. MOUT's gds/ID from the 5 µm table lies 7 % over the
+kit's 7.395 µm width bin, and the block's mirrors carry 4 % less than their
+ideal ratios. The miss is listed in ``signoff/pending``.
 
 Second opinions
 ---------------

@@ -226,3 +226,66 @@ def test_lines_without_misses():
     say(lines[-2])
     assert "Every compared figure lies within its tolerance." in lines
     assert not any(line.startswith("Misses") for line in lines)
+
+
+# Netlist fingerprint
+
+def run_folder(tmp_path: Path, report: str | None) -> Path:
+    folder = tmp_path / "run"
+    (folder / "spec").mkdir(parents=True)
+    rows = [line for line in predict.SCHEMATIC_FILE.read_text().splitlines() if not line.startswith("#")]
+    (folder / "spec" / "values.csv").write_text("\n".join(rows) + "\n")
+    if report is not None:
+        (folder / "report.json").write_text(report)
+    return folder
+
+
+def test_copied_figures_carry_the_fingerprint(tmp_path):
+    design = record.load(DESIGN)
+    out = tmp_path / "schematic.csv"
+    predict.write_schematic(design, run_folder(tmp_path, '{"version": "1.6c", "verdict": "OPEN"}'), out,
+                            "2026-12-22")
+    found = predict.read_schematic(out)
+    say(f"copied run: {found.run}")
+    assert found.fingerprint == predict.fingerprint(design)
+    assert found.values == predict.read_schematic().values
+    assert "verdict OPEN" in found.run
+
+
+@pytest.mark.parametrize("report", [None, "{", '{"version": "1.6c"}'], ids=["missing", "garbled", "no-verdict"])
+def test_copy_refuses_a_bad_report(tmp_path, report):
+    with pytest.raises(PredictError) as error:
+        predict.write_schematic(record.load(DESIGN), run_folder(tmp_path, report), tmp_path / "out.csv",
+                                "2026-12-22")
+    say(f"report {report!r}: {error.value}")
+    assert not (tmp_path / "out.csv").exists()
+
+
+def test_figures_of_another_netlist_are_refused(prediction, tmp_path):
+    text = predict.SCHEMATIC_FILE.read_text()
+    current = predict.fingerprint(prediction.design)
+    assert current in text
+    path = tmp_path / "schematic.csv"
+    path.write_text(text.replace(current, "0" * 64))
+    with pytest.raises(PredictError, match="another netlist") as error:
+        predict.compare_schematic(prediction, predict.read_schematic(path))
+    say(f"other fingerprint: {error.value}")
+
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith(predict.FINGERPRINT)))
+    with pytest.raises(PredictError, match="no netlist fingerprint") as error:
+        predict.compare_schematic(prediction, predict.read_schematic(path))
+    say(f"no fingerprint: {error.value}")
+
+
+def test_fingerprint_follows_the_benches(tmp_path):
+    design = record.load(DESIGN)
+    for name in predict.SCHEMATIC_BENCHES:
+        (tmp_path / name).write_text((predict.BENCHES / name).read_text())
+    same = predict.fingerprint(design, tmp_path)
+    (tmp_path / "ac.sp").write_text((predict.BENCHES / "ac.sp").read_text().replace("1p", "2p"))
+    say("a changed ac deck changes the fingerprint, a missing deck fails")
+    assert same == predict.fingerprint(design)
+    assert predict.fingerprint(design, tmp_path) != same
+    (tmp_path / "op.sp").unlink()
+    with pytest.raises(PredictError, match="op.sp"):
+        predict.fingerprint(design, tmp_path)

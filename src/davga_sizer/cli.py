@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import os
 import sys
+import time
 from pathlib import Path
 
 from davga_sizer import (checks, figures, kit, margins, mismatch, model, netlist, passives, predict, record,
@@ -175,6 +176,15 @@ def cmd_predict(args: argparse.Namespace) -> int:
     return 0
 
 
+def cmd_schematic_figures(args: argparse.Namespace) -> int:
+    design = _load(args.design)
+    if design.block is None:
+        raise record.RecordError(f"{design.name}: a pair record has no block figures")
+    predict.write_schematic(design, Path(args.run_folder), Path(args.out), time.strftime("%Y-%m-%d", time.gmtime()))
+    print(f"wrote {args.out}")
+    return 0
+
+
 def cmd_benchmark(args: argparse.Namespace) -> int:
     """Time size and predict as fresh processes, so that reading the tables counts."""
     import statistics
@@ -288,6 +298,13 @@ def main(argv: list[str] | None = None) -> int:
     predictor.add_argument("--schematic", default=str(predict.SCHEMATIC_FILE),
                            help="figures of a sign-off run on the schematic, compared in the page")
     predictor.set_defaults(run=cmd_predict)
+
+    copy = commands.add_parser("schematic-figures",
+                               help="copy the schematic figures of a sign-off run for the prediction page")
+    copy.add_argument("design")
+    copy.add_argument("--from", dest="run_folder", default="build/signoff/vga", help="the run's folder")
+    copy.add_argument("-o", "--out", default=str(predict.SCHEMATIC_FILE))
+    copy.set_defaults(run=cmd_schematic_figures)
 
     bench = commands.add_parser("benchmark", help="time size and predict and write the figures to data/")
     bench.add_argument("--limits", default="signoff/vga.limits.toml")

@@ -3,13 +3,15 @@
 from __future__ import annotations
 
 import csv
+import hashlib
+import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 import pandas
 
-from davga_sizer import mismatch, model, passives, sizing
+from davga_sizer import mismatch, model, netlist, passives, sizing
 from davga_sizer.record import VgaDesign
 
 GENERATOR = "davga-sizer predict designs/vga.toml (make predict)"
@@ -18,6 +20,9 @@ SPEED_COLUMNS = ("size_s", "predict_s", "runs", "corner_evaluations", "setting_e
 SCHEMATIC_FILE = Path(__file__).resolve().parents[2] / "data" / "schematic_vga.csv"
 SCHEMATIC_COLUMNS = ("row", "where", "value", "unit", "netlist")
 SCHEMATIC_CORNERS = ("tt", "ss_hot", "ff_cold")
+SCHEMATIC_BENCHES = ("op.sp", "ac.sp")
+BENCHES = Path(__file__).resolve().parents[2] / "benches"
+FINGERPRINT = "# netlist sha256:"
 
 # Tolerances of the prediction against the schematic: absolute in dB and mV, relative for the rest
 TOLERANCES = {"gain": ("dB", 0.1), "bandwidth": ("%", 0.15), "supply": ("%", 0.10), "headroom": ("mV", 30.0)}
@@ -142,6 +147,7 @@ class Schematic:
 
     run: str
     values: dict[tuple[str, tuple], float]
+    fingerprint: str | None = None
 
 
 def _place(text: str, where: str) -> tuple:
@@ -218,7 +224,46 @@ def read_schematic(path: Path = SCHEMATIC_FILE) -> Schematic:
         if key in values:
             raise PredictError(f"{where}: {line['row']} at {line['where']} is given twice")
         values[key] = value
-    return Schematic(run, values)
+    prints = [line[len(FINGERPRINT):].split()[0] for line in lines
+              if line.startswith(FINGERPRINT) and line[len(FINGERPRINT):].split()]
+    if len(prints) > 1:
+        raise PredictError(f"{path}: more than one netlist fingerprint")
+    return Schematic(run, values, prints[0] if prints else None)
+
+
+def fingerprint(design: VgaDesign, benches: Path = BENCHES) -> str:
+    """Hash of the block's netlist, its bench parameters and the bench decks that the schematic figures ran on."""
+    digest = hashlib.sha256()
+    digest.update(netlist.block_netlist(design).encode())
+    digest.update(netlist.bench_params(design).encode())
+    for name in SCHEMATIC_BENCHES:
+        path = Path(benches) / name
+        if not path.is_file():
+            raise PredictError(f"{path}: bench deck missing")
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def write_schematic(design: VgaDesign, run_folder: Path, out: Path, date: str) -> str:
+    """Copy a sign-off run's schematic figures with the run and the netlist's fingerprint in the header."""
+    values, report = Path(run_folder) / "spec" / "values.csv", Path(run_folder) / "report.json"
+    for path in (values, report):
+        if not path.is_file():
+            raise PredictError(f"{path}: missing; run signoff run signoff/vga.toml first")
+    try:
+        found = json.loads(report.read_text())
+        version, verdict = found["version"], found["verdict"]
+    except (ValueError, KeyError, TypeError):
+        raise PredictError(f"{report}: no version and verdict") from None
+    text = "\n".join([
+        f"# a signoff {version} run of signoff/vga.toml (verdict {verdict}) on the schematic of "
+        f"designs/{design.name}.toml, {date}",
+        f"{FINGERPRINT}{fingerprint(design)} copied from {values} by davga-sizer schematic-figures "
+        "(make schematic-figures)",
+        values.read_text().rstrip("\n"), ""])
+    Path(out).write_text(text)
+    read_schematic(Path(out))
+    return text
 
 
 def _simulated(schematic: Schematic, row: str, where: str) -> float:
@@ -230,6 +275,11 @@ def _simulated(schematic: Schematic, row: str, where: str) -> float:
 
 def compare_schematic(found: Prediction, schematic: Schematic) -> list[Comparison]:
     """Gain, bandwidth, supply current and headroom, predicted and simulated, at each sign-off corner."""
+    if schematic.fingerprint is None:
+        raise PredictError("the schematic figures name no netlist fingerprint; copy them with make schematic-figures")
+    if schematic.fingerprint != fingerprint(found.design):
+        raise PredictError("the schematic figures were run on another netlist or bench; run signoff run "
+                           "signoff/vga.toml and make schematic-figures")
     rows = []
     for corner in SCHEMATIC_CORNERS:
         if corner not in found.figures:
@@ -300,9 +350,10 @@ def report(found: Prediction, speed: dict[str, float], schematic: Schematic | No
         "``davga-sizer size signoff/vga.limits.toml -o designs/vga.toml`` sizes the",
         "gm-boosted feedback VGA at ss, 1.62 V and 125 °C with high passives, and",
         "``davga-sizer predict designs/vga.toml`` computes every figure below from the",
-        "record, the gm/ID tables, the passive data and the Pelgrom fit. No figure on",
-        "this page comes from a simulation of the block. The crossings ss_cold, ff_hot,",
-        "ss_low and ff_high are checked beside the three sign-off corners.",
+        "record, the gm/ID tables, the passive data and the Pelgrom fit. Only the last",
+        "comparison on this page holds figures from a simulation of the block. The",
+        "crossings ss_cold, ff_hot, ss_low and ff_high are checked beside the three",
+        "sign-off corners.",
         "",
         "Gain comes from the closed expression with β, G, κ, gL and the switch",
         "resistance, with R1h taken in parallel with MBST's output resistance and the",

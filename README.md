@@ -29,7 +29,8 @@ extracts each pair cell and compares the wiring of its two halves (see `doc/pair
 |---|---|
 | `davga-sizer record NAME --w-um W --l-um L --fingers N --rows R -o FILE` | writes the design record of a pair cell (`make records` writes every one in `designs/`) |
 | `davga-sizer size signoff/vga.limits.toml -o designs/vga.toml [--strict]` | sizes the VGA at ss, 1.62 V and 125 °C and writes its record with a table of every shortfall; `--strict` writes nothing and fails when a limit is missed |
-| `davga-sizer predict designs/vga.toml [--doc doc/sizing.rst]` | prints the predicted figures at every corner, crossing and setting, and compares them with the schematic figures in `data/schematic_vga.csv` (`make predict` writes the page; `make schematic-figures` copies the figures of the last `signoff run`) |
+| `davga-sizer predict designs/vga.toml [--doc doc/sizing.rst]` | prints the predicted figures at every corner, crossing and setting, and compares them with the schematic figures in `data/schematic_vga.csv` (`make predict` writes the page) |
+| `davga-sizer schematic-figures designs/vga.toml [--from build/signoff/vga] [-o data/schematic_vga.csv]` | copies the schematic figures of the last `signoff run` with the netlist's fingerprint, which `predict` checks (`make schematic-figures`) |
 | `davga-sizer benchmark` | times `size` and `predict` and writes `data/sizer_speed.csv` (`make benchmark`) |
 | `davga-sizer check DESIGN.toml` | reads and validates a design record |
 | `davga-sizer netlist DESIGN.toml -o FILE [--params FILE]` | writes the SPICE subcircuits of a pair or VGA record, and for a VGA the benches' parameters |
