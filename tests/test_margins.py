@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from davga_sizer import cli, record, spice, tables
+from davga_sizer import cli, margins, record, spice, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "vga.toml"
@@ -361,3 +361,14 @@ def test_vdsat_against_ngspice(tmp_path, label, device, l_um, w_um, corner, temp
     say(f"{label}: VDSAT table {table:.4f} V, ngspice {direct:.4f} V, difference "
         f"{(table - direct) * 1e3:+.1f} mV ({100 * (table / direct - 1):+.1f} %)")
     assert abs(table / direct - 1) <= VDSAT_TOLERANCE
+
+
+# Bench and script agree
+
+def test_op_bench_writes_every_net_the_script_reads():
+    deck = (ROOT / "benches" / "op.sp").read_text()
+    written = [line.split()[2:] for line in deck.splitlines() if line.startswith("wrdata op.txt")]
+    assert len(written) == 1, "the op bench must write op.txt once"
+    missing = [net for net in margins.columns() if net not in written[0]]
+    say(f"op.txt holds {len(written[0])} nets; the script reads {len(margins.columns())}")
+    assert missing == []
