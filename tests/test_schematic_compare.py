@@ -94,7 +94,8 @@ def test_read_good():
 def test_read_committed():
     found = predict.read_schematic()
     say(f"{predict.SCHEMATIC_FILE.name}: run {found.run[:40]!r}..., {len(found.values)} figures")
-    assert found.run.startswith("signoff run signoff/vga.toml")
+    assert "run of signoff/vga.toml" in found.run
+    assert found.fingerprint is not None
     assert len(found.values) == 51
 
 

@@ -161,8 +161,10 @@ def cmd_predict(args: argparse.Namespace) -> int:
     found = predict.predict(design, spec)
     for line in predict.summary(found):
         print(line)
+    schematic_lines = None
     if schematic is not None:
         comparisons = predict.compare_schematic(found, schematic)
+        schematic_lines = predict.comparison_lines(comparisons, schematic.run)
         misses = [item for item in comparisons if not item.within]
         print(f"schematic: {len(comparisons) - len(misses)} of {len(comparisons)} figures within tolerance")
         for item in misses:
@@ -171,7 +173,7 @@ def cmd_predict(args: argparse.Namespace) -> int:
     if args.doc:
         path = Path(args.doc)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(predict.report(found, speed, schematic))
+        path.write_text(predict.report(found, speed, schematic_lines))
         print(f"wrote {path}")
     return 0
 

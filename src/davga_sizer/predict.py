@@ -336,7 +336,7 @@ def comparison_lines(comparisons: list[Comparison], run: str) -> list[str]:
     return lines
 
 
-def report(found: Prediction, speed: dict[str, float], schematic: Schematic | None = None) -> str:
+def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str] | None = None) -> str:
     design, block, spec = found.design, found.design.block, found.spec
     figures = found.figures
     corners = list(figures)
@@ -503,8 +503,7 @@ def report(found: Prediction, speed: dict[str, float], schematic: Schematic | No
     if clamped:
         lines += [f"Some biases lie past the tables' axes and are read at the edge: {', '.join(clamped)}.", ""]
 
-    if schematic is not None:
-        lines += comparison_lines(compare_schematic(found, schematic), schematic.run)
+    lines += schematic_lines or []
 
     lines += [
         "Speed",

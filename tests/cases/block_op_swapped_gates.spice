@@ -1,4 +1,4 @@
-* VGA operating point: supply current, and node voltages for the headroom margins
+* Deliberately bad test case: benches/op.sp with the gset conditions of g6 and g12 swapped
 
 .param vdd = 1.8
 .param gset = 6

@@ -1,4 +1,4 @@
-* vga: gm-boosted feedback VGA, written by davga-sizer netlist from its design record
+* Deliberately bad test case: the vga netlist of designs/vga.toml with the file cut off inside vga_cmfb
 
 * vga_pair: input pair, 40 fingers a side, 2 rows, written by davga-sizer from its design record
 .subckt vga_pair inp inn dp dn sp sn vss
