@@ -152,8 +152,6 @@ def read_device(terminals: Terminals, device: str, l_um: float, op: dict[str, fl
                                  (terminals.drain, terminals.gate, terminals.source, terminals.body))
     sign = -1.0 if device.startswith("pfet") else 1.0
     vgs, vds, vsb = (sign * (gate - source) + 0.0, sign * (drain - source) + 0.0, sign * (source - body) + 0.0)
-    if process not in tables.CORNERS:
-        raise MarginError(f"process {process!r} has no tables; known: {', '.join(tables.CORNERS)}")
     vds_read = _clamp(vds, list(tables.VDS_VALUES), f"{terminals.label} VDS", notes)
     vsb_read = _clamp(vsb, list(tables.VSB_VALUES[device]), f"{terminals.label} VSB", notes)
     try:
@@ -166,6 +164,8 @@ def read_device(terminals: Terminals, device: str, l_um: float, op: dict[str, fl
 def measure(design: VgaDesign, op: dict[str, float], process: str, temperature: float
             ) -> tuple[dict[str, float], list[Reading], list[str]]:
     """Each margin's least value in mV, every device reading, and the notes on biases read at a table edge."""
+    if process not in tables.CORNERS:
+        raise MarginError(f"process {process!r} has no tables; known: {', '.join(tables.CORNERS)}")
     notes: list[str] = []
     readings: list[Reading] = []
     figures: dict[str, float] = {}
