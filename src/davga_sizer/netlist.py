@@ -6,6 +6,7 @@ import re
 from typing import Sequence
 
 from davga_sizer import kit, passives
+from davga_sizer.junctions import pair_junctions, row_junctions
 from davga_sizer.record import PAIR_PORTS, SETTINGS_DB, Fet, Mim, Resistor, VgaDesign
 
 # Terminal nets of each half, in device order drain, gate, source
@@ -42,8 +43,8 @@ def pair_subckt(design: VgaDesign, name: str | None = None) -> str:
     lines = [f"* {name}: input pair, {pair.fingers} fingers a side, "
              f"{pair.rows} rows, written by davga-sizer from its design record",
              f".subckt {name} {' '.join(PAIR_PORTS)}"]
-    for instance, nets in pair_devices(design):
-        lines.append(f"{instance} {' '.join(nets)} {model} {size}")
+    for (instance, nets), junction in zip(pair_devices(design), pair_junctions(pair), strict=True):
+        lines.append(f"{instance} {' '.join(nets)} {model} {size} {junction.parameters()}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -73,10 +74,15 @@ class NetlistError(ValueError):
 
 
 def _fet_lines(name: str, fet: Fet, count: int, drain: str, gate: str, source: str, body: str) -> list[str]:
-    """One instance per finger, since m= on a subcircuit can be dropped without a message."""
+    """One instance per finger, since m= on a subcircuit can be dropped without a message.
+
+    Each finger carries its share of the junctions of one row of mos_unit, since the kit's
+    subcircuits default AD, AS, PD and PS to zero.
+    """
     model = kit.device_limits(fet.device).model
     size = f"L={spice_size(fet.l_um)} W={spice_size(fet.w_um)}"
-    return [f"X{name}_{index} {drain} {gate} {source} {body} {model} {size}" for index in range(1, count + 1)]
+    return [f"X{name}_{index} {drain} {gate} {source} {body} {model} {size} {junction.parameters()}"
+            for index, junction in enumerate(row_junctions(count, fet.w_um), start=1)]
 
 
 def _resistor_line(name: str, start: str, end: str, part: Resistor, body: str = "vss") -> str:
