@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from davga_sizer import (checks, figures, kit, margins, mismatch, model, netlist, passives, predict, record,
+from davga_sizer import (checks, figures, kit, loop, margins, mismatch, model, netlist, passives, predict, record,
                          sizing, spice, tables)
 from davga_sizer.layout.pair import write_pair
 from davga_sizer.layout.probe import PROBES, build_probe, probe_subckt
@@ -25,6 +25,21 @@ def _pair_only(design: record.VgaDesign, what: str) -> None:
     if design.block is not None:
         raise record.RecordError(f"{design.name}: the whole block's {what} is not written yet; "
                                  "only pair records have one")
+
+
+def _probe_bench(args: argparse.Namespace) -> loop.Bench:
+    return loop.bench_from(args.netlist, args.header, args.dir, args.gset, args.cell, args.swapped,
+                           tuple(args.replace or ()))
+
+
+def cmd_loop(args: argparse.Namespace) -> int:
+    print("\n".join(loop.loop_figures(_probe_bench(args))))
+    return 0
+
+
+def cmd_cmloop(args: argparse.Namespace) -> int:
+    print("\n".join(loop.cm_figures(_probe_bench(args))))
+    return 0
 
 
 def cmd_check(args: argparse.Namespace) -> int:
@@ -257,6 +272,19 @@ def main(argv: list[str] | None = None) -> int:
     margin.add_argument("--temp", type=float, help="temperature in C (default: $SIGNOFF_TEMP)")
     margin.set_defaults(run=cmd_margins)
 
+    for name, about, run in (("loop", "probe the main and boosting loops of a block netlist", cmd_loop),
+                             ("cmloop", "probe the common-mode loop of a block netlist", cmd_cmloop)):
+        probe_bench = commands.add_parser(name, help=about)
+        probe_bench.add_argument("--netlist", help="the cells (default: $SIGNOFF_NETLIST)")
+        probe_bench.add_argument("--header", help="models, corner and parameters (default: $SIGNOFF_HEADER)")
+        probe_bench.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
+        probe_bench.add_argument("--gset", help="gain setting in dB (default: $SIGNOFF_GSET)")
+        probe_bench.add_argument("--cell", default="vga", help="the block's subcircuit")
+        probe_bench.add_argument("--swapped", action="store_true", help="inject from the other side of each break")
+        probe_bench.add_argument("--replace", action="append", metavar="FILE",
+                                 help="take the subcircuits of FILE in place of those of the same name")
+        probe_bench.set_defaults(run=run)
+
     gds = commands.add_parser("layout", help="write the GDS of a design record")
     gds.add_argument("design")
     gds.add_argument("-o", "--out", required=True)
@@ -323,7 +351,7 @@ def main(argv: list[str] | None = None) -> int:
         return args.run(args)
     except (record.RecordError, kit.KitError, LayoutError, checks.CheckError, tables.TableError,
             mismatch.MismatchError, spice.SpiceError, passives.PassivesError, sizing.SizingError,
-            predict.PredictError, model.ModelError, netlist.NetlistError, margins.MarginError) as error:
+            predict.PredictError, model.ModelError, netlist.NetlistError, margins.MarginError, loop.LoopError) as error:
         print(f"davga-sizer: {error}", file=sys.stderr)
         return 2
 
