@@ -37,7 +37,7 @@ $(BUILD)/records/%.toml: $(SOURCES) Makefile
 $(BUILD)/records/vga.toml: $(LIMITS) $(DATA) $(SOURCES) Makefile
 	$(RUN) size $(LIMITS) -o $@
 
-$(BUILD)/doc/sizing.rst: $(BUILD)/records/vga.toml $(LIMITS) $(DATA) data/schematic_vga.csv benches/op.sp benches/ac.sp \
+$(BUILD)/doc/sizing.rst: $(BUILD)/records/vga.toml $(LIMITS) $(DATA) data/schematic_vga.csv benches/op.sp benches/ac.sp benches/noise.sp \
 		$(SOURCES)
 	@mkdir -p $(dir $@)
 	$(RUN) predict $< --limits $(LIMITS) --doc $@

@@ -116,3 +116,100 @@ def test_resistor_noise_by_hand():
     found = math.sqrt(parts["R1"])
     say(f"R1: {found * 1e9:.3f} nV/rtHz against {hand * 1e9:.3f} by hand")
     assert found == pytest.approx(hand, rel=0.01)
+
+
+# Gain margin
+
+def test_loop_sweep_extends_the_sweep_below():
+    extra = model.LOOP_SWEEP_HZ[:model.LOOP_START_POINTS]
+    say(f"loop sweep from {model.LOOP_SWEEP_HZ[0]:g} Hz, {len(extra)} points under {model.SWEEP_HZ[0]:g} Hz")
+    assert model.LOOP_SWEEP_HZ[0] == model.CM_GAIN_HZ == 1e3
+    assert model.LOOP_SWEEP_HZ[model.LOOP_START_POINTS:] == model.SWEEP_HZ
+    assert all(low < high for low, high in zip(model.LOOP_SWEEP_HZ, model.LOOP_SWEEP_HZ[1:]))
+
+
+def test_three_pole_gain_margin_by_hand():
+    # T = 4 / (1 + s/p)^3 is at -180 deg where each pole gives 60 deg, at sqrt(3) p,
+    # where |T| = 4 / (1 + 3)^1.5 = 0.5, so the margin is 20 log10(8/4) = 6.02 dB
+    pole = 1e5
+    values = [4 / (1 + 1j * frequency / pole) ** 3 for frequency in model.LOOP_SWEEP_HZ]
+    found = model.gain_margin(values)
+    say(f"three poles at {pole:g} Hz, A0 = 4: {found.decibels:.3f} dB at {found.crossing_hz:.4g} Hz, by hand "
+        f"{20 * math.log10(2):.3f} dB at {math.sqrt(3) * pole:.4g} Hz")
+    assert found.crossings == 1
+    assert found.decibels == pytest.approx(20 * math.log10(2), abs=0.05)
+    assert found.crossing_hz == pytest.approx(math.sqrt(3) * pole, rel=0.01)
+
+
+def test_two_poles_give_no_gain_margin():
+    loop = two_pole(1000, 1e4, 1e7)
+    found = model.gain_margin([loop(frequency) for frequency in model.LOOP_SWEEP_HZ])
+    say(f"two poles, phase down to {model.unwrap([loop(model.LOOP_SWEEP_HZ[-1])])[0]:.1f} deg: {found}")
+    assert found is None
+
+
+# The phase dips under -180 deg and comes back, so it crosses twice; each crossing lies halfway in phase
+# between its points, where |T| is the geometric mean: sqrt(0.8 * 0.2) = 0.4 (7.96 dB) and
+# sqrt(0.2 * 0.1) = 0.1414 (16.99 dB)
+TWO_CROSSINGS = [
+    # magnitudes, crossing of the least margin
+    ((10, 0.8, 0.2, 0.1, 0.05), math.sqrt(1e4 * 1e5)),
+    ((10, 0.1, 0.2, 0.8, 0.05), math.sqrt(1e5 * 1e6)),
+]
+
+
+@pytest.mark.parametrize("magnitudes, crossing_hz", TWO_CROSSINGS, ids=["lesser first", "lesser second"])
+def test_gain_margin_takes_the_least_crossing(magnitudes, crossing_hz):
+    frequencies = [1e3, 1e4, 1e5, 1e6, 1e7]
+    phases = [-10, -170, -190, -170, -100]
+    values = [cmath.rect(magnitude, math.radians(phase)) for magnitude, phase in zip(magnitudes, phases)]
+    found = model.gain_margin(values, frequencies)
+    say(f"|T| {magnitudes}: {found.decibels:.3f} dB at {found.crossing_hz:.4g} Hz over {found.crossings} crossings, "
+        f"by hand {-20 * math.log10(0.4):.3f} dB at {crossing_hz:.4g} Hz")
+    assert found.crossings == 2
+    assert found.decibels == pytest.approx(-20 * math.log10(0.4), abs=1e-9)
+    assert found.crossing_hz == pytest.approx(crossing_hz, rel=1e-9)
+
+
+def test_gain_margin_counts_the_next_turn():
+    # Steps of 120 deg cross -180 deg with |T| = sqrt(0.1 * 0.05) (23.0 dB) and -540 deg with
+    # |T| = sqrt(0.8 * 0.6) (3.19 dB), so the least margin lies on the second turn
+    frequencies = [1e3, 1e4, 1e5, 1e6, 1e7, 1e8]
+    phases = [0, -120, -240, -360, -480, -600]
+    magnitudes = [2, 0.1, 0.05, 0.5, 0.8, 0.6]
+    values = [cmath.rect(magnitude, math.radians(phase)) for magnitude, phase in zip(magnitudes, phases)]
+    found = model.gain_margin(values, frequencies)
+    second = -20 * math.log10(math.sqrt(0.8 * 0.6))
+    say(f"crossings of -180 and -540 deg: {found.crossings}, least {found.decibels:.3f} dB, by hand {second:.3f} dB")
+    assert found.crossings == 2
+    assert found.decibels == pytest.approx(second, abs=1e-9)
+    assert found.crossing_hz == pytest.approx(math.sqrt(1e7 * 1e8), rel=1e-9)
+
+
+GARBLED = [
+    ("one point", [1 + 0j], [1e3]),
+    ("lengths differ", [1 + 0j, 0.5 + 0j], [1e3, 1e4, 1e5]),
+    ("nan", [1 + 0j, complex(math.nan, 0), 0.5 + 0j], [1e3, 1e4, 1e5]),
+    ("zero", [1 + 0j, 0j, 0.5 + 0j], [1e3, 1e4, 1e5]),
+    ("negative frequency", [1 + 0j, 0.5 + 0j], [-1e3, 1e4]),
+    ("starts at 180 deg", [-4 + 0j, -2 + 0.1j, -1 + 0.5j], [1e3, 1e4, 1e5]),
+]
+
+
+@pytest.mark.parametrize("values, frequencies", [case[1:] for case in GARBLED], ids=[case[0] for case in GARBLED])
+def test_garbled_gain_margin_input_fails(values, frequencies):
+    with pytest.raises(model.ModelError) as error:
+        model.gain_margin(values, frequencies)
+    say(f"refused: {error.value}")
+
+
+@pytest.mark.parametrize("start_deg, accepted", [(-89.9, True), (-90.1, False), (89.9, True), (90.1, False)])
+def test_gain_margin_start_phase_edge(start_deg, accepted):
+    values = [cmath.rect(2, math.radians(start_deg)), cmath.rect(0.5, math.radians(start_deg - 170))]
+    if accepted:
+        found = model.gain_margin(values, [1e3, 1e4])
+        say(f"start at {start_deg} deg: accepted, {found}")
+    else:
+        with pytest.raises(model.ModelError, match="near 0 deg") as error:
+            model.gain_margin(values, [1e3, 1e4])
+        say(f"start at {start_deg} deg: {error.value}")

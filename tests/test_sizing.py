@@ -1,10 +1,13 @@
 # Sizer tests
 
+import cmath
+import math
 from pathlib import Path
 
 import pytest
+from scipy.optimize import brentq
 
-from davga_sizer import cli, mismatch, passives, predict, record, sizing, tables
+from davga_sizer import cli, mismatch, model, passives, predict, record, sizing, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -170,3 +173,65 @@ def test_supply_current_by_hand(spec):
     found = predict.predict(design, spec).figures["tt"].supply_ma
     say(f"supply at tt: {found:.3f} mA, by hand without mirror error {hand:.3f} mA")
     assert found == pytest.approx(hand, rel=0.05)
+
+
+# Loop figures of the committed design
+
+@pytest.fixture(scope="module")
+def figures(spec, sizer):
+    return sizing.evaluate(record.load(VGA), spec, sizer.data, sizer.pelgrom)
+
+
+def _gain_margin_text(margin) -> str:
+    if margin is None or isinstance(margin, str):
+        return str(margin).lower()
+    return f"{margin.decibels:.2f} dB"
+
+
+@pytest.mark.parametrize("corner", predict.SCHEMATIC_CORNERS)
+def test_loop_figures_at_every_setting(figures, corner):
+    found = figures[corner]
+    for setting in sizing.SETTINGS:
+        half = found.halves[setting]
+        say(f"{corner} {setting} dB: gain margins main {_gain_margin_text(found.gm_main[setting])}, boost "
+            f"{_gain_margin_text(found.gm_boost[setting])}, cm {_gain_margin_text(found.gm_cm[setting])}; "
+            f"|T| boost at 100 kHz {found.boost_gain_100k[setting]:.3f}, cm at 1 kHz {found.cm_gain_1k[setting]:.3f}")
+        for margins in (found.gm_main, found.gm_boost, found.gm_cm):
+            assert not isinstance(margins[setting], str)
+        assert found.cm_gain_1k[setting] == abs(model.cm_return(half, 1e3))
+        assert found.boost_gain_100k[setting] == abs(model.boost_return(half, 100e3))
+
+        # The sweep from 1 kHz leaves every phase margin as the 10 kHz sweep gave it
+        for margins, function in ((found.pm_main, model.main_return), (found.pm_boost, model.boost_return),
+                                  (found.pm_cm, model.cm_return)):
+            assert margins[setting] == sizing._margin(function, half)
+
+
+def _crossing_by_root(function, half, low_hz: float, high_hz: float, guess_low: float, guess_high: float) -> float:
+    """-20 log10 |T| where the phase, held on the turn of the sweep's unwrapped phase, equals -180 deg."""
+    def phase(log_hz: float) -> float:
+        weight = (log_hz - math.log(low_hz)) / (math.log(high_hz) - math.log(low_hz))
+        near = guess_low * (1 - weight) + guess_high * weight
+        raw = math.degrees(cmath.phase(function(half, math.exp(log_hz))))
+        return raw + 360 * round((near - raw) / 360)
+
+    log_hz = brentq(lambda value: phase(value) + 180, math.log(low_hz), math.log(high_hz), xtol=1e-12)
+    return -20 * math.log10(abs(function(half, math.exp(log_hz))))
+
+
+@pytest.mark.parametrize("corner", predict.SCHEMATIC_CORNERS)
+def test_main_gain_margin_against_root_finding(figures, corner):
+    # Second opinion on the interpolation: find the -180 deg crossing of the same return ratio by root finding
+    found = figures[corner]
+    for setting in sizing.SETTINGS:
+        half = found.halves[setting]
+        values = model.response(model.main_return, half, model.LOOP_SWEEP_HZ)
+        phases = model.unwrap(values)
+        index = next(index for index in range(1, len(phases)) if phases[index - 1] > -180 >= phases[index])
+        frequencies = model.LOOP_SWEEP_HZ
+        root = _crossing_by_root(model.main_return, half, frequencies[index - 1], frequencies[index],
+                                 phases[index - 1], phases[index])
+        sweep = found.gm_main[setting].decibels
+        say(f"{corner} {setting} dB: main-loop gain margin {sweep:.4f} dB from the sweep, {root:.4f} dB by root "
+            f"finding, difference {sweep - root:+.4f} dB")
+        assert abs(sweep - root) <= 0.05

@@ -14,6 +14,11 @@ GAIN_HZ = 100e3
 # Sweep from 10 kHz to 10 GHz, 24 points a decade
 SWEEP_HZ = tuple(10 ** (4 + index / 24) for index in range(6 * 24 + 1))
 
+# Loop sweep from 1 kHz, whose points from 10 kHz on are exactly those of SWEEP_HZ
+LOOP_START_POINTS = 24
+LOOP_SWEEP_HZ = tuple(10 ** (3 + index / 24) for index in range(LOOP_START_POINTS)) + SWEEP_HZ
+CM_GAIN_HZ = 1e3
+
 
 class ModelError(ValueError):
     """The model cannot give a figure, for example a loop with no unity crossing."""
@@ -253,6 +258,54 @@ def phase_margin(values: Sequence[complex], frequencies: Sequence[float] = SWEEP
                          f"to {max(magnitudes):.3g})")
     degrees, frequency = min(found)
     return Margin(degrees, frequency, len(found))
+
+
+@dataclass(frozen=True)
+class GainMargin:
+    decibels: float
+    crossing_hz: float
+    crossings: int
+
+
+def gain_margin(values: Sequence[complex], frequencies: Sequence[float] = LOOP_SWEEP_HZ) -> GainMargin | None:
+    """Least of -20 log10 |T| over every crossing of -180, -540, ... degrees; None when the phase never gets there.
+
+    The phase is unwrapped from the first point, which must lie within 90 degrees of 0, so that a sweep
+    started above the loop's low poles is refused rather than read a turn off.
+    """
+    if len(values) != len(frequencies) or len(values) < 2:
+        raise ModelError("a return ratio needs one value for each of at least two frequencies")
+    for value, frequency in zip(values, frequencies):
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise ModelError(f"the frequency {frequency!r} is not a finite positive number")
+        if not (cmath.isfinite(value) and abs(value) > 0):
+            raise ModelError(f"the return ratio at {frequency:.4g} Hz is {value!r}, not a finite nonzero number")
+    phases = unwrap(values)
+    if abs(phases[0]) > 90:
+        raise ModelError(f"the phase at {frequencies[0]:.4g} Hz is {phases[0]:.1f} deg; a gain margin needs a "
+                         "sweep that starts where the loop's phase is near 0 deg")
+    found: list[tuple[float, float]] = []
+    for index in range(1, len(values)):
+        earlier, later = phases[index - 1], phases[index]
+        if earlier == later:
+            continue
+
+        # Count a phase that lands on a level once, at the interval that ends there
+        turns = range(math.floor((min(earlier, later) + 180) / 360), math.floor((max(earlier, later) + 180) / 360) + 1)
+        for turn in turns:
+            level = -180 + 360 * turn
+            if level > -180 or not (earlier > level >= later or earlier < level <= later):
+                continue
+            weight = (level - earlier) / (later - earlier)
+            before, after = abs(values[index - 1]), abs(values[index])
+            magnitude = math.exp(math.log(before) * (1 - weight) + math.log(after) * weight)
+            start, stop = frequencies[index - 1], frequencies[index]
+            frequency = math.exp(math.log(start) * (1 - weight) + math.log(stop) * weight)
+            found.append((-20 * math.log10(magnitude), frequency))
+    if not found:
+        return None
+    decibels, frequency = min(found)
+    return GainMargin(decibels, frequency, len(found))
 
 
 def bandwidth(values: Sequence[complex], frequencies: Sequence[float] = SWEEP_HZ,

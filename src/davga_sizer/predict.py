@@ -6,6 +6,7 @@ import csv
 import hashlib
 import json
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,13 +21,48 @@ SPEED_COLUMNS = ("size_s", "predict_s", "runs", "corner_evaluations", "setting_e
 SCHEMATIC_FILE = Path(__file__).resolve().parents[2] / "data" / "schematic_vga.csv"
 SCHEMATIC_COLUMNS = ("row", "where", "value", "unit", "netlist")
 SCHEMATIC_CORNERS = ("tt", "ss_hot", "ff_cold")
-SCHEMATIC_BENCHES = ("op.sp", "ac.sp")
+SCHEMATIC_BENCHES = ("op.sp", "ac.sp", "noise.sp")
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
+LOOP_SOURCE = Path(__file__).resolve().parent / "loop.py"
 FINGERPRINT = "# netlist sha256:"
 
-# Tolerances of the prediction against the schematic: absolute in dB and mV, relative for the rest
-TOLERANCES = {"gain": ("dB", 0.1), "bandwidth": ("%", 0.15), "supply": ("%", 0.10), "headroom": ("mV", 30.0)}
+# Tolerances of the prediction against the schematic: absolute in dB, mV and degrees, relative for the rest
+TOLERANCES = {"gain": ("dB", 0.1), "bandwidth": ("%", 0.15), "supply": ("%", 0.10), "headroom": ("mV", 30.0),
+              "phase_margin": ("deg", 2.0), "gain_margin": ("dB", 1.0), "loop_gain": ("%", 0.10),
+              "input_noise": ("%", 0.15)}
+UNITS = {"gain": "dB", "bandwidth": "MHz", "supply": "mA", "headroom": "mV", "phase_margin": "deg",
+         "gain_margin": "dB", "loop_gain": "V/V", "input_noise": "nV/√Hz"}
+DIGITS = {"gain": 3, "bandwidth": 2, "supply": 3, "headroom": 0, "phase_margin": 1, "gain_margin": 2,
+          "loop_gain": 2, "input_noise": 2}
 HEADROOMS = ("min", "mld", "tail", "snk")
+
+# A gain margin that neither side gives is an agreement, since the phase may never reach -180 deg
+ABSENCE_AGREES = ("gain_margin",)
+
+# Loop figures compared at every setting: schematic row, kind and predicted figure
+LOOP_ROWS = (
+    ("loop.pm_main_deg", "phase_margin", "pm_main"),
+    ("loop.pm_boost_deg", "phase_margin", "pm_boost"),
+    ("cmloop.pm_cm_deg", "phase_margin", "pm_cm"),
+    ("loop.gm_main_db", "gain_margin", "gm_main"),
+    ("loop.gm_boost_db", "gain_margin", "gm_boost"),
+    ("cmloop.gm_cm_db", "gain_margin", "gm_cm"),
+    ("loop.t_boost_100k", "loop_gain", "boost_gain_100k"),
+    ("cmloop.t_cm_dc", "loop_gain", "cm_gain_1k"),
+)
+NOISE_SETTING = 24
+
+# Loop probe figures, copied from each run folder's command.log with their units. The rows' own values are
+# copied as well, because values.csv leaves out every value of a row that one run could not give.
+LOG_FIGURES = {
+    "loop": {"pm_main_deg": "deg", "gm_main_db": "dB", "pm_boost_deg": "deg", "gm_boost_db": "dB",
+             "t_boost_100k": "V/V", "pm_whole_deg": "deg", "gm_whole_db": "dB"},
+    "cmloop": {"pm_cm_deg": "deg", "gm_cm_db": "dB", "t_cm_dc": "V/V"},
+}
+GAIN_MARGINS = ("gm_main_db", "gm_boost_db", "gm_whole_db", "gm_cm_db")
+LOG_NAME = "command.log"
+FAILED_RUN = "davga-sizer: "
+LOG_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 class PredictError(ValueError):
@@ -108,6 +144,12 @@ def _margin_text(margin: model.Margin | str) -> str:
     return "none" if isinstance(margin, str) else f"{margin.degrees:.1f}"
 
 
+def _gain_margin_text(margin: model.GainMargin | str | None) -> str:
+    if isinstance(margin, str):
+        return "no figure"
+    return "none" if margin is None else f"{margin.decibels:.1f}"
+
+
 def _number(value: float | None, digits: int = 2) -> str:
     return "none" if value is None else f"{value:.{digits}f}"
 
@@ -172,6 +214,8 @@ def _place(text: str, where: str) -> tuple:
 
 @dataclass(frozen=True)
 class Comparison:
+    """One figure, predicted and simulated; a figure that a side does not give is NaN."""
+
     figure: str
     corner: str
     setting: str
@@ -187,7 +231,10 @@ class Comparison:
 
     @property
     def within(self) -> bool:
-        return abs(self.difference) <= TOLERANCES[self.kind][1]
+        _, tolerance = TOLERANCES[self.kind]
+        if math.isnan(self.predicted) and math.isnan(self.simulated):
+            return self.kind in ABSENCE_AGREES
+        return abs(self.difference) <= tolerance
 
 
 def read_schematic(path: Path = SCHEMATIC_FILE) -> Schematic:
@@ -231,21 +278,105 @@ def read_schematic(path: Path = SCHEMATIC_FILE) -> Schematic:
     return Schematic(run, values, prints[0] if prints else None)
 
 
-def fingerprint(design: VgaDesign, benches: Path = BENCHES) -> str:
-    """Hash of the block's netlist, its bench parameters and the bench decks that the schematic figures ran on."""
+def fingerprint(design: VgaDesign, benches: Path | None = None, loop_source: Path | None = None) -> str:
+    """Hash of the block's netlist, its bench parameters, the bench decks and the loop probes' source that the
+    schematic figures ran on."""
+    benches = BENCHES if benches is None else Path(benches)
+    loop_source = LOOP_SOURCE if loop_source is None else Path(loop_source)
     digest = hashlib.sha256()
     digest.update(netlist.block_netlist(design).encode())
     digest.update(netlist.bench_params(design).encode())
-    for name in SCHEMATIC_BENCHES:
-        path = Path(benches) / name
+    for path in [benches / name for name in SCHEMATIC_BENCHES] + [loop_source]:
         if not path.is_file():
-            raise PredictError(f"{path}: bench deck missing")
+            raise PredictError(f"{path}: missing, so the schematic figures cannot be fingerprinted")
         digest.update(path.read_bytes())
     return digest.hexdigest()
 
 
+def read_log(path: Path) -> tuple[dict[str, str], bool]:
+    """The name = number lines of a probe's command.log, as written, and whether it holds a comment line."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise PredictError(f"{path}: missing; run signoff run signoff/vga.toml first") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PredictError(f"{path}: unreadable: {error}") from None
+    values: dict[str, str] = {}
+    commented = False
+    failed = [line.strip() for line in lines if line.startswith(FAILED_RUN)]
+    for number, line in enumerate(lines, start=1):
+        text = line.strip()
+        if not text or line.startswith(FAILED_RUN):
+            continue
+        if text.startswith("#"):
+            commented = True
+            continue
+        name, equals, value = (part.strip() for part in text.partition("="))
+        if not equals or not name.isidentifier() or not LOG_NUMBER.fullmatch(value) \
+                or not math.isfinite(float(value)):
+            raise PredictError(f"{path}: line {number}: {line.strip()!r} is not name = number")
+        if name in values:
+            raise PredictError(f"{path}: line {number}: {name} is given twice")
+        values[name] = value
+    if failed and values:
+        raise PredictError(f"{path}: the command failed ({failed[0]!r}) but printed figures")
+    return values, commented
+
+
+def failed_run(path: Path) -> str | None:
+    """The probe command's own error line, where its run gave no figure (for example no unity crossing)."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except (OSError, UnicodeDecodeError):
+        return None
+    found = [line.strip() for line in lines if line.startswith(FAILED_RUN)]
+    return found[0] if found else None
+
+
+def _run_place(folder: Path) -> tuple[str, int]:
+    """The corner and setting of a probe run folder such as ss_hot_gset_24."""
+    corner, _, setting = folder.name.rpartition("_gset_")
+    if corner not in SCHEMATIC_CORNERS or setting not in {str(value) for value in sizing.SETTINGS}:
+        raise PredictError(f"{folder}: cannot place the run folder; names are <corner>_gset_<setting> with "
+                           f"the corners {', '.join(SCHEMATIC_CORNERS)} and the settings "
+                           f"{', '.join(map(str, sizing.SETTINGS))}")
+    return corner, int(setting)
+
+
+def log_rows(run_folder: Path) -> list[str]:
+    """Rows of the loop probe figures that are no sign-off row, from every corner's and setting's run folder."""
+    rows = []
+    for bench, figures in LOG_FIGURES.items():
+        folder = Path(run_folder) / "spec" / bench
+        if not folder.is_dir():
+            raise PredictError(f"{folder}: missing; run signoff run signoff/vga.toml first")
+        places = {}
+        for entry in sorted(folder.iterdir()):
+            if entry.is_dir():
+                places[_run_place(entry)] = entry
+        for corner in SCHEMATIC_CORNERS:
+            for setting in sizing.SETTINGS:
+                if (corner, setting) not in places:
+                    raise PredictError(f"{folder}: no run folder {corner}_gset_{setting}")
+                path = places[(corner, setting)] / LOG_NAME
+                values, commented = read_log(path)
+
+                # Copy nothing from a run that gave no figure; the comparison shows it as none
+                if not values and failed_run(path):
+                    continue
+                for name, unit in figures.items():
+                    if name in values:
+                        rows.append(f"{bench}.{name},{corner} gset={setting},{values[name]},{unit},schematic")
+                    elif name not in GAIN_MARGINS:
+                        raise PredictError(f"{path}: no {name}")
+                    elif not commented:
+                        raise PredictError(f"{path}: no {name}, and no comment line that says why")
+    return rows
+
+
 def write_schematic(design: VgaDesign, run_folder: Path, out: Path, date: str) -> str:
-    """Copy a sign-off run's schematic figures with the run and the netlist's fingerprint in the header."""
+    """Copy a sign-off run's schematic figures and its loop probe figures, with the run and the netlist's
+    fingerprint in the header."""
     values, report = Path(run_folder) / "spec" / "values.csv", Path(run_folder) / "report.json"
     for path in (values, report):
         if not path.is_file():
@@ -255,26 +386,41 @@ def write_schematic(design: VgaDesign, run_folder: Path, out: Path, date: str) -
         version, verdict = found["version"], found["verdict"]
     except (ValueError, KeyError, TypeError):
         raise PredictError(f"{report}: no version and verdict") from None
+    rows = log_rows(run_folder)
     text = "\n".join([
         f"# a signoff {version} run of signoff/vga.toml (verdict {verdict}) on the schematic of "
         f"designs/{design.name}.toml, {date}",
-        f"{FINGERPRINT}{fingerprint(design)} copied from {values} by davga-sizer schematic-figures "
-        "(make schematic-figures)",
-        values.read_text().rstrip("\n"), ""])
+        f"{FINGERPRINT}{fingerprint(design)} copied from {values} and the loop and cmloop "
+        f"{LOG_NAME} files by davga-sizer schematic-figures (make schematic-figures)",
+        values.read_text().rstrip("\n")] + rows + [""])
     Path(out).write_text(text)
     read_schematic(Path(out))
     return text
 
 
-def _simulated(schematic: Schematic, row: str, where: str) -> float:
+def _simulated(schematic: Schematic, row: str, where: str, required: bool = True) -> float:
     try:
         return schematic.values[(row, _place(where, "compare"))]
     except KeyError:
+        if not required:
+            return math.nan
         raise PredictError(f"the schematic figures have no {row} at {where}") from None
 
 
+def _predicted(value: model.Margin | model.GainMargin | float | str | None) -> float:
+    """A predicted figure as a number, NaN where the model gives none."""
+    if value is None or isinstance(value, str):
+        return math.nan
+    if isinstance(value, model.Margin):
+        return value.degrees
+    if isinstance(value, model.GainMargin):
+        return value.decibels
+    return float(value)
+
+
 def compare_schematic(found: Prediction, schematic: Schematic) -> list[Comparison]:
-    """Gain, bandwidth, supply current and headroom, predicted and simulated, at each sign-off corner."""
+    """Gain, bandwidth, supply current, headroom, loop figures and noise, predicted and simulated, at each
+    sign-off corner."""
     if schematic.fingerprint is None:
         raise PredictError("the schematic figures name no netlist fingerprint; copy them with make schematic-figures")
     if schematic.fingerprint != fingerprint(found.design):
@@ -301,14 +447,34 @@ def compare_schematic(found: Prediction, schematic: Schematic) -> list[Compariso
         for device in HEADROOMS:
             rows.append(Comparison(f"headroom_{device}", corner, "", figure.op.headroom_mv[device],
                                    _simulated(schematic, f"headroom_{device}", corner), "headroom"))
+
+        # Loop figures and noise, where either side may give none
+        for row, kind, name in LOOP_ROWS:
+            for setting in sizing.SETTINGS:
+                predicted = getattr(figure, name)[setting]
+                if kind == "gain_margin" and isinstance(predicted, str):
+                    raise PredictError(f"the model gives no {name} at {corner}, {setting} dB: {predicted}")
+                rows.append(Comparison(row, corner, f"{setting} dB", _predicted(predicted),
+                                       _simulated(schematic, row, f"{corner} gset={setting}", required=False), kind))
+        rows.append(Comparison("noise_24db", corner, f"{NOISE_SETTING} dB", figure.noise_nv,
+                               _simulated(schematic, "noise_24db", f"{corner} gset={NOISE_SETTING}", required=False),
+                               "input_noise"))
     return rows
 
 
 def _difference_text(item: Comparison) -> str:
     unit, _ = TOLERANCES[item.kind]
+    if math.isnan(item.difference):
+        return "none"
     if unit == "%":
         return f"{100 * item.difference:+.1f} %"
-    return f"{item.difference:+.3f} dB" if unit == "dB" else f"{round(item.difference) + 0:+d} mV"
+    if unit == "mV":
+        return f"{round(item.difference) + 0:+d} mV"
+    return f"{item.difference:+.{DIGITS[item.kind]}f} {unit}"
+
+
+def _value_text(value: float, kind: str) -> str:
+    return "none" if math.isnan(value) else f"{value:.{DIGITS[kind]}f}"
 
 
 def _tolerance_text(kind: str) -> str:
@@ -317,17 +483,20 @@ def _tolerance_text(kind: str) -> str:
 
 
 def comparison_lines(comparisons: list[Comparison], run: str) -> list[str]:
-    digits = {"gain": 3, "bandwidth": 2, "supply": 3, "headroom": 0}
-    rows = [[item.figure, item.corner, item.setting or "own supply", f"{item.predicted:.{digits[item.kind]}f}",
-             f"{item.simulated:.{digits[item.kind]}f}", _difference_text(item), _tolerance_text(item.kind),
-             "yes" if item.within else "no"] for item in comparisons]
+    rows = [[item.figure, item.corner, item.setting or "own supply", UNITS[item.kind],
+             _value_text(item.predicted, item.kind), _value_text(item.simulated, item.kind), _difference_text(item),
+             _tolerance_text(item.kind), "yes" if item.within else "no"] for item in comparisons]
     misses = [item for item in comparisons if not item.within]
     lines = ["Prediction against the schematic", "--------------------------------", "",
-             f"The schematic figures below come from {run}. Gain and bandwidth are in dB and MHz, supply current "
-             "in mA and headroom in mV. Each headroom is the least over the device's instances, with VDSAT read "
-             "from the tables at the simulated bias.", ""]
+             f"The schematic figures below come from {run}. Each headroom is the least over the device's "
+             "instances, with VDSAT read from the tables at the simulated bias. The loop figures of the schematic "
+             "come from the loop and cmloop probe benches, and each margin is the least over every crossing on "
+             "either side. A figure that one side does not give is shown as none and counts as a miss, except a "
+             "gain margin that neither side gives, because the phase then stays above −180° up to 10 GHz in both.",
+             ""]
     lines += _table("Predicted and simulated figures of the schematic",
-                    ["Row", "Corner", "Setting", "Predicted", "Schematic", "Difference", "Tolerance", "Within"], rows)
+                    ["Row", "Corner", "Setting", "Unit", "Predicted", "Schematic", "Difference", "Tolerance",
+                     "Within"], rows)
     if misses:
         lines += ["Misses: " + "; ".join(f"{item.figure} at {item.corner} {item.setting}".rstrip()
                                          + f" ({_difference_text(item)})" for item in misses) + ".", ""]
@@ -357,11 +526,11 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
         "",
         "Gain comes from the closed expression with β, G, κ, gL and the switch",
         "resistance, with R1h taken in parallel with MBST's output resistance and the",
-        "source sense resistor. Bandwidth, noise and every phase margin come from the",
-        "small-signal half circuit, solved at each frequency. The main-loop margin is",
-        "the return ratio of MOUT with the boosting loop closed, the boosting-loop",
-        "margin is that of MBST with R2 ended in AC ground, and the common-mode margin",
-        "is that of the MSNK gates.",
+        "source sense resistor. Bandwidth, noise and every phase and gain margin come",
+        "from the small-signal half circuit, solved at each frequency. The main-loop",
+        "margins are those of the return ratio of MOUT with the boosting loop closed,",
+        "the boosting-loop margins those of MBST with R2 ended in AC ground, and the",
+        "common-mode margins those of the MSNK gates.",
         "",
         "Design",
         "------",
@@ -414,7 +583,11 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
                        ("Main-loop phase margin (degrees)", "pm_main"),
                        ("Boosting-loop phase margin (degrees)", "pm_boost"),
                        ("Common-mode phase margin (degrees)", "pm_cm"),
-                       ("Boosting-loop gain at 100 kHz", "boost")):
+                       ("Main-loop gain margin (dB)", "gm_main"),
+                       ("Boosting-loop gain margin (dB)", "gm_boost"),
+                       ("Common-mode gain margin (dB)", "gm_cm"),
+                       ("Boosting-loop gain at 100 kHz", "boost"),
+                       ("Common-mode loop gain at 1 kHz", "cm_gain")):
         rows = []
         for name in corners:
             figure = figures[name]
@@ -428,6 +601,10 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
                     cells.append(_number(figure.bandwidth_mhz[setting], 1))
                 elif key == "boost":
                     cells.append(f"{figure.boost_gain_100k[setting]:.1f}")
+                elif key == "cm_gain":
+                    cells.append(f"{figure.cm_gain_1k[setting]:.2f}")
+                elif key.startswith("gm_"):
+                    cells.append(_gain_margin_text(getattr(figure, key)[setting]))
                 else:
                     cells.append(_margin_text(getattr(figure, key)[setting]))
             rows.append([name] + cells)
@@ -442,7 +619,10 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
         + ". The taps round within " + ", ".join(f"{found.rounding_db[setting]:.3f}" for setting in sizing.SETTINGS)
         + " dB of the best fractional tap, against 0.05 dB. "
         f"The bandwidth limit is {spec.rows['bandwidth'].low:g} MHz (plan 15 MHz), and both loop limits are "
-        f"{spec.rows['pm_main'].low:g}° (plan 60°, common mode 55°).", ""]
+        f"{spec.rows['pm_main'].low:g}° (plan 60°, common mode 55°).", "",
+        "A gain margin of none means that the phase of the return ratio stays above −180° up to 10 GHz. The "
+        "gain margins and the common-mode loop gain come from a sweep that starts at 1 kHz, and the phase "
+        "margins from its part above 10 kHz.", ""]
 
     # Per corner
     rows = []

@@ -447,6 +447,10 @@ class CornerFigures:
     pm_boost: dict[int, model.Margin | str]
     pm_cm: dict[int, model.Margin | str]
     boost_gain_100k: dict[int, float]
+    gm_main: dict[int, model.GainMargin | str | None]
+    gm_boost: dict[int, model.GainMargin | str | None]
+    gm_cm: dict[int, model.GainMargin | str | None]
+    cm_gain_1k: dict[int, float]
     noise_nv: float
     noise_parts: dict[str, float]
     supply_ma: float
@@ -502,14 +506,33 @@ def corner_figures(design: VgaDesign, corner: Corner, data: passives.Passives,
     op = operating_point(design, corner, data, scale)
     halves = {setting: half_circuit(design, op, quarters, data)
               for setting, quarters in zip(SETTINGS, block.taps_quarters)}
+
+    # Sweep each loop once from 1 kHz; its points from 10 kHz on give the phase margin as before
+    def loop_margins(function) -> tuple[dict, dict]:
+        phase, gain = {}, {}
+        for setting, half in halves.items():
+            values = model.response(function, half, model.LOOP_SWEEP_HZ)
+            try:
+                phase[setting] = model.phase_margin(values[model.LOOP_START_POINTS:])
+            except model.ModelError as error:
+                phase[setting] = str(error)
+            try:
+                gain[setting] = model.gain_margin(values)
+            except model.ModelError as error:
+                gain[setting] = str(error)
+        return phase, gain
+
+    pm_main, gm_main = loop_margins(model.main_return)
+    pm_boost, gm_boost = loop_margins(model.boost_return)
+    pm_cm, gm_cm = loop_margins(model.cm_return)
     figures = CornerFigures(
         corner=corner, op=op, halves=halves,
         gain_db={setting: gain_db(half) for setting, half in halves.items()},
         bandwidth_mhz={setting: _bandwidth(half) for setting, half in halves.items()},
-        pm_main={setting: _margin(model.main_return, half) for setting, half in halves.items()},
-        pm_boost={setting: _margin(model.boost_return, half) for setting, half in halves.items()},
-        pm_cm={setting: _margin(model.cm_return, half) for setting, half in halves.items()},
+        pm_main=pm_main, pm_boost=pm_boost, pm_cm=pm_cm,
         boost_gain_100k={setting: abs(model.boost_return(half, model.GAIN_HZ)) for setting, half in halves.items()},
+        gm_main=gm_main, gm_boost=gm_boost, gm_cm=gm_cm,
+        cm_gain_1k={setting: abs(model.cm_return(half, model.CM_GAIN_HZ)) for setting, half in halves.items()},
         noise_nv=0.0, noise_parts={},
         supply_ma=supply_ma(design, operating_point(design, corner, data, scale, vdd=1.8), pelgrom),
         floor=swing_floor(design, op, halves[6], pelgrom),
