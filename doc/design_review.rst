@@ -8,10 +8,11 @@ The input pair cell (vga_pair) is built with its layout, netlist, and LVS and
 DRC through ``signoff``. The gm/ID tables, the Pelgrom fit and the passive data
 of step 1 are built, and the sizer of step 2 sizes the whole block from them
 and predicts its figures (``doc/sizing.rst``). Step 3 adds the block's netlist
-and its op and ac benches, which ``signoff run`` holds on the schematic at tt,
-ss_hot and ff_cold (``doc/vga.rst``). The block's layout, and the noise, loop,
-Monte Carlo, HD3, PSRR and common-mode step benches, are not built yet, so a
-row below that names one of them has not been run.
+and its op and ac benches, and step 4 the junction areas of every finger, the
+noise bench and the loop and cmloop probes, all of which ``signoff run`` holds
+on the schematic at tt, ss_hot and ff_cold (``doc/vga.rst``). The block's
+layout, and the Monte Carlo, HD3, PSRR and common-mode step benches, are not
+built yet, so a row below that names one of them has not been run.
 
 Findings
 --------
@@ -75,7 +76,9 @@ that belongs to a later step has not been run.
        source-degenerated, MSNK and MBST are long, and each input device is at
        least 400 µm². The budget is planned at 18 nV/√Hz.
      - The noise_24db row at every corner (benches), and the prediction check
-       on noise (step 2 sizing and prediction). Not run yet.
+       on noise. On the schematic the bench gives 14.0 to 18.7 nV/√Hz, within
+       15 % of the prediction at tt, ss_hot and ff_cold. The extracted block is
+       not built yet.
    * - 5
      - With the main loop closed, the return ratio at MBST's drain is
        (1 + gL·R2)/k, from 0.27 at 6 dB to 0.58 at 24 dB. A probe there finds
@@ -84,9 +87,12 @@ that belongs to a later step has not been run.
      - The boosting loop is probed with the main loop opened at R2's source
        end, and the main loop in the R2 branch. Each margin is the least over
        all crossings, and no crossing is a failure.
-     - The pm_main and pm_boost rows, and the loop command's tests on a
-       two-pole circuit, a case without a crossing and an extracted netlist
-       (benches). Not run yet.
+     - The pm_main and pm_boost rows through ``davga-sizer loop``, and its
+       tests on a two-pole and a three-pole circuit, a case without a crossing
+       and a block with its source net in pieces. Run on the schematic: the
+       boosting loop keeps 88.8° to 89.7° at every setting, and the main loop
+       misses 55° only at ff_cold, 12 dB (54.7°). The extracted block is not
+       built yet.
    * - 6
      - ``signoff`` renumbers extracted devices, so a bench that names one
        (@m...[vdsat]) stops ngspice, idd_ma is lost and supply_current fails
@@ -98,9 +104,11 @@ that belongs to a later step has not been run.
        each corner's own supply, under binding project rows.
      - The op bench runs under ``signoff run`` and names no device. It reads
        labelled nets only (v(xdut.dp) and the like), and its post script
-       takes VDSAT from the tables. The loop command and its test on a
-       netlist from ``signoff extract`` are not built yet, and no extracted
-       netlist of the block exists yet.
+       takes VDSAT from the tables. The loop command finds its breaks by
+       connectivity over every piece of a net. It ran once on the block with
+       the input pair swapped for its RC extraction from ``signoff extract``,
+       and found MIN's drain break on all 80 pieces of dp and dn. No extracted
+       netlist of the whole block exists yet.
    * - 7
      - A quarter-width MBST raises k from 4 to about 16. The 24 dB gain rises
        about 1.2 dB, but the 24 dB bandwidth rises from about 16 MHz to about
@@ -259,3 +267,36 @@ The rows below say how each is covered now that the sizer exists.
      - The swing floor ratio at every corner and crossing in
        ``doc/sizing.rst``, written by ``make predict`` (least 1.66, at
        ff_cold). The hd3 bench at 6 dB is not built yet.
+
+Fifth review
+------------
+
+The fifth review of the plan (*Design review of the VGA plan*, fifth review)
+added a case about the common-mode loop, which step 4 now measures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 24
+     - At 6 dB the common-mode loop gain was 1.07 at ss_hot and 0.64 at a
+       fast, hot corner at 1.62 V. With no unity crossing the probe must fail,
+       and a command that printed all three loops' margins would lose pm_main
+       and pm_boost with it.
+     - high
+     - The common-mode loop has its own bench, cmloop, and a project row
+       holds its gain at low frequency to at least 2 at every setting, corner
+       and crossing.
+     - The cm_gain row (cmloop.t_cm_dc at 1 kHz, at least 2) and the pm_cm
+       row (cmloop.pm_cm_deg), both in ``signoff/vga.toml`` and run by
+       ``davga-sizer cmloop``. On the schematic the loop gain is 0.875 (tt),
+       0.292 (ss_hot) and 1.152 (ff_cold) at 6 dB and 0.877 at ss_hot, 12 dB,
+       so cmloop fails there while the loop bench still prints pm_main and
+       pm_boost at every setting. Both rows are listed in
+       ``signoff/pending`` until the CMFB is redesigned. The crossings are
+       not run yet.

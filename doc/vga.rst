@@ -96,17 +96,25 @@ a ratio of identical res_high_po segments. The capacitors are
 sky130_fd_pr__cap_mim_m3_1 with the top plate on the sensitive node (d, cmfb
 or the sense midpoint) and the bottom plate on a rail or a low-impedance node.
 
-Note that the transistor lines carry no drain and source areas yet, so the
-schematic has no junction capacitance. The loop benches need them and will add
-them.
+Every transistor finger carries the drain and source areas and perimeters
+(AD, AS, PD, PS) that the layout primitive draws, because the kit's
+subcircuits default them to zero and a schematic without them has no junction
+capacitance. A device is taken as one row of fingers on one diffusion island.
+Each source or drain column is 0.48 µm wide, its perimeter is its whole
+outline, and a column between two fingers is split half and half between
+them. The input pair follows its own layout, slot by slot, with its dummies.
+``tests/test_junctions.py`` draws the rows and the pair and reads the figures
+back from the netlist lines.
 
 Benches
 -------
 
-Both benches are plain ngspice decks with a title line. They feed the block
-from ``{vdd}``, draw the 10 µA ibias from the same rail, and set exactly one
-gain pin high from ``{gset}``. A gset that selects no pin, or several, makes
-the deck print no figure, so the run gives no value and the row fails.
+The op, ac and noise benches are plain ngspice decks with a title line. They
+feed the block from ``{vdd}``, draw the 10 µA ibias from the same rail, and set
+exactly one gain pin high from ``{gset}``. A gset that selects no pin, or
+several, makes the deck print no figure, so the run gives no value and the row
+fails. The loop and cmloop benches are a command of davga-sizer, described
+below, because they must cut the block open.
 
 .. list-table::
    :header-rows: 1
@@ -123,9 +131,24 @@ the deck print no figure, so the run gives no value and the row fails.
      - gain_db (differential gain at 100 kHz), bw_mhz (the first frequency
        above 100 kHz where the gain falls 3 dB under gain_db), peak_db (the
        largest gain above 100 kHz less gain_db)
+   * - noise
+     - ``benches/noise.sp``
+     - vn_100k_nv (noise at the differential output, referred to the
+       differential input, at 100 kHz, in nV/√Hz)
+   * - loop
+     - ``davga-sizer loop``
+     - pm_main_deg and gm_main_db (main loop), pm_boost_deg and gm_boost_db
+       (boosting loop), t_boost_100k (boosting-loop gain at 100 kHz),
+       pm_whole_deg and gm_whole_db (the loop at MIN's drain)
+   * - cmloop
+     - ``davga-sizer cmloop``
+     - pm_cm_deg and gm_cm_db (common-mode loop), t_cm_dc (its gain at 1 kHz)
 
 The ac bench drives the input differentially at the record's common mode and
-loads the outputs with 1 pF between outp and outn.
+loads the outputs with 1 pF between outp and outn. The noise bench drives the
+inputs from one source through an ideal balun at the common mode, so ngspice
+refers the output noise to the differential input, and reads the density on
+the sweep's point at exactly 100 kHz.
 
 The op bench names no device, because ``signoff`` renumbers devices in an
 extracted netlist. It writes the node voltages to ``op.txt`` in its run folder,
@@ -172,19 +195,75 @@ outside its table. The rows in
 To run one bench while you design, use ``signoff sim signoff/vga.toml ac
 --schematic --corner ss_hot --at gset=24``.
 
+Loop probes
+-----------
+
+``signoff`` renumbers devices and splits an extracted net into pieces, so the
+probe command finds every break by connectivity. It reads the cells that
+``signoff`` hands it in SIGNOFF_NETLIST, flattens the block, joins the pieces
+of each net through the parasitic resistors, and finds the nets from the
+block's pins.
+
+.. list-table:: Breaks
+   :header-rows: 1
+
+   * - Loop
+     - Where it is found
+     - Run
+   * - main
+     - every terminal on s (MIN's source net, any piece) of a device whose
+       channel leads through resistors and switches to its own output, which
+       is every tap switch
+     - both halves, driven differentially, everything closed
+   * - boosting
+     - every pfet terminal on s whose gate is on d (MIN's drain net, the one
+       with PMOS gates on it)
+     - both halves, with the main-loop break's R2 end held at its DC level
+       through 1 mΩ
+   * - whole
+     - every MIN drain terminal on d
+     - both halves, everything closed
+   * - common mode
+     - the gate of every nfet whose drain is on an output
+     - one break, in common mode, in bench cmloop
+
+Each break moves the terminals onto a probe node, one probe for each piece of
+the net, with a zero-volt source in series and a current source beside it.
+The command runs an operating point and then, for each loop, one ac run with
+the voltage injection and one with the current injection, from 1 kHz to
+10 GHz at 40 points a decade. The return ratio follows from Middlebrook's
+double injection, 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti). Each phase margin is
+the least over every unity crossing, and each gain margin the least of
+−20 log |T| over every crossing of −180° (and −540° and so on). The phase
+starts within 90° of zero, or the command fails. A loop with no unity
+crossing, a break that is not found, a missing input or an ngspice error
+makes the command exit non-zero without a figure. A loop whose phase never
+reaches −180° in the sweep has no gain margin, and the command says so in a
+comment line instead of printing one. The setting comes from SIGNOFF_GSET and
+the models from SIGNOFF_HEADER, and each run works in SIGNOFF_DIR.
+
+To probe a run folder by hand, or with one sub-cell swapped for its
+extraction, use
+
+.. code-block:: sh
+
+   davga-sizer loop --netlist cells.spice --header header.spice --dir /tmp/probe \
+       --gset 12 --replace build/extracted/vga_pair.spice
+
 The schematic at the sign-off corners
 -------------------------------------
 
 The figures below come from the sign-off run recorded in
 ``data/schematic_vga.csv`` (``signoff run signoff/vga.toml``, signoff 1.6c,
-2026-12-22, on the schematic of ``designs/vga.toml``). ``make
-schematic-figures`` copies a new run's figures there, with a SHA-256
-fingerprint of the netlist, its bench parameters and the two decks, and
-``make predict`` sets them beside the prediction in ``doc/sizing.rst``. The
-prediction refuses figures whose fingerprint differs from the current
-netlist's, so after a change to the record, the netlist writer or a deck you
-run ``signoff run signoff/vga.toml``, ``make schematic-figures`` and ``make
-predict`` again.
+2026-12-22, verdict OPEN, on the schematic of ``designs/vga.toml`` with the
+junction areas). ``make schematic-figures`` copies a new run's figures there,
+together with every loop and cmloop figure from the runs' ``command.log``
+files and a SHA-256 fingerprint of the netlist, its bench parameters, the
+three decks and the probe command's source. ``make predict`` sets them beside
+the prediction in ``doc/sizing.rst``. The prediction refuses figures whose
+fingerprint differs from the current one, so after a change to the record,
+the netlist writer, a deck or the probe command you run ``signoff run
+signoff/vga.toml``, ``make schematic-figures`` and ``make predict`` again.
 
 .. list-table:: Gain (dB) and bandwidth (MHz)
    :header-rows: 1
@@ -200,21 +279,21 @@ predict`` again.
      - 12.023
      - 18.075
      - 24.114
-     - 48.3, 35.2, 24.1, 15.9
+     - 48.1, 34.8, 23.7, 15.5
    * - ss_hot
      - 6.008
      - 11.984
      - 17.998
      - 23.973
-     - 36.8, 27.3, 18.9, 12.5
+     - 36.7, 27.0, 18.6, 12.2
    * - ff_cold
      - 6.022
      - 12.056
      - 18.142
      - 24.247
-     - 60.9, 43.9, 29.9, 19.6
+     - 60.6, 43.4, 29.5, 19.2
 
-.. list-table:: Supply current at 1.8 V and headroom at the corner's supply
+.. list-table:: Supply current at 1.8 V, headroom at the corner's supply, and noise at 24 dB
    :header-rows: 1
 
    * - Corner
@@ -223,41 +302,119 @@ predict`` again.
      - MLD (mV)
      - MTAIL (mV)
      - MSNK (mV)
+     - Noise (nV/√Hz)
    * - tt
      - 1.215
      - 521
      - 450
      - 333
      - 317
+     - 15.92
    * - ss_hot
      - 1.241
      - 345
      - 357
      - 312
      - 281
+     - 18.67
    * - ff_cold
      - 1.192
      - 726
      - 489
      - 353
      - 349
+     - 13.99
 
-Every gain, bandwidth, supply and headroom row is met on the schematic. The
-largest gain error is +0.247 dB (ff_cold, 24 dB), the least bandwidth
-12.5 MHz (ss_hot, 24 dB) and the least headroom 281 mV (MSNK, ss_hot). The
-response peaks by 0.75 dB to 2.39 dB, and 11 of the 12 corner-settings peak
-by more than the 1 dB of the peaking row (most at ff_cold, 18 dB). That miss is listed in
-``signoff/pending``, and the compensation that causes it is repaired in the
-main-loop step.
+.. list-table:: Loop margins at 6, 12, 18 and 24 dB (phase margins in degrees, gain margins in dB)
+   :header-rows: 1
 
-``doc/sizing.rst`` compares these figures with the sizer's prediction. Every
-figure lies within its tolerance but one. At ss_hot, 24 dB the prediction is
-23.838 dB against 23.973 dB (−0.135 dB, tolerance 0.1 dB), because the model's
-output conductance is 8.5 % high. An operating point of the block at ss_hot
-gave MOUT 418 µA and 45.9 µS and MSNK 33.6 µS, where the model takes 435 µA,
-51.4 µS and 35.5 µS. MOUT's gds/ID from the 5 µm table lies 7 % over the
-kit's 7.395 µm width bin, and the block's mirrors carry 4 % less than their
-ideal ratios. The miss is listed in ``signoff/pending``.
+   * - Corner
+     - Main loop
+     - Main gain margin
+     - Boosting loop
+     - Boosting gain margin
+     - Loop at MIN's drain
+     - Common-mode loop
+   * - tt
+     - 63.0, 56.4, 58.6, 72.1
+     - 16.0, 16.0, 17.2, 18.3
+     - 88.9, 89.0, 89.2, 89.4
+     - 35.7 at each
+     - 52.4, 45.3, 44.7, 49.6
+     - none, 126.0, 114.1, 115.4
+   * - ss_hot
+     - 65.6, 58.8, 60.8, 74.7
+     - 16.9, 16.7, 17.6, 18.5
+     - 89.2, 89.3, 89.4, 89.7
+     - 36.4 at each
+     - 54.7, 47.4, 46.3, 50.8
+     - none, none, 131.5, 119.0
+   * - ff_cold
+     - 61.1, 54.7, 56.9, 69.8
+     - 15.3, 15.5, 16.8, 18.2
+     - 88.8, 88.9, 89.1, 89.4
+     - 35.0 at each
+     - 50.7, 43.9, 43.6, 48.5
+     - 158.4, 119.4, 112.6, 117.4
+
+.. list-table:: Loop gains at 6, 12, 18 and 24 dB
+   :header-rows: 1
+
+   * - Corner
+     - Boosting loop at 100 kHz
+     - Common-mode loop at 1 kHz
+   * - tt
+     - 41.3, 41.2, 41.0, 40.8
+     - 0.875, 2.40, 5.49, 11.69
+   * - ss_hot
+     - 32.5, 32.4, 32.3, 32.2
+     - 0.292, 0.877, 2.15, 4.76
+   * - ff_cold
+     - 47.5, 47.4, 47.2, 47.0
+     - 1.152, 3.15, 7.22, 15.46
+
+Every gain, bandwidth, supply, headroom, noise and boosting-loop row is met on
+the schematic. The largest gain error is +0.247 dB (ff_cold, 24 dB), the least
+bandwidth 12.2 MHz (ss_hot, 24 dB), the least headroom 281 mV (MSNK, ss_hot)
+and the most noise 18.7 nV/√Hz (ss_hot). The junction areas cost up to 0.6 MHz
+of bandwidth against the run without them.
+
+Three rows are missed, and each is listed in ``signoff/pending``. The main
+loop's margin is 54.7° at ff_cold, 12 dB, under the 55° row. The response
+peaks by 0.96 dB to 2.57 dB, and 11 of the 12 corner-settings peak by more
+than the 1 dB of the peaking row (most at ff_cold, 12 dB). The common-mode
+loop gain at 1 kHz is under the 2 of the cm_gain row at 6 dB at every corner
+and at 12 dB at ss_hot. Where it stays under 1 (tt and ss_hot at 6 dB, ss_hot
+at 12 dB) the loop has no unity crossing, cmloop gives no figure, and both
+cm_gain and pm_cm are unmeasured there. An operating point of the probe's deck
+put the CMFB pair's VSD at 55 mV (ss_hot), 111 mV (tt) and 149 mV (ff_cold) at
+24 dB, and at 64 mV at ss_hot, 6 dB, so the pair works in or near triode. The
+CMFB is redesigned in its own step.
+
+The loop at MIN's drain carries both loops at once, and its margin (43.6° to
+54.7°) is lower than either loop's alone. A two-pole loop with a 45° margin
+peaks by about 2.4 dB, close to the peaking that the ac bench measures, so
+this margin is the first suspect for the peaking. It is printed, not held by
+a row.
+
+``doc/sizing.rst`` compares these figures with the sizer's prediction. Gain,
+bandwidth, supply, headroom, noise, the boosting loop's margins and its gain
+at 100 kHz lie within their tolerances, except the gain at ss_hot, 24 dB. The
+predicted main-loop margins lie 3.7° to 8.1° over the schematic's and its gain
+margins 4.7 dB to 9.7 dB over, because the model leaves out the capacitances
+that couple d, s and out (design review, finding 17). The model's boosting
+loop has two poles and never reaches −180°, so it gives no gain margin where
+the schematic gives 35 dB to 36 dB. The common-mode loop gain comes out 1.2
+to 3.7 times under the prediction, because the model takes the CMFB pair
+saturated, and its margin misses by up to 53°. Each miss is listed in
+``signoff/pending`` under ``brief:miss``.
+
+At ss_hot, 24 dB the predicted gain is 23.838 dB against 23.973 dB
+(−0.135 dB, tolerance 0.1 dB), because the model's output conductance is
+8.5 % high. An operating point of the block at ss_hot gave MOUT 418 µA and
+45.9 µS and MSNK 33.6 µS, where the model takes 435 µA, 51.4 µS and 35.5 µS.
+MOUT's gds/ID from the 5 µm table lies 7 % over the kit's 7.395 µm width bin,
+and the block's mirrors carry 4 % less than their ideal ratios.
 
 Second opinions
 ---------------
@@ -300,3 +457,81 @@ bench's floor is exactly 3 dB and not 3.01 dB). On a second-order stand-in
 with Q = 1 and f0 = 20 MHz it printed a peaking of 1.246 dB against 1.249 dB
 and a bandwidth of 25.42 MHz against 25.44 MHz. The tolerances are 2 % on
 bandwidth and 0.05 dB on peaking.
+
+The probe command's figures are not re-simulated by ``signoff``, so the command
+was run on circuits with a known answer (``tests/test_loop.py``).
+
+.. list-table:: Probe command against hand calculations
+   :header-rows: 1
+
+   * - Case
+     - Probe
+     - By hand
+   * - two poles at 10 kHz and 10 MHz, A0 = 1000
+     - 51.90° at 7.861 MHz, no gain margin
+     - 51.90° at 7.862 MHz, the phase never reaches −180°
+   * - three equal poles at 1 MHz, A0 = 4
+     - 27.17°, gain margin 6.029 dB at 1.732 MHz
+     - 27.14°, 6.021 dB at 1.732 MHz
+   * - the two-pole case with both injections reversed
+     - 51.9008°
+     - the same as without
+
+The tolerances are 1° and 0.5 dB. The same file holds the break finder's cases:
+a block whose p-side source net is split into sp and three NET__ pieces, with
+a switch, an MBST finger and an MIN drain each on its own piece; the same
+block with devices renamed, which gives the same breaks; and blocks whose
+break is missing, which fail.
+
+The command was also run once at tt, 24 dB on the block with the input pair
+swapped for its RC extraction (``signoff extract`` of ``vga_pair`` with
+``parasitics = "rc"``, a scratch configuration, ``--replace``). The MIN drain
+break was found on all 80 pieces of dp and dn. Against the schematic of the
+same sign-off run (the cells of its loop run folder at tt, 24 dB) it gave
+72.17° against 72.14° for the main loop, 89.40° against 89.44° for the
+boosting loop, 49.53° against 49.55° at MIN's drain, and 40.35 against 40.83
+for the boosting-loop gain at 100 kHz.
+
+The noise bench was compared with a hand sum at 24 dB
+(``tests/test_noise_bench.py``). Each device's drain-current density comes
+from the tables at its simulated operating point and is referred to the
+differential input with the weights of the design review's finding 4 (MIN
+through 1/gm, a current at d through R1h + 1/gm, at s through R1h and at the
+output through R1h/(1 + k)), and R1 adds 4kT·2R1h.
+
+.. list-table:: Noise at 24 dB against a hand sum (nV/√Hz)
+   :header-rows: 1
+
+   * - Corner
+     - MIN
+     - R1
+     - MLD
+     - MBST
+     - MOUT
+     - MSNK
+     - Hand sum
+     - Bench
+     - Difference
+   * - tt
+     - 10.87
+     - 4.48
+     - 6.61
+     - 3.76
+     - 1.32
+     - 4.22
+     - 14.68
+     - 15.92
+     - +8.4 %
+   * - ss_hot
+     - 12.51
+     - 5.56
+     - 8.33
+     - 4.52
+     - 1.58
+     - 4.23
+     - 17.25
+     - 18.67
+     - +8.2 %
+
+The tolerance is 20 %, so a single-ended reference (40.2 nV/√Hz in a scratch
+run) or a density read as its square root would fail.

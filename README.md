@@ -1,6 +1,6 @@
 # davga-sizer
 
-davga-sizer sizes receiver baseband VGAs on SKY130. It keeps each design in one frozen record (`designs/*.toml`) and writes the SPICE netlist and the GDS from that record, so nothing downstream is edited by hand. The first block is the gm-boosted feedback VGA. `davga-sizer size` sizes the whole block from its specification at the worst corner and writes `designs/vga.toml`, and `davga-sizer predict` computes every figure of that record at the corners and crossings (`doc/sizing.rst`). `davga-sizer netlist` writes the whole block's SPICE netlist from that record, and its op and ac benches are held to the specification on the schematic (`doc/vga.rst`). The block's layout is not drawn yet. The tool builds its input pair cell, `vga_pair`: two nfet_01v8 devices of W/L = 200/2 µm each, placed common-centroid (ABBA over BAAB) in 40 fingers a side, with a dummy finger at each row end and a p+ guard ring tied to vss.
+davga-sizer sizes receiver baseband VGAs on SKY130. It keeps each design in one frozen record (`designs/*.toml`) and writes the SPICE netlist and the GDS from that record, so nothing downstream is edited by hand. The first block is the gm-boosted feedback VGA. `davga-sizer size` sizes the whole block from its specification at the worst corner and writes `designs/vga.toml`, and `davga-sizer predict` computes every figure of that record at the corners and crossings (`doc/sizing.rst`). `davga-sizer netlist` writes the whole block's SPICE netlist from that record, and its op, ac and noise benches and its loop probes are held to the specification on the schematic (`doc/vga.rst`). The block's layout is not drawn yet. The tool builds its input pair cell, `vga_pair`: two nfet_01v8 devices of W/L = 200/2 µm each, placed common-centroid (ABBA over BAAB) in 40 fingers a side, with a dummy finger at each row end and a p+ guard ring tied to vss.
 
 ## Set-up
 
@@ -35,6 +35,8 @@ extracts each pair cell and compares the wiring of its two halves (see `doc/pair
 | `davga-sizer check DESIGN.toml` | reads and validates a design record |
 | `davga-sizer netlist DESIGN.toml -o FILE [--params FILE]` | writes the SPICE subcircuits of a pair or VGA record, and for a VGA the benches' parameters |
 | `davga-sizer margins designs/vga.toml [--op FILE --process P --temp T]` | prints the headroom margins at the op bench's operating point (the op bench's post script, `benches/op_margins.py`) |
+| `davga-sizer loop [--netlist F --header F --dir D --gset N --replace F]` | breaks the block's main, boosting and whole loops by connectivity and prints their margins (bench loop; the options default to signoff's environment) |
+| `davga-sizer cmloop [same options]` | breaks the common-mode loop at the MSNK gates and prints its margin and its gain at 1 kHz (bench cmloop) |
 | `davga-sizer layout DESIGN.toml -o FILE` | writes the GDS of a pair record |
 | `davga-sizer probe CELL --gds FILE --netlist FILE` | writes a device probe cell (`vga_pfet_probe`, `vga_nfet_lmin`, `vga_pfet_lmin` or `vga_pfet_lvt_lmin`) |
 | `davga-sizer symmetry NETLIST [--cell NAME]` | compares the twin couplings of the pair's halves in an extracted netlist |
@@ -52,5 +54,5 @@ A record that breaks a rule (a size under the kit's minimum, a finger too wide f
 - `doc/pair.rst`: the input pair cell, its placement, gate contacts and tap reach, the wiring-symmetry check, the records and the device probe cells.
 - `doc/characterisation.rst`: the gm/ID tables, the Pelgrom fit, the passive data and their second opinions.
 - `doc/sizing.rst`: the sized VGA and its predicted figures beside the schematic's, written by `make predict`.
-- `doc/vga.rst`: the block's netlist, its op and ac benches, the margin script and the schematic's figures at the sign-off corners.
+- `doc/vga.rst`: the block's netlist, its op, ac and noise benches, the margin script, the loop probes and the schematic's figures at the sign-off corners.
 - `doc/design_review.rst`: the findings of the plan's design reviews and how each is covered.
