@@ -405,8 +405,8 @@ margins 4.7 dB to 9.7 dB over, because the model leaves out the capacitances
 that couple d, s and out (design review, finding 17). The model's boosting
 loop has two poles and never reaches −180°, so it gives no gain margin where
 the schematic gives 35 dB to 36 dB. The common-mode loop gain comes out 1.2
-to 3.7 times under the prediction, because the model takes the CMFB pair
-saturated, and its margin misses by up to 53°. Each miss is listed in
+to 3.7 times under the prediction, because the model reads the CMFB pair at
+the tables' lowest VDS of 0.2 V, and its margin misses by up to 53°. Each miss is listed in
 ``signoff/pending`` under ``brief:miss``.
 
 At ss_hot, 24 dB the predicted gain is 23.838 dB against 23.973 dB
