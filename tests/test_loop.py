@@ -182,8 +182,7 @@ def ideal_run(case: str, cell: str, moved: list[str], tmp_path: Path, swapped: b
     terminals = [(index, position) for index, device in enumerate(found.devices)
                  if device.origin in moved for position, node in enumerate(device.nodes) if node == "n"]
     breaks = [loop.Break("case", 1, "n", tuple(terminals), forward=False)]
-    _, relabel = loop.probe_lines(breaks, swapped)
-    lines = loop._device_lines(found, relabel)
+    lines = loop._device_lines(found, loop.moved_terminals(breaks))
     ratios = loop.run_probes(lines, breaks, [loop.Probe("case", (1,))], tmp_path, f"{case} probe", swapped)
     return loop.margins(*ratios["case"])
 

@@ -492,7 +492,7 @@ def test_real_fingerprint_refuses_a_missing_probe_source(tmp_path, monkeypatch):
 # Probe logs
 
 def test_read_log():
-    values, commented = predict.read_log(CASES / "schematic_loop.txt")
+    values, commented, _ = predict.read_log(CASES / "schematic_loop.txt")
     say(f"schematic_loop.txt: {values}, comment lines {commented}")
     assert values == {"pm_main_deg": "62.100", "gm_main_db": "20.400", "pm_boost_deg": "88.400",
                       "gm_boost_db": "41.250", "t_boost_100k": "38.9000", "pm_whole_deg": "58.700",
@@ -520,11 +520,10 @@ def test_read_log_refuses(name, message):
 
 
 def test_failed_run_gives_no_figure():
-    values, _ = predict.read_log(CASES / "schematic_cmloop_failed.txt")
-    message = predict.failed_run(CASES / "schematic_cmloop_failed.txt")
+    values, _, message = predict.read_log(CASES / "schematic_cmloop_failed.txt")
     say(f"failed probe run: {values}, {message}")
     assert values == {} and message.startswith("davga-sizer: the return ratio never crosses unity")
-    assert predict.failed_run(CASES / "schematic_loop.txt") is None
+    assert predict.read_log(CASES / "schematic_loop.txt").failure is None
 
 
 COPY_REFUSED = [

@@ -11,10 +11,10 @@ import numpy
 import pandas
 
 from davga_sizer import spice
+from davga_sizer.record import SETTINGS_DB as SETTINGS
 
 KIT_PREFIX = "sky130_fd_pr__"
 PORTS = ("vdd", "vss", "inp", "inn", "outp", "outn", "ibias", "g6", "g12", "g18", "g24")
-SETTINGS = (6, 12, 18, 24)
 HALVES = (("p", 1), ("n", -1))
 
 # Sweep of every probe run, 40 points a decade so that 1 kHz and 100 kHz fall on the grid
@@ -302,7 +302,7 @@ def main_breaks(circuit: Circuit) -> list[Break]:
         for index, device in enumerate(circuit.devices):
             groups = [nets.group(device.nodes[position]) for position in device.channel]
             for position, group in zip(device.channel, groups):
-                if group == halves[side].source and any(other in ladder for other in groups if other != group):
+                if group == halves[side].source and any(end in ladder for end in groups if end != group):
                     terminals.append((index, position))
         if not terminals:
             raise LoopError(f"no device joins s to the ladder at out{side}")
@@ -373,28 +373,36 @@ def _device_lines(circuit: Circuit, moved: dict[tuple[int, int], str]) -> list[s
     return lines
 
 
-def probe_lines(breaks: list[Break], swapped: bool = False) -> tuple[list[str], dict[tuple[int, int], str]]:
+def moved_terminals(breaks: list[Break]) -> dict[tuple[int, int], str]:
+    """Each broken terminal and the probe node it moves onto."""
+    return {terminal: _node(index) for index, item in enumerate(breaks, start=1) for terminal in item.terminals}
+
+
+def _ends(item: Break, index: int) -> tuple[str, str]:
+    """The return and the forward node of a break's injection."""
+    node = f"link{index}" if item.loop == "main" else _node(index)
+    return (item.net, node) if item.forward else (node, item.net)
+
+
+def probe_lines(breaks: list[Break], swapped: bool = False) -> list[str]:
     """A voltage and a current injection at each break, both at zero until a run sets one.
 
     A main-loop break reaches its probe through a link resistor, and a termination beside it can hold
     R2's end at its DC level instead, which opens the main loop for the boosting-loop runs.
     """
-    lines, moved = [], {}
+    lines = []
     for index, item in enumerate(breaks, start=1):
-        node = _node(index)
-        for terminal in item.terminals:
-            moved[terminal] = node
         if item.loop == "main":
+            node = _node(index)
             lines += [f"rlink{index} {node} link{index} {LINK_OHM}", f"rterm{index} {node} term{index} {OPEN_OHM}",
                       f"vterm{index} term{index} 0 dc 0"]
-            node = f"link{index}"
-        back, ahead = (item.net, node) if item.forward else (node, item.net)
+        back, ahead = _ends(item, index)
         phase = "0" if item.sign > 0 else "180"
         if swapped:
             lines += [f"vz{index} {ahead} {back} dc 0 ac 0 {phase}", f"iz{index} {ahead} 0 dc 0 ac 0 {phase}"]
         else:
             lines += [f"vz{index} {back} {ahead} dc 0 ac 0 {phase}", f"iz{index} 0 {ahead} dc 0 ac 0 {phase}"]
-    return lines, moved
+    return lines
 
 
 # Margins
@@ -472,11 +480,6 @@ class Probe:
     label: str
     breaks: tuple[int, ...]
     opened: bool = False
-
-
-def _ends(item: Break, index: int) -> tuple[str, str]:
-    node = f"link{index}" if item.loop == "main" else _node(index)
-    return (item.net, node) if item.forward else (node, item.net)
 
 
 def control_lines(breaks: list[Break], probes: list[Probe]) -> list[str]:
@@ -559,7 +562,7 @@ def return_ratio(folder: Path, breaks: list[Break], probe: Probe, swapped: bool 
 def run_probes(circuit_lines: list[str], breaks: list[Break], probes: list[Probe], folder: Path, title: str,
                swapped: bool = False) -> dict[str, tuple[numpy.ndarray, numpy.ndarray]]:
     """Write one deck with every probe, run it in ngspice, and return each probe's return ratio."""
-    lines, _ = probe_lines(breaks, swapped)
+    lines = probe_lines(breaks, swapped)
     deck = "\n".join([f"* {title}"] + circuit_lines + ["", "* Probes"] + lines + [""]
                      + control_lines(breaks, probes) + [".end", ""])
     for probe in probes:
@@ -581,10 +584,14 @@ def _environment(value: str | None, name: str) -> str:
     return found
 
 
+def _check_setting(setting: float, text: str) -> None:
+    if setting not in SETTINGS:
+        raise LoopError(f"gset = {text} selects no gain pin; the settings are {', '.join(map(str, SETTINGS))}")
+
+
 def block_lines(circuit: Circuit, moved: dict[tuple[int, int], str], header: Path, setting: int) -> list[str]:
     """The flattened block with its supply, reference, gain pins, inputs at their common mode and the load."""
-    if setting not in SETTINGS:
-        raise LoopError(f"gset = {setting} selects no gain pin; the settings are {', '.join(map(str, SETTINGS))}")
+    _check_setting(setting, str(setting))
     pins = [f"vg{value} g{value} 0 {'{vdd}' if value == setting else 0}" for value in SETTINGS]
     return ([f".include {header}", "", "* Block, flattened"] + _device_lines(circuit, moved)
             + ["", "* Supply, reference current, gain pins, inputs and load", "vsup vdd 0 {vdd}", "vgnd vss 0 0",
@@ -616,8 +623,7 @@ def bench_from(netlist: str | None = None, header: str | None = None, folder: st
         number = float(text)
     except ValueError:
         raise LoopError(f"gset {text!r} is not a number") from None
-    if number not in SETTINGS:
-        raise LoopError(f"gset = {text} selects no gain pin; the settings are {', '.join(map(str, SETTINGS))}")
+    _check_setting(number, text)
     folder_path = Path(_environment(folder, "SIGNOFF_DIR"))
     folder_path.mkdir(parents=True, exist_ok=True)
     return Bench(paths[0], paths[1], folder_path, int(number), cell, swapped, tuple(Path(name) for name in replaced))
@@ -644,8 +650,7 @@ def _circuit(bench: Bench) -> Circuit:
 
 def _run(bench: Bench, circuit: Circuit, breaks: list[Break], probes: list[Probe], title: str
          ) -> dict[str, tuple[numpy.ndarray, numpy.ndarray]]:
-    _, moved = probe_lines(breaks, bench.swapped)
-    lines = block_lines(circuit, moved, bench.header.resolve(), bench.setting)
+    lines = block_lines(circuit, moved_terminals(breaks), bench.header.resolve(), bench.setting)
     return run_probes(lines, breaks, probes, bench.folder, title, bench.swapped)
 
 

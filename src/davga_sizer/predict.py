@@ -9,6 +9,7 @@ import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
+from typing import NamedTuple
 
 import pandas
 
@@ -293,8 +294,16 @@ def fingerprint(design: VgaDesign, benches: Path | None = None, loop_source: Pat
     return digest.hexdigest()
 
 
-def read_log(path: Path) -> tuple[dict[str, str], bool]:
-    """The name = number lines of a probe's command.log, as written, and whether it holds a comment line."""
+class ProbeLog(NamedTuple):
+    """The name = number lines of a probe's command.log as written, whether it holds a comment line, and the
+    command's own error line where its run gave no figure (for example no unity crossing)."""
+
+    values: dict[str, str]
+    commented: bool
+    failure: str | None
+
+
+def read_log(path: Path) -> ProbeLog:
     try:
         lines = Path(path).read_text().splitlines()
     except FileNotFoundError:
@@ -320,17 +329,7 @@ def read_log(path: Path) -> tuple[dict[str, str], bool]:
         values[name] = value
     if failed and values:
         raise PredictError(f"{path}: the command failed ({failed[0]!r}) but printed figures")
-    return values, commented
-
-
-def failed_run(path: Path) -> str | None:
-    """The probe command's own error line, where its run gave no figure (for example no unity crossing)."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except (OSError, UnicodeDecodeError):
-        return None
-    found = [line.strip() for line in lines if line.startswith(FAILED_RUN)]
-    return found[0] if found else None
+    return ProbeLog(values, commented, failed[0] if failed else None)
 
 
 def _run_place(folder: Path) -> tuple[str, int]:
@@ -359,10 +358,10 @@ def log_rows(run_folder: Path) -> list[str]:
                 if (corner, setting) not in places:
                     raise PredictError(f"{folder}: no run folder {corner}_gset_{setting}")
                 path = places[(corner, setting)] / LOG_NAME
-                values, commented = read_log(path)
+                values, commented, failure = read_log(path)
 
                 # Copy nothing from a run that gave no figure; the comparison shows it as none
-                if not values and failed_run(path):
+                if failure:
                     continue
                 for name, unit in figures.items():
                     if name in values:
