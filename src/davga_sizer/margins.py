@@ -117,15 +117,6 @@ def _length(design: VgaDesign, part: str) -> float:
     return getattr(design.block, part).l_um
 
 
-def _clamp(value: float, grid: list[float], what: str, notes: list[str]) -> float:
-    low, high = grid[0], grid[-1]
-    if low <= value <= high:
-        return value
-    held = min(max(value, low), high)
-    notes.append(f"{what} {value:.3f} V is read at the table's edge, {held:g} V")
-    return held
-
-
 @dataclass(frozen=True)
 class Reading:
     label: str
@@ -152,8 +143,8 @@ def read_device(terminals: Terminals, device: str, l_um: float, op: dict[str, fl
                                  (terminals.drain, terminals.gate, terminals.source, terminals.body))
     sign = -1.0 if device.startswith("pfet") else 1.0
     vgs, vds, vsb = (sign * (gate - source) + 0.0, sign * (drain - source) + 0.0, sign * (source - body) + 0.0)
-    vds_read = _clamp(vds, list(tables.VDS_VALUES), f"{terminals.label} VDS", notes)
-    vsb_read = _clamp(vsb, list(tables.VSB_VALUES[device]), f"{terminals.label} VSB", notes)
+    vds_read = tables.clamp(vds, tables.VDS_VALUES, f"{terminals.label} VDS", notes)
+    vsb_read = tables.clamp(vsb, tables.VSB_VALUES[device], f"{terminals.label} VSB", notes)
     try:
         point = tables.at_vgs(device, process, temperature, l_um, vds_read, vsb_read, vgs)
     except tables.TableError as error:

@@ -677,7 +677,7 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
     else:
         lines += ["Every row meets its planned margin at every corner and crossing.", ""]
 
-    clamped = sorted({note.split(" read at")[0].rsplit(" ", 1)[0] for figure in figures.values()
+    clamped = sorted({note.split(" V is read at")[0] for figure in figures.values()
                       for note in figure.op.clamped})
     if clamped:
         lines += [f"Some biases lie past the tables' axes and are read at the edge: {', '.join(clamped)}.", ""]

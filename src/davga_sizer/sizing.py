@@ -179,17 +179,10 @@ class Op:
     clamped: list[str] = field(default_factory=list)
 
 
-def _clamp(value: float, bounds: tuple[float, float], label: str, clamped: list[str]) -> float:
-    low, high = bounds
-    if value < low or value > high:
-        clamped.append(f"{label} {value:.3f} V read at {min(max(value, low), high):g} V")
-    return min(max(value, low), high)
-
-
 def _fet(fet: Fet, current_a: float, corner: Corner, vds: float, vsb: float, label: str,
          clamped: list[str]) -> DeviceOp:
-    vds = _clamp(vds, VDS_RANGE, f"{label} VDS", clamped)
-    vsb = _clamp(vsb, VSB_RANGE if fet.device == "nfet_01v8" else (0.0, 0.0), f"{label} VSB", clamped)
+    vds = tables.clamp(vds, VDS_RANGE, f"{label} VDS", clamped)
+    vsb = tables.clamp(vsb, VSB_RANGE if fet.device == "nfet_01v8" else (0.0, 0.0), f"{label} VSB", clamped)
     point = _at_current(fet.device, corner.process, corner.temp, fet.l_um, round(vds, 3), round(vsb, 3),
                         float(f"{current_a / fet.total_w_um:.6g}"))
     return DeviceOp(fet.device, fet.total_w_um, fet.l_um, current_a, point)
@@ -291,8 +284,8 @@ def operating_point(design: VgaDesign, corner: Corner, data: passives.Passives, 
     # Tap switch, on with its gate at vdd and no DC current
     gate_drive = supply - vs
     ron_w = data.switch_ron_ohm_um(corner.process, corner.temp,
-                                   _clamp(gate_drive, (0.8, 1.8), "switch VGS", clamped),
-                                   _clamp(vs, (0.3, 0.75), "switch VSB", clamped))
+                                   tables.clamp(gate_drive, (0.8, 1.8), "switch VGS", clamped),
+                                   tables.clamp(vs, (0.3, 0.75), "switch VSB", clamped))
     ron = ron_w / block.switch.total_w_um
 
     devices.update({"CM diode": diode_op, "CM source": source_op, "CM pair": pair_op, "n ref": nref_op,

@@ -505,6 +505,17 @@ def at_current(device: str, corner: str, temperature: float, l_um: float, vds: f
     return found
 
 
+# A bias past the tables' axes
+
+def clamp(value: float, bounds: Sequence[float], label: str, notes: list[str]) -> float:
+    """A bias held to the first and last value of an axis; a bias past them is noted with the value read."""
+    low, high = bounds[0], bounds[-1]
+    held = min(max(value, low), high)
+    if held != value:
+        notes.append(f"{label} {value:.3f} V is read at the table's edge, {held:g} V")
+    return held
+
+
 # Lookup by gate voltage
 
 def at_vgs(device: str, corner: str, temperature: float, l_um: float, vds: float, vsb: float,
