@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import cmath
 import math
 import os
 from dataclasses import dataclass, field
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy
 import pandas
 
-from davga_sizer import spice
+from davga_sizer import model, spice
 from davga_sizer.record import SETTINGS_DB as SETTINGS
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -416,51 +417,26 @@ class Margins:
     gain_hz: float | None
 
 
-def _between(low: float, high: float, level: float) -> float:
-    return (level - low) / (high - low)
-
-
 def margins(frequencies: numpy.ndarray, values: numpy.ndarray) -> Margins:
-    """Least phase margin over every unity crossing, and least gain margin over every -180 deg crossing."""
+    """Least phase margin over every unity crossing, and least gain margin over every -180 deg crossing,
+    measured as the model measures its predicted return ratios."""
     frequencies, values = numpy.asarray(frequencies, dtype=float), numpy.asarray(values, dtype=complex)
     if frequencies.shape != values.shape or len(values) < 2:
         raise LoopError("a return ratio needs one value for each of at least two frequencies")
     rising = numpy.all(frequencies > 0) and numpy.all(numpy.diff(frequencies) > 0)
     if not (numpy.all(numpy.isfinite(values)) and rising):
         raise LoopError("the return ratio holds a value that is not finite, or its frequencies do not rise")
-    phases = numpy.degrees(numpy.unwrap(numpy.angle(values)))
-    if abs(phases[0]) > 90:
-        raise LoopError(f"the return ratio's phase at {frequencies[0]:.3g} Hz is {phases[0]:.1f} deg, so the loop "
+    start_deg = math.degrees(cmath.phase(values[0]))
+    if abs(start_deg) > 90:
+        raise LoopError(f"the return ratio's phase at {frequencies[0]:.3g} Hz is {start_deg:.1f} deg, so the loop "
                         "feeds back positively there or the break faces the wrong way")
-    decibels = 20 * numpy.log10(numpy.abs(values))
-    logs = numpy.log10(frequencies)
-
-    # Interpolate each unity crossing in log frequency
-    unity = []
-    for index in range(1, len(values)):
-        low, high = decibels[index - 1], decibels[index]
-        if low == high or (low > 0 and high > 0) or (low < 0 and high < 0):
-            continue
-        weight = _between(low, high, 0.0)
-        phase = phases[index - 1] + weight * (phases[index] - phases[index - 1])
-        unity.append((180 + phase, 10 ** (logs[index - 1] + weight * (logs[index] - logs[index - 1]))))
-    if not unity:
-        raise LoopError(f"the return ratio never crosses unity: |T| is {abs(values[0]):.3g} at "
-                        f"{frequencies[0]:.3g} Hz and at most {10 ** (decibels.max() / 20):.3g} in the sweep")
-    phase_deg, crossing_hz = min(unity)
-
-    # Interpolate each crossing of -180 deg, -540 deg and so on
-    gains = []
-    for index in range(1, len(values)):
-        low, high = phases[index - 1], phases[index]
-        for level in numpy.arange(-180.0, min(low, high) - 360.0, -360.0):
-            if low == high or not min(low, high) <= level <= max(low, high):
-                continue
-            weight = _between(low, high, level)
-            margin = -(decibels[index - 1] + weight * (decibels[index] - decibels[index - 1]))
-            gains.append((margin, 10 ** (logs[index - 1] + weight * (logs[index] - logs[index - 1]))))
-    gain_db, gain_hz = min(gains) if gains else (None, None)
-    return Margins(float(phase_deg), float(crossing_hz), len(unity), gain_db, gain_hz)
+    try:
+        phase = model.phase_margin(list(values), list(frequencies))
+        gain = model.gain_margin(list(values), list(frequencies))
+    except model.ModelError as error:
+        raise LoopError(str(error)) from None
+    return Margins(float(phase.degrees), float(phase.crossing_hz), phase.crossings,
+                   None if gain is None else float(gain.decibels), None if gain is None else float(gain.crossing_hz))
 
 
 def magnitude_at(frequencies: numpy.ndarray, values: numpy.ndarray, hertz: float) -> float:
