@@ -60,6 +60,17 @@ contributions.
    * - cgg_w
      - F/µm
      - gate capacitance with the drain, source and body at AC ground, overlap included
+   * - cgd_w, cgs_w
+     - F/µm
+     - the gate's share of Cgg towards the drain and towards the source, overlap included
+   * - cdg_w, cds_w
+     - F/µm
+     - the drain's intrinsic transcapacitance to the gate and to the source, by which its current
+       lags the voltage that drives it, read from the model's operating point
+   * - css_w, csg_w
+     - F/µm
+     - the source's own intrinsic capacitance and its share of a gate swing, each with the source
+       overlap, read from the model's operating point
    * - sid_w
      - A²/Hz/µm
      - drain-current noise density at 100 kHz per µm of width, flicker, thermal and
@@ -67,7 +78,17 @@ contributions.
 
 Note that the model's own ``cgg`` vector leaves out the gate overlap
 capacitance, which is why Cgg comes from the gate current. At L = 0.15 µm the
-overlap is 40 % of Cgg.
+overlap is 40 % of Cgg. Cgd and Cgb come from two more 1 MHz AC analyses at
+each bias, in which the drain source and then the body source is driven along
+with the gates, each being the fall of the gate current divided by 2πf. The
+columns cgd_w and cgs_w hold Cgd and Cgg − Cgd − Cgb in F/µm, and cgd_w keeps
+its sign, because the kit's pfet_01v8 at ff and L = 0.15 µm gives a slightly
+negative Cgd in saturation. The model's intrinsic charges at the
+operating point give the rest: cdg_w and cds_w are −cdg and cds, the drain
+current's lag behind the gate and the source, and css_w and csg_w are css and
+−csg, each with the source overlap Cgs − (−cgs) added. In saturation about
+40 % of the channel charge follows the drain, which is why a long input pair
+delays its own transconductance.
 
 Each curve keeps only its strong-inversion side: from the highest gate voltage
 down to the point where gm/ID stops rising, with gm/ID of at least 2 1/V and
@@ -106,14 +127,14 @@ Files
 The tables are ``data/gmid/DEVICE_CORNER_TEMPERATURE.csv``, for example
 ``nfet_01v8_ss_125.csv`` or ``pfet_01v8_lvt_ff_m40.csv``. Each begins with
 comment lines that name the generating command, the kit section and the units,
-followed by a header line and one row per bias. The 27 files range from 78 kB
-(pfet_01v8 at −40 °C) to 334 kB (nfet_01v8 at 125 °C) and hold 4.6 MB in
+followed by a header line and one row per bias. The 27 files range from
+132 kB (pfet_01v8 at −40 °C) to 558 kB (nfet_01v8 at 125 °C) and hold 7.5 MB in
 all.
 
 A full build is 27 ngspice runs. On this machine's 8 cores with
-``davga-sizer tables --jobs 8`` it took 72 s of wall time and 8.4 minutes of
-processor time. A single nfet_01v8 run took 35 s alone on one core, and two
-pfet runs side by side took 15 s. Run ``make tables`` after the kit changes, and ``make figures`` to redraw
+``davga-sizer tables --jobs 6`` it took 6.1 minutes of wall time and 34 minutes
+of processor time, because each bias now runs three AC analyses for the split
+of Cgg. A single nfet_01v8 slice of one length took 14 s alone on one core. Run ``make tables`` after the kit changes, and ``make figures`` to redraw
 the figures below.
 
 ``make test`` regenerates one slice in a single ngspice run (nfet_01v8, tt,
@@ -125,11 +146,12 @@ Lookup
 ~~~~~~
 
 ``tables.lookup(device, corner, temperature, l_um, vds, vsb, gm_id)`` returns
-ID/W, gm/ID, gmb/ID, gds/ID, fT, VDSAT, VTH, Cgg/W and the noise density, and
-the VGS that goes with them. Along each curve it interpolates linearly in
-gm/ID. Between curves it interpolates linearly in VDS, VSB and temperature, and
-in log L between lengths. ID/W, gds/ID, fT, Cgg/W and the noise density are
-interpolated on a log scale. At a table length, drain or body voltage, the
+ID/W, gm/ID, gmb/ID, gds/ID, fT, VDSAT, VTH, the capacitances per µm and the
+noise density, and the VGS that goes with them. Along each curve it
+interpolates linearly in gm/ID. Between curves it interpolates linearly in
+VDS, VSB and temperature, and in log L between lengths. ID/W, gds/ID, fT,
+Cgg/W, Cgs/W and the noise density are interpolated on a log scale, the other
+capacitances linearly, because Cgd can change sign. At a table length, drain or body voltage, the
 lookup uses that curve alone.
 
 A corner must be one of tt, ss and ff. A point outside any axis, or a gm/ID
@@ -433,6 +455,21 @@ passives.
      - tt, ss, ff
      - 27 °C
      - imaginary part of the drain current at 1 MHz, divided by W
+   * - junction_w
+     - the same devices and bias
+     - tt, ss, ff
+     - 27 °C
+     - as drain_cap_w, less the current into the gate's own 0 V source
+   * - ron_w (compensation switch)
+     - pfet_01v8, W/L = 5/0.15 µm, nf = 1, VDS = 0
+     - tt, ss, ff
+     - −40, 27, 125 °C
+     - as the tap switch, with source and bulk at the supply and the gate at 0 V
+   * - body_cap
+     - res_high_po, the ladder unit and the sense segment
+     - tt, hh, ll
+     - 27 °C
+     - imaginary part of the current of a 1 V AC source at 1 MHz on both terminals, body on ground
 
 The switch runs with its drain and source both at VSB above the bulk and its
 gate at VSB + VGS, over VGS = 0.8 V to 1.8 V in steps of 0.1 V and
@@ -440,16 +477,23 @@ VSB = 0.3, 0.45, 0.6 and 0.75 V. The off devices have their gate, source and
 bulk tied together, ad = as = W·0.29 µm and pd = ps = 2·(W + 0.29) µm, and
 their drain reverse biased from the bulk by 0.5 V and 1.0 V.
 
-The MIM runs also take place at −40 °C and 125 °C, and the command refuses to
-write the file if either differs from 27 °C by more than 1 ppm. The kit's
-model has no temperature term, so only the 27 °C rows are kept.
+The compensation switch's rows use kind ron_w with vgs holding VSG, from 1.5 V
+to 2.0 V in steps of 0.1 V, and vsb = 0. junction_w leaves out the gate
+overlap that drain_cap_w holds, which is 5 % of it for pfet_01v8_lvt and 36 %
+for nfet_01v8. The body capacitance of res_high_po comes from the kit's
+poly-to-substrate element, an area term over the resistor's width and its
+length plus 2.08 µm of heads, so it is 1.57 fF for a ladder unit at tt.
+
+The MIM and body runs also take place at −40 °C and 125 °C, and the command
+refuses to write the file if either differs from 27 °C by more than 1 ppm.
+Neither model has a temperature term, so only the 27 °C rows are kept.
 
 File
 ~~~~
 
 ``data/passives.csv`` begins with comment lines that name the generating
 command, the kit library and its sections, and the method and unit of each
-kind. One header line and 438 rows follow, one row per value.
+kind. One header line and 516 rows follow, one row per value.
 
 .. list-table:: Columns
    :header-rows: 1
@@ -457,7 +501,8 @@ kind. One header line and 438 rows follow, one row per value.
    * - Column
      - Content
    * - kind
-     - resistance (ohm), capacitance (F), ron_w (ohm·µm) or drain_cap_w (F/µm)
+     - resistance (ohm), capacitance (F), ron_w (ohm·µm), drain_cap_w or junction_w (F/µm), or
+       body_cap (F)
    * - device
      - res_high_po, cap_mim_m3_1, nfet_01v8, pfet_01v8 or pfet_01v8_lvt
    * - section

@@ -10,7 +10,9 @@ of step 1 are built, and the sizer of step 2 sizes the whole block from them
 and predicts its figures (``doc/sizing.rst``). Step 3 adds the block's netlist
 and its op and ac benches, and step 4 the junction areas of every finger, the
 noise bench and the loop and cmloop probes, all of which ``signoff run`` holds
-on the schematic at tt, ss_hot and ff_cold (``doc/vga.rst``). The block's
+on the schematic at tt, ss_hot and ff_cold (``doc/vga.rst``). The main-loop
+step adds the switched compensation bank at each d node, the peaking row and
+the gain-change case. The block's
 layout, and the Monte Carlo, HD3, PSRR and common-mode step benches, are not
 built yet, so a row below that names one of them has not been run.
 
@@ -268,11 +270,83 @@ The rows below say how each is covered now that the sizer exists.
        ``doc/sizing.rst``, written by ``make predict`` (least 1.66, at
        ff_cold). The hd3 bench at 6 dB is not built yet.
 
+Fourth review
+-------------
+
+The fourth review ran the first sized record at transistor level (*Design
+review of the VGA plan*, fourth review). Its loop findings are covered by the
+switched compensation bank and the fuller small-signal model, and its
+common-mode findings (20 and 21) belong to the CMFB step, which is not built
+yet. The figures below come from the signoff 1.6c run of ``signoff/vga.toml``
+on the schematic of the present record (``data/schematic_vga.csv``) and from
+``doc/sizing.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - 17
+     - The main-loop margin came out 4.8° to 6.9° under the prediction at
+       every corner and setting, and 54.3° at ff_cold, 12 dB, under the 55°
+       row.
+     - high
+     - The model carries every capacitance that couples d, s and out, and the
+       prediction check holds every margin to 2°.
+     - The loop bench on the schematic at tt, ss_hot and ff_cold against the
+       prediction (``tests/test_schematic_compare.py``). The model now holds
+       the Cgd of MBST and MOUT, MIN's gate charge, the transcapacitances of
+       MIN, MBST and MOUT, the junctions, the R2 ladder as a chain with its
+       switches, and the bank. Eleven of the twelve main-loop margins lie
+       within 1.7°; ss_hot, 24 dB lies 3.1° over and is listed as
+       brief:miss:schematic_pm_main. The schematic holds the pm_main row at
+       every corner and setting (least 69.1°, ff_cold, 12 dB).
+   * - 18
+     - With 10.5 pF on each d node the 24 dB bandwidth at ss_hot was
+       12.1 MHz, while the 24 dB setting needs no capacitor for its margin.
+     - medium
+     - Each setting has its own compensation at d, switched with its gain
+       pin and bounded by its own margins and bandwidth.
+     - The bank at each d node (``designs/vga.toml``, block.comp), its windows
+       printed by ``davga-sizer predict`` (``doc/sizing.rst``), and
+       ``tests/test_sizing.py``: one unit under a window fails a margin or the
+       peaking and one unit over it fails the bandwidth. On the schematic the
+       bandwidth holds at every setting (least 10.7 MHz, ss_hot, 24 dB).
+   * - 19
+     - The response peaked by 1.2 dB to 2.6 dB at every setting and corner,
+       and nothing reported it.
+     - medium
+     - The ac bench prints peak_db, the sizer predicts it, and a project row
+       holds it to 1 dB.
+     - The peaking row of ``signoff/vga.toml`` (ac.peak_db), the prediction
+       within 0.2 dB of the schematic at every corner and setting, and the
+       cause in ``doc/sizer.rst``. The schematic peaks 0.83 dB or less at 6 dB
+       to 18 dB and 1.08 dB to 1.45 dB at 24 dB, listed as
+       vga:spec:peaking/schematic.
+   * - 22
+     - The record's comp count of 8 could be read as 8 in all or 8 on each
+       node.
+     - low
+     - The record holds each node's compensation with its unit count.
+     - block.comp holds the unit, the units on each d node and the units
+       each gain pin turns on; ``tests/test_block_record.py`` refuses a
+       missing, negative or unknown entry, and
+       ``tests/test_block_netlist.py::test_bank_count_per_node`` counts the
+       units on each node of the netlist.
+
 Fifth review
 ------------
 
 The fifth review of the plan (*Design review of the VGA plan*, fifth review)
-added a case about the common-mode loop, which step 4 now measures.
+read the compensation per setting, the common-mode loop's rules and the
+peaking row. Finding 24 is measured by step 4's cmloop bench, and findings 23
+and 26 by the main-loop step's bank, peaking row and gain-change case.
+Findings 25 and 27 belong to the common-mode step bench, which is not built
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -300,3 +374,28 @@ added a case about the common-mode loop, which step 4 now measures.
        pm_boost at every setting. Both rows are listed in
        ``signoff/pending`` until the CMFB is redesigned. The crossings are
        not run yet.
+   * - 23
+     - With no capacitor at d the 24 dB setting peaked by 1.5 dB at ss_hot,
+       and windows bounded only by margin and bandwidth could move a setting
+       to more peaking.
+     - high
+     - Each window is bounded by the predicted peaking and both margins at
+       every corner and crossing, the loop bench prints the gain margins, and
+       the peaking's cause is found first.
+     - The windows in ``doc/sizing.rst`` and the cause in ``doc/sizer.rst``
+       (the loop at MIN's drain, whose margin the loop bench prints as
+       pm_whole). The 24 dB window is empty: 1 dB of peaking needs about
+       16.5 pF where the bandwidth allows about 14.5 pF, so the bank keeps the
+       bandwidth and the schematic peaks 1.08 dB to 1.45 dB there.
+   * - 26
+     - A capacitor switched in at the wrong charge drags d to about 0.15 V
+       under vdd and turns MBST and MOUT off for about 100 ns.
+     - medium
+     - Each unit is switched on its rail side, so an off unit keeps its
+       charge. The model counts the switches and the off units, and a
+       transient case changes the setting while the block runs.
+     - The bank's pfet_01v8 switches sit between each unit's far plate and
+       vdd (``doc/vga.rst``), the model's bank admittance, the switch's zero
+       in ``doc/sizing.rst``, the second opinion of its on-resistance in
+       ``tests/test_passives.py``, and the gain-change case
+       (``benches/gainstep.sp``, figures in ``doc/sizing.rst``).

@@ -60,8 +60,14 @@ sn, c, pbias, cmfb and the tap nets t6p to t24n), so a bench reaches them as
      - MIN of both halves, common-centroid, with dummies on vss
    * - vga_half
      - xhalfp, xhalfn
-     - MLD (gate pbias), MBST (drain s), MOUT (drain out), and the compensation
-       MIMs between d and vdd
+     - MLD (gate pbias), MBST (drain s), MOUT (drain out), and the
+       compensation bank at d: MIM units from d to their own far plates
+       (x1, x2, ...), each far plate tied to vdd by a pfet_01v8 switch whose
+       gate is one of the enables en1, en2, ...
+   * - vga_enable
+     - xenable
+     - one static CMOS NOR of the gain pins for each run of bank units that
+       switch together, low (switches on) while any pin of its run is high
    * - vga_bias
      - xbias
      - the NMOS reference diode on ibias, MTAIL at the centre tap c, and the
@@ -88,6 +94,13 @@ sn, c, pbias, cmfb and the tap nets t6p to t24n), so a bench reaches them as
 The MSNK gates sit on the diode of the source-sensing side of the CMFB pair.
 When the output common mode rises, that side takes more of the tail, the
 diode voltage rises, and MSNK pulls the outputs back down.
+
+Each setting turns on the first units of the bank, as many as the record's
+block.comp.on holds for its pin, so the bank is as large as the largest count.
+The switches sit on the rail side of each unit. An off unit's far plate
+floats and follows d, so it keeps the charge it held while on, and switching it
+back in does not pull d away. The table of units on at each setting is in
+``doc/sizing.rst``.
 
 The ladder is counted in quarter units from the output. Each tap-to-tap section
 is whole units in series, followed by a half unit (two units in parallel) and a
@@ -255,8 +268,8 @@ The schematic at the sign-off corners
 
 The figures below come from the sign-off run recorded in
 ``data/schematic_vga.csv`` (``signoff run signoff/vga.toml``, signoff 1.6c,
-2026-12-22, verdict OPEN, on the schematic of ``designs/vga.toml`` with the
-junction areas). ``make schematic-figures`` copies a new run's figures there,
+2026-12-22, verdict OPEN, on the schematic of ``designs/vga.toml`` with its
+compensation banks). ``make schematic-figures`` copies a new run's figures there,
 together with every loop and cmloop figure from the runs' ``command.log``
 files and a SHA-256 fingerprint of the netlist, its bench parameters, the
 three decks and the probe command's source. ``make predict`` sets them beside
@@ -279,19 +292,19 @@ signoff/vga.toml``, ``make schematic-figures`` and ``make predict`` again.
      - 12.023
      - 18.075
      - 24.114
-     - 48.1, 34.8, 23.7, 15.5
+     - 29.1, 22.3, 14.5, 13.7
    * - ss_hot
      - 6.008
      - 11.984
      - 17.998
-     - 23.973
-     - 36.7, 27.0, 18.6, 12.2
+     - 23.970
+     - 21.4, 16.8, 11.1, 10.7
    * - ff_cold
      - 6.022
      - 12.056
-     - 18.142
+     - 18.143
      - 24.247
-     - 60.6, 43.4, 29.5, 19.2
+     - 37.7, 28.4, 18.4, 17.1
 
 .. list-table:: Supply current at 1.8 V, headroom at the corner's supply, and noise at 24 dB
    :header-rows: 1
@@ -325,7 +338,7 @@ signoff/vga.toml``, ``make schematic-figures`` and ``make predict`` again.
      - 349
      - 13.99
 
-.. list-table:: Loop margins at 6, 12, 18 and 24 dB (phase margins in degrees, gain margins in dB)
+.. list-table:: Loop margins and peaking at 6, 12, 18 and 24 dB (phase margins in degrees, gain margins and peaking in dB)
    :header-rows: 1
 
    * - Corner
@@ -335,27 +348,31 @@ signoff/vga.toml``, ``make schematic-figures`` and ``make predict`` again.
      - Boosting gain margin
      - Loop at MIN's drain
      - Common-mode loop
+     - Peaking
    * - tt
-     - 63.0, 56.4, 58.6, 72.1
-     - 16.0, 16.0, 17.2, 18.3
-     - 88.9, 89.0, 89.2, 89.4
-     - 35.7 at each
-     - 52.4, 45.3, 44.7, 49.6
-     - none, 126.0, 114.1, 115.4
+     - 77.9, 71.1, 72.3, 74.8
+     - 23.2, 22.8, 23.8, 20.3
+     - 90.0, 90.1, 90.2, 90.1
+     - 42.5, 42.9, 44.1, 39.3
+     - 66.6, 58.9, 57.2, 52.3
+     - none, 146.6, 91.3, 71.4
+     - 0.00, 0.44, 0.63, 1.28
    * - ss_hot
-     - 65.6, 58.8, 60.8, 74.7
-     - 16.9, 16.7, 17.6, 18.5
-     - 89.2, 89.3, 89.4, 89.7
-     - 36.4 at each
-     - 54.7, 47.4, 46.3, 50.8
-     - none, none, 131.5, 119.0
+     - 80.1, 73.8, 75.2, 77.9
+     - 24.7, 24.0, 24.7, 20.7
+     - 90.3, 90.4, 90.5, 90.4
+     - 42.9, 43.4, 44.6, 39.8
+     - 68.7, 61.3, 59.5, 54.0
+     - none, none, 116.0, 95.0
+     - 0.00, 0.23, 0.41, 1.08
    * - ff_cold
-     - 61.1, 54.7, 56.9, 69.8
-     - 15.3, 15.5, 16.8, 18.2
-     - 88.8, 88.9, 89.1, 89.4
-     - 35.0 at each
-     - 50.7, 43.9, 43.6, 48.5
-     - 158.4, 119.4, 112.6, 117.4
+     - 76.1, 69.1, 69.9, 72.1
+     - 22.0, 21.7, 23.1, 20.1
+     - 89.9, 90.0, 90.1, 90.0
+     - 41.7, 42.2, 43.4, 38.6
+     - 64.9, 57.2, 55.4, 50.9
+     - 167.9, 134.1, 85.0, 65.1
+     - 0.01, 0.60, 0.83, 1.45
 
 .. list-table:: Loop gains at 6, 12, 18 and 24 dB
    :header-rows: 1
@@ -364,53 +381,57 @@ signoff/vga.toml``, ``make schematic-figures`` and ``make predict`` again.
      - Boosting loop at 100 kHz
      - Common-mode loop at 1 kHz
    * - tt
-     - 41.3, 41.2, 41.0, 40.8
-     - 0.875, 2.40, 5.49, 11.69
+     - 27.6, 26.5, 23.6, 35.8
+     - none, 2.40, 5.49, 11.69
    * - ss_hot
-     - 32.5, 32.4, 32.3, 32.2
-     - 0.292, 0.877, 2.15, 4.76
+     - 21.3, 20.5, 18.2, 27.5
+     - none, none, 2.15, 4.76
    * - ff_cold
-     - 47.5, 47.4, 47.2, 47.0
+     - 33.3, 32.1, 28.8, 42.0
      - 1.152, 3.15, 7.22, 15.46
 
-Every gain, bandwidth, supply, headroom, noise and boosting-loop row is met on
-the schematic. The largest gain error is +0.247 dB (ff_cold, 24 dB), the least
-bandwidth 12.2 MHz (ss_hot, 24 dB), the least headroom 281 mV (MSNK, ss_hot)
-and the most noise 18.7 nV/√Hz (ss_hot). The junction areas cost up to 0.6 MHz
-of bandwidth against the run without them.
+The common-mode loop gain at tt and ss_hot, 6 dB and at ss_hot, 12 dB is
+shown as none because the return ratio never reaches 1 there (at most 0.875,
+0.377 and 0.877), so cmloop gives no figure.
 
-Three rows are missed, and each is listed in ``signoff/pending``. The main
-loop's margin is 54.7° at ff_cold, 12 dB, under the 55° row. The response
-peaks by 0.96 dB to 2.57 dB, and 11 of the 12 corner-settings peak by more
-than the 1 dB of the peaking row (most at ff_cold, 12 dB). The common-mode
-loop gain at 1 kHz is under the 2 of the cm_gain row at 6 dB at every corner
-and at 12 dB at ss_hot. Where it stays under 1 (tt and ss_hot at 6 dB, ss_hot
-at 12 dB) the loop has no unity crossing, cmloop gives no figure, and both
-cm_gain and pm_cm are unmeasured there. An operating point of the probe's deck
-put the CMFB pair's VSD at 55 mV (ss_hot), 111 mV (tt) and 149 mV (ff_cold) at
-24 dB, and at 64 mV at ss_hot, 6 dB, so the pair works in or near triode. The
-CMFB is redesigned in its own step.
+Every gain, bandwidth, supply, headroom, noise, main-loop and boosting-loop
+row is met on the schematic. The largest gain error is +0.247 dB (ff_cold,
+24 dB), the least bandwidth 10.7 MHz (ss_hot, 24 dB), the least headroom
+281 mV (MSNK, ss_hot), the most noise 18.7 nV/√Hz (ss_hot) and the least
+main-loop margin 69.1° (ff_cold, 12 dB). The compensation bank moved the
+main-loop margins up by 7° to 15° against the first record's single 10.5 pF
+capacitor and the 24 dB bandwidth at ss_hot from 12.2 MHz to 10.7 MHz, which
+the first record's 10.5 pF also gave at 18 dB.
 
-The loop at MIN's drain carries both loops at once, and its margin (43.6° to
-54.7°) is lower than either loop's alone. A two-pole loop with a 45° margin
-peaks by about 2.4 dB, close to the peaking that the ac bench measures, so
-this margin is the first suspect for the peaking. It is printed, not held by
-a row.
+Two rows are missed, and each is listed in ``signoff/pending``. The response
+peaks at 24 dB by 1.28 dB (tt), 1.08 dB (ss_hot) and 1.45 dB (ff_cold), over
+the 1 dB of the peaking row, and by 0.83 dB or less at every other setting.
+The 24 dB window is empty: its peaking needs more units than its bandwidth
+allows, and the bank keeps the bandwidth. The common-mode loop gain at 1 kHz
+is under the 2 of the cm_gain row at 6 dB at every corner and at 12 dB at
+ss_hot. An operating point of the probe's deck put the CMFB pair's VSD at
+55 mV (ss_hot), 111 mV (tt) and 149 mV (ff_cold) at 24 dB, and at 64 mV at
+ss_hot, 6 dB, so the pair works in or near triode. The CMFB is redesigned in
+its own step.
+
+The loop at MIN's drain carries both loops at once, and its margin (50.9° to
+68.7°) sets how far the closed loop peaks. Read as a two-pole loop it gives the
+peaking of every corner and setting of the first record within 0.11 dB
+(``doc/sizer.rst``). It is printed, not held by a row.
 
 ``doc/sizing.rst`` compares these figures with the sizer's prediction. Gain,
-bandwidth, supply, headroom, noise, the boosting loop's margins and its gain
-at 100 kHz lie within their tolerances, except the gain at ss_hot, 24 dB. The
-predicted main-loop margins lie 3.7° to 8.1° over the schematic's and its gain
-margins 4.7 dB to 9.7 dB over, because the model leaves out the capacitances
-that couple d, s and out (design review, finding 17). The model's boosting
-loop has two poles and never reaches −180°, so it gives no gain margin where
-the schematic gives 35 dB to 36 dB. The common-mode loop gain comes out 1.2
-to 3.7 times under the prediction, because the model reads the CMFB pair at
-the tables' lowest VDS of 0.2 V, and its margin misses by up to 53°. Each miss is listed in
-``signoff/pending`` under ``brief:miss``.
+bandwidth, supply, headroom, noise, the peaking, the main loop's gain margin,
+the boosting loop's margin and gain, and the loop at MIN's drain lie within
+their tolerances, except the gain at ss_hot, 24 dB. Eleven of the twelve
+main-loop margins lie within 1.7°, and ss_hot, 24 dB lies 3.1° over. The
+boosting loop's gain margins lie 1.0 dB over at tt, 12 dB and 18 dB and 1.3 dB
+to 1.4 dB over at ss_hot, against a tolerance of 1 dB. The common-mode loop
+gain comes out 1.2 to 3.7 times under the prediction, because the model reads
+the CMFB pair at the tables' lowest VDS of 0.2 V, and its margin misses by up
+to 76°. Each miss is listed in ``signoff/pending`` under ``brief:miss``.
 
-At ss_hot, 24 dB the predicted gain is 23.838 dB against 23.973 dB
-(−0.135 dB, tolerance 0.1 dB), because the model's output conductance is
+At ss_hot, 24 dB the predicted gain is 23.838 dB against 23.970 dB
+(−0.132 dB, tolerance 0.1 dB), because the model's output conductance is
 8.5 % high. An operating point of the block at ss_hot gave MOUT 418 µA and
 45.9 µS and MSNK 33.6 µS, where the model takes 435 µA, 51.4 µS and 35.5 µS.
 MOUT's gds/ID from the 5 µm table lies 7 % over the kit's 7.395 µm width bin,

@@ -414,3 +414,61 @@ def test_ports(text):
             name, nets, model, _ = instance(words)
             if model.lower() in cells:
                 assert len(nets) == len(cells[model.lower()]["ports"]), f"{cell['name']}: {name}"
+
+
+# Compensation bank: the units that each gain pin turns on
+
+BANK_PROBE_V = 0.05
+
+
+def bank_deck(text: str, bench: str, setting: int, enables: list[str]) -> str:
+    cells = subcircuits(text)
+    logic = cells["vga_enable"]
+    switches = [" ".join(words) for words in cells["vga_half"]["body"] if words[0].upper().startswith("XMCSW")]
+    units = sorted({words.split()[1] for words in switches}, key=lambda net: int(net[1:]))
+    probes = [f"vp{unit} {unit} 0 {{vdd - {BANK_PROBE_V}}}" for unit in units]
+    reads = [f"let {unit}_siemens = abs(i(vp{unit})) / {BANK_PROBE_V}" for unit in units]
+    return "\n".join([
+        f"* bank switches at gset {setting}",
+        spice.library_line("tt"),
+        ".temp 27",
+        f".subckt vga_enable {' '.join(logic['ports'])}", *(" ".join(words) for words in logic["body"]), ".ends",
+        ".param vdd = 1.8",
+        f".param gset = {setting}",
+        "vsup vdd 0 {vdd}",
+        "vlow vss 0 0",
+        *gate_sources(bench),
+        f"xenable vdd vss {' '.join(GAIN_PINS)} {' '.join(enables)} vga_enable",
+        *switches, *probes,
+        ".control", "set num_threads=1", "op", *reads,
+        "print " + " ".join(f"{unit}_siemens" for unit in units),
+        ".endc", ".end", ""])
+
+
+def test_bank_units_conduct_as_the_map_says(text, design, tmp_path):
+    bench = OP_BENCH.read_text()
+    bank = design.block.comp
+    enables = list(netlist.enable_nets(design))
+    jobs = [spice.Job(f"bank_{setting}", tmp_path / f"bank_{setting}", bank_deck(text, bench, setting, enables))
+            for setting in record.SETTINGS_DB]
+    outputs = spice.run_all(jobs, workers=2)
+    for setting in record.SETTINGS_DB:
+        found = spice.values(outputs[f"bank_{setting}"])
+        on = bank.units_on(setting)
+        conducting = [index for index in range(1, bank.units + 1) if found[f"x{index}_siemens"] > ON_SIEMENS]
+        leaking = [index for index in range(1, bank.units + 1)
+                   if OFF_SIEMENS <= found[f"x{index}_siemens"] <= ON_SIEMENS]
+        say(f"gset {setting}: units {conducting or 'none'} conduct, the map turns on the first {on}")
+        assert conducting == list(range(1, on + 1))
+        assert leaking == []
+
+
+def test_bank_count_per_node(text, design):
+    bank = design.block.comp
+    body = subcircuits(text)["vga_half"]["body"]
+    units = [words for words in body if words[0].upper().startswith("XCCOMP")]
+    say(f"{len(units)} MIM units of {bank.side_um:g} um on each d node, the record holds {bank.units}")
+    assert len(units) == bank.units
+    assert all(words[1] == "d" and words[2] == f"x{index}" for index, words in enumerate(units, start=1))
+    sizes = {(instance(words)[3]["W"], instance(words)[3]["L"]) for words in units}
+    assert sizes == {(netlist.spice_size(bank.side_um),) * 2}

@@ -56,6 +56,10 @@ PAST = [
     ("sink finger past the tap reach", ("block", "sink", "w_um", 12.25), "w_um"),
     ("MIM side under 2 um", ("block", "comp", "side_um", 1.995), "side_um"),
     ("MIM side over 30 um", ("block", "comp", "side_um", 30.005), "side_um"),
+    ("bank of no units", ("block", "comp", "units", 0), "units"),
+    ("bank of negative units", ("block", "comp", "units", -1), "units"),
+    ("bank switch of the wrong kind", ("block", "comp", "switch", "device", "nfet_01v8"), "switch.device"),
+    ("bank logic of the wrong kind", ("block", "comp", "logic_p", "device", "nfet_01v8"), "logic_p.device"),
     ("unit length under 0.5 um", ("block", "unit", "l_um", 0.495), "l_um"),
     ("unit width not drawn by the kit", ("block", "unit", "w_um", 5.725), "w_um"),
     ("boost width off the grid", ("block", "boost", "w_um", 7.397), "w_um"),
@@ -103,13 +107,94 @@ def test_missing_block_field_is_refused(name):
     assert name in message and "missing" in message
 
 
-@pytest.mark.parametrize("part", ["boost", "comp", "unit"])
+@pytest.mark.parametrize("part", ["boost", "comp", "unit", "cm_comp"])
 def test_missing_part_field_is_refused(part):
     def drop(data: dict) -> None:
         del data["block"][part][next(iter(data["block"][part]))]
     message = refused(drop)
     say(f"{part} without its first field: {message}")
     assert f"block.{part}." in message
+
+
+# Compensation bank: its unit count and its map of units by gain pin
+def bank_change(**counts):
+    def change(data: dict) -> None:
+        data["block"]["comp"]["on"].update(counts)
+    return change
+
+
+def test_bank_units_missing_is_refused():
+    def drop(data: dict) -> None:
+        del data["block"]["comp"]["units"]
+    message = refused(drop)
+    say(f"bank without units: {message}")
+    assert "block.comp.units" in message and "missing" in message
+
+
+def test_bank_map_missing_is_refused():
+    def drop(data: dict) -> None:
+        del data["block"]["comp"]["on"]
+    message = refused(drop)
+    say(f"bank without its map: {message}")
+    assert "block.comp.on" in message and "missing" in message
+
+
+def test_bank_map_without_a_pin_is_refused():
+    def drop(data: dict) -> None:
+        del data["block"]["comp"]["on"]["g18"]
+    message = refused(drop)
+    say(f"map without g18: {message}")
+    assert "block.comp.on.g18" in message
+
+
+def test_bank_map_naming_an_unknown_setting_is_refused():
+    message = refused(bank_change(g30=1))
+    say(f"map with g30: {message}")
+    assert "block.comp.on.g30" in message
+
+
+def test_bank_map_count_negative_is_refused():
+    message = refused(bank_change(g12=-1))
+    say(f"g12 at -1 unit: {message}")
+    assert "block.comp.on.g12" in message
+
+
+def test_bank_map_count_not_a_whole_number_is_refused():
+    message = refused(bank_change(g12=1.5))
+    say(f"g12 at 1.5 units: {message}")
+    assert "block.comp.on.g12" in message
+
+
+def test_bank_map_count_past_the_bank_is_refused():
+    data = vga_table()
+    units = data["block"]["comp"]["units"]
+    message = refused(bank_change(g6=units + 1))
+    say(f"g6 at {units + 1} of {units} units: {message}")
+    assert "block.comp.on.g6" in message
+    accepted(bank_change(g6=units))
+    accepted(bank_change(g6=0))
+
+
+def test_bank_larger_than_every_setting_is_refused():
+    def grow(data: dict) -> None:
+        data["block"]["comp"]["units"] += 1
+    message = refused(grow)
+    say(f"one unit that no setting turns on: {message}")
+    assert "block.comp.units" in message
+
+
+def test_bank_map_not_a_table_is_refused():
+    message = refused(setter("block", "comp", "on", [1, 2, 3, 4]))
+    say(f"map as a list: {message}")
+    assert "block.comp.on" in message
+
+
+def test_bank_groups_follow_the_map():
+    bank = record.CompBank(12.0, 5, (("g6", 3), ("g12", 5), ("g18", 5), ("g24", 0)), *(
+        record.Fet(device, 2.0, 0.15, 1) for device in record.BANK_DEVICES.values()))
+    say(f"groups of 3, 5, 5, 0: {bank.groups()}")
+    assert bank.groups() == [(1, 3, ("g6", "g12", "g18")), (4, 5, ("g12", "g18"))]
+    assert [bank.units_on(setting) for setting in record.SETTINGS_DB] == [3, 5, 5, 0]
 
 
 def test_unknown_block_field_is_refused():

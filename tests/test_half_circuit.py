@@ -126,6 +126,17 @@ def mims(name: str, start: str, end: str, cap: record.Mim) -> str:
                      for index in range(1, cap.count + 1))
 
 
+# Bank at d: the setting's units switched to vdd, the others open on their far plates
+def bank(design: record.VgaDesign, setting: int) -> str:
+    comp = design.block.comp
+    lines = []
+    for index in range(1, comp.units + 1):
+        gate = "0" if index <= comp.units_on(setting) else "vdd"
+        lines.append(f"xcomp{index} d x{index} {MIM} w={comp.side_um:g} l={comp.side_um:g}")
+        lines.append(fets(f"bank{index}_", comp.switch, comp.switch.fingers, f"x{index} {gate} vdd vdd"))
+    return "\n".join(lines)
+
+
 # Analyses
 
 def prints(names: list[str], chunk: int = 40) -> list[str]:
@@ -200,7 +211,7 @@ def deck(design: record.VgaDesign, corner: sizing.Corner, op: sizing.Op, setting
         tail=f"{(block.load_ua + block.boost_ua) * 1e-6:g}",
         r2=r2,
         sense=sense,
-        comp=mims("comp", "d", "vdd", block.comp),
+        comp=bank(design, setting),
         c_load=f"{2 * sizing.LOAD_PF_DIFFERENTIAL * 1e-12:g}",
         analysis=analysis(kind, pair.fingers),
     )

@@ -213,3 +213,101 @@ def test_gain_margin_start_phase_edge(start_deg, accepted):
         with pytest.raises(model.ModelError, match="near 0 deg") as error:
             model.gain_margin(values, [1e3, 1e4])
         say(f"start at {start_deg} deg: {error.value}")
+
+
+# Peaking
+
+@pytest.mark.parametrize("zeta", [0.3, 0.45, 0.6])
+def test_peaking_of_a_pole_pair_by_hand(zeta):
+    # A pole pair at 10 MHz: the peak over the low-frequency gain is 1 / (2 zeta sqrt(1 - zeta^2))
+    natural = 10e6
+
+    def pair(half, frequency):
+        x = frequency / natural
+        return 1 / (1 - x * x + 2j * zeta * x)
+
+    found = model.peaking(pair, model.Half(**ROUND))
+    hand = -20 * math.log10(2 * zeta * math.sqrt(1 - zeta * zeta))
+    say(f"zeta {zeta}: peaking {found:.4f} dB, by hand {hand:.4f} dB")
+    assert found == pytest.approx(hand, abs=0.01)
+
+
+def test_falling_response_has_no_peaking():
+    found = model.peaking(lambda half, frequency: 1 / (1 + 1j * frequency / 1e6), model.Half(**ROUND))
+    say(f"one pole: peaking {found} dB")
+    assert found == 0.0
+
+
+def test_peaking_refuses_a_dead_reference():
+    with pytest.raises(model.ModelError, match="gain at 100000 Hz"):
+        model.peaking(lambda half, frequency: 0j, model.Half(**ROUND))
+
+
+# R2 as a ladder, and the compensation bank
+
+def test_plain_ladder_is_r2():
+    half = model.Half(**ROUND)
+    found = model.ladder_admittance(half, 2j * math.pi * 1e6)
+    say(f"plain R2 of {half.r2:g} ohm: {found}")
+    assert found == (pytest.approx(1 / half.r2), pytest.approx(-1 / half.r2), pytest.approx(1 / half.r2))
+
+
+def test_ladder_of_two_pieces_by_hand():
+    # 1 kohm, 1 pF to ground, 1 kohm; then the switch of 100 ohm. With y = jwC at the middle node,
+    # y(out, out) = (1 + y (R2 + Rs)) / (R1 + (R2 + Rs) (1 + y R1)) and y(out, s) = -1 / (same)
+    half = model.Half(**dict(ROUND, r2=2100.0, ladder=((1000.0, 1e-12), (1000.0, 0.0), (100.0, 0.0))))
+    omega = 2j * math.pi * 50e6
+    y = omega * 1e-12
+    denominator = 1000 + 1100 * (1 + y * 1000)
+    found = model.ladder_admittance(half, omega)
+    say(f"two pieces at 50 MHz: {found[0]:.4g}, {found[1]:.4g}, {found[2]:.4g}")
+    assert found[0] == pytest.approx((1 + y * 1100) / denominator)
+    assert found[1] == pytest.approx(-1 / denominator)
+    assert found[2] == pytest.approx((1 + y * 1000) / denominator)
+
+
+def test_spur_loads_the_selected_tap():
+    # An open spur of 500 ohm into 2 pF hangs on the node before the switch
+    base = dict(ROUND, r2=1100.0, ladder=((1000.0, 0.0), (100.0, 0.0)))
+    omega = 2j * math.pi * 20e6
+    spur = omega * 2e-12 / (1 + 500 * omega * 2e-12)
+    with_spur = model.ladder_admittance(model.Half(**dict(base, spur=((500.0, 2e-12),))), omega)
+    by_hand = model.ladder_admittance(model.Half(**dict(base, ladder=((1000.0, 0.0), (100.0, 0.0)))), omega)
+    denominator = 1000 + 100 * (1 + spur * 1000)
+    say(f"spur admittance {spur:.4g}: y(out, s) {with_spur[1]:.4g} against {-1 / denominator:.4g} by hand")
+    assert with_spur[1] == pytest.approx(-1 / denominator)
+    assert by_hand[1] == pytest.approx(-1 / 1100)
+
+
+def test_bank_admittance_by_hand():
+    # Three units of 1 pF on, each through 200 ohm, and 20 fF of off units
+    half = model.Half(**dict(ROUND, c_unit=1e-12, units_on=3, r_unit_switch=200.0, c_off=20e-15))
+    omega = 2j * math.pi * 100e6
+    hand = 3 * omega * 1e-12 / (1 + omega * 200 * 1e-12) + omega * 20e-15
+    found = model.bank_admittance(half, omega)
+    say(f"bank at 100 MHz: {found:.4g} S, by hand {hand:.4g} S")
+    assert found == pytest.approx(hand)
+
+
+def test_transcapacitance_delays_the_main_loop():
+    # A drain current that lags by wC/gm costs phase at the crossover, about atan(w C / gm)
+    plain = model.Half(**ROUND)
+    lagging = model.Half(**dict(ROUND, c_m_out=0.2e-12))
+    before = model.phase_margin(model.response(model.main_return, plain))
+    after = model.phase_margin(model.response(model.main_return, lagging))
+    lag = math.degrees(math.atan(2 * math.pi * before.crossing_hz * 0.2e-12 / ROUND["gm_out"]))
+    say(f"main-loop margin {before.degrees:.2f} deg, with MOUT's lag {after.degrees:.2f} deg, about {lag:.2f} deg less")
+    assert before.degrees - after.degrees == pytest.approx(lag, rel=0.3)
+
+
+@pytest.mark.parametrize("frequency", [1e3, 30e6])
+def test_whole_loop_splits_into_both_loops(frequency):
+    # Return ratios of two controlled sources multiply out: 1 + T(d) = (1 + T(MBST, MOUT dead)) (1 + T(MOUT))
+    half = model.Half(**dict(ROUND, c_d_out=20e-15, c_m_boost=50e-15, c_m_out=0.2e-12))
+    whole = model.whole_return(half, frequency)
+    main = model.main_return(half, frequency)
+    matrix = model.differential(half, frequency, boost_test=True, out_test=True)
+    omega = 2j * math.pi * frequency
+    boost = -model.solve(matrix, [-model.boost_admittance(half, omega), 0j, 0j])[model.D]
+    say(f"{frequency:g} Hz: 1 + T(d) = {1 + whole:.5g}, (1 + T(MBST)) (1 + T(MOUT)) = {(1 + boost) * (1 + main):.5g}")
+    assert 1 + whole == pytest.approx((1 + boost) * (1 + main), rel=1e-9)

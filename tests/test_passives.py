@@ -1,4 +1,4 @@
-# Passives and tap switch tests
+# Passives and switch tests
 
 import argparse
 import math
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from davga_sizer import passives, spice
+from davga_sizer import passives, record, spice
 from davga_sizer.passives import PassivesError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -36,6 +36,20 @@ STEP_V = 1e-3
 STEP_VGS = 1.1
 STEP_VSB = 0.45
 STEP_TOLERANCE = 0.01
+
+# Compensation switch of the committed record, in a DC run at its slowest point
+COMP_SWITCH = record.load(Path(__file__).resolve().parents[1] / "designs" / "vga.toml").block.comp.switch
+COMP_SWITCH_W_UM = COMP_SWITCH.total_w_um
+COMP_SWITCH_CURRENT = 5e-6
+COMP_SWITCH_POINT = ("ss", -40, 1.62)
+COMP_SWITCH_TOLERANCE = 0.10
+
+# Ladder unit body at tt by the kit's sky130_fd_pr__model__parasitic__cap_p2ps, which has an area term of
+# 1.06e-4 F/m2 and no perimeter term. The res_high_po subcircuit hands it W - 0.001 um and L + 2.08 um, the
+# length covering both heads, in two halves that add up to the whole area.
+BODY_F_PER_UM2 = 1.06e-4 * 1e-12
+UNIT_BODY_HAND_F = BODY_F_PER_UM2 * (passives.UNIT_SIZE[0] - 0.001) * (passives.UNIT_SIZE[1] + 2.08)
+BODY_TOLERANCE = 0.20
 
 
 def say(message: str) -> None:
@@ -88,6 +102,37 @@ def test_switch_resistance_falls_with_gate_voltage(table):
                 assert all(later < earlier for earlier, later in zip(values, values[1:])), (process, temp_c, vsb)
 
 
+def test_comp_switch_resistance_falls_with_gate_voltage(table):
+    say("compensation switch Ron*W falls from VSG 1.5 to 2.0 V at every corner and temperature")
+    for process in passives.PROCESSES:
+        for temp_c in passives.TEMPERATURES:
+            values = [table.comp_switch_ron_ohm_um(process, temp_c, vsg) for vsg in passives.COMP_SWITCH_VSG]
+            assert all(later < earlier for earlier, later in zip(values, values[1:])), (process, temp_c)
+
+
+def test_unit_body_matches_the_hand_figure(table):
+    value = table.unit_body_f("typ")
+    say(f"unit body at typ: {value * 1e15:.4f} fF, by hand {UNIT_BODY_HAND_F * 1e15:.4f} fF")
+    assert value == pytest.approx(UNIT_BODY_HAND_F, rel=BODY_TOLERANCE)
+
+
+def test_body_corners_are_ordered(table):
+    for name, method in (("unit", table.unit_body_f), ("sense segment", table.sense_body_f)):
+        high, typ, low = (method(corner) for corner in ("high", "typ", "low"))
+        say(f"{name} body: high {high * 1e15:.4f}, typ {typ * 1e15:.4f}, low {low * 1e15:.4f} fF")
+        assert high > typ > low
+
+
+def test_junction_is_below_the_drain_capacitance(table):
+    say("junction_w is positive and below drain_cap_w for every device, process and VDB")
+    for device in passives.JUNCTION_DEVICES:
+        for process in passives.PROCESSES:
+            for vdb in passives.JUNCTION_VDB:
+                junction = table.junction_f_per_um(device, process, vdb)
+                whole = table.drain_cap_f_per_um(device, process, vdb)
+                assert 0 < junction < whole, (device, process, vdb)
+
+
 # ngspice runs
 def test_regenerated_slice_matches_the_file(table, tmp_path):
     name = passives.run_name("tt", 27)
@@ -99,8 +144,11 @@ def test_regenerated_slice_matches_the_file(table, tmp_path):
         committed = table.values[point.key]
         if abs(value - committed) > SLICE_TOLERANCE * committed:
             problems.append(f"{point.key}: {value:.6g} against {committed:.6g}")
-    say(f"{len(rows)} values compared, {len(problems)} beyond {100 * SLICE_TOLERANCE:g} %")
-    assert rows
+    kinds = {(point.kind, point.device) for point, _ in rows}
+    say(f"{len(rows)} values compared, {len(problems)} beyond {100 * SLICE_TOLERANCE:g} %, "
+        f"kinds {', '.join(sorted(f'{kind} {device}' for kind, device in kinds))}")
+    assert {("ron_w", passives.COMP_SWITCH), ("body_cap", passives.RESISTOR)} <= kinds
+    assert {("junction_w", device) for device in passives.JUNCTION_DEVICES} <= kinds
     assert not problems
 
 
@@ -116,6 +164,7 @@ def test_switch_agrees_with_a_dc_step(table, tmp_path):
         f"vgate gate 0 {STEP_VSB + STEP_VGS:g}",
         f"xswitch drain gate source 0 {model} w={w_um:g} l={l_um:g} nf=1",
         ".control",
+        "set num_threads=1",
         "op",
         f"print i(vdrain) {spice.device_param('xswitch', passives.SWITCH, 'gds')}",
         ".endc",
@@ -132,18 +181,84 @@ def test_switch_agrees_with_a_dc_step(table, tmp_path):
     assert tabulated == pytest.approx(stepped, rel=STEP_TOLERANCE)
 
 
+def test_comp_switch_agrees_with_a_dc_run(table, tmp_path):
+    process, temp_c, vsg = COMP_SWITCH_POINT
+    l_um = passives.COMP_SWITCH_SIZE[1]
+    deck = "\n".join([
+        f"* compensation switch carrying {COMP_SWITCH_CURRENT * 1e6:g} uA from its source at the supply",
+        spice.library_line(process),
+        f".temp {temp_c}",
+        f"vsupply supply 0 {vsg:g}",
+        f"idrain drain 0 {COMP_SWITCH_CURRENT:g}",
+        *(f"xswitch{index} drain 0 supply supply {spice.MODEL_NAMES[passives.COMP_SWITCH]} "
+          f"w={COMP_SWITCH.w_um:g} l={COMP_SWITCH.l_um:g} nf=1" for index in range(1, COMP_SWITCH.fingers + 1)),
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(drain)",
+        ".endc",
+        ".end",
+        "",
+    ])
+    output = spice.run_all([spice.Job("comp_switch_dc", tmp_path, deck)], 1)["comp_switch_dc"]
+    drop = vsg - spice.values(output)["v(drain)"]
+    direct = drop / COMP_SWITCH_CURRENT
+    tabulated = table.comp_switch_ron_ohm_um(process, temp_c, vsg) / COMP_SWITCH_W_UM
+    say(f"compensation switch W = {COMP_SWITCH_W_UM:g} um at {process}, {temp_c} C, VSG {vsg} V: "
+        f"{tabulated:.1f} ohm from the table, {direct:.1f} ohm from {drop * 1e3:.3f} mV at "
+        f"{COMP_SWITCH_CURRENT * 1e6:g} uA")
+    assert drop > 0
+    assert tabulated == pytest.approx(direct, rel=COMP_SWITCH_TOLERANCE)
+
+
+@pytest.mark.parametrize("drift, refused", [(0.9e-6, False), (1.1e-6, True), (-1.1e-6, True)])
+def test_body_that_moves_with_temperature_is_refused(drift, refused):
+    say(f"body_cap drifting by {drift * 1e6:g} ppm from 27 C to 125 C {'refused' if refused else 'kept'}")
+    w_um, l_um = passives.UNIT_SIZE
+    nominal = passives.Point("body_cap", passives.RESISTOR, "tt", 27, w_um, l_um)
+    hot = passives.Point("body_cap", passives.RESISTOR, "tt", 125, w_um, l_um)
+    rows = [(nominal, 1.5e-15), (hot, 1.5e-15 * (1 + drift))]
+    if refused:
+        with pytest.raises(PassivesError, match=r"^body_cap: res_high_po 5\.73 x 0\.5 um at tt"):
+            passives.check_nominal_only(rows)
+    else:
+        passives.check_nominal_only(rows)
+
+
 # Bad files
 @pytest.mark.parametrize("name, message", [
     ("passives_no_such_file.csv", r"passives_no_such_file\.csv: no such file"),
     ("passives_bad_number.csv", r"passives_bad_number\.csv:4: value = '99\.8x2' is not a number"),
     ("passives_wrong_header.csv", r"passives_wrong_header\.csv:2: the header"),
     ("passives_short_row.csv", r"passives_short_row\.csv:4: 10 fields, expected 11"),
-    ("passives_missing_row.csv", r"passives_missing_row\.csv: no row for ron_w nfet_01v8 ss 125 C .* vgs = 1\.1 V"),
+    ("passives_missing_row.csv", r"passives_missing_row\.csv: no row for body_cap res_high_po hh 27 C .* and 78 more"),
+    ("passives_missing_ron_row.csv", r"passives_missing_ron_row\.csv: no row for ron_w nfet_01v8 ss 125 C "
+                                     r".* vgs = 1\.1 V vsb = 0\.45 V$"),
+    ("passives_missing_comp_switch_row.csv", r"passives_missing_comp_switch_row\.csv: no row for ron_w pfet_01v8 "
+                                             r"ff 125 C .* vgs = 2 V vsb = 0 V$"),
+    ("passives_missing_body_row.csv", r"passives_missing_body_row\.csv: no row for body_cap res_high_po ll 27 C "
+                                      r"W/L = 0\.35/50 um$"),
+    ("passives_missing_junction_row.csv", r"passives_missing_junction_row\.csv: no row for junction_w "
+                                          r"pfet_01v8_lvt ss 27 C .* vdb = 1 V$"),
+    ("passives_garbled_comp_switch.csv", r"passives_garbled_comp_switch\.csv:3: vsb = '' is not a number"),
+    ("passives_garbled_body.csv", r"passives_garbled_body\.csv:3: unit 'fF' for body_cap, expected F"),
+    ("passives_garbled_junction.csv", r"passives_garbled_junction\.csv:3: value = '3\.92281e-1\.6' is not a number"),
 ])
 def test_bad_files_are_refused(name, message):
     say(f"{name} refused")
     with pytest.raises(PassivesError, match=message):
         passives.read(CASES / name)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("passives_tt_27_no_gate.out", r"passives_tt_27: the output has no value for imag\(vgatek2v1#branch\)"),
+    ("passives_tt_27_gate_over_drain.out", r"passives_tt_27: imag\(vk2v1#branch\) and imag\(vgatek2v1#branch\) "
+                                           r"give -.* for a junction_w, not positive"),
+])
+def test_bad_outputs_are_refused(name, message):
+    say(f"{name} refused")
+    with pytest.raises(PassivesError, match=message):
+        passives.parse("tt", 27, (CASES / name).read_text())
 
 
 # Lookups
@@ -157,6 +272,12 @@ OUTSIDE = [
     ("switch_ron_ohm_um", dict(process="tt", temp_c=27, vgs=1.1, vsb=0.76), "vsb"),
     ("drain_cap_f_per_um", dict(device="nfet_01v8", process="tt", vdb=0.49), "vdb"),
     ("drain_cap_f_per_um", dict(device="pfet_01v8", process="ff", vdb=1.01), "vdb"),
+    ("comp_switch_ron_ohm_um", dict(process="ss", temp_c=-40.1, vsg=1.62), "temp_c"),
+    ("comp_switch_ron_ohm_um", dict(process="ff", temp_c=125.1, vsg=1.98), "temp_c"),
+    ("comp_switch_ron_ohm_um", dict(process="tt", temp_c=27, vsg=1.49), "vsg"),
+    ("comp_switch_ron_ohm_um", dict(process="tt", temp_c=27, vsg=2.01), "vsg"),
+    ("junction_f_per_um", dict(device="pfet_01v8_lvt", process="tt", vdb=0.49), "vdb"),
+    ("junction_f_per_um", dict(device="nfet_01v8", process="ss", vdb=1.01), "vdb"),
     ("mim_f", dict(cap_corner="typ", w_um=0.0, l_um=10.0), "w_um"),
     ("mim_f", dict(cap_corner="typ", w_um=10.0, l_um=-1.0), "l_um"),
 ]
@@ -174,6 +295,11 @@ def test_lookup_just_outside_an_axis_is_refused(table, method, arguments, axis):
     ("mim_f", dict(cap_corner="tt", w_um=10.0, l_um=10.0), "cap_corner"),
     ("switch_ron_ohm_um", dict(process="sf", temp_c=27, vgs=1.1, vsb=0.45), "process"),
     ("drain_cap_f_per_um", dict(device="nfet_03v3", process="tt", vdb=0.5), "device"),
+    ("comp_switch_ron_ohm_um", dict(process="fs", temp_c=27, vsg=1.8), "process"),
+    ("unit_body_f", dict(res_corner="tt"), "res_corner"),
+    ("sense_body_f", dict(res_corner="hl"), "res_corner"),
+    ("junction_f_per_um", dict(device="pfet_01v8_hvt", process="tt", vdb=0.5), "device"),
+    ("junction_f_per_um", dict(device="pfet_01v8", process="sf", vdb=0.5), "process"),
 ])
 def test_unknown_names_are_refused(table, method, arguments, field):
     say(f"{field} = {arguments[field]!r} refused")

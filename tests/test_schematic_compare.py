@@ -55,6 +55,10 @@ EDGES = [
     ("input_noise", 11.501, 10.0, False),
     ("input_noise", 8.501, 10.0, True),
     ("input_noise", 8.499, 10.0, False),
+    ("peaking", 1.4999, 1.0, True),
+    ("peaking", 1.5001, 1.0, False),
+    ("peaking", 0.5001, 1.0, True),
+    ("peaking", 0.4999, 1.0, False),
 ]
 
 
@@ -229,63 +233,34 @@ def expected_keys() -> list[tuple[str, str, str]]:
 
 # Listed misses, each under its brief:miss row of signoff/pending
 KNOWN_MISSES = {
-    ("loop.pm_main_deg", "tt", "6 dB"): "schematic_pm_main: predicted 67.22 deg, schematic 63.01 deg",
-    ("loop.pm_main_deg", "tt", "12 dB"): "schematic_pm_main: predicted 60.86 deg, schematic 56.37 deg",
-    ("loop.pm_main_deg", "tt", "18 dB"): "schematic_pm_main: predicted 63.42 deg, schematic 58.63 deg",
-    ("loop.pm_main_deg", "tt", "24 dB"): "schematic_pm_main: predicted 78.06 deg, schematic 72.14 deg",
-    ("cmloop.pm_cm_deg", "tt", "6 dB"): "schematic_pm_cm: predicted 154.23 deg, schematic none",
-    ("cmloop.pm_cm_deg", "tt", "12 dB"): "schematic_pm_cm: predicted 122.23 deg, schematic 126.01 deg",
-    ("cmloop.pm_cm_deg", "tt", "18 dB"): "schematic_pm_cm: predicted 126.66 deg, schematic 114.13 deg",
-    ("cmloop.pm_cm_deg", "tt", "24 dB"): "schematic_pm_cm: predicted 69.50 deg, schematic 115.43 deg",
-    ("loop.gm_main_db", "tt", "6 dB"): "schematic_gm_main: predicted 20.95 dB, schematic 16.05 dB",
-    ("loop.gm_main_db", "tt", "12 dB"): "schematic_gm_main: predicted 20.74 dB, schematic 16.01 dB",
-    ("loop.gm_main_db", "tt", "18 dB"): "schematic_gm_main: predicted 23.14 dB, schematic 17.16 dB",
-    ("loop.gm_main_db", "tt", "24 dB"): "schematic_gm_main: predicted 27.51 dB, schematic 18.28 dB",
-    ("loop.gm_boost_db", "tt", "6 dB"): "schematic_gm_boost: predicted none, schematic 35.72 dB",
-    ("loop.gm_boost_db", "tt", "12 dB"): "schematic_gm_boost: predicted none, schematic 35.72 dB",
-    ("loop.gm_boost_db", "tt", "18 dB"): "schematic_gm_boost: predicted none, schematic 35.72 dB",
-    ("loop.gm_boost_db", "tt", "24 dB"): "schematic_gm_boost: predicted none, schematic 35.72 dB",
+    ("cmloop.pm_cm_deg", "tt", "6 dB"): "schematic_pm_cm: predicted 175.22 deg, schematic none",
+    ("cmloop.pm_cm_deg", "tt", "12 dB"): "schematic_pm_cm: predicted 65.72 deg, schematic 146.62 deg",
+    ("cmloop.pm_cm_deg", "tt", "18 dB"): "schematic_pm_cm: predicted 38.40 deg, schematic 91.32 deg",
+    ("cmloop.pm_cm_deg", "tt", "24 dB"): "schematic_pm_cm: predicted 28.97 deg, schematic 71.41 deg",
+    ("loop.gm_boost_db", "tt", "12 dB"): "schematic_gm_boost: predicted 43.96 dB, schematic 42.95 dB",
+    ("loop.gm_boost_db", "tt", "18 dB"): "schematic_gm_boost: predicted 45.17 dB, schematic 44.15 dB",
     ("cmloop.t_cm_dc", "tt", "6 dB"): "schematic_cm_gain: predicted 1.376, schematic none",
     ("cmloop.t_cm_dc", "tt", "12 dB"): "schematic_cm_gain: predicted 3.740, schematic 2.404",
     ("cmloop.t_cm_dc", "tt", "18 dB"): "schematic_cm_gain: predicted 8.502, schematic 5.494",
     ("cmloop.t_cm_dc", "tt", "24 dB"): "schematic_cm_gain: predicted 18.016, schematic 11.694",
-    ("gain_24db", "ss_hot", "24 dB"): "schematic_gain_24db_ss_hot: predicted 23.838 dB, schematic 23.973 dB",
-    ("loop.pm_main_deg", "ss_hot", "6 dB"): "schematic_pm_main: predicted 69.28 deg, schematic 65.55 deg",
-    ("loop.pm_main_deg", "ss_hot", "12 dB"): "schematic_pm_main: predicted 63.56 deg, schematic 58.78 deg",
-    ("loop.pm_main_deg", "ss_hot", "18 dB"): "schematic_pm_main: predicted 66.77 deg, schematic 60.81 deg",
-    ("loop.pm_main_deg", "ss_hot", "24 dB"): "schematic_pm_main: predicted 82.83 deg, schematic 74.70 deg",
-    ("cmloop.pm_cm_deg", "ss_hot", "6 dB"): "schematic_pm_cm: predicted 157.99 deg, schematic none",
-    ("cmloop.pm_cm_deg", "ss_hot", "12 dB"): "schematic_pm_cm: predicted 122.81 deg, schematic none",
-    ("cmloop.pm_cm_deg", "ss_hot", "18 dB"): "schematic_pm_cm: predicted 125.07 deg, schematic 131.46 deg",
-    ("cmloop.pm_cm_deg", "ss_hot", "24 dB"): "schematic_pm_cm: predicted 79.54 deg, schematic 119.04 deg",
-    ("loop.gm_main_db", "ss_hot", "6 dB"): "schematic_gm_main: predicted 21.54 dB, schematic 16.86 dB",
-    ("loop.gm_main_db", "ss_hot", "12 dB"): "schematic_gm_main: predicted 21.36 dB, schematic 16.66 dB",
-    ("loop.gm_main_db", "ss_hot", "18 dB"): "schematic_gm_main: predicted 23.78 dB, schematic 17.59 dB",
-    ("loop.gm_main_db", "ss_hot", "24 dB"): "schematic_gm_main: predicted 28.17 dB, schematic 18.49 dB",
-    ("loop.gm_boost_db", "ss_hot", "6 dB"): "schematic_gm_boost: predicted none, schematic 36.41 dB",
-    ("loop.gm_boost_db", "ss_hot", "12 dB"): "schematic_gm_boost: predicted none, schematic 36.41 dB",
-    ("loop.gm_boost_db", "ss_hot", "18 dB"): "schematic_gm_boost: predicted none, schematic 36.41 dB",
-    ("loop.gm_boost_db", "ss_hot", "24 dB"): "schematic_gm_boost: predicted none, schematic 36.41 dB",
+    ("gain_24db", "ss_hot", "24 dB"): "schematic_gain_24db_ss_hot: predicted 23.838 dB, schematic 23.970 dB",
+    ("loop.pm_main_deg", "ss_hot", "24 dB"): "schematic_pm_main: predicted 80.95 deg, schematic 77.89 deg",
+    ("cmloop.pm_cm_deg", "ss_hot", "6 dB"): "schematic_pm_cm: predicted 150.95 deg, schematic none",
+    ("cmloop.pm_cm_deg", "ss_hot", "12 dB"): "schematic_pm_cm: predicted 67.17 deg, schematic none",
+    ("cmloop.pm_cm_deg", "ss_hot", "18 dB"): "schematic_pm_cm: predicted 40.08 deg, schematic 115.97 deg",
+    ("cmloop.pm_cm_deg", "ss_hot", "24 dB"): "schematic_pm_cm: predicted 30.81 deg, schematic 95.01 deg",
+    ("loop.gm_boost_db", "ss_hot", "6 dB"): "schematic_gm_boost: predicted 44.37 dB, schematic 42.95 dB",
+    ("loop.gm_boost_db", "ss_hot", "12 dB"): "schematic_gm_boost: predicted 44.81 dB, schematic 43.39 dB",
+    ("loop.gm_boost_db", "ss_hot", "18 dB"): "schematic_gm_boost: predicted 46.03 dB, schematic 44.59 dB",
+    ("loop.gm_boost_db", "ss_hot", "24 dB"): "schematic_gm_boost: predicted 41.09 dB, schematic 39.77 dB",
     ("cmloop.t_cm_dc", "ss_hot", "6 dB"): "schematic_cm_gain: predicted 1.301, schematic none",
     ("cmloop.t_cm_dc", "ss_hot", "12 dB"): "schematic_cm_gain: predicted 3.503, schematic none",
     ("cmloop.t_cm_dc", "ss_hot", "18 dB"): "schematic_cm_gain: predicted 7.903, schematic 2.153",
     ("cmloop.t_cm_dc", "ss_hot", "24 dB"): "schematic_cm_gain: predicted 16.556, schematic 4.758",
-    ("loop.pm_main_deg", "ff_cold", "6 dB"): "schematic_pm_main: predicted 65.97 deg, schematic 61.12 deg",
-    ("loop.pm_main_deg", "ff_cold", "12 dB"): "schematic_pm_main: predicted 59.26 deg, schematic 54.68 deg",
-    ("loop.pm_main_deg", "ff_cold", "18 dB"): "schematic_pm_main: predicted 61.39 deg, schematic 56.87 deg",
-    ("loop.pm_main_deg", "ff_cold", "24 dB"): "schematic_pm_main: predicted 75.09 deg, schematic 69.75 deg",
-    ("cmloop.pm_cm_deg", "ff_cold", "6 dB"): "schematic_pm_cm: predicted 152.68 deg, schematic 158.36 deg",
-    ("cmloop.pm_cm_deg", "ff_cold", "12 dB"): "schematic_pm_cm: predicted 122.17 deg, schematic 119.41 deg",
-    ("cmloop.pm_cm_deg", "ff_cold", "18 dB"): "schematic_pm_cm: predicted 127.52 deg, schematic 112.64 deg",
-    ("cmloop.pm_cm_deg", "ff_cold", "24 dB"): "schematic_pm_cm: predicted 64.05 deg, schematic 117.43 deg",
-    ("loop.gm_main_db", "ff_cold", "6 dB"): "schematic_gm_main: predicted 20.53 dB, schematic 15.32 dB",
-    ("loop.gm_main_db", "ff_cold", "12 dB"): "schematic_gm_main: predicted 20.27 dB, schematic 15.46 dB",
-    ("loop.gm_main_db", "ff_cold", "18 dB"): "schematic_gm_main: predicted 22.62 dB, schematic 16.81 dB",
-    ("loop.gm_main_db", "ff_cold", "24 dB"): "schematic_gm_main: predicted 26.95 dB, schematic 18.21 dB",
-    ("loop.gm_boost_db", "ff_cold", "6 dB"): "schematic_gm_boost: predicted none, schematic 34.98 dB",
-    ("loop.gm_boost_db", "ff_cold", "12 dB"): "schematic_gm_boost: predicted none, schematic 34.97 dB",
-    ("loop.gm_boost_db", "ff_cold", "18 dB"): "schematic_gm_boost: predicted none, schematic 34.97 dB",
-    ("loop.gm_boost_db", "ff_cold", "24 dB"): "schematic_gm_boost: predicted none, schematic 34.97 dB",
+    ("cmloop.pm_cm_deg", "ff_cold", "6 dB"): "schematic_pm_cm: predicted 174.02 deg, schematic 167.88 deg",
+    ("cmloop.pm_cm_deg", "ff_cold", "12 dB"): "schematic_pm_cm: predicted 66.18 deg, schematic 134.06 deg",
+    ("cmloop.pm_cm_deg", "ff_cold", "18 dB"): "schematic_pm_cm: predicted 38.09 deg, schematic 85.02 deg",
+    ("cmloop.pm_cm_deg", "ff_cold", "24 dB"): "schematic_pm_cm: predicted 27.85 deg, schematic 65.06 deg",
     ("cmloop.t_cm_dc", "ff_cold", "6 dB"): "schematic_cm_gain: predicted 1.407, schematic 1.152",
     ("cmloop.t_cm_dc", "ff_cold", "12 dB"): "schematic_cm_gain: predicted 3.839, schematic 3.153",
     ("cmloop.t_cm_dc", "ff_cold", "18 dB"): "schematic_cm_gain: predicted 8.764, schematic 7.216",
@@ -296,7 +271,7 @@ KNOWN_MISSES = {
 def test_comparison_rows(comparisons):
     found = [(item.figure, item.corner, item.setting) for item in comparisons]
     say(f"{len(found)} comparisons")
-    assert len(found) == 138
+    assert len(found) == 174
     assert found == expected_keys()
 
 
@@ -583,10 +558,10 @@ def test_loop_rows_of_a_probe_run(prediction, copied):
     say(f"{len(items)} comparisons, {len(misses)} misses")
     assert [(item.figure, item.corner, item.setting) for item in items] == expected_keys()
 
-    # The model's boosting loop never reaches -180 deg, the made-up run gives 41.25 dB
+    # The made-up run's boosting-loop gain margin lies more than 1 dB under the model's
     boost = find(items, "loop.gm_boost_db", "ss_hot", "12 dB")
-    say(f"boosting-loop gain margin at ss_hot 12 dB: predicted {boost.predicted}, schematic {boost.simulated}")
-    assert math.isnan(boost.predicted) and boost.simulated == 41.25 and not boost.within
+    say(f"boosting-loop gain margin at ss_hot 12 dB: predicted {boost.predicted:.2f}, schematic {boost.simulated}")
+    assert boost.predicted - boost.simulated > 1 and boost.simulated == 41.25 and not boost.within
 
     # The reverse: a main-loop gain margin that only the model gives
     main = find(items, "loop.gm_main_db", "ff_cold", "24 dB")
@@ -644,7 +619,7 @@ def test_missing_loop_figure_is_a_miss(prediction, copied, start, figure, corner
     lines = predict.comparison_lines(items, "a made-up run")
     say(f"without {figure} at {corner} {setting}: predicted {item.predicted:.4g}, schematic none, "
         f"within {item.within}")
-    assert len(items) == 138
+    assert len(items) == 174
     assert math.isnan(item.simulated) and not item.within
     assert f"{figure} at {corner} {setting} (none)" in next(line for line in lines if line.startswith("Misses"))
 
@@ -706,4 +681,15 @@ def test_make_predict_with_loop_rows(tree, copied, tmp_path, capsys):
                   "Common-mode loop gain at 1 kHz", "Predicted and simulated figures of the schematic"):
         assert f".. list-table:: {title}" in text
     assert "   * - loop.gm_boost_db" in text and "     - nV/√Hz" in text
-    assert counted.endswith("of 138 figures within tolerance")
+    assert counted.endswith("of 174 figures within tolerance")
+
+
+def test_summary_prints_each_loops_least_margin(prediction):
+    lines = [line for line in predict.summary(prediction) if "least margins:" in line]
+    for line in lines:
+        say(line)
+    assert [line.split()[0] for line in lines] == list(prediction.figures)
+    for line, (name, figure) in zip(lines, prediction.figures.items()):
+        least_main = min(margin.degrees for margin in figure.pm_main.values())
+        assert f"main {least_main:.1f} deg" in line
+        assert "boosting " in line and "common mode " in line and "peaking at most" in line

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from davga_sizer import cli, mismatch, model, passives, predict, record, sizing, tables
+from davga_sizer import cli, mismatch, model, netlist, passives, predict, record, sizing, tables
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -82,28 +82,141 @@ def test_crossed_window_is_reported_empty(sizer, monkeypatch):
     design = record.load(VGA)
     ops = sizer.ops(design)
     monkeypatch.setattr(sizing.Sizer, "window", lambda self, *args: (12, 5, sizing.mims()))
-    _, window = sizer.pick(design, ops, "comp")
+    _, window = sizer.pick(design, ops, "cm_comp")
     say(f"bounds {window.low:.3g} and {window.high:.3g} F: {window.note}")
     assert window.empty and "empty" in window.note
 
 
-def test_empty_window_switches_to_constant_gm(spec, monkeypatch):
+@pytest.mark.parametrize("low, high, empty", [(2e-12, 1e-12, True), (1e-12, 2e-12, False), (1e-12, 1e-12, False)])
+def test_window_bounds_in_both_orders(low, high, empty):
+    window = sizing.Window("comp 6 dB", low, high, low)
+    say(f"{low * 1e12:g} to {high * 1e12:g} pF: {'empty' if window.empty else 'open'}")
+    assert window.empty == empty
+
+
+@pytest.fixture(scope="module")
+def bank_windows(sizer):
+    """Each setting's window on the committed bank, in units, with the bars it was found under."""
+    design = record.load(VGA)
+    ops = sizer.ops(design)
+    found = sizer.bank_windows(design, ops)
+    units = {setting: sizer.unit_window(design, ops, setting, found[setting]) for setting in sizing.SETTINGS}
+    return design, ops, found, units
+
+
+def with_units(design, setting, count):
+    bank = design.block.comp
+    counts = [count if each == setting else bank.units_on(each) for each in sizing.SETTINGS]
+    table = record.to_dict(design)
+    table["block"]["comp"].update(units=max(counts), on={f"g{each}": number
+                                                        for each, number in zip(sizing.SETTINGS, counts)})
+    return record.from_dict(table)
+
+
+def test_one_unit_under_the_window_fails_a_margin_or_the_peaking(sizer, bank_windows):
+    design, ops, found, units = bank_windows
+    checked = 0
+    for setting in sizing.SETTINGS:
+        least, most = units[setting]
+        if not least:
+            say(f"{setting} dB: least count {least}, nothing under it to try")
+            continue
+        pm_bar, _ = sizer.bars()[found[setting][2]]
+        holds = sizer.drawn_holds(with_units(design, setting, least - 1), ops, setting, pm_bar)
+        at = sizer.drawn_holds(with_units(design, setting, least), ops, setting, pm_bar)
+        say(f"{setting} dB: {least - 1} units {'hold' if holds else 'fail'}, {least} units "
+            f"{'hold' if at else 'fail'} (margins over {pm_bar:g} deg, peaking under 1 dB)")
+        assert not holds and at
+        checked += 1
+    assert checked
+
+
+def test_one_unit_over_the_window_fails_its_bandwidth(sizer, bank_windows):
+    design, ops, found, units = bank_windows
+    checked = 0
+    for setting in sizing.SETTINGS:
+        least, most = units[setting]
+        if most is None:
+            continue
+        _, bar = sizer.bars()[found[setting][2]]
+        quarters = design.block.taps_quarters[sizing.SETTINGS.index(setting)]
+        figures = [sizing._bandwidth(sizing.half_circuit(with_units(design, setting, count), ops[sizer.sizing.name],
+                                                         quarters, sizer.data)) for count in (most, most + 1)]
+        say(f"{setting} dB: {most} units give {figures[0]:.2f} MHz, {most + 1} units {figures[1]:.2f} MHz, "
+            f"against {bar:g} MHz")
+        assert figures[0] >= bar > figures[1]
+        checked += 1
+    assert checked
+
+
+def test_drawn_counts_lie_in_their_windows(bank_windows):
+    design, _, _, units = bank_windows
+    for setting in sizing.SETTINGS:
+        least, most = units[setting]
+        drawn = design.block.comp.units_on(setting)
+        say(f"{setting} dB: {drawn} units drawn, window {least} to {most}")
+        if least is not None and most is not None and least <= most:
+            assert least <= drawn <= most
+        else:
+            assert drawn == most
+
+
+@pytest.mark.parametrize("least, most, expected", [(3, 12, (6, False)), (12, 3, (3, True)), (0, 9, (0, False)),
+                                                   (None, 5, (5, True)), (4, None, (4, True))])
+def test_count_inside_a_window_in_both_orders(least, most, expected):
+    found = sizing.pick_count(least, most)
+    say(f"window {least} to {most}: {found}")
+    assert found == expected
+
+
+def test_empty_window_keeps_the_drawn_bias(spec, monkeypatch):
     tried = []
     design = record.load(VGA)
 
     def candidate(self, r1h_units, k, bias_mode, vcm=1.2):
         tried.append(bias_mode)
-        note = "empty under the limits as well" if bias_mode == "fixed" else "bounds from the limits margins"
-        chosen = record.from_dict({**record.to_dict(design),
-                                   "block": {**record.to_dict(design)["block"], "bias_mode": bias_mode}})
-        return chosen, {}, [sizing.Window("comp", 2e-12, 1e-12, 2e-12, note), sizing.Window("cm_comp", 1e-12, 2e-12, 1e-12)], \
+        window = sizing.Window("comp 24 dB", 2e-12, 1e-12, 2e-12, "14 units, empty under the limits as well")
+        return design, {}, [window, sizing.Window("cm_comp", 1e-12, 2e-12, 1e-12)], \
             {setting: 0.0 for setting in sizing.SETTINGS}
 
     monkeypatch.setattr(sizing.Sizer, "candidate", candidate)
     monkeypatch.setattr(sizing.Sizer, "quick", lambda self, r1h_units, k, bias_mode, vcm: ((0, 0, 1.0), design))
     result = sizing.size(spec, r1h_choices=(6,), k_choices=(6,))
-    say(f"tried {tried}, kept {result.design.block.bias_mode}")
-    assert tried == ["fixed", "constant_gm"]
+    say(f"tried {tried}, kept {result.design.block.bias_mode}; log: {result.log[-1]}")
+    assert tried == ["fixed"]
+    assert "no constant-gm reference" in result.log[-1]
+
+
+def test_constant_gm_record_is_not_drawn():
+    design = record.load(VGA)
+    other = record.from_dict({**record.to_dict(design),
+                              "block": {**record.to_dict(design)["block"], "bias_mode": "constant_gm"}})
+    with pytest.raises(netlist.NetlistError) as error:
+        netlist.block_netlist(other)
+    say(str(error.value))
+    assert "constant_gm" in str(error.value)
+
+
+def peaking_rows(figures, value):
+    figure = figures["tt"]
+    saved = dict(figure.peaking_db)
+    figure.peaking_db.update({setting: value for setting in sizing.SETTINGS})
+    try:
+        spec = sizing.read_spec(LIMITS)
+        return [item for item in sizing.shortfalls(record.load(VGA), {"tt": figure}, spec,
+                                                     {setting: 0.0 for setting in sizing.SETTINGS}, 1.0)
+                if item.row == "peaking"]
+    finally:
+        figure.peaking_db.clear()
+        figure.peaking_db.update(saved)
+
+
+@pytest.mark.parametrize("value, listed", [(1.01, True), (0.99, False)])
+def test_peaking_just_over_the_bar_is_a_shortfall(figures, value, listed):
+    found = peaking_rows(figures, value)
+    say(f"peaking {value} dB at every setting: {len(found)} shortfall rows")
+    assert bool(found) == listed
+    assert all(item.misses_limit and item.figure == f"{value:.2f} dB" for item in found)
 
 
 # Shortfalls and strict mode

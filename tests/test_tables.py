@@ -82,6 +82,16 @@ def test_lookup_returns_the_table_row_at_a_table_point():
         assert getattr(point, name) == pytest.approx(row[name], rel=1e-9)
 
 
+def test_every_lookup_path_returns_the_gate_split():
+    table = tables.load("nfet_01v8", "tt", 27)
+    row = table.curves[(2.0, 0.9, 0.0)][20]
+    say(f"Cgd/W {row['cgd_w']:.4g} and Cgs/W {row['cgs_w']:.4g} F/um read back by current and by VGS")
+    for point in (tables.at_current("nfet_01v8", "tt", 27, 2.0, 0.9, 0.0, row["id_w"]),
+                  tables.at_vgs("nfet_01v8", "tt", 27, 2.0, 0.9, 0.0, row["vgs"])):
+        assert point.cgd_w == pytest.approx(row["cgd_w"], rel=1e-5)
+        assert point.cgs_w == pytest.approx(row["cgs_w"], rel=1e-5)
+
+
 # Length columns
 @pytest.mark.parametrize("name", ["tables_two_lengths.csv", "tables_two_lengths_reversed.csv"])
 def test_lookup_picks_the_length_column(name):
@@ -152,7 +162,17 @@ def test_trim_drops_currents_under_the_floor():
 
 
 # ngspice output
-def fake_output(piece: Slice, drop: str | None = None, garble: str | None = None) -> str:
+CGG_F = 1e-14
+SHARES = {"gate": 0.0, "drain": 0.2, "body": 0.3}
+
+# The model's intrinsic charges as shares of Cgg, with the signs the kit's models print
+CHARGES = {"cdg": -0.3, "cds": 0.4, "css": 0.6, "csg": -0.5, "cgs": -0.45}
+
+
+def fake_output(piece: Slice, drop: str | None = None, garble: str | None = None,
+                shares: dict[str, float] = SHARES, split_drop: tuple[str, str] | None = None) -> str:
+    """Made-up output in which the drain and body runs take the given shares of Cgg off the gate current."""
+    gate_current = -2 * math.pi * tables.CGG_HZ * CGG_F
     lines = []
     for dindex in range(len(tables.VDS_VALUES)):
         for bindex in range(len(tables.VSB_VALUES[piece.device])):
@@ -165,8 +185,22 @@ def fake_output(piece: Slice, drop: str | None = None, garble: str | None = None
                     for name, value in (("id", current), ("gm", gm), ("gmbs", gm / 4), ("gds", gm / 50),
                                         ("vdsat", 0.1), ("vth", 0.5)):
                         lines.append(f"{spice.device_param(instance, piece.device, name)} = {value:e}")
-                    lines.append(f"imag(v{instance}#branch) = {-2 * math.pi * tables.CGG_HZ * 1e-14:e}")
+                    for name, share in CHARGES.items():
+                        lines.append(f"{spice.device_param(instance, piece.device, name)} = {share * CGG_F:e}")
+                    lines.append(f"imag(v{instance}#branch) = {gate_current:e}")
                     lines.append(f"onoise.m.{instance}.m{spice.MODEL_NAMES[piece.device]} = 1e-12")
+
+    # Add the split runs after the last operating point, as the deck prints them
+    for dindex in range(len(tables.VDS_VALUES)):
+        for bindex in range(len(tables.VSB_VALUES[piece.device])):
+            for run, share in shares.items():
+                lines.append(f"point d{dindex}b{bindex}{run}")
+                for lindex in range(len(piece.lengths_um)):
+                    for index in range(tables.VGS_POINTS):
+                        line = f"imag(vxl{lindex}g{index}#branch) = {gate_current * (1 - share):.12e}"
+                        if split_drop != (run, line.split()[0]):
+                            lines.append(line)
+    lines.append("point end")
     text = "\n".join(lines) + "\n"
     if drop:
         text = "\n".join(line for line in text.splitlines() if not line.startswith(drop)) + "\n"
@@ -180,13 +214,28 @@ PIECE = Slice("pfet_01v8_lvt", "tt", 27, (2.0,))
 
 def test_parse_reads_every_curve():
     rows = tables.parse(PIECE, fake_output(PIECE))
-    say(f"{len(rows)} rows from a made-up output")
+    say(f"{len(rows)} rows from a made-up output, Cgd and Cgs 20 % and 50 % of Cgg")
     assert {row["vds"] for row in rows} == set(tables.VDS_VALUES)
     assert all(row["sid_w"] == pytest.approx(1e-24 / tables.WIDTH_UM) for row in rows)
+    assert all(row["cgd_w"] == pytest.approx(0.2 * CGG_F / tables.WIDTH_UM, rel=1e-9) for row in rows)
+
+    # Cgs is half of Cgg and the intrinsic gate-source charge 45 %, so the source overlap is 5 %
+    say("transcapacitances: cdg 30 %, cds 40 %, css 60 % + 5 %, csg 50 % + 5 % of Cgg")
+    for name, share in (("cdg_w", 0.3), ("cds_w", 0.4), ("css_w", 0.65), ("csg_w", 0.55)):
+        assert all(row[name] == pytest.approx(share * CGG_F / tables.WIDTH_UM, rel=1e-6) for row in rows), name
+    assert all(row["cgs_w"] == pytest.approx(0.5 * CGG_F / tables.WIDTH_UM, rel=1e-9) for row in rows)
 
 
 def test_parse_fails_on_a_missing_value():
     missing = spice.device_param("xl0g40", PIECE.device, "gds")
+    say(f"output without {missing} refused")
+    with pytest.raises(TableError, match="no value"):
+        tables.parse(PIECE, fake_output(PIECE, drop=missing))
+
+
+@pytest.mark.parametrize("charge", ["cdg", "cds", "css", "csg", "cgs"])
+def test_parse_fails_on_a_missing_charge(charge):
+    missing = spice.device_param("xl0g40", PIECE.device, charge)
     say(f"output without {missing} refused")
     with pytest.raises(TableError, match="no value"):
         tables.parse(PIECE, fake_output(PIECE, drop=missing))
@@ -202,6 +251,51 @@ def test_parse_fails_on_a_missing_gate_capacitance():
     say("output without the Cgg of xl0g50 refused")
     with pytest.raises(TableError, match="gate capacitance"):
         tables.parse(PIECE, fake_output(PIECE, drop="imag(vxl0g50#branch)"))
+
+
+@pytest.mark.parametrize("run", ["gate", "drain", "body"])
+def test_parse_fails_on_a_missing_share(run):
+    say(f"output without the {run} run's gate current of xl0g50 refused")
+    with pytest.raises(TableError, match=f"the {run} run gives no gate current for xl0g50"):
+        tables.parse(PIECE, fake_output(PIECE, split_drop=(run, "imag(vxl0g50#branch)")))
+
+
+@pytest.mark.parametrize("run", ["gate", "drain", "body"])
+def test_parse_fails_on_a_missing_split_run(run):
+    say(f"output without the {run} run at d1b0 refused")
+    text = fake_output(PIECE).replace(f"point d1b0{run}\n", "point d1b0other\n")
+    with pytest.raises(TableError, match=f"no {run} run at operating point d1b0"):
+        tables.parse(PIECE, text)
+
+
+@pytest.mark.parametrize("body", [0.8, 0.8 + 1e-6])
+def test_parse_fails_on_a_cgs_at_or_under_zero(body):
+    say(f"Cgs at or under zero refused (drain share 0.2, body share {body:g} of Cgg)")
+    with pytest.raises(TableError, match="xl0g0 has a Cgs of"):
+        tables.parse(PIECE, fake_output(PIECE, shares=dict(SHARES, body=body)))
+
+
+def test_parse_accepts_a_cgs_just_over_zero():
+    say("Cgs of 1e-6 Cgg accepted (drain share 0.2, body share 0.799999)")
+    rows = tables.parse(PIECE, fake_output(PIECE, shares=dict(SHARES, body=0.8 - 1e-6)))
+    assert all(0 < row["cgs_w"] < 2e-6 * CGG_F / tables.WIDTH_UM for row in rows)
+
+
+@pytest.mark.parametrize("drain", [-0.02, 0.0, 0.02])
+def test_parse_keeps_the_sign_of_cgd(drain):
+    say(f"drain share {drain:g} of Cgg read as Cgd/W {drain * CGG_F / tables.WIDTH_UM:.3g} F/um")
+    rows = tables.parse(PIECE, fake_output(PIECE, shares=dict(SHARES, drain=drain)))
+    assert all(row["cgd_w"] == pytest.approx(drain * CGG_F / tables.WIDTH_UM, rel=1e-9, abs=1e-30)
+               for row in rows)
+    assert all(row["cgs_w"] == pytest.approx((0.7 - drain) * CGG_F / tables.WIDTH_UM, rel=1e-9) for row in rows)
+
+
+def test_lookup_interpolates_cgd_linearly_across_zero():
+    table = case_table("tables_cgd_sign.csv")
+    found = table.point(1.0, 0.5, 0.0, 12.5)
+    say(f"Cgd/W of -1e-17 and 3e-17 F/um on either side give {found['cgd_w']:.3g} F/um halfway")
+    assert found["cgd_w"] == pytest.approx(1e-17)
+    assert found["cgs_w"] == pytest.approx(math.sqrt(2e-16 * 8e-16))
 
 
 def test_parse_fails_on_a_missing_operating_point():

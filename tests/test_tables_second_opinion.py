@@ -364,3 +364,133 @@ def test_gmb_against_a_source_follower(tmp_path, corner, temperature):
     # Check that gmb/ID off by 2x or with a swapped sign would have missed
     say("gain with gmb/ID doubled, halved, negated: " + ", ".join(f"{value:.4f}" for value in wrong))
     assert all(abs(value / gain - 1) > GAIN_TOLERANCE for value in wrong)
+
+
+# Cgd against a Miller measurement
+
+# The drain follows the gate at -MILLER_GAIN, so the gate sees Cgg + MILLER_GAIN * Cgd. This reads
+# Cgd, the gate charge moved by the drain, as the table does. Cdg, the drain charge moved by the gate,
+# is not compared, because in saturation it carries the channel's drain share on top of the overlap.
+MILLER_DEVICE = "nfet_01v8"
+MILLER_POINT = dict(l_um=2.0, vds=0.9, vsb=0.0)
+MILLER_GM_ID = 10.0
+MILLER_WIDTH_UM = 5.0
+MILLER_GAIN = 10.0
+GATE_FEED_OHM = 10e6
+
+
+def miller_deck(vgs: float) -> str:
+    model = spice.MODEL_NAMES[MILLER_DEVICE]
+    size = f"w={MILLER_WIDTH_UM:g} l={MILLER_POINT['l_um']:g} nf=1"
+    vds = MILLER_POINT["vds"]
+    return "\n".join([
+        f"* Miller measurement of Cgd, {MILLER_DEVICE} at VGS {vgs:.4f} V, VDS {vds:g} V",
+        spice.library_line(CORNER),
+        f".temp {TEMPERATURE}",
+        ".option seed=1",
+        f"vin in 0 dc {vgs:.4f} ac 1",
+        f"vgref gref 0 {vgs:.4f}",
+        f"vdbias dbias 0 {vds:.4f}",
+        f"rplain in gplain {GATE_FEED_OHM:g}",
+        f"xplain dbias gplain 0 0 {model} {size}",
+        f"rmiller in gmiller {GATE_FEED_OHM:g}",
+        f"emiller dmiller dbias gmiller gref {-MILLER_GAIN:g}",
+        f"xmiller dmiller gmiller 0 0 {model} {size}",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        "op",
+        "print v(gplain) v(gmiller) v(dmiller)",
+        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+        "print real(v(gplain)) imag(v(gplain)) real(v(gmiller)) imag(v(gmiller)) real(v(dmiller)) imag(v(dmiller))",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def gate_capacitance(found: dict[str, float], node: str) -> float:
+    """Capacitance at a gate fed from the 1 V AC input through the feed resistor."""
+    gate = complex(need(found, f"real(v({node}))"), need(found, f"imag(v({node}))"))
+    admittance = (1 - gate) / (GATE_FEED_OHM * gate)
+    return admittance.imag / (2 * math.pi * AC_HZ)
+
+
+def test_cgd_against_a_miller_measurement(tmp_path):
+    curve = tables.load(MILLER_DEVICE, CORNER, TEMPERATURE).curves[
+        (MILLER_POINT["l_um"], MILLER_POINT["vds"], MILLER_POINT["vsb"])]
+    row = min(curve, key=lambda item: abs(item["gm_id"] - MILLER_GM_ID))
+    point = dict(MILLER_POINT, gm_id=row["gm_id"])
+    table = tables.lookup(MILLER_DEVICE, CORNER, TEMPERATURE, **point)
+    assert table.vdsat < MILLER_POINT["vds"], "the Miller point is not in saturation"
+    say(f"Miller measurement of {MILLER_DEVICE} W {MILLER_WIDTH_UM:g} um at {describe(point)}, "
+        f"VGS {table.vgs:g} V, VDSAT {table.vdsat:.3f} V, drain gain -{MILLER_GAIN:g}")
+
+    # Check the bias, then read both gates
+    found = spice.values(spice.run(spice.Job("miller", tmp_path / "miller", miller_deck(table.vgs))))
+    for node, expected in (("gplain", table.vgs), ("gmiller", table.vgs), ("dmiller", MILLER_POINT["vds"])):
+        assert abs(need(found, f"v({node})") - expected) < 1e-6, f"v({node}) left its bias"
+    drain = complex(need(found, "real(v(dmiller))"), need(found, "imag(v(dmiller))"))
+    gate = complex(need(found, "real(v(gmiller))"), need(found, "imag(v(gmiller))"))
+    assert abs(drain / gate + MILLER_GAIN) < 1e-6 * MILLER_GAIN, "the drain does not follow the gate at -gain"
+    plain = gate_capacitance(found, "gplain")
+    boosted = gate_capacitance(found, "gmiller")
+    cgd_w = (boosted - plain) / MILLER_GAIN / MILLER_WIDTH_UM
+    say(f"Cgg {plain * 1e15:.4g} fF plain, {boosted * 1e15:.4g} fF with the drain driven; "
+        f"table Cgg/W {table.cgg_w * 1e15:.4g} fF/um")
+
+    inside = abs(table.cgd_w / cgd_w - 1) <= FIGURE_TOLERANCE
+    where = f"{describe(point)}, W {MILLER_WIDTH_UM:g} um nf 1"
+    report_row(MILLER_DEVICE, f"{CORNER} {TEMPERATURE} C", where, "Cgd/W, Miller step at the gate",
+               table.cgd_w, cgd_w, "F/um", f"{FIGURE_TOLERANCE * 100:g} %", "pass" if inside else "miss")
+    assert inside, f"Cgd/W: table {table.cgd_w:.4g}, Miller {cgd_w:.4g} F/um"
+
+    # Check that a factor of 2 or a swapped sign would have missed
+    wrong = (2 * table.cgd_w, table.cgd_w / 2, -table.cgd_w)
+    assert all(abs(value / cgd_w - 1) > FIGURE_TOLERANCE for value in wrong)
+
+
+# Transcapacitance: the drain current's lag behind a gate swing, read at the drain's own 0 V source
+
+def drain_lag_deck(vgs: float) -> str:
+    model = spice.MODEL_NAMES[MILLER_DEVICE]
+    size = f"w={MILLER_WIDTH_UM:g} l={MILLER_POINT['l_um']:g} nf=1"
+    return "\n".join([
+        f"* drain current of {MILLER_DEVICE} under a gate swing",
+        spice.library_line(CORNER),
+        f".temp {TEMPERATURE}",
+        f"vgate gate 0 dc {vgs:.4f} ac 1",
+        f"vdrain drain 0 {MILLER_POINT['vds']:.4f}",
+        f"xdevice drain gate 0 0 {model} {size}",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+        "print real(i(vdrain)) imag(i(vdrain))",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def test_drain_lag_against_an_ac_run(tmp_path):
+    # The drain current is (gm - jw (Cdg + Cgd)) vg: the model's intrinsic Cdg plus the overlap that Cgd holds
+    curve = tables.load(MILLER_DEVICE, CORNER, TEMPERATURE).curves[
+        (MILLER_POINT["l_um"], MILLER_POINT["vds"], MILLER_POINT["vsb"])]
+    row = min(curve, key=lambda item: abs(item["gm_id"] - MILLER_GM_ID))
+    point = dict(MILLER_POINT, gm_id=row["gm_id"])
+    table = tables.lookup(MILLER_DEVICE, CORNER, TEMPERATURE, **point)
+    found = spice.values(spice.run(spice.Job("lag", tmp_path / "lag", drain_lag_deck(table.vgs))))
+    current = complex(need(found, "real(i(vdrain))"), need(found, "imag(i(vdrain))"))
+    lag_w = abs(current.imag) / (2 * math.pi * AC_HZ) / MILLER_WIDTH_UM
+    gm_w = abs(current.real) / MILLER_WIDTH_UM
+    expected = table.cdg_w + table.cgd_w
+    say(f"{MILLER_DEVICE} at {describe(point)}: drain lag {lag_w * 1e15:.4g} fF/um in ngspice, "
+        f"cdg_w + cgd_w {expected * 1e15:.4g} fF/um in the table; gm/W {gm_w * 1e6:.4g} uS/um, "
+        f"table {table.gm_id * table.id_w * 1e6:.4g} uS/um")
+    inside = abs(expected / lag_w - 1) <= FIGURE_TOLERANCE
+    report_row(MILLER_DEVICE, f"{CORNER} {TEMPERATURE} C", f"{describe(point)}, W {MILLER_WIDTH_UM:g} um nf 1",
+               "Cdg/W + Cgd/W, drain current at 1 MHz", expected, lag_w, "F/um", f"{FIGURE_TOLERANCE * 100:g} %",
+               "pass" if inside else "miss")
+    assert inside
+    assert all(abs(value / lag_w - 1) > FIGURE_TOLERANCE for value in (2 * expected, expected / 2, table.cgd_w))

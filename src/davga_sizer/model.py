@@ -7,6 +7,8 @@ import math
 from dataclasses import dataclass
 from typing import Callable, Sequence
 
+from scipy import optimize
+
 BOLTZMANN = 1.380649e-23
 NOISE_HZ = 100e3
 GAIN_HZ = 100e3
@@ -47,6 +49,32 @@ class Half:
     c_load: float
     c_sense: float
     temp_c: float
+
+    # Capacitances that couple two nodes: MBST's Cgd (d to s), MOUT's Cgd (d to out), and MIN's gate
+    # capacitances, which load s and d in a loop and carry the input forward in the closed loop
+    c_d_s: float = 0.0
+    c_d_out: float = 0.0
+    c_in_s: float = 0.0
+    c_in_d: float = 0.0
+    c_s_min: float = 0.0
+
+    # R2 as a ladder from out to s: (series ohm, shunt farad after it) pieces, and the spur of unused ladder
+    # with its switches that hangs on the selected tap; empty for a plain R2
+    ladder: tuple[tuple[float, float], ...] = ()
+    spur: tuple[tuple[float, float], ...] = ()
+
+    # Transcapacitances, by which each drain current lags the voltage that controls it: MIN's from its
+    # gate and from its source, MBST's and MOUT's from d
+    c_m_in_g: float = 0.0
+    c_m_in_s: float = 0.0
+    c_m_boost: float = 0.0
+    c_m_out: float = 0.0
+
+    # Switched compensation at d: units on through their switches, and units off in series with the switch
+    c_unit: float = 0.0
+    units_on: int = 0
+    r_unit_switch: float = 0.0
+    c_off: float = 0.0
 
     # Common-mode loop
     gm_cm: float = 0.0
@@ -126,6 +154,54 @@ def solve(matrix: list[list[complex]], rhs: list[complex]) -> list[complex]:
 S, D, OUT = 0, 1, 2
 
 
+def bank_admittance(half: Half, omega: complex) -> complex:
+    """The units switched on at d, each through its own switch's on-resistance, and the off units."""
+    unit = omega * half.c_unit / (1 + omega * half.c_unit * half.r_unit_switch)
+    return half.units_on * unit + omega * half.c_off
+
+
+def ladder_admittance(half: Half, omega: complex) -> tuple[complex, complex, complex]:
+    """R2's admittance parameters y(out, out), y(out, s) = y(s, out) and y(s, s)."""
+    if not half.ladder:
+        g2 = 1 / half.r2
+        return g2 + 0j, -g2 + 0j, g2 + 0j
+
+    # Input admittance of the unused ladder, open at its far end
+    spur = 0j
+    for resistance, capacitance in reversed(half.spur):
+        node = omega * capacitance + spur
+        spur = node / (1 + resistance * node)
+
+    # Chain parameters from out to s, the spur joined where the ladder's own pieces end
+    a, b, c, d = 1 + 0j, 0j, 0j, 1 + 0j
+    pieces = list(half.ladder)
+    for index, (resistance, capacitance) in enumerate(pieces):
+        a, b, c, d = a, a * resistance + b, c, c * resistance + d
+        shunt = omega * capacitance + (spur if index == half_tap_index(half) else 0)
+        a, b, c, d = a + b * shunt, b, c + d * shunt, d
+    return d / b, -1 / b, a / b
+
+
+def half_tap_index(half: Half) -> int:
+    """The ladder piece that ends on the selected tap: the last one before the switch."""
+    return len(half.ladder) - 2
+
+
+def boost_admittance(half: Half, omega: complex) -> complex:
+    return half.gm_boost - omega * half.c_m_boost
+
+
+def out_admittance(half: Half, omega: complex) -> complex:
+    return half.gm_out - omega * half.c_m_out
+
+
+def couple(matrix: list[list[complex]], first: int, second: int, admittance: complex) -> None:
+    matrix[first][first] += admittance
+    matrix[second][second] += admittance
+    matrix[first][second] -= admittance
+    matrix[second][first] -= admittance
+
+
 def differential(half: Half, frequency: float, boost_test: bool = False, out_test: bool = False,
                  main_open: bool = False) -> list[list[complex]]:
     """Admittance matrix of the differential half circuit at nodes s, d and out.
@@ -134,37 +210,56 @@ def differential(half: Half, frequency: float, boost_test: bool = False, out_tes
     the caller can drive it with a test voltage. With main_open, R2 ends in AC ground instead of s.
     """
     omega = 2j * math.pi * frequency
-    g1, g2 = 1 / half.r1h, 1 / half.r2
+    g1 = 1 / half.r1h
     g_sense = 1 / half.r_sense + omega * half.c_sense
-    g_s2 = 0.0 if main_open else g2
+    y_oo, y_os, y_ss = ladder_admittance(half, omega)
+    if main_open:
+        y_os, y_ss = 0j, 0j
     matrix = [[0j] * 3 for _ in range(3)]
-    matrix[S][S] = (g1 + g_s2 + omega * half.c_s + g_sense + half.gds_boost + half.gm_in + half.gmb_in
+    matrix[S][S] = (g1 + y_ss + omega * half.c_s + g_sense + half.gds_boost + half.gm_in + half.gmb_in
                     + half.gds_in)
-    matrix[S][D] = (0.0 if boost_test else half.gm_boost) - half.gds_in
-    matrix[S][OUT] = -g_s2
-    matrix[D][S] = -(half.gm_in + half.gmb_in + half.gds_in)
+    matrix[S][D] = (0.0 if boost_test else boost_admittance(half, omega)) - half.gds_in
+    matrix[S][OUT] = y_os
+    matrix[D][S] = -(half.gm_in + half.gmb_in + half.gds_in) + omega * half.c_m_in_s
     matrix[D][D] = half.gds_ld + half.gds_in + omega * half.c_d
-    matrix[OUT][S] = -g_s2
-    matrix[OUT][D] = 0.0 if out_test else half.gm_out
-    matrix[OUT][OUT] = g2 + half.gds_out + half.gds_sink + g_sense + omega * (half.c_out + half.c_load)
+    matrix[OUT][S] = y_os
+    matrix[OUT][D] = 0.0 if out_test else out_admittance(half, omega)
+    matrix[OUT][OUT] = y_oo + half.gds_out + half.gds_sink + g_sense + omega * (half.c_out + half.c_load)
+    _gate_and_bank(half, matrix, omega)
     return matrix
 
 
+def _gate_and_bank(half: Half, matrix: list[list[complex]], omega: complex) -> None:
+    """Coupling capacitances, MIN's gate capacitances to an AC-grounded gate, and the bank at d."""
+    couple(matrix, D, S, omega * half.c_d_s)
+    couple(matrix, D, OUT, omega * half.c_d_out)
+    matrix[S][S] += omega * half.c_s_min
+    matrix[D][D] += omega * half.c_in_d + bank_admittance(half, omega)
+
+
 def closed_loop(half: Half, frequency: float) -> complex:
-    """vout/vin of one half, the differential gain."""
-    rhs = [half.gm_in + 0j, -half.gm_in + 0j, 0j]
+    """vout/vin of one half, the differential gain, with MIN's gate capacitances carrying the input forward."""
+    omega = 2j * math.pi * frequency
+    rhs = [half.gm_in + omega * half.c_in_s, -half.gm_in + omega * (half.c_in_d + half.c_m_in_g), 0j]
     return solve(differential(half, frequency), rhs)[OUT]
 
 
 def boost_return(half: Half, frequency: float) -> complex:
     """Return ratio of MBST with the main loop opened at R2's end on s."""
-    rhs = [-half.gm_boost + 0j, 0j, 0j]
+    rhs = [-boost_admittance(half, 2j * math.pi * frequency), 0j, 0j]
     return -solve(differential(half, frequency, boost_test=True, main_open=True), rhs)[D]
+
+
+def whole_return(half: Half, frequency: float) -> complex:
+    """Return ratio at d, which breaks the boosting and the main loop at once."""
+    omega = 2j * math.pi * frequency
+    rhs = [-boost_admittance(half, omega), 0j, -out_admittance(half, omega)]
+    return -solve(differential(half, frequency, boost_test=True, out_test=True), rhs)[D]
 
 
 def main_return(half: Half, frequency: float) -> complex:
     """Return ratio of MOUT, with the boosting loop closed."""
-    rhs = [0j, 0j, -half.gm_out + 0j]
+    rhs = [0j, 0j, -out_admittance(half, 2j * math.pi * frequency)]
     return -solve(differential(half, frequency, out_test=True), rhs)[D]
 
 
@@ -175,20 +270,21 @@ C_NODE, GATE, SENSE_OUT, SENSE_S = 3, 4, 5, 6
 def common_mode(half: Half, frequency: float, sink_test: bool = False) -> list[list[complex]]:
     """Admittance matrix of one half in common mode, shared nodes split in two."""
     omega = 2j * math.pi * frequency
-    g1, g2 = 1 / half.r1h, 1 / half.r2
+    g1 = 1 / half.r1h
     g_sense = 1 / half.r_sense + omega * half.c_sense
+    y_oo, y_os, y_ss = ladder_admittance(half, omega)
     matrix = [[0j] * 7 for _ in range(7)]
-    matrix[S][S] = (g1 + g2 + omega * half.c_s + g_sense + half.gds_boost + half.gm_in + half.gmb_in
+    matrix[S][S] = (g1 + y_ss + omega * half.c_s + g_sense + half.gds_boost + half.gm_in + half.gmb_in
                     + half.gds_in)
-    matrix[S][D] = half.gm_boost - half.gds_in
-    matrix[S][OUT] = -g2
+    matrix[S][D] = boost_admittance(half, omega) - half.gds_in
+    matrix[S][OUT] = y_os
     matrix[S][C_NODE] = -g1
     matrix[S][SENSE_S] = -g_sense
-    matrix[D][S] = -(half.gm_in + half.gmb_in + half.gds_in)
+    matrix[D][S] = -(half.gm_in + half.gmb_in + half.gds_in) + omega * half.c_m_in_s
     matrix[D][D] = half.gds_ld + half.gds_in + omega * half.c_d
-    matrix[OUT][S] = -g2
-    matrix[OUT][D] = half.gm_out
-    matrix[OUT][OUT] = g2 + half.gds_out + half.gds_sink + g_sense + omega * half.c_out
+    matrix[OUT][S] = y_os
+    matrix[OUT][D] = out_admittance(half, omega)
+    matrix[OUT][OUT] = y_oo + half.gds_out + half.gds_sink + g_sense + omega * half.c_out
     matrix[OUT][GATE] = 0.0 if sink_test else half.gm_sink
     matrix[OUT][SENSE_OUT] = -g_sense
     matrix[C_NODE][S] = -g1
@@ -200,6 +296,7 @@ def common_mode(half: Half, frequency: float, sink_test: bool = False) -> list[l
     matrix[SENSE_OUT][OUT] = -g_sense
     matrix[SENSE_S][SENSE_S] = g_sense + omega * half.c_cm_input / 2
     matrix[SENSE_S][S] = -g_sense
+    _gate_and_bank(half, matrix, omega)
     return matrix
 
 
@@ -306,6 +403,28 @@ def gain_margin(values: Sequence[complex], frequencies: Sequence[float] = LOOP_S
         return None
     decibels, frequency = min(found)
     return GainMargin(decibels, frequency, len(found))
+
+
+def peaking(function: Callable[[Half, float], complex], half: Half, reference_hz: float = GAIN_HZ,
+            frequencies: Sequence[float] = SWEEP_HZ) -> float:
+    """Largest gain above the gain at the reference frequency, in dB; 0 for a response that only falls.
+
+    The sweep's largest point is refined between its neighbours, because a broad peak can sit between
+    two points of a 24-a-decade sweep.
+    """
+    reference = abs(function(half, reference_hz))
+    if not (math.isfinite(reference) and reference > 0):
+        raise ModelError(f"the gain at {reference_hz:g} Hz is {reference!r}")
+    above = [frequency for frequency in frequencies if frequency >= reference_hz]
+    values = [abs(function(half, frequency)) for frequency in above]
+    index = max(range(len(values)), key=values.__getitem__)
+    best = values[index]
+    if 0 < index < len(values) - 1:
+        found = optimize.minimize_scalar(lambda exponent: -abs(function(half, 10 ** exponent)),
+                                         bounds=(math.log10(above[index - 1]), math.log10(above[index + 1])),
+                                         method="bounded", options={"xatol": 1e-4})
+        best = max(best, -found.fun)
+    return max(0.0, 20 * math.log10(best / reference))
 
 
 def bandwidth(values: Sequence[complex], frequencies: Sequence[float] = SWEEP_HZ,

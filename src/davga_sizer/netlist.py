@@ -7,7 +7,7 @@ from typing import Sequence
 
 from davga_sizer import kit, passives
 from davga_sizer.junctions import pair_junctions, row_junctions
-from davga_sizer.record import PAIR_PORTS, SETTINGS_DB, Fet, Mim, Resistor, VgaDesign
+from davga_sizer.record import GAIN_PINS, PAIR_PORTS, SETTINGS_DB, Fet, Mim, Resistor, VgaDesign
 
 # Terminal nets of each half, in device order drain, gate, source
 HALF_NETS = {"A": ("dp", "inp", "sp"), "B": ("dn", "inn", "sn")}
@@ -57,7 +57,6 @@ MIM_MODEL = passives.MODELS[passives.MIM]
 KIT_MODELS = tuple(kit.device_limits(device).model for device in kit.DEVICE_NAMES) + (RESISTOR_MODEL, MIM_MODEL)
 
 # Gain pins, lowest setting first, and the ladder tap each one selects
-GAIN_PINS = tuple(f"g{setting}" for setting in SETTINGS_DB)
 TAP_NETS = tuple(f"t{setting}" for setting in SETTINGS_DB)
 
 # Pieces of a fractional unit, as units of the same segment in parallel
@@ -104,14 +103,41 @@ def _subckt(name: str, ports: Sequence[str], about: str, body: list[str]) -> lis
     return [f"* {about}", f".subckt {name} {' '.join(ports)}"] + body + [".ends", ""]
 
 
+def enable_nets(design: VgaDesign) -> tuple[str, ...]:
+    """One active-low enable for each run of bank units that switch together."""
+    return tuple(f"en{index}" for index in range(1, len(design.block.comp.groups()) + 1))
+
+
 def half_subckt(design: VgaDesign) -> list[str]:
     block = design.block
+    bank = block.comp
     body = _fet_lines("MLD", block.pmirror, block.pmirror.fingers * block.pmirror_load, "d", "pbias", "vdd", "vdd")
     body += _fet_lines("MBST", block.boost, block.boost.fingers, "s", "d", "vdd", "vdd")
     body += _fet_lines("MOUT", block.boost, block.out_fet.fingers, "out", "d", "vdd", "vdd")
-    body += _mim_lines("CCOMP", "d", "vdd", block.comp)
-    return _subckt(f"{design.name}_half", ("vdd", "d", "s", "out", "pbias"),
-                   "one half: MLD, MBST, MOUT and the compensation at d", body)
+
+    # Bank units at d, each switched to vdd on its far plate so that an open unit keeps its charge
+    unit = Mim(bank.side_um, 1)
+    for enable, (first, last, _) in zip(enable_nets(design), bank.groups()):
+        for index in range(first, last + 1):
+            body += _mim_lines(f"CCOMP{index}", "d", f"x{index}", unit)
+            body += _fet_lines(f"MCSW{index}", bank.switch, bank.switch.fingers, f"x{index}", enable, "vdd", "vdd")
+    return _subckt(f"{design.name}_half", ("vdd", "d", "s", "out", "pbias") + enable_nets(design),
+                   "one half: MLD, MBST, MOUT and the switched compensation bank at d", body)
+
+
+def enable_subckt(design: VgaDesign) -> list[str]:
+    """A NOR of the gain pins for each run of bank units, low while any of its pins is high."""
+    bank = design.block.comp
+    body = []
+    for enable, (_, _, pins) in zip(enable_nets(design), bank.groups()):
+        nodes = ["vdd"] + [f"{enable}_{index}" for index in range(1, len(pins))] + [enable]
+        for index, pin in enumerate(pins, start=1):
+            body += _fet_lines(f"MNOR{enable[2:]}P{index}", bank.logic_p, bank.logic_p.fingers, nodes[index], pin,
+                               nodes[index - 1], "vdd")
+            body += _fet_lines(f"MNOR{enable[2:]}N{index}", bank.logic_n, bank.logic_n.fingers, enable, pin, "vss",
+                               "vss")
+    return _subckt(f"{design.name}_enable", ("vdd", "vss") + GAIN_PINS + enable_nets(design),
+                   "bank enables from the gain pins", body)
 
 
 def bias_subckt(design: VgaDesign) -> list[str]:
@@ -199,16 +225,21 @@ def block_netlist(design: VgaDesign) -> str:
     """The whole VGA as subcircuits of its own, with every device a kit device."""
     if design.block is None:
         raise NetlistError(f"{design.name}: the record holds no block")
+    if design.block.bias_mode != "fixed":
+        raise NetlistError(f"{design.name}: bias_mode {design.block.bias_mode} is not drawn; the netlist mirrors "
+                           "every current from the ibias pin")
     name = design.name
     pins = " ".join(GAIN_PINS)
     lines = [f"* {name}: gm-boosted feedback VGA, written by davga-sizer netlist from its design record", ""]
     lines += pair_subckt(design, f"{name}_pair").splitlines() + [""]
-    for part in (half_subckt, bias_subckt, cmfb_subckt, r1_subckt, ladder_subckt, taps_subckt):
+    for part in (half_subckt, enable_subckt, bias_subckt, cmfb_subckt, r1_subckt, ladder_subckt, taps_subckt):
         lines += part(design)
+    enables = " ".join(enable_nets(design))
     top = [
         f"xpair inp inn dp dn sp sn vss {name}_pair",
-        f"xhalfp vdd dp sp outp pbias {name}_half",
-        f"xhalfn vdd dn sn outn pbias {name}_half",
+        f"xhalfp vdd dp sp outp pbias {enables} {name}_half",
+        f"xhalfn vdd dn sn outn pbias {enables} {name}_half",
+        f"xenable vdd vss {pins} {enables} {name}_enable",
         f"xbias vdd vss ibias pbias c {name}_bias",
         f"xcmfb vdd vss outp outn sp sn ibias pbias cmfb {name}_cmfb",
         f"xr1 sp c sn vss {name}_r1",

@@ -1,4 +1,4 @@
-"""Passive devices and the tap switch"""
+"""Passive devices and the switches"""
 
 from __future__ import annotations
 
@@ -45,6 +45,12 @@ SWITCH_VGS = tuple(round(0.8 + 0.1 * step, 2) for step in range(11))
 SWITCH_VSB = (0.3, 0.45, 0.6, 0.75)
 SWITCH_HZ = 1e3
 
+# Compensation switch, gate on ground and source and bulk on the supply, so VSG is the supply
+COMP_SWITCH = "pfet_01v8"
+COMP_SWITCH_SIZE = (5.0, 0.15)
+COMP_SWITCH_VSG = tuple(round(1.5 + 0.1 * step, 2) for step in range(6))
+COMP_SWITCH_VSB = 0.0
+
 # Drain junctions of an off device
 JUNCTION_DEVICES = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt")
 JUNCTION_SIZE = (5.0, 0.5)
@@ -62,13 +68,20 @@ KINDS = {
     "capacitance": ("F", ()),
     "ron_w": ("ohm*um", ("vgs", "vsb")),
     "drain_cap_w": ("F/um", ("vdb",)),
+    "body_cap": ("F", ()),
+    "junction_w": ("F/um", ("vdb",)),
 }
 KIND_DEVICES = {
     "resistance": (RESISTOR,),
     "capacitance": (MIM,),
-    "ron_w": (SWITCH,),
+    "ron_w": (SWITCH, COMP_SWITCH),
     "drain_cap_w": JUNCTION_DEVICES,
+    "body_cap": (RESISTOR,),
+    "junction_w": JUNCTION_DEVICES,
 }
+
+# Kinds whose models have no temperature term, kept at 27 C only
+NOMINAL_ONLY = ("capacitance", "body_cap")
 
 Key = tuple
 
@@ -126,18 +139,26 @@ def points(section: str, temp_c: int) -> list[Point]:
             found.append(Point("resistance", RESISTOR, section, temp_c, w_um, l_um, instance=f"xr{index}"))
         for index, (w_um, l_um) in enumerate(MIM_SIZES):
             found.append(Point("capacitance", MIM, section, temp_c, w_um, l_um, instance=f"xc{index}"))
+        for index, (w_um, l_um) in enumerate(RESISTOR_SIZES):
+            found.append(Point("body_cap", RESISTOR, section, temp_c, w_um, l_um, instance=f"xb{index}"))
     if section in PROCESSES:
         w_um, l_um = SWITCH_SIZE
         for bindex, vsb in enumerate(SWITCH_VSB):
             for gindex, vgs in enumerate(SWITCH_VGS):
                 found.append(Point("ron_w", SWITCH, section, temp_c, w_um, l_um, vgs=vgs, vsb=vsb,
                                    instance=f"xs{bindex}g{gindex}"))
+        w_um, l_um = COMP_SWITCH_SIZE
+        for gindex, vsg in enumerate(COMP_SWITCH_VSG):
+            found.append(Point("ron_w", COMP_SWITCH, section, temp_c, w_um, l_um, vgs=vsg, vsb=COMP_SWITCH_VSB,
+                               instance=f"xp{gindex}"))
         if temp_c == NOMINAL_TEMPERATURE:
             w_um, l_um = JUNCTION_SIZE
             for dindex, device in enumerate(JUNCTION_DEVICES):
                 for vindex, vdb in enumerate(JUNCTION_VDB):
                     found.append(Point("drain_cap_w", device, section, temp_c, w_um, l_um, vdb=vdb,
                                        instance=f"xj{dindex}v{vindex}"))
+                    found.append(Point("junction_w", device, section, temp_c, w_um, l_um, vdb=vdb,
+                                       instance=f"xk{dindex}v{vindex}"))
     return found
 
 
@@ -146,11 +167,12 @@ def runs() -> list[tuple[str, int]]:
 
 
 def expected_keys() -> set[Key]:
-    """Rows the file must hold. The MIM is kept at 27 C only, because its model has no temperature term."""
+    """Rows the file must hold. The MIM and the resistor body are kept at 27 C only, because their models have
+    no temperature term."""
     keys = set()
     for section, temp_c in runs():
         for point in points(section, temp_c):
-            if point.kind == "capacitance" and temp_c != NOMINAL_TEMPERATURE:
+            if point.kind in NOMINAL_ONLY and temp_c != NOMINAL_TEMPERATURE:
                 continue
             keys.add(point.key)
     return keys
@@ -172,7 +194,7 @@ def _print_lines(names: Sequence[str], chunk: int = 40) -> list[str]:
 
 def deck(section: str, temp_c: int, kit_name: str = KIT) -> str:
     chosen = points(section, temp_c)
-    lines = [f"* Passives and tap switch, section {section}, {temp_c} C, written by {GENERATOR}",
+    lines = [f"* Passives and switches, section {section}, {temp_c} C, written by {GENERATOR}",
              spice.library_line(section, kit_name),
              f".temp {temp_c}"]
 
@@ -190,8 +212,15 @@ def deck(section: str, temp_c: int, kit_name: str = KIT) -> str:
         lines.append(f"{_source(point.instance)} {node} 0 dc 0 ac 1")
         lines.append(f"{point.instance} {node} 0 {MODELS[MIM]} w={point.w_um:g} l={point.l_um:g}")
 
+    # Tie both ends of each resistor to an AC source, with the body on ground
+    bodies = [point for point in chosen if point.kind == "body_cap"]
+    for point in bodies:
+        node = _node(point.instance)
+        lines.append(f"{_source(point.instance)} {node} 0 dc 0 ac 1")
+        lines.append(f"{point.instance} {node} {node} 0 {MODELS[RESISTOR]} w={point.w_um:g} l={point.l_um:g}")
+
     # Hold drain and source of each switch at VSB, each drain on an AC source of its own
-    switches = [point for point in chosen if point.kind == "ron_w"]
+    switches = [point for point in chosen if point.kind == "ron_w" and point.device == SWITCH]
     for bindex, vsb in enumerate(SWITCH_VSB if switches else ()):
         lines.append(f"vsource{bindex} source{bindex} 0 {vsb:g}")
     for point in switches:
@@ -200,6 +229,16 @@ def deck(section: str, temp_c: int, kit_name: str = KIT) -> str:
         lines.append(f"{_source(point.instance)} {node} 0 dc {point.vsb:g} ac 1")
         lines.append(f"vgate{point.instance[1:]} gate{point.instance[1:]} 0 {point.vsb + point.vgs:.4f}")
         lines.append(f"{point.instance} {node} gate{point.instance[1:]} source{bindex} 0 {MODELS[SWITCH]} "
+                     f"w={point.w_um:g} l={point.l_um:g} nf=1")
+
+    # Put source and bulk of each compensation switch on its own supply at VSG, with the gate on ground
+    comp_switches = [point for point in chosen if point.kind == "ron_w" and point.device == COMP_SWITCH]
+    for point in comp_switches:
+        label = point.instance[1:]
+        node = _node(point.instance)
+        lines.append(f"vsupply{label} supply{label} 0 {point.vgs:g}")
+        lines.append(f"{_source(point.instance)} {node} 0 dc {point.vgs:g} ac 1")
+        lines.append(f"{point.instance} {node} 0 supply{label} supply{label} {MODELS[COMP_SWITCH]} "
                      f"w={point.w_um:g} l={point.l_um:g} nf=1")
 
     # Reverse bias the drains of the off devices, with gate, source and bulk on ground
@@ -213,36 +252,56 @@ def deck(section: str, temp_c: int, kit_name: str = KIT) -> str:
         lines.append(f"{point.instance} {node} 0 0 0 {MODELS[point.device]} w={point.w_um:g} l={point.l_um:g} "
                      f"nf=1 ad={area:.4f} as={area:.4f} pd={perimeter:.4f} ps={perimeter:.4f}")
 
+    # Repeat the off devices with the gate on a 0 V source of its own, whose current is the gate overlap part
+    bare = [point for point in chosen if point.kind == "junction_w"]
+    for point in bare:
+        sign = -1.0 if point.device.startswith("pfet") else 1.0
+        label = point.instance[1:]
+        node = _node(point.instance)
+        area = point.w_um * DIFFUSION_UM
+        perimeter = 2 * (point.w_um + DIFFUSION_UM)
+        lines.append(f"{_source(point.instance)} {node} 0 dc {sign * point.vdb:g} ac 1")
+        lines.append(f"vgate{label} gate{label} 0 0")
+        lines.append(f"{point.instance} {node} gate{label} 0 0 {MODELS[point.device]} w={point.w_um:g} "
+                     f"l={point.l_um:g} nf=1 ad={area:.4f} as={area:.4f} pd={perimeter:.4f} ps={perimeter:.4f}")
+
     lines += [".control", "set num_threads=1"]
     if resistors:
         lines.append("op")
-        lines += _print_lines([f"v({_node(point.instance)})" for point in resistors])
-    if switches:
+        lines += _print_lines([name for point in resistors for name in vectors(point)])
+    if switches or comp_switches:
         lines.append(f"ac lin 1 {SWITCH_HZ:g} {SWITCH_HZ:g}")
-        lines += _print_lines([f"real({_source(point.instance)}#branch)" for point in switches])
-    if capacitors or junctions:
+        lines += _print_lines([name for point in switches + comp_switches for name in vectors(point)])
+    if capacitors or bodies or junctions or bare:
         lines.append(f"ac lin 1 {CAP_HZ:g} {CAP_HZ:g}")
-        lines += _print_lines([f"imag({_source(point.instance)}#branch)" for point in capacitors + junctions])
+        lines += _print_lines([name for point in capacitors + bodies + junctions + bare
+                               for name in vectors(point)])
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def vector(point: Point) -> str:
+def vectors(point: Point) -> tuple[str, ...]:
     if point.kind == "resistance":
-        return f"v({_node(point.instance)})"
+        return (f"v({_node(point.instance)})",)
     if point.kind == "ron_w":
-        return f"real({_source(point.instance)}#branch)"
-    return f"imag({_source(point.instance)}#branch)"
+        return (f"real({_source(point.instance)}#branch)",)
+    if point.kind == "junction_w":
+        return (f"imag({_source(point.instance)}#branch)", f"imag(vgate{point.instance[1:]}#branch)")
+    return (f"imag({_source(point.instance)}#branch)",)
 
 
-def measured(point: Point, reading: float) -> float:
-    """The tabulated value from the ngspice reading. A source that drives its device has a negative branch current."""
+def measured(point: Point, readings: Sequence[float]) -> float:
+    """The tabulated value from the ngspice readings. A source that drives its device has a negative branch
+    current, and the gate source of a bare junction a positive one."""
+    reading = readings[0]
     if point.kind == "resistance":
         return reading / TEST_CURRENT
-    if point.kind == "capacitance":
+    if point.kind in ("capacitance", "body_cap"):
         return -reading / (2 * math.pi * CAP_HZ)
     if point.kind == "ron_w":
         return point.w_um / -reading
+    if point.kind == "junction_w":
+        return -(reading + readings[1]) / (2 * math.pi * CAP_HZ) / point.w_um
     return -reading / (2 * math.pi * CAP_HZ) / point.w_um
 
 
@@ -254,30 +313,35 @@ def parse(section: str, temp_c: int, output: str) -> list[tuple[Point, float]]:
         raise PassivesError(f"{name}: {error}") from None
     rows = []
     for point in points(section, temp_c):
-        key = vector(point).lower()
-        if key not in found:
-            raise PassivesError(f"{name}: the output has no value for {key}")
-        reading = found[key]
-        if reading == 0 or (reading < 0) != (point.kind != "resistance"):
-            raise PassivesError(f"{name}: {key} = {reading:g} has the wrong sign for a {point.kind}")
-        rows.append((point, measured(point, reading)))
+        keys = [vector.lower() for vector in vectors(point)]
+        for key in keys:
+            if key not in found:
+                raise PassivesError(f"{name}: the output has no value for {key}")
+        readings = [found[key] for key in keys]
+        if readings[0] == 0 or (readings[0] < 0) != (point.kind != "resistance"):
+            raise PassivesError(f"{name}: {keys[0]} = {readings[0]:g} has the wrong sign for a {point.kind}")
+        value = measured(point, readings)
+        if value <= 0:
+            raise PassivesError(f"{name}: {' and '.join(keys)} give {value:g} for a {point.kind}, not positive")
+        rows.append((point, value))
     return rows
 
 
 # Build
 
-def check_mim_temperature(measured_rows: Sequence[tuple[Point, float]]) -> None:
-    """Refuse a MIM that moves with temperature, because the reader has no temperature axis for it."""
+def check_nominal_only(measured_rows: Sequence[tuple[Point, float]]) -> None:
+    """Refuse a MIM or resistor body that moves with temperature, because the reader has no temperature axis
+    for it."""
     nominal = {point.key[:3] + point.key[4:]: value for point, value in measured_rows
-               if point.kind == "capacitance" and point.temp_c == NOMINAL_TEMPERATURE}
+               if point.kind in NOMINAL_ONLY and point.temp_c == NOMINAL_TEMPERATURE}
     for point, value in measured_rows:
-        if point.kind != "capacitance" or point.temp_c == NOMINAL_TEMPERATURE:
+        if point.kind not in NOMINAL_ONLY or point.temp_c == NOMINAL_TEMPERATURE:
             continue
         reference = nominal[point.key[:3] + point.key[4:]]
         if abs(value - reference) > 1e-6 * reference:
-            raise PassivesError(f"capacitance: {MIM} {point.w_um:g} x {point.l_um:g} um at {point.section} is "
-                                f"{value:.6g} F at {point.temp_c} C against {reference:.6g} F at "
-                                f"{NOMINAL_TEMPERATURE} C")
+            raise PassivesError(f"{point.kind}: {point.device} {point.w_um:g} x {point.l_um:g} um at "
+                                f"{point.section} is {value:.6g} F at {point.temp_c} C against {reference:.6g} F "
+                                f"at {NOMINAL_TEMPERATURE} C")
 
 
 def build(out: Path, run_dir: Path, workers: int, say: Callable[[str], None] = print,
@@ -297,9 +361,9 @@ def build(out: Path, run_dir: Path, workers: int, say: Callable[[str], None] = p
 
     say(f"{len(jobs)} ngspice runs on {workers} workers in {run_dir}")
     spice.run_all(jobs, workers, done)
-    check_mim_temperature(found)
+    check_nominal_only(found)
     kept = [(point, value) for point, value in found
-            if point.kind != "capacitance" or point.temp_c == NOMINAL_TEMPERATURE]
+            if point.kind not in NOMINAL_ONLY or point.temp_c == NOMINAL_TEMPERATURE]
     write(Path(out), kept)
     return kept
 
@@ -316,7 +380,7 @@ def write(path: Path, rows: Iterable[tuple[Point, float]]) -> None:
                                          row[0].temp_c, row[0].w_um, row[0].l_um,
                                          row[0].vsb or 0.0, row[0].vgs or 0.0, row[0].vdb or 0.0))
     comments = [
-        f"Passive devices and the tap switch, generated by `{GENERATOR}`; regenerate it rather than edit it",
+        f"Passive devices and the switches, generated by `{GENERATOR}`; regenerate it rather than edit it",
         f"kit {KIT}, $PDK_ROOT/{KIT}/libs.tech/combined/sky130.lib.spice, sections "
         f"{', '.join(PASSIVE_SECTIONS)} for {RESISTOR} and {MIM}, {', '.join(PROCESSES)} for the FETs",
         f"resistance: {RESISTOR} from an operating point at {TEST_CURRENT * 1e6:g} uA, in ohm",
@@ -327,6 +391,13 @@ def write(path: Path, rows: Iterable[tuple[Point, float]]) -> None:
         f"drain_cap_w: off device (gate, source and bulk together) with ad = as = W*{DIFFUSION_UM:g} um and "
         f"pd = ps = 2*(W+{DIFFUSION_UM:g}) um, drain current at {CAP_HZ / 1e6:g} MHz over W, in F/um; "
         "vdb is the reverse drain-to-bulk voltage as a magnitude",
+        f"ron_w of {COMP_SWITCH}, the compensation switch: gate at 0 V, source and bulk on the supply, measured as "
+        f"for {SWITCH}; vgs holds VSG, the supply, and vsb is {COMP_SWITCH_VSB:g}",
+        f"body_cap: {RESISTOR} with both terminals on a 1 V AC source at {CAP_HZ / 1e6:g} MHz and the body on "
+        f"ground, in F, at {NOMINAL_TEMPERATURE} C only because the model's poly-to-substrate capacitor does not "
+        "move with temperature",
+        "junction_w: as drain_cap_w with the gate on a 0 V source of its own, drain current less the gate "
+        "source current over W, in F/um",
         "Empty vgs, vsb and vdb do not apply to that kind; temp_c in degrees C, w_um and l_um drawn in um",
     ]
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -494,12 +565,39 @@ class Passives:
                     total += temperature_weight * gate_weight * body_weight * self.values[key]
         return total
 
-    def drain_cap_f_per_um(self, device: str, process: str, vdb: float) -> float:
+    def comp_switch_ron_ohm_um(self, process: str, temp_c: float, vsg: float) -> float:
+        _choose("process", process, PROCESSES)
+        total = 0.0
+        for temperature, temperature_weight in _span("temp_c", TEMPERATURES, temp_c):
+            for gate, gate_weight in _span("vsg", COMP_SWITCH_VSG, vsg):
+                key = make_key("ron_w", COMP_SWITCH, process, temperature, *COMP_SWITCH_SIZE, vgs=gate,
+                               vsb=COMP_SWITCH_VSB)
+                total += temperature_weight * gate_weight * self.values[key]
+        return total
+
+    def _body(self, size: tuple[float, float], res_corner: str) -> float:
+        _choose("res_corner", res_corner, RES_CORNERS)
+        return self.values[make_key("body_cap", RESISTOR, RES_CORNERS[res_corner], NOMINAL_TEMPERATURE, *size)]
+
+    def unit_body_f(self, res_corner: str) -> float:
+        return self._body(UNIT_SIZE, res_corner)
+
+    def sense_body_f(self, res_corner: str) -> float:
+        return self._body(SENSE_SIZE, res_corner)
+
+    def _junction(self, kind: str, device: str, process: str, vdb: float) -> float:
         _choose("device", device, JUNCTION_DEVICES)
         _choose("process", process, PROCESSES)
-        return sum(weight * self.values[make_key("drain_cap_w", device, process, NOMINAL_TEMPERATURE,
-                                                 *JUNCTION_SIZE, vdb=voltage)]
+        return sum(weight * self.values[make_key(kind, device, process, NOMINAL_TEMPERATURE, *JUNCTION_SIZE,
+                                                 vdb=voltage)]
                    for voltage, weight in _span("vdb", JUNCTION_VDB, vdb))
+
+    def drain_cap_f_per_um(self, device: str, process: str, vdb: float) -> float:
+        return self._junction("drain_cap_w", device, process, vdb)
+
+    def junction_f_per_um(self, device: str, process: str, vdb: float) -> float:
+        """Drain-to-bulk junction alone, without the gate overlap that drain_cap_f_per_um includes."""
+        return self._junction("junction_w", device, process, vdb)
 
 
 _CACHE: dict[Path, Passives] = {}
@@ -536,13 +634,23 @@ def cmd_passives(args: argparse.Namespace) -> int:
         senses = ", ".join(f"{table.sense_segment_ohm(corner, temp_c) / 1e3:.2f}" for temp_c in TEMPERATURES)
         area, perimeter = table.mim_parts(corner)
         say(f"{corner}: unit {units} ohm, sense segment {senses} kohm at {TEMPERATURES} C; "
-            f"MIM {area * 1e15:.4f} fF/um2 and {perimeter * 1e15:.4f} fF/um")
+            f"MIM {area * 1e15:.4f} fF/um2 and {perimeter * 1e15:.4f} fF/um; body "
+            f"{table.unit_body_f(corner) * 1e15:.4f} fF for the unit and {table.sense_body_f(corner) * 1e15:.4f} fF "
+            "for the sense segment")
+    for process in PROCESSES:
+        low, high = COMP_SWITCH_VSG[0], COMP_SWITCH_VSG[-1]
+        switches = ", ".join(f"{table.comp_switch_ron_ohm_um(process, temp_c, low):.0f} to "
+                             f"{table.comp_switch_ron_ohm_um(process, temp_c, high):.0f}" for temp_c in TEMPERATURES)
+        junctions = ", ".join(f"{table.junction_f_per_um(device, process, JUNCTION_VDB[-1]) * 1e15:.4f}"
+                              for device in JUNCTION_DEVICES)
+        say(f"{process}: compensation switch {switches} ohm*um from VSG {low:g} to {high:g} V at {TEMPERATURES} C; "
+            f"junctions at {JUNCTION_VDB[-1]:g} V {junctions} fF/um for {', '.join(JUNCTION_DEVICES)}")
     return 0
 
 
 def register(commands: argparse._SubParsersAction) -> argparse.ArgumentParser:
-    parser = commands.add_parser("passives", help="characterise res_high_po, the MIM capacitor, the tap switch "
-                                                  "and drain junctions")
+    parser = commands.add_parser("passives", help="characterise res_high_po, the MIM capacitor, the tap and "
+                                                  "compensation switches and drain junctions")
     parser.add_argument("-o", "--out", default="data/passives.csv")
     parser.add_argument("--run-dir", default="build/passives")
     parser.add_argument("--jobs", type=int, default=spice.default_workers(),

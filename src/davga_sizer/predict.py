@@ -13,7 +13,7 @@ from typing import NamedTuple
 
 import pandas
 
-from davga_sizer import mismatch, model, netlist, passives, sizing
+from davga_sizer import mismatch, model, netlist, passives, record, sizing
 from davga_sizer.record import VgaDesign
 
 GENERATOR = "davga-sizer predict designs/vga.toml (make predict)"
@@ -30,11 +30,11 @@ FINGERPRINT = "# netlist sha256:"
 # Tolerances of the prediction against the schematic: absolute in dB, mV and degrees, relative for the rest
 TOLERANCES = {"gain": ("dB", 0.1), "bandwidth": ("%", 0.15), "supply": ("%", 0.10), "headroom": ("mV", 30.0),
               "phase_margin": ("deg", 2.0), "gain_margin": ("dB", 1.0), "loop_gain": ("%", 0.10),
-              "input_noise": ("%", 0.15)}
+              "input_noise": ("%", 0.15), "peaking": ("dB", 0.5)}
 UNITS = {"gain": "dB", "bandwidth": "MHz", "supply": "mA", "headroom": "mV", "phase_margin": "deg",
-         "gain_margin": "dB", "loop_gain": "V/V", "input_noise": "nV/√Hz"}
+         "gain_margin": "dB", "loop_gain": "V/V", "input_noise": "nV/√Hz", "peaking": "dB"}
 DIGITS = {"gain": 3, "bandwidth": 2, "supply": 3, "headroom": 0, "phase_margin": 1, "gain_margin": 2,
-          "loop_gain": 2, "input_noise": 2}
+          "loop_gain": 2, "input_noise": 2, "peaking": 2}
 HEADROOMS = ("min", "mld", "tail", "snk")
 
 # A gain margin that neither side gives is an agreement, since the phase may never reach -180 deg
@@ -44,12 +44,15 @@ ABSENCE_AGREES = ("gain_margin",)
 LOOP_ROWS = (
     ("loop.pm_main_deg", "phase_margin", "pm_main"),
     ("loop.pm_boost_deg", "phase_margin", "pm_boost"),
+    ("loop.pm_whole_deg", "phase_margin", "pm_whole"),
     ("cmloop.pm_cm_deg", "phase_margin", "pm_cm"),
     ("loop.gm_main_db", "gain_margin", "gm_main"),
     ("loop.gm_boost_db", "gain_margin", "gm_boost"),
+    ("loop.gm_whole_db", "gain_margin", "gm_whole"),
     ("cmloop.gm_cm_db", "gain_margin", "gm_cm"),
     ("loop.t_boost_100k", "loop_gain", "boost_gain_100k"),
     ("cmloop.t_cm_dc", "loop_gain", "cm_gain_1k"),
+    ("peaking", "peaking", "peaking_db"),
 )
 NOISE_SETTING = 24
 
@@ -93,22 +96,18 @@ def rounding(design: VgaDesign, sizer: sizing.Sizer, ops: dict[str, sizing.Op]) 
 
 
 def windows(design: VgaDesign, sizer: sizing.Sizer, ops: dict[str, sizing.Op]) -> list[sizing.Window]:
-    """Both capacitor windows under the planned margins and under the limits."""
-    found = []
-    bars = {"comp": [(sizing.PLANNED["pm_deg"], sizing.PLANNED["bandwidth_mhz"], "planned"),
-                     (sizer.spec.rows["pm_main"].low, sizer.spec.rows["bandwidth"].low, "limits")],
-            "cm_comp": [(sizing.PLANNED["pm_deg"], sizing.PLANNED["bandwidth_mhz"], "planned"),
-                        (sizing.PM_CM_DEG, sizer.spec.rows["bandwidth"].low, "limits")]}
-    corner = sizer.sizing
-    for part, pairs in bars.items():
-        chosen = sizing.mim_f(sizer.data, getattr(design.block, part), corner)
-        for pm_bar, bandwidth_bar, what in pairs:
-            low, high, choices = sizer.window(design, ops, part, pm_bar, bandwidth_bar)
-            found.append(sizing.Window(
-                f"{part} ({what})",
-                None if low is None else sizing.mim_f(sizer.data, choices[low], corner),
-                None if high is None else sizing.mim_f(sizer.data, choices[high], corner),
-                chosen))
+    """Each setting's window at d and the common-mode capacitor's, under the planned margins and the limits."""
+    unit = sizing.mim_f(sizer.data, record.Mim(design.block.comp.side_um, 1), sizer.sizing)
+    found = sizing.bank_window_list(design, sizer.bank_windows(design, ops), unit)
+    chosen = sizing.mim_f(sizer.data, design.block.cm_comp, sizer.sizing)
+    for pm_bar, bandwidth_bar, what in ((sizing.PLANNED["pm_deg"], sizing.PLANNED["bandwidth_mhz"], "planned"),
+                                        (sizing.PM_CM_DEG, sizer.spec.rows["bandwidth"].low, "limits")):
+        low, high, choices = sizer.window(design, ops, "cm_comp", pm_bar, bandwidth_bar)
+        found.append(sizing.Window(
+            f"cm_comp ({what})",
+            None if low is None else sizing.mim_f(sizer.data, choices[low], sizer.sizing),
+            None if high is None else sizing.mim_f(sizer.data, choices[high], sizer.sizing),
+            chosen))
     return found
 
 
@@ -565,25 +564,42 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
         "",
     ]
 
-    # Windows
+    # Compensation bank and windows
+    bank = block.comp
+    unit_f = sizing.mim_f(passives.load(), record.Mim(bank.side_um, 1), spec.corner(sizing.SIZING_CORNER))
+    lines += ["Compensation", "------------", "",
+              f"Each d node holds a bank of {bank.units} MIM units of {bank.side_um:g} µm "
+              f"({unit_f * 1e12:.3f} pF each at ss_hot, {bank.units * bank.side_um ** 2 * 2:.0f} µm² of MIM for "
+              f"both nodes). Each unit's far plate is tied to vdd through its own pfet_01v8 of "
+              f"{bank.switch.fingers} fingers of {bank.switch.w_um:g}/{bank.switch.l_um:g} µm, whose gate is a NOR "
+              "of the gain pins that turn the unit on. A setting turns on the first units of the bank.", ""]
+    rows = [[f"{setting} dB", f"g{setting}", str(bank.units_on(setting)), _pf(bank.units_on(setting) * unit_f)]
+            for setting in sizing.SETTINGS]
+    lines += _table("Units on at each setting", ["Setting", "Pin", "Units on", "Capacitance at ss_hot (pF)"], rows)
     rows = [[window.name, _pf(window.low), _pf(window.high), _pf(window.chosen),
-             "empty" if window.empty or window.high is None or window.low is None else "open"]
+             "empty" if window.empty or window.high is None or window.low is None else "open", window.note]
             for window in found.windows]
-    lines += ["Capacitor windows", "-----------------", "",
-              "The lower bound of each window is the least capacitor whose margins hold at ff_cold and ss_hot "
-              "(for the common-mode capacitor, at every corner and crossing). The upper bound of the compensation "
-              "capacitor at d is the largest one that keeps every bandwidth at ss_hot above the bar, and that of "
-              "the common-mode capacitor is the largest one whose crossover at ss_hot settles within 500 ns. "
-              "Values are at ss_hot, on the MIM list of the sizer.", ""]
-    lines += _table("Windows (pF)", ["Capacitor", "Lower bound", "Upper bound", "Drawn", "Window"], rows)
+    lines += ["The lower bound of each setting's window is the least capacitance at d for which both the "
+              "main-loop and the boosting-loop margins and the predicted peaking hold at every corner and crossing, "
+              "searched upward from none in 0.5 pF steps. A lower bound of 0.00 means that the setting holds with "
+              "no unit on. The upper bound is the largest capacitance that keeps that setting's bandwidth at "
+              "ss_hot above the bar. The planned bars (60°, 15 MHz) are tried first and the limits (55°, 10 MHz) "
+              "where the plan leaves the window empty. The peaking bar is 1 dB in both. The common-mode "
+              "capacitor's window is bounded by its margin at every corner and crossing and by its settling at "
+              "ss_hot. Values are at ss_hot.", ""]
+    lines += _table("Windows (pF)", ["Capacitor", "Lower bound", "Upper bound", "Drawn", "Window", "Note"], rows)
 
     # Gain and bandwidth
     for title, key in (("Gain (dB)", "gain"), ("Gain error (dB)", "error"), ("−3 dB bandwidth (MHz)", "bandwidth"),
                        ("Main-loop phase margin (degrees)", "pm_main"),
                        ("Boosting-loop phase margin (degrees)", "pm_boost"),
                        ("Common-mode phase margin (degrees)", "pm_cm"),
+                       ("Phase margin at MIN's drain, both loops broken (degrees)", "pm_whole"),
                        ("Main-loop gain margin (dB)", "gm_main"),
                        ("Boosting-loop gain margin (dB)", "gm_boost"),
+                       ("Gain margin at MIN's drain (dB)", "gm_whole"),
+                       ("Peaking above the 100 kHz gain (dB)", "peaking"),
+                       ("Bank switch zero over the highest crossover", "zero"),
                        ("Common-mode gain margin (dB)", "gm_cm"),
                        ("Boosting-loop gain at 100 kHz", "boost"),
                        ("Common-mode loop gain at 1 kHz", "cm_gain")):
@@ -602,6 +618,11 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
                     cells.append(f"{figure.boost_gain_100k[setting]:.1f}")
                 elif key == "cm_gain":
                     cells.append(f"{figure.cm_gain_1k[setting]:.2f}")
+                elif key == "peaking":
+                    cells.append(f"{figure.peaking_db[setting]:.2f}")
+                elif key == "zero":
+                    ratio = figure.switch_zero_ratio[setting]
+                    cells.append("no unit on" if ratio is None else f"{ratio:.1f}")
                 elif key.startswith("gm_"):
                     cells.append(_gain_margin_text(getattr(figure, key)[setting]))
                 else:
@@ -621,7 +642,11 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
         f"{spec.rows['pm_main'].low:g}° (plan 60°, common mode 55°).", "",
         "A gain margin of none means that the phase of the return ratio stays above −180° up to 10 GHz. The "
         "gain margins and the common-mode loop gain come from a sweep that starts at 1 kHz, and the phase "
-        "margins from its part above 10 kHz.", ""]
+        "margins from its part above 10 kHz. The peaking is the largest gain of the closed-loop response "
+        "above its gain at 100 kHz, held to 1 dB. The margin at MIN's drain breaks both loops at once, and "
+        "it, not the main-loop margin, sets how far the closed loop peaks. The bank switch's zero, "
+        "1/(2π·Ron·Cunit), is held to at least ten times the highest crossover of the main, boosting and "
+        "whole loops.", ""]
 
     # Per corner
     rows = []
@@ -708,6 +733,17 @@ def summary(found: Prediction) -> list[str]:
         lines.append(f"{name:8s} error {errors} dB, bandwidth {bandwidth} MHz, noise {figure.noise_nv:.2f} nV/rtHz, "
                      f"supply {figure.supply_ma:.3f} mA, least margin {pm:.1f} deg, least headroom "
                      f"{min(figure.op.headroom_mv.values()):.0f} mV")
+    for name, figure in found.figures.items():
+        least = []
+        for label, margins in (("main", figure.pm_main), ("boosting", figure.pm_boost), ("common mode", figure.pm_cm)):
+            values = [(margin.degrees, setting) for setting, margin in margins.items() if not isinstance(margin, str)]
+            none = [setting for setting, margin in margins.items() if isinstance(margin, str)]
+            text = f"{label} {min(values)[0]:.1f} deg at {min(values)[1]} dB" if values else f"{label} none"
+            if none:
+                text += f" (no crossing at {', '.join(f'{setting} dB' for setting in none)})"
+            least.append(text)
+        peak = max((value, setting) for setting, value in figure.peaking_db.items())
+        lines.append(f"{name:8s} least margins: {'; '.join(least)}; peaking at most {peak[0]:.2f} dB at {peak[1]} dB")
     lines.append(f"yield estimate at {sizing.SIZING_CORNER}: {found.yield_share:.4f}")
     for window in found.windows:
         lines.append(f"window {window.name}: {_pf(window.low)} to {_pf(window.high)} pF, drawn {_pf(window.chosen)} pF")

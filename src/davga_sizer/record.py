@@ -194,6 +194,62 @@ class Mim:
         _count(self.count, "count")
 
 
+GAIN_PINS = tuple(f"g{setting}" for setting in SETTINGS_DB)
+BANK_DEVICES = {"switch": "pfet_01v8", "logic_n": "nfet_01v8", "logic_p": "pfet_01v8"}
+
+
+@dataclass(frozen=True)
+class CompBank:
+    """Identical MIM units at each d node, each tied to vdd through its own PMOS switch.
+
+    A setting turns on the first units of the bank, as many as its entry in on holds, so that the bank is as
+    large as the largest entry. Held as (pin, count) pairs in pin order; the TOML form is a table by pin.
+    """
+
+    side_um: float
+    units: int
+    on: tuple[tuple[str, int], ...]
+    switch: Fet
+    logic_n: Fet
+    logic_p: Fet
+
+    def __post_init__(self) -> None:
+        _grid(self.side_um, "side_um")
+        low, high = MIM_SIDE_UM
+        _require(low <= self.side_um <= high, "side_um",
+                 f"a MIM side of {self.side_um} um lies outside {low:g} to {high:g} um")
+        _count(self.units, "units")
+        _require(isinstance(self.on, tuple) and all(isinstance(item, tuple) and len(item) == 2 for item in self.on),
+                 "on", "must map each gain pin to a unit count")
+        pins = [pin for pin, _ in self.on]
+        unknown = [pin for pin in pins if pin not in GAIN_PINS]
+        _require(not unknown, f"on.{unknown[0] if unknown else ''}",
+                 f"names no gain pin; the pins are {', '.join(GAIN_PINS)}")
+        _require(tuple(pins) == GAIN_PINS, "on",
+                 f"must hold each of {', '.join(GAIN_PINS)} once, in that order, got {', '.join(map(str, pins))}")
+        for pin, count in self.on:
+            _count(count, f"on.{pin}", 0)
+            _require(count <= self.units, f"on.{pin}", f"turns on {count} units of a bank of {self.units}")
+        _require(max(count for _, count in self.on) == self.units, "units",
+                 f"{self.units} units, but no setting turns on more than {max(count for _, count in self.on)}")
+        for name, device in BANK_DEVICES.items():
+            part = getattr(self, name)
+            _require(isinstance(part, Fet), name, "must be a transistor table")
+            _require(part.device == device, f"{name}.device", f"must be {device}, got {part.device!r}")
+
+    def units_on(self, setting: int) -> int:
+        return dict(self.on)[f"g{setting}"]
+
+    def groups(self) -> list[tuple[int, int, tuple[str, ...]]]:
+        """Runs of units that switch together: first unit, last unit and the pins that turn them on."""
+        counts = sorted({count for _, count in self.on if count > 0})
+        found, first = [], 1
+        for count in counts:
+            found.append((first, count, tuple(pin for pin, on in self.on if on >= count)))
+            first = count + 1
+        return found
+
+
 BIAS_MODES = ("fixed", "constant_gm")
 
 
@@ -226,7 +282,7 @@ class BlockDesign:
     sink: Fet
     cm_pair: Fet
     switch: Fet
-    comp: Mim
+    comp: CompBank
     cm_comp: Mim
     sense_cap: Mim
 
@@ -267,7 +323,8 @@ class BlockDesign:
             _require(part.device == device, f"{name}.device", f"must be {device}, got {part.device!r}")
         for name in ("unit", "sense"):
             _require(isinstance(getattr(self, name), Resistor), name, "must be a resistor table")
-        for name in ("comp", "cm_comp", "sense_cap"):
+        _require(isinstance(self.comp, CompBank), "comp", "must be a compensation bank table")
+        for name in ("cm_comp", "sense_cap"):
             _require(isinstance(getattr(self, name), Mim), name, "must be a capacitor table")
 
     @property
@@ -352,7 +409,27 @@ def _build(cls, table: dict, where: str):
 
 
 _BLOCK_PARTS = {"unit": Resistor, "sense": Resistor, "nmirror": Fet, "pmirror": Fet, "boost": Fet, "sink": Fet,
-                "cm_pair": Fet, "switch": Fet, "comp": Mim, "cm_comp": Mim, "sense_cap": Mim}
+                "cm_pair": Fet, "switch": Fet, "cm_comp": Mim, "sense_cap": Mim}
+
+
+def _bank(data, where: str) -> CompBank:
+    if not isinstance(data, dict):
+        raise RecordError(f"{where}: must be a table")
+    table = dict(data)
+    for name in BANK_DEVICES:
+        if name in table:
+            table[name] = _build(Fet, table[name], f"{where}.{name}")
+    if "on" in table:
+        if not isinstance(table["on"], dict):
+            raise RecordError(f"{where}.on: must be a table of unit counts by gain pin")
+        unknown = sorted(set(table["on"]) - set(GAIN_PINS))
+        if unknown:
+            raise RecordError(f"{where}.on.{unknown[0]}: names no gain pin; the pins are {', '.join(GAIN_PINS)}")
+        missing = [pin for pin in GAIN_PINS if pin not in table["on"]]
+        if missing:
+            raise RecordError(f"{where}.on.{missing[0]}: missing field")
+        table["on"] = tuple((pin, table["on"][pin]) for pin in GAIN_PINS)
+    return _build(CompBank, table, where)
 
 
 def _block(data, where: str = "block") -> BlockDesign:
@@ -362,6 +439,8 @@ def _block(data, where: str = "block") -> BlockDesign:
     for name, cls in _BLOCK_PARTS.items():
         if name in table:
             table[name] = _build(cls, table[name], f"{where}.{name}")
+    if "comp" in table:
+        table["comp"] = _bank(table["comp"], f"{where}.comp")
     if isinstance(table.get("taps_quarters"), list):
         table["taps_quarters"] = tuple(table["taps_quarters"])
     return _build(BlockDesign, table, where)
@@ -388,6 +467,7 @@ def to_dict(design: VgaDesign) -> dict:
         del data["block"]
     else:
         data["block"]["taps_quarters"] = list(design.block.taps_quarters)
+        data["block"]["comp"]["on"] = dict(design.block.comp.on)
     return data
 
 

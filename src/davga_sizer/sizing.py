@@ -9,7 +9,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from davga_sizer import mismatch, model, passives, record, tables
-from davga_sizer.record import BlockDesign, Fet, Mim, PairDesign, Resistor, VgaDesign
+from davga_sizer.record import BlockDesign, CompBank, Fet, Mim, PairDesign, Resistor, VgaDesign
 
 SETTINGS = record.SETTINGS_DB
 SIZING_CORNER = "ss_hot"
@@ -302,37 +302,123 @@ def r2_ohm(op: Op, quarters: int) -> float:
     return quarters / 4 * op.unit_ohm + op.ron
 
 
-def half_circuit(design: VgaDesign, op: Op, quarters: int, data: passives.Passives) -> model.Half:
+def units_at(design: VgaDesign, quarters: int) -> int:
+    """Bank units on at the setting whose tap this is; none for a tap that no setting uses."""
+    block = design.block
+    if quarters not in block.taps_quarters:
+        return 0
+    return block.comp.units_on(SETTINGS[block.taps_quarters.index(quarters)])
+
+
+def switch_channel_f(fet: Fet, corner: Corner, gate_drive: float, vsb: float) -> float:
+    """Gate capacitance of an on tap switch, read at the tables' least VDS and the nearest gate voltage."""
+    table = tables.load(fet.device, corner.process, corner.temp)
+    body = min(table.vsb, key=lambda value: abs(value - vsb))
+    curve = table.curves[(fet.l_um, table.vds[0], body)]
+    row = min(curve, key=lambda item: abs(item["vgs"] - gate_drive))
+    return row["cgg_w"] * fet.total_w_um
+
+
+def bank_parts(design: VgaDesign, corner: Corner, data: passives.Passives, supply: float
+               ) -> tuple[float, float, float]:
+    """One bank unit, its switch's on-resistance, and one off unit in series with its open switch."""
+    bank = design.block.comp
+    unit = mim_f(data, Mim(bank.side_um, 1), corner)
+    vsg = tables.clamp(supply, (1.5, 2.0), "bank switch VSG", [])
+    ron = data.comp_switch_ron_ohm_um(corner.process, corner.temp, vsg) / bank.switch.total_w_um
+    plate = bank.switch.total_w_um * data.drain_cap_f_per_um(bank.switch.device, corner.process, 0.5)
+    return unit, ron, unit * plate / (unit + plate)
+
+
+def half_circuit(design: VgaDesign, op: Op, quarters: int, data: passives.Passives,
+                 units_on: int | None = None) -> model.Half:
     block = design.block
     devices = op.devices
     corner = op.corner
+    supply = corner.vdd
 
     def junction(device: str, width: float, vdb: float) -> float:
         return width * data.drain_cap_f_per_um(device, corner.process, min(max(vdb, 0.5), 1.0))
 
-    supply = corner.vdd
+    def bare(device: str, width: float, vdb: float) -> float:
+        return width * data.junction_f_per_um(device, corner.process, min(max(vdb, 0.5), 1.0))
+
     min_op, boost_op, out_op = devices["MIN"], devices["MBST"], devices["MOUT"]
     sink_op, load_op = devices["MSNK"], devices["MLD"]
+
+    # Tap switches: one side of each on s, the other on its tap, and the on switch's channel shared by both
     switch_w = block.switch.total_w_um
-    c_s = (min_op.cgg + junction("nfet_01v8", min_op.w_um, op.vs) + junction("pfet_01v8_lvt", boost_op.w_um, supply - op.vs)
-           + 4 * junction("nfet_01v8", switch_w, op.vs) + WIRE_F)
-    c_d = (boost_op.cgg + out_op.cgg + mim_f(data, block.comp, corner) + junction("pfet_01v8", load_op.w_um, supply - op.vd)
-           + junction("nfet_01v8", min_op.w_um, op.vd) + WIRE_F)
-    c_out = junction("pfet_01v8_lvt", out_op.w_um, supply - op.vs) + junction("nfet_01v8", sink_op.w_um, op.vs) + WIRE_F
+    side = junction("nfet_01v8", switch_w, op.vs)
+    channel = switch_channel_f(block.switch, corner, supply - op.vs, op.vs)
+    ladder, spur = ladder_pieces(block, op, quarters, data.unit_body_f(corner.res), side, channel)
+
+    c_s = (bare("nfet_01v8", min_op.w_um, op.vs) + bare("pfet_01v8_lvt", boost_op.w_um, supply - op.vs)
+           + 4 * side + channel / 2 + WIRE_F)
+    c_d = (boost_op.w_um * (boost_op.point.cgg_w - boost_op.point.cgd_w)
+           + out_op.w_um * (out_op.point.cgg_w - out_op.point.cgd_w)
+           + junction("pfet_01v8", load_op.w_um, supply - op.vd) + bare("nfet_01v8", min_op.w_um, op.vd) + WIRE_F)
+    c_out = bare("pfet_01v8_lvt", out_op.w_um, supply - op.vs) + junction("nfet_01v8", sink_op.w_um, op.vs) + WIRE_F
+    unit, ron, off = bank_parts(design, corner, data, supply)
+    on = units_at(design, quarters) if units_on is None else units_on
     diode_op, source_op, pair_op = devices["CM diode"], devices["CM source"], devices["CM pair"]
     return model.Half(
         gm_in=min_op.gm, gmb_in=min_op.gmb, gds_in=min_op.gds, gds_ld=load_op.gds,
         gm_boost=boost_op.gm, gds_boost=boost_op.gds, gm_out=out_op.gm, gds_out=out_op.gds,
         gds_sink=sink_op.gds, gm_sink=sink_op.gm,
-        r1h=op.r1h, r2=r2_ohm(op, quarters), r_sense=op.sense_ohm,
+        r1h=op.r1h, r2=r2_ohm(op, quarters), r_sense=op.sense_ohm, ladder=ladder, spur=spur,
         c_s=c_s, c_d=c_d, c_out=c_out, c_load=2 * LOAD_PF_DIFFERENTIAL * 1e-12,
         c_sense=mim_f(data, block.sense_cap, corner), temp_c=corner.temp,
+        c_d_s=boost_op.w_um * boost_op.point.cgd_w, c_d_out=out_op.w_um * out_op.point.cgd_w,
+        c_in_s=min_op.w_um * min_op.point.csg_w, c_in_d=min_op.w_um * min_op.point.cgd_w,
+        c_s_min=min_op.w_um * min_op.point.css_w,
+        c_m_in_g=min_op.w_um * min_op.point.cdg_w, c_m_in_s=min_op.w_um * min_op.point.cds_w,
+        c_m_boost=boost_op.w_um * boost_op.point.cdg_w, c_m_out=out_op.w_um * out_op.point.cdg_w,
+        c_unit=unit, units_on=on, r_unit_switch=ron, c_off=(block.comp.units - on) * off,
         gm_cm=pair_op.gm, g_cm_gate=diode_op.gm + diode_op.gds + source_op.gds + pair_op.gds,
         c_cm_gate=2 * sink_op.cgg + diode_op.cgg + mim_f(data, block.cm_comp, corner) + 2 * WIRE_F,
         c_cm_input=pair_op.cgg, gds_tail=devices["MTAIL"].gds,
         c_tail=junction("nfet_01v8", devices["MTAIL"].w_um, op.vc) + WIRE_F,
         s_in=min_op.noise, s_ld=load_op.noise, s_boost=boost_op.noise, s_out=out_op.noise, s_sink=sink_op.noise,
     )
+
+
+LADDER_SPLIT = 10
+
+
+def ladder_pieces(block: BlockDesign, op: Op, quarters: int, unit_body_f: float, side_f: float, channel_f: float
+                  ) -> tuple[tuple[tuple[float, float], ...], tuple[tuple[float, float], ...]]:
+    """R2 from out to s as series pieces with their shunt capacitance, and the unused ladder past the tap.
+
+    Each run between taps is cut into LADDER_SPLIT pieces with its units' body capacitance spread over them,
+    and each tap holds its switch's side. The selected tap's switch adds half its channel there and its on-resistance last.
+    A tap that no setting uses (the sizer's trial taps) gives a plain run to s.
+    """
+    if quarters not in block.taps_quarters:
+        return ((quarters / 4 * op.unit_ohm, 0.0), (op.ron, 0.0)), ()
+    chosen = block.taps_quarters.index(quarters)
+    runs = []
+    done = 0
+    for tap in block.taps_quarters:
+        runs.append([(tap - done) / 4 * op.unit_ohm / LADDER_SPLIT, units_in(tap - done) * unit_body_f / LADDER_SPLIT])
+        done = tap
+
+    def pieces(indices, end_extra):
+        found = []
+        for index in indices:
+            resistance, capacitance = runs[index]
+            found += [(resistance, capacitance)] * (LADDER_SPLIT - 1)
+            found.append((resistance, capacitance + side_f + end_extra(index)))
+        return found
+
+    ladder = pieces(range(chosen + 1), lambda index: channel_f / 2 if index == chosen else 0.0)
+    spur = pieces(range(chosen + 1, len(runs)), lambda index: 0.0)
+    return tuple(ladder + [(op.ron, 0.0)]), tuple(spur)
+
+
+def units_in(quarters: int) -> int:
+    """res_high_po units in a run of quarter units: whole units in series, then a half and a quarter in parallel."""
+    whole, rest = divmod(quarters, 4)
+    return whole + {0: 0, 1: 4, 2: 2, 3: 6}[rest]
 
 
 def worst(values: dict[str, float], largest: bool) -> tuple[str, float]:
@@ -444,6 +530,10 @@ class CornerFigures:
     gm_boost: dict[int, model.GainMargin | str | None]
     gm_cm: dict[int, model.GainMargin | str | None]
     cm_gain_1k: dict[int, float]
+    peaking_db: dict[int, float]
+    pm_whole: dict[int, model.Margin | str]
+    gm_whole: dict[int, model.GainMargin | str | None]
+    switch_zero_ratio: dict[int, float | None]
     noise_nv: float
     noise_parts: dict[str, float]
     supply_ma: float
@@ -466,6 +556,15 @@ def _bandwidth(half: model.Half) -> float | None:
         return model.bandwidth(model.response(model.closed_loop, half)) / 1e6
     except model.ModelError:
         return None
+
+
+def switch_zero_ratio(half: model.Half, margins: list[model.Margin | str]) -> float | None:
+    """The on-resistance zero of one bank unit over the highest crossover of the loops at d; None with no unit on."""
+    crossings = [margin.crossing_hz for margin in margins if not isinstance(margin, str)]
+    if not half.units_on or not crossings or half.r_unit_switch <= 0:
+        return None
+    zero_hz = 1 / (2 * math.pi * half.r_unit_switch * half.c_unit)
+    return zero_hz / max(crossings)
 
 
 def cm_settle_ns(half: model.Half, margin: model.Margin) -> float:
@@ -518,6 +617,7 @@ def corner_figures(design: VgaDesign, corner: Corner, data: passives.Passives,
     pm_main, gm_main = loop_margins(model.main_return)
     pm_boost, gm_boost = loop_margins(model.boost_return)
     pm_cm, gm_cm = loop_margins(model.cm_return)
+    pm_whole, gm_whole = loop_margins(model.whole_return)
     figures = CornerFigures(
         corner=corner, op=op, halves=halves,
         gain_db={setting: gain_db(half) for setting, half in halves.items()},
@@ -526,6 +626,10 @@ def corner_figures(design: VgaDesign, corner: Corner, data: passives.Passives,
         boost_gain_100k={setting: abs(model.boost_return(half, model.GAIN_HZ)) for setting, half in halves.items()},
         gm_main=gm_main, gm_boost=gm_boost, gm_cm=gm_cm,
         cm_gain_1k={setting: abs(model.cm_return(half, model.CM_GAIN_HZ)) for setting, half in halves.items()},
+        peaking_db={setting: model.peaking(model.closed_loop, half) for setting, half in halves.items()},
+        pm_whole=pm_whole, gm_whole=gm_whole,
+        switch_zero_ratio={setting: switch_zero_ratio(half, [pm_main[setting], pm_boost[setting], pm_whole[setting]])
+                           for setting, half in halves.items()},
         noise_nv=0.0, noise_parts={},
         supply_ma=supply_ma(design, operating_point(design, corner, data, scale, vdd=1.8), pelgrom),
         floor=swing_floor(design, op, halves[6], pelgrom),
@@ -607,6 +711,20 @@ VCM_STEP_V = 0.01
 COMP_SIDES_UM = tuple(float(side) for side in range(4, 31, 2))
 COMP_COUNTS = (1, 2, 4, 6, 8)
 
+# Compensation bank at d: unit sides tried, most units, the search step, and the switch's zero over the crossover
+BANK_SIDES_UM = (12.0, 14.0, 16.0, 18.0, 20.0, 22.0, 24.0)
+BANK_MAX_UNITS = 32
+BANK_STEP_F = 0.5e-12
+BANK_MAX_F = 40e-12
+SWITCH_ZERO_RATIO = 10.0
+PEAKING_DB = 1.0
+
+# The netlist draws the block's mirrors from the ibias pin only, so a constant-gm record could not be built
+DRAWN_BIAS_MODES = ("fixed",)
+BANK_SWITCH = Fet("pfet_01v8", 5.0, 0.15, 4)
+LOGIC_N = Fet("nfet_01v8", 1.0, 0.15, 1)
+LOGIC_P = Fet("pfet_01v8", 2.0, 0.15, 1)
+
 
 def _grid_um(value: float) -> float:
     return round(value * 1000 / record.GRID_NM) * record.GRID_NM / 1000
@@ -662,8 +780,14 @@ def mims() -> list[Mim]:
                   key=lambda cap: (cap.count * cap.side_um ** 2, cap.count))
 
 
+def bank_of(side_um: float, counts: tuple[int, ...], switch: Fet = BANK_SWITCH) -> CompBank:
+    """A bank with as many units as its largest count, a count for each setting in order."""
+    on = tuple((f"g{setting}", count) for setting, count in zip(SETTINGS, counts))
+    return CompBank(side_um, max(1, max(counts)), on, switch, LOGIC_N, LOGIC_P)
+
+
 def block_for(r1h_units: int, k: int, boost_ua: float, vcm: float, switch_fingers: int, taps: tuple[int, ...],
-              comp: Mim, cm_comp: Mim, sense_cap: Mim, sense_segments: int, bias_mode: str,
+              comp: CompBank, cm_comp: Mim, sense_cap: Mim, sense_segments: int, bias_mode: str,
               corner: Corner) -> BlockDesign:
     """The block at its currents, every device at its target density at the sizing corner."""
     tail_ua = 2 * (LOAD_UA + boost_ua)
@@ -687,6 +811,32 @@ def block_for(r1h_units: int, k: int, boost_ua: float, vcm: float, switch_finger
         switch=Fet("nfet_01v8", SWITCH_FINGER_UM, SWITCH_L_UM, switch_fingers),
         comp=comp, cm_comp=cm_comp, sense_cap=sense_cap,
     )
+
+
+def pick_count(least: int | None, most: int | None) -> tuple[int, bool]:
+    """A count inside the window, none where none holds, the geometric middle otherwise; and whether the
+    window is empty, in which case the bandwidth bound is kept, because bandwidth is a row of the
+    specification and peaking a row of the project's own."""
+    if least is not None and most is not None and least <= most:
+        if least == 0:
+            return 0, False
+        middle = math.sqrt(least * most)
+        return min(range(least, most + 1), key=lambda number: abs(math.log(number / middle))), False
+    if most is not None:
+        return most, True
+    return (BANK_MAX_UNITS if least is None else least), True
+
+
+def bank_window_list(design: VgaDesign, found: dict[int, tuple[float | None, float | None, str]],
+                     unit_f: float) -> list[Window]:
+    windows = []
+    for setting in SETTINGS:
+        low, high, what = found[setting]
+        count = design.block.comp.units_on(setting)
+        empty = low is None or high is None or low > high
+        note = f"{count} units, bounds from the {what}" + (", empty under the limits as well" if empty else "")
+        windows.append(Window(f"comp {setting} dB", low, high, count * unit_f, note))
+    return windows
 
 
 # Search
@@ -891,7 +1041,7 @@ class Sizer:
                                                        for corner in self.spec.corners))
         boost_ua = self.floor_boost_ua(r1h_units, k)
         for _ in range(20):
-            block = block_for(r1h_units, k, boost_ua, vcm, 8, (8, 16, 32, 64), Mim(20.0, 1), Mim(10.0, 1),
+            block = block_for(r1h_units, k, boost_ua, vcm, 8, (8, 16, 32, 64), bank_of(20.0, (1, 1, 1, 1)), Mim(10.0, 1),
                               Mim(2.0, 1), sense_segments, bias_mode, self.sizing)
             design = VgaDesign("vga", "sky130A", PAIR, record.VGA_PORTS, block)
             ops = self.ops(design)
@@ -924,6 +1074,200 @@ class Sizer:
                  f"loops are compensated, {supply:.3f} mA")
         return rank, design
 
+    # Compensation bank at d
+
+    def setting_holds(self, design: VgaDesign, ops: dict[str, Op], setting: int, capacitance: float,
+                      pm_bar: float) -> bool:
+        """Both loops' margins and the peaking of one setting at every corner and crossing."""
+        quarters = design.block.taps_quarters[SETTINGS.index(setting)]
+        for op in ops.values():
+            half = half_circuit(design, op, quarters, self.data, units_on=0)
+            half = replace(half, c_d=half.c_d + capacitance)
+            for function in (model.main_return, model.boost_return):
+                margin = _margin(function, half)
+                if isinstance(margin, str) or margin.degrees < pm_bar:
+                    return False
+            if model.peaking(model.closed_loop, half) > PEAKING_DB:
+                return False
+        return True
+
+    def setting_bandwidth(self, design: VgaDesign, ops: dict[str, Op], setting: int, capacitance: float) -> float:
+        quarters = design.block.taps_quarters[SETTINGS.index(setting)]
+        half = half_circuit(design, ops[self.sizing.name], quarters, self.data, units_on=0)
+        found = _bandwidth(replace(half, c_d=half.c_d + capacitance))
+        return 0.0 if found is None else found
+
+    def capacitance_window(self, design: VgaDesign, ops: dict[str, Op], setting: int, pm_bar: float,
+                           bandwidth_bar: float) -> tuple[float | None, float | None]:
+        """The least capacitance at d whose margins and peaking hold, scanned up from none, and the largest
+        that keeps the bandwidth at the slow corner; None where there is none."""
+        low = None
+        steps = round(BANK_MAX_F / BANK_STEP_F)
+        for step in range(steps + 1):
+            if self.setting_holds(design, ops, setting, step * BANK_STEP_F, pm_bar):
+                low = step * BANK_STEP_F
+                if step:
+                    failing = (step - 1) * BANK_STEP_F
+                    for _ in range(5):
+                        middle = (failing + low) / 2
+                        if self.setting_holds(design, ops, setting, middle, pm_bar):
+                            low = middle
+                        else:
+                            failing = middle
+                break
+        if self.setting_bandwidth(design, ops, setting, 0.0) < bandwidth_bar:
+            return low, None
+        fast, slow = 0.0, BANK_MAX_F
+        if self.setting_bandwidth(design, ops, setting, slow) >= bandwidth_bar:
+            return low, slow
+        for _ in range(12):
+            middle = (fast + slow) / 2
+            if self.setting_bandwidth(design, ops, setting, middle) >= bandwidth_bar:
+                fast = middle
+            else:
+                slow = middle
+        return low, fast
+
+    def bank_windows(self, design: VgaDesign, ops: dict[str, Op]) -> dict[int, tuple[float | None, float | None, str]]:
+        """Each setting's capacitance window at d, under the planned bars or else under the limits."""
+        bars = [(PLANNED["pm_deg"], PLANNED["bandwidth_mhz"], "planned"),
+                (self.spec.rows["pm_main"].low, self.spec.rows["bandwidth"].low, "limits")]
+        found = {}
+        for setting in SETTINGS:
+            for pm_bar, bandwidth_bar, what in bars:
+                low, high = self.capacitance_window(design, ops, setting, pm_bar, bandwidth_bar)
+                found[setting] = (low, high, what)
+                if low is not None and high is not None and low <= high:
+                    break
+        return found
+
+    def bank(self, design: VgaDesign, ops: dict[str, Op]) -> tuple[VgaDesign, list[Window]]:
+        """The unit that puts a count inside most capacitance windows in the least area, a switch whose zero
+        clears the crossover, and each setting's count inside its window on the drawn bank."""
+        found = self.bank_windows(design, ops)
+
+        def counts_for(side: float) -> tuple[list[int], int]:
+            """Units for each setting, and how many settings miss their window or the bank's size.
+
+            Where a window is empty the bandwidth bound is kept, because bandwidth is a row of the
+            specification and peaking a row of the project's own.
+            """
+            unit = mim_f(self.data, Mim(side, 1), self.sizing)
+            counts, misses = [], 0
+            for setting in SETTINGS:
+                low, high, _ = found[setting]
+                least = None if low is None else math.ceil(low / unit - 1e-9)
+                most = None if high is None else math.floor(high / unit + 1e-9)
+                count, missed = pick_count(least, most)
+                misses += missed or count > BANK_MAX_UNITS
+                counts.append(min(count, BANK_MAX_UNITS))
+            return counts, misses
+
+        # Fewest settings out of their windows, then the least bank area, then the larger unit
+        side = min(BANK_SIDES_UM, key=lambda item: (counts_for(item)[1], max(counts_for(item)[0]) * item ** 2,
+                                                     -item))
+        counts, _ = counts_for(side)
+        design = replace(design, block=replace(design.block, comp=bank_of(side, tuple(counts))))
+        design = replace(design, block=replace(design.block, comp=replace(
+            design.block.comp, switch=self.bank_switch(design, ops))))
+
+        # Windows again in units of the drawn bank, whose switches and off units the search left out
+        unit = mim_f(self.data, Mim(side, 1), self.sizing)
+        for _ in range(3):
+            bounds = {setting: self.unit_window(design, ops, setting, found[setting]) for setting in SETTINGS}
+            counts = [min(pick_count(*bounds[setting])[0], BANK_MAX_UNITS) for setting in SETTINGS]
+            drawn = bank_of(side, tuple(counts), design.block.comp.switch)
+            if drawn == design.block.comp:
+                break
+            design = replace(design, block=replace(design.block, comp=drawn))
+        windows = {setting: (None if least is None else least * unit, None if most is None else most * unit,
+                             found[setting][2]) for setting, (least, most) in bounds.items()}
+        return design, bank_window_list(design, windows, unit)
+
+    def unit_window(self, design: VgaDesign, ops: dict[str, Op], setting: int,
+                    window: tuple[float | None, float | None, str]) -> tuple[int | None, int | None]:
+        """The least count of the drawn bank whose margins and peaking hold, and the largest whose bandwidth
+        at the slow corner holds, searched from the capacitance window outward."""
+        low, high, what = window
+        pm_bar, bandwidth_bar = self.bars()[what]
+        unit = mim_f(self.data, Mim(design.block.comp.side_um, 1), self.sizing)
+        quarters = design.block.taps_quarters[SETTINGS.index(setting)]
+
+        def trial(count: int) -> VgaDesign:
+            bank = design.block.comp
+            counts = [count if each == setting else bank.units_on(each) for each in SETTINGS]
+            return replace(design, block=replace(design.block, comp=bank_of(bank.side_um, tuple(counts), bank.switch)))
+
+        def holds(count: int) -> bool:
+            return self.drawn_holds(trial(count), ops, setting, pm_bar)
+
+        def fast(count: int) -> bool:
+            found = _bandwidth(half_circuit(trial(count), ops[self.sizing.name], quarters, self.data))
+            return found is not None and found >= bandwidth_bar
+
+        least = None
+        if low is not None:
+            count = min(BANK_MAX_UNITS, math.ceil(low / unit - 1e-9))
+            if holds(count):
+                while count > 0 and holds(count - 1):
+                    count -= 1
+                least = count
+            else:
+                while count < BANK_MAX_UNITS and not holds(count + 1):
+                    count += 1
+                least = count + 1 if count < BANK_MAX_UNITS else None
+        most = None
+        if high is not None:
+            count = min(BANK_MAX_UNITS, math.floor(high / unit + 1e-9))
+            if fast(count):
+                while count < BANK_MAX_UNITS and fast(count + 1):
+                    count += 1
+                most = count
+            else:
+                while count > 0 and not fast(count - 1):
+                    count -= 1
+                most = count - 1 if count > 0 else None
+        return least, most
+
+    def bars(self) -> dict[str, tuple[float, float]]:
+        return {"planned": (PLANNED["pm_deg"], PLANNED["bandwidth_mhz"]),
+                "limits": (self.spec.rows["pm_main"].low, self.spec.rows["bandwidth"].low)}
+
+    def drawn_holds(self, design: VgaDesign, ops: dict[str, Op], setting: int, pm_bar: float) -> bool:
+        quarters = design.block.taps_quarters[SETTINGS.index(setting)]
+        for op in ops.values():
+            half = half_circuit(design, op, quarters, self.data)
+            for function in (model.main_return, model.boost_return):
+                margin = _margin(function, half)
+                if isinstance(margin, str) or margin.degrees < pm_bar:
+                    return False
+            if model.peaking(model.closed_loop, half) > PEAKING_DB:
+                return False
+        return True
+
+    def bank_switch(self, design: VgaDesign, ops: dict[str, Op]) -> Fet:
+        """The narrowest switch whose on-resistance zero lies the set ratio above every loop's crossover."""
+        bank = design.block.comp
+        unit_f = mim_f(self.data, Mim(bank.side_um, 1), self.sizing)
+        crossing = 0.0
+        for op in ops.values():
+            for setting, quarters in zip(SETTINGS, design.block.taps_quarters):
+                if not bank.units_on(setting):
+                    continue
+                half = half_circuit(design, op, quarters, self.data)
+                for function in (model.main_return, model.boost_return, model.whole_return):
+                    margin = _margin(function, half)
+                    if not isinstance(margin, str):
+                        crossing = max(crossing, margin.crossing_hz)
+        if crossing == 0.0:
+            return bank.switch
+        largest_ohm = 1 / (2 * math.pi * SWITCH_ZERO_RATIO * crossing * unit_f)
+        worst = max(self.data.comp_switch_ron_ohm_um(op.corner.process, op.corner.temp,
+                                                     tables.clamp(op.corner.vdd, (1.5, 2.0), "bank switch VSG", []))
+                    for op in ops.values())
+        fingers = max(1, math.ceil(worst / largest_ohm / BANK_SWITCH.w_um))
+        return replace(BANK_SWITCH, fingers=fingers)
+
     def candidate(self, r1h_units: int, k: int, bias_mode: str, vcm: float = 1.2
                   ) -> tuple[VgaDesign, dict[str, Op], list[Window], dict[int, float]]:
         sizing = self.sizing
@@ -941,9 +1285,9 @@ class Sizer:
         design = self.choose_switch(design, ops)
         ops = self.ops(design)
         design, rounding = self.choose_taps(design, ops)
-        design, comp = self.pick(design, ops, "comp")
+        design, comp = self.bank(design, ops)
         design, cm = self.pick(design, ops, "cm_comp")
-        return design, ops, [comp, cm], rounding
+        return design, ops, comp + [cm], rounding
 
 
 def shortfalls(design: VgaDesign, figures: dict[str, CornerFigures], spec: Spec, rounding: dict[int, float],
@@ -968,6 +1312,14 @@ def shortfalls(design: VgaDesign, figures: dict[str, CornerFigures], spec: Spec,
             if bandwidth is None or bandwidth < max(PLANNED["bandwidth_mhz"], bar):
                 add("bandwidth", f"{name} {setting} dB", "none" if bandwidth is None else f"{bandwidth:.1f} MHz",
                     f"{PLANNED['bandwidth_mhz']} MHz", f"{bar} MHz", bandwidth is None or bandwidth < bar)
+            peaking = figure.peaking_db[setting]
+            if peaking > PEAKING_DB:
+                add("peaking", f"{name} {setting} dB", f"{peaking:.2f} dB", f"{PEAKING_DB:g} dB", f"{PEAKING_DB:g} dB",
+                    True)
+            ratio = figure.switch_zero_ratio[setting]
+            if ratio is not None and ratio < SWITCH_ZERO_RATIO:
+                add("bank_switch_zero", f"{name} {setting} dB", f"{ratio:.1f}x the crossover",
+                    f"{SWITCH_ZERO_RATIO:g}x", f"{SWITCH_ZERO_RATIO:g}x", True)
             margin = figure.pm_cm[setting]
             if not isinstance(margin, str):
                 settle_ns = cm_settle_ns(figure.halves[setting], margin)
@@ -1025,7 +1377,7 @@ def size(spec: Spec, data: passives.Passives | None = None, pelgrom: dict[str, m
                     for r1h_units in r1h_choices for k in k_choices)
     _, r1h_units, k = ranked[0]
     best = None
-    for bias_mode in record.BIAS_MODES:
+    for bias_mode in DRAWN_BIAS_MODES:
         design, ops, windows, rounding = sizer.candidate(r1h_units, k, bias_mode)
         figures = evaluate(design, spec, data, pelgrom)
         sizer.evaluations += len(spec.corners)
@@ -1037,9 +1389,11 @@ def size(spec: Spec, data: passives.Passives | None = None, pelgrom: dict[str, m
         if best is None or rank < best[0]:
             best = (rank, Result(design, figures, windows, found, rounding, share, 0, sizer.log))
 
-        # The constant-gm reference is only tried where a fixed reference leaves the compensation window empty
-        if "empty" not in windows[0].note:
+        # The constant-gm reference is only tried where a fixed reference leaves a compensation window empty
+        if not any("empty" in window.note for window in windows if window.name.startswith("comp ")):
             break
+        if bias_mode == DRAWN_BIAS_MODES[-1]:
+            sizer.say("a compensation window is empty, and the netlist draws no constant-gm reference to try")
     result = best[1]
     result.evaluations = sizer.evaluations
     return result

@@ -36,17 +36,25 @@ GM_ID_FLOOR = 2.0
 ID_W_FLOOR = 1e-9
 
 AXES = ("l_um", "vds", "vsb", "vgs")
-FIGURES = ("id_w", "gm_id", "gmb_id", "gds_id", "ft_hz", "vdsat", "vth", "cgg_w", "sid_w")
+FIGURES = ("id_w", "gm_id", "gmb_id", "gds_id", "ft_hz", "vdsat", "vth", "cgg_w", "cgd_w", "cgs_w", "cdg_w", "cds_w",
+           "css_w", "csg_w", "sid_w")
 COLUMNS = AXES + FIGURES
 UNITS = {
     "l_um": "um", "vds": "V", "vsb": "V", "vgs": "V", "id_w": "A/um", "gm_id": "1/V",
     "gmb_id": "1/V", "gds_id": "1/V", "ft_hz": "Hz", "vdsat": "V", "vth": "V", "cgg_w": "F/um",
+    "cgd_w": "F/um", "cgs_w": "F/um", "cdg_w": "F/um", "cds_w": "F/um", "css_w": "F/um", "csg_w": "F/um",
     "sid_w": "A^2/Hz/um",
 }
 _OPERATING = ("id", "gm", "gmbs", "gds", "vdsat", "vth")
 
+# The model's intrinsic charges, read at the operating point for the transcapacitances
+_CHARGES = ("cdg", "cds", "css", "csg", "cgs")
+
+# AC runs that split Cgg, each named by the source driven along with the gates
+_SPLIT_RUNS = {"gate": None, "drain": "vd", "body": "vb"}
+
 # Figures that stay positive are interpolated on a log scale, because they run exponentially in weak inversion
-_LOG_FIGURES = {"id_w", "gds_id", "ft_hz", "cgg_w", "sid_w"}
+_LOG_FIGURES = {"id_w", "gds_id", "ft_hz", "cgg_w", "cgs_w", "sid_w"}
 
 
 class TableError(ValueError):
@@ -80,6 +88,12 @@ class Point:
     vdsat: float
     vth: float
     cgg_w: float
+    cgd_w: float
+    cgs_w: float
+    cdg_w: float
+    cds_w: float
+    css_w: float
+    csg_w: float
     sid_w: float
 
 
@@ -143,18 +157,39 @@ def deck(piece: Slice) -> str:
             for instance in instances:
                 names = " ".join(spice.device_param(instance, piece.device, name) for name in _OPERATING)
                 lines.append(f"print {names}")
+                names = " ".join(spice.device_param(instance, piece.device, name) for name in _CHARGES)
+                lines.append(f"print {names}")
 
             # The model's cgg leaves out the overlap capacitance, so Cgg is read from the gate current
             lines.append(f"ac lin 1 {CGG_HZ:g} {CGG_HZ:g}")
-            for start in range(0, len(instances), 40):
-                lines.append("print " + " ".join(f"imag(v{instance}#branch)" for instance in instances[start:start + 40]))
+            lines += _gate_currents(instances)
             lines += [
                 f"noise v(sense) v{instances[0]} dec 1 {NOISE_HZ:g} {NOISE_HZ:g} 1",
                 "print all",
                 "destroy all",
             ]
+
+    # Split Cgg by driving the drain, then the body, along with the gates. These runs come last
+    # and print 12 digits, because numdgt stays set once set and the earlier figures must print as before.
+    lines.append("set numdgt=12")
+    for dindex, vds in enumerate(VDS_VALUES):
+        for bindex, vsb in enumerate(VSB_VALUES[piece.device]):
+            lines += [f"alter vd dc = {sign * vds:.4f}", f"alter vb dc = {-sign * vsb:.4f}"]
+            for run, source in _SPLIT_RUNS.items():
+                if source:
+                    lines.append(f"alter {source} acmag = 1")
+                lines += [f"echo point d{dindex}b{bindex}{run}", f"ac lin 1 {CGG_HZ:g} {CGG_HZ:g}"]
+                lines += _gate_currents(instances)
+                if source:
+                    lines.append(f"alter {source} acmag = 0")
+            lines.append("destroy all")
     lines += ["echo point end", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def _gate_currents(instances: Sequence[str]) -> list[str]:
+    return ["print " + " ".join(f"imag(v{instance}#branch)" for instance in instances[start:start + 40])
+            for start in range(0, len(instances), 40)]
 
 
 def parse(piece: Slice, output: str) -> list[dict[str, float]]:
@@ -168,15 +203,19 @@ def parse(piece: Slice, output: str) -> list[dict[str, float]]:
             if key not in parts:
                 raise TableError(f"{piece.name}: the output has no operating point {key}")
             found = parts[key]
+            for run in _SPLIT_RUNS:
+                if key + run not in parts:
+                    raise TableError(f"{piece.name}: the output has no {run} run at operating point {key}")
+            runs = {run: parts[key + run] for run in _SPLIT_RUNS}
             for lindex, length in enumerate(piece.lengths_um):
-                curve = [_row(piece, found, f"xl{lindex}g{index}", length, vds, vsb, value)
+                curve = [_row(piece, found, runs, f"xl{lindex}g{index}", length, vds, vsb, value)
                          for index, value in enumerate(vgs)]
                 rows += trim(curve)
     return rows
 
 
-def _row(piece: Slice, found: dict[str, float], instance: str, length: float,
-         vds: float, vsb: float, vgs: float) -> dict[str, float]:
+def _row(piece: Slice, found: dict[str, float], runs: dict[str, dict[str, float]], instance: str,
+         length: float, vds: float, vsb: float, vgs: float) -> dict[str, float]:
     def get(name: str) -> float:
         key = spice.device_param(instance, piece.device, name).lower()
         if key not in found:
@@ -196,6 +235,11 @@ def _row(piece: Slice, found: dict[str, float], instance: str, length: float,
     cgg = abs(gate_current) / (2 * math.pi * CGG_HZ)
     if cgg <= 0:
         raise TableError(f"{piece.name}: {instance} has no gate capacitance at VGS = {vgs} V")
+    cgd, cgs = _split(piece, runs, instance, vgs)
+
+    # Transcapacitances from the intrinsic charges: the drain's lag behind the gate and the source, and the
+    # source's own and its share of the gate, each with the source overlap that Cgs holds beside the channel
+    overlap = cgs + get("cgs")
     return {
         "l_um": length, "vds": vds, "vsb": vsb, "vgs": vgs,
         "id_w": current / WIDTH_UM,
@@ -206,8 +250,37 @@ def _row(piece: Slice, found: dict[str, float], instance: str, length: float,
         "vdsat": abs(get("vdsat")),
         "vth": abs(get("vth")),
         "cgg_w": cgg / WIDTH_UM,
+        "cgd_w": cgd / WIDTH_UM,
+        "cgs_w": cgs / WIDTH_UM,
+        "cdg_w": -get("cdg") / WIDTH_UM,
+        "cds_w": get("cds") / WIDTH_UM,
+        "css_w": (get("css") + overlap) / WIDTH_UM,
+        "csg_w": (overlap - get("csg")) / WIDTH_UM,
         "sid_w": found[noise_key] ** 2 / WIDTH_UM,
     }
+
+
+def _split(piece: Slice, runs: dict[str, dict[str, float]], instance: str, vgs: float) -> tuple[float, float]:
+    """Cgd and Cgs of one instance, from how far its gate current falls when the drain or body moves with the gates."""
+    currents = {}
+    for run, found in runs.items():
+        name = f"imag(v{instance}#branch)"
+        if name not in found:
+            raise TableError(f"{piece.name}: the {run} run gives no gate current for {instance}")
+        currents[run] = found[name]
+    gate = currents["gate"]
+    if gate == 0:
+        raise TableError(f"{piece.name}: {instance} has no gate capacitance in the gate run at VGS = {vgs} V")
+
+    # Keep Cgd signed. The kit's pfet_01v8 at ff and L = 0.15 um has a net negative Cgd in saturation,
+    # down to -1.9 % of Cgg, which a drain-only AC run shows as well.
+    cgg = abs(gate) / (2 * math.pi * CGG_HZ)
+    cgd = cgg * (gate - currents["drain"]) / gate
+    cgb = cgg * (gate - currents["body"]) / gate
+    cgs = cgg - cgd - cgb
+    if cgs <= 0:
+        raise TableError(f"{piece.name}: {instance} has a Cgs of {cgs:.4g} F at VGS = {vgs} V")
+    return cgd, cgs
 
 
 def trim(curve: Sequence[dict[str, float]]) -> list[dict[str, float]]:
