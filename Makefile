@@ -20,7 +20,7 @@ DATA = $(wildcard data/*.csv data/gmid/*.csv)
 # Device probe cells of fixed sizes
 PROBES = vga_pfet_probe vga_nfet_lmin vga_pfet_lmin vga_pfet_lvt_lmin
 
-.PHONY: all install views records check-records predict schematic-figures benchmark test signoff symmetry tables passives mismatch figures clean
+.PHONY: all install views records check-records predict schematic-figures gainstep benchmark test signoff symmetry tables passives mismatch figures clean
 
 all: install views
 
@@ -38,7 +38,7 @@ $(BUILD)/records/vga.toml: $(LIMITS) $(DATA) $(SOURCES) Makefile
 	$(RUN) size $(LIMITS) -o $@
 
 $(BUILD)/doc/sizing.rst: $(BUILD)/records/vga.toml $(LIMITS) $(DATA) data/schematic_vga.csv benches/op.sp benches/ac.sp benches/noise.sp \
-		$(SOURCES)
+		benches/gainstep.sp benches/gainstep_settle.py $(SOURCES)
 	@mkdir -p $(dir $@)
 	$(RUN) predict $< --limits $(LIMITS) --doc $@
 
@@ -62,6 +62,27 @@ check-records: $(PAIRS:%=$(BUILD)/records/%.toml) $(BLOCKS:%=$(BUILD)/records/%.
 # Schematic figures of the last sign-off run, which the prediction page compares; copied on request only
 schematic-figures:
 	$(RUN) schematic-figures designs/vga.toml --from $(BUILD)/signoff/vga -o data/schematic_vga.csv
+
+# Gain-change transient at four corners, regenerated on request only, because each run takes about 8 minutes
+GAINSTEP_SIM = signoff sim signoff/vga_gainstep.toml gainstep --schematic -j 1
+GAINSTEP_tt = --corner tt
+GAINSTEP_ss_hot = --corner ss_hot
+GAINSTEP_ff_cold = --corner ff_cold
+GAINSTEP_ss_cold = --corner ss_hot --at temp=-40
+
+gainstep: views
+	rm -rf $(BUILD)/gainstep
+	mkdir -p $(BUILD)/gainstep
+	signoff --version > $(BUILD)/gainstep/signoff_version.txt
+	$(GAINSTEP_SIM) $(GAINSTEP_tt) --out $(BUILD)/gainstep/tt > $(BUILD)/gainstep/tt.log 2>&1 & first=$$!; \
+	$(GAINSTEP_SIM) $(GAINSTEP_ss_hot) --out $(BUILD)/gainstep/ss_hot > $(BUILD)/gainstep/ss_hot.log 2>&1 & second=$$!; \
+	wait $$first; one=$$?; wait $$second; two=$$?; \
+	cat $(BUILD)/gainstep/tt.log $(BUILD)/gainstep/ss_hot.log; test $$one = 0 && test $$two = 0
+	$(GAINSTEP_SIM) $(GAINSTEP_ff_cold) --out $(BUILD)/gainstep/ff_cold > $(BUILD)/gainstep/ff_cold.log 2>&1 & first=$$!; \
+	$(GAINSTEP_SIM) $(GAINSTEP_ss_cold) --out $(BUILD)/gainstep/ss_cold > $(BUILD)/gainstep/ss_cold.log 2>&1 & second=$$!; \
+	wait $$first; one=$$?; wait $$second; two=$$?; \
+	cat $(BUILD)/gainstep/ff_cold.log $(BUILD)/gainstep/ss_cold.log; test $$one = 0 && test $$two = 0
+	$(RUN) gainstep-figures designs/vga.toml --from $(BUILD)/gainstep -o data/gainstep_vga.csv
 
 # Wall time of size and predict, regenerated on request only
 benchmark:

@@ -8,8 +8,8 @@ import sys
 import time
 from pathlib import Path
 
-from davga_sizer import (checks, figures, kit, loop, margins, mismatch, model, netlist, passives, predict, record,
-                         sizing, spice, tables)
+from davga_sizer import (checks, figures, gainstep, kit, loop, margins, mismatch, model, netlist, passives, predict,
+                         record, sizing, spice, tables)
 from davga_sizer.layout.pair import write_pair
 from davga_sizer.layout.probe import PROBES, build_probe, probe_subckt
 from davga_sizer.layout.primitives import LayoutError
@@ -188,7 +188,8 @@ def cmd_predict(args: argparse.Namespace) -> int:
     if args.doc:
         path = Path(args.doc)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(predict.report(found, speed, schematic_lines))
+        lines = (schematic_lines or []) + gainstep.report_lines(Path(args.gainstep), design)
+        path.write_text(predict.report(found, speed, lines))
         print(f"wrote {path}")
     return 0
 
@@ -198,6 +199,19 @@ def cmd_schematic_figures(args: argparse.Namespace) -> int:
     if design.block is None:
         raise record.RecordError(f"{design.name}: a pair record has no block figures")
     predict.write_schematic(design, Path(args.run_folder), Path(args.out), time.strftime("%Y-%m-%d", time.gmtime()))
+    print(f"wrote {args.out}")
+    return 0
+
+
+def cmd_gainstep_figures(args: argparse.Namespace) -> int:
+    design = _load(args.design)
+    if design.block is None:
+        raise record.RecordError(f"{design.name}: a pair record has no block figures")
+    rows = gainstep.collect(Path(args.run_root))
+    version = gainstep.signoff_version(Path(args.run_root))
+    gainstep.write(Path(args.out), rows, design, time.strftime("%Y-%m-%d", time.gmtime()), version)
+    for row in rows:
+        print(f"gainstep: {row.corner} {row.figure} = {row.value:g} {row.unit}")
     print(f"wrote {args.out}")
     return 0
 
@@ -327,6 +341,8 @@ def main(argv: list[str] | None = None) -> int:
     predictor.add_argument("--speed", default=str(predict.SPEED_FILE))
     predictor.add_argument("--schematic", default=str(predict.SCHEMATIC_FILE),
                            help="figures of a sign-off run on the schematic, compared in the page")
+    predictor.add_argument("--gainstep", default=str(gainstep.FIGURES_FILE),
+                           help="figures of the gain-change transient, shown in the page")
     predictor.set_defaults(run=cmd_predict)
 
     copy = commands.add_parser("schematic-figures",
@@ -335,6 +351,13 @@ def main(argv: list[str] | None = None) -> int:
     copy.add_argument("--from", dest="run_folder", default="build/signoff/vga", help="the run's folder")
     copy.add_argument("-o", "--out", default=str(predict.SCHEMATIC_FILE))
     copy.set_defaults(run=cmd_schematic_figures)
+
+    transient = commands.add_parser("gainstep-figures",
+                                    help="collect the gain-change figures of make gainstep's signoff sim runs")
+    transient.add_argument("design")
+    transient.add_argument("--from", dest="run_root", default="build/gainstep", help="the runs' root folder")
+    transient.add_argument("-o", "--out", default=str(gainstep.FIGURES_FILE))
+    transient.set_defaults(run=cmd_gainstep_figures)
 
     bench = commands.add_parser("benchmark", help="time size and predict and write the figures to data/")
     bench.add_argument("--limits", default="signoff/vga.limits.toml")
@@ -351,7 +374,8 @@ def main(argv: list[str] | None = None) -> int:
         return args.run(args)
     except (record.RecordError, kit.KitError, LayoutError, checks.CheckError, tables.TableError,
             mismatch.MismatchError, spice.SpiceError, passives.PassivesError, sizing.SizingError,
-            predict.PredictError, model.ModelError, netlist.NetlistError, margins.MarginError, loop.LoopError) as error:
+            predict.PredictError, model.ModelError, netlist.NetlistError, margins.MarginError, loop.LoopError,
+            gainstep.GainstepError) as error:
         print(f"davga-sizer: {error}", file=sys.stderr)
         return 2
 

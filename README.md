@@ -31,6 +31,7 @@ extracts each pair cell and compares the wiring of its two halves (see `doc/pair
 | `davga-sizer size signoff/vga.limits.toml -o designs/vga.toml [--strict]` | sizes the VGA at ss, 1.62 V and 125 °C and writes its record with a table of every shortfall; `--strict` writes nothing and fails when a limit is missed |
 | `davga-sizer predict designs/vga.toml [--doc doc/sizing.rst]` | prints the predicted figures at every corner, crossing and setting, and compares them with the schematic figures in `data/schematic_vga.csv` (`make predict` writes the page) |
 | `davga-sizer schematic-figures designs/vga.toml [--from build/signoff/vga] [-o data/schematic_vga.csv]` | copies the schematic figures of the last `signoff run` with the netlist's fingerprint, which `predict` checks (`make schematic-figures`) |
+| `davga-sizer gainstep-figures designs/vga.toml --from build/gainstep -o data/gainstep_vga.csv` | collects the gain-change transient's figures at tt, ss_hot, ff_cold and ss, 1.62 V, −40 °C from its `signoff sim` runs (`make gainstep` runs them, about 15 minutes) |
 | `davga-sizer benchmark` | times `size` and `predict` and writes `data/sizer_speed.csv` (`make benchmark`) |
 | `davga-sizer check DESIGN.toml` | reads and validates a design record |
 | `davga-sizer netlist DESIGN.toml -o FILE [--params FILE]` | writes the SPICE subcircuits of a pair or VGA record, and for a VGA the benches' parameters |
