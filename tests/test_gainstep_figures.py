@@ -22,10 +22,13 @@ def design() -> record.VgaDesign:
     return record.load(DESIGN)
 
 
+# The cases hold each post.log as post.txt, because the repository ignores log files
 @pytest.fixture
 def runs(tmp_path: Path) -> Path:
     root = tmp_path / "runs"
     shutil.copytree(RUNS / "complete", root)
+    for path in root.rglob("post.txt"):
+        path.rename(path.with_name("post.log"))
     return root
 
 
@@ -49,9 +52,9 @@ def test_complete_set_is_read(runs: Path) -> None:
 
 
 @pytest.mark.parametrize("label, case, words", [
-    ("ss_hot", "post_missing_figure.log", "holds no gainstep_down_cm_mv"),
-    ("ff_cold", "post_garbled_number.log", "gainstep_up_error_mv: '33.6.40' is not a number"),
-    ("tt", "post_unsettled.log", "the up window did not settle"),
+    ("ss_hot", "post_missing_figure.txt", "holds no gainstep_down_cm_mv"),
+    ("ff_cold", "post_garbled_number.txt", "gainstep_up_error_mv: '33.6.40' is not a number"),
+    ("tt", "post_unsettled.txt", "the up window did not settle"),
 ])
 def test_bad_post_log_fails(runs: Path, label: str, case: str, words: str) -> None:
     say(f"{case} at {label} must fail naming the corner")
