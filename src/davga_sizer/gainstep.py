@@ -2,15 +2,12 @@
 
 from __future__ import annotations
 
-import hashlib
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-import pandas
-
-from davga_sizer import netlist
+from davga_sizer import predict
 from davga_sizer.record import VgaDesign
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -74,14 +71,7 @@ class Figures:
 
 
 def fingerprint(design: VgaDesign, bench: Path = BENCH, script: Path = SCRIPT) -> str:
-    digest = hashlib.sha256()
-    digest.update(netlist.block_netlist(design).encode())
-    digest.update(netlist.bench_params(design).encode())
-    for path in (Path(bench), Path(script)):
-        if not path.is_file():
-            raise GainstepError(f"{path}: missing, so the gain-change figures cannot be fingerprinted")
-        digest.update(path.read_bytes())
-    return digest.hexdigest()
+    return predict.netlist_digest(design, [Path(bench), Path(script)], GainstepError, "the gain-change figures")
 
 
 def _number(text: str, where: str) -> float:
@@ -208,19 +198,9 @@ def read(path: Path = FIGURES_FILE) -> Figures:
     if not run or not prints or not re.fullmatch(r"[0-9a-f]{64}", prints[0]):
         raise GainstepError(f"{path}: the first two lines must name the run and the netlist fingerprint")
 
-    # Read the header as a row of its own, so that rows longer or shorter than it are refused
-    try:
-        frame = pandas.read_csv(path, comment="#", header=None, dtype=str, keep_default_na=False)
-    except (pandas.errors.ParserError, pandas.errors.EmptyDataError) as error:
-        raise GainstepError(f"{path}: unreadable: {error}") from None
-    if tuple(frame.iloc[0]) != COLUMNS:
-        raise GainstepError(f"{path}: the header is not {','.join(COLUMNS)}")
-    numbers = [number for number, line in enumerate(lines, start=1) if line.strip() and not line.startswith("#")]
     rows = []
     seen = set()
-    for index in range(1, len(frame)):
-        line = dict(zip(COLUMNS, frame.iloc[index]))
-        where = f"{path}: line {numbers[index]}"
+    for where, line in predict.csv_rows(path, lines, COLUMNS, GainstepError):
         if line["corner"] not in FOLDERS:
             raise GainstepError(f"{where}: corner {line['corner']!r} is not one of {', '.join(FOLDERS)}")
         if FIGURES.get(line["figure"]) != line["unit"]:

@@ -174,10 +174,10 @@ def ladder_admittance(half: Half, omega: complex) -> tuple[complex, complex, com
 
     # Chain parameters from out to s, the spur joined where the ladder's own pieces end
     a, b, c, d = 1 + 0j, 0j, 0j, 1 + 0j
-    pieces = list(half.ladder)
-    for index, (resistance, capacitance) in enumerate(pieces):
+    tap = half_tap_index(half)
+    for index, (resistance, capacitance) in enumerate(half.ladder):
         a, b, c, d = a, a * resistance + b, c, c * resistance + d
-        shunt = omega * capacitance + (spur if index == half_tap_index(half) else 0)
+        shunt = omega * capacitance + (spur if index == tap else 0)
         a, b, c, d = a + b * shunt, b, c + d * shunt, d
     return d / b, -1 / b, a / b
 
@@ -209,14 +209,20 @@ def differential(half: Half, frequency: float, boost_test: bool = False, out_tes
     With boost_test or out_test the control of MBST or MOUT is taken out of the matrix, so that
     the caller can drive it with a test voltage. With main_open, R2 ends in AC ground instead of s.
     """
-    omega = 2j * math.pi * frequency
-    g1 = 1 / half.r1h
+    matrix = [[0j] * 3 for _ in range(3)]
+    _half_rows(half, matrix, 2j * math.pi * frequency, boost_test, out_test, main_open, half.c_load)
+    return matrix
+
+
+def _half_rows(half: Half, matrix: list[list[complex]], omega: complex, boost_test: bool, out_test: bool,
+               main_open: bool, load: float) -> None:
+    """Rows s, d and out, which the differential and the common-mode matrix share; the 2 pF load is
+    differential only."""
     g_sense = 1 / half.r_sense + omega * half.c_sense
     y_oo, y_os, y_ss = ladder_admittance(half, omega)
     if main_open:
         y_os, y_ss = 0j, 0j
-    matrix = [[0j] * 3 for _ in range(3)]
-    matrix[S][S] = (g1 + y_ss + omega * half.c_s + g_sense + half.gds_boost + half.gm_in + half.gmb_in
+    matrix[S][S] = (1 / half.r1h + y_ss + omega * half.c_s + g_sense + half.gds_boost + half.gm_in + half.gmb_in
                     + half.gds_in)
     matrix[S][D] = (0.0 if boost_test else boost_admittance(half, omega)) - half.gds_in
     matrix[S][OUT] = y_os
@@ -224,9 +230,8 @@ def differential(half: Half, frequency: float, boost_test: bool = False, out_tes
     matrix[D][D] = half.gds_ld + half.gds_in + omega * half.c_d
     matrix[OUT][S] = y_os
     matrix[OUT][D] = 0.0 if out_test else out_admittance(half, omega)
-    matrix[OUT][OUT] = y_oo + half.gds_out + half.gds_sink + g_sense + omega * (half.c_out + half.c_load)
+    matrix[OUT][OUT] = y_oo + half.gds_out + half.gds_sink + g_sense + omega * (half.c_out + load)
     _gate_and_bank(half, matrix, omega)
-    return matrix
 
 
 def _gate_and_bank(half: Half, matrix: list[list[complex]], omega: complex) -> None:
@@ -272,19 +277,10 @@ def common_mode(half: Half, frequency: float, sink_test: bool = False) -> list[l
     omega = 2j * math.pi * frequency
     g1 = 1 / half.r1h
     g_sense = 1 / half.r_sense + omega * half.c_sense
-    y_oo, y_os, y_ss = ladder_admittance(half, omega)
     matrix = [[0j] * 7 for _ in range(7)]
-    matrix[S][S] = (g1 + y_ss + omega * half.c_s + g_sense + half.gds_boost + half.gm_in + half.gmb_in
-                    + half.gds_in)
-    matrix[S][D] = boost_admittance(half, omega) - half.gds_in
-    matrix[S][OUT] = y_os
+    _half_rows(half, matrix, omega, False, False, False, 0.0)
     matrix[S][C_NODE] = -g1
     matrix[S][SENSE_S] = -g_sense
-    matrix[D][S] = -(half.gm_in + half.gmb_in + half.gds_in) + omega * half.c_m_in_s
-    matrix[D][D] = half.gds_ld + half.gds_in + omega * half.c_d
-    matrix[OUT][S] = y_os
-    matrix[OUT][D] = out_admittance(half, omega)
-    matrix[OUT][OUT] = y_oo + half.gds_out + half.gds_sink + g_sense + omega * half.c_out
     matrix[OUT][GATE] = 0.0 if sink_test else half.gm_sink
     matrix[OUT][SENSE_OUT] = -g_sense
     matrix[C_NODE][S] = -g1
@@ -296,7 +292,6 @@ def common_mode(half: Half, frequency: float, sink_test: bool = False) -> list[l
     matrix[SENSE_OUT][OUT] = -g_sense
     matrix[SENSE_S][SENSE_S] = g_sense + omega * half.c_cm_input / 2
     matrix[SENSE_S][S] = -g_sense
-    _gate_and_bank(half, matrix, omega)
     return matrix
 
 

@@ -247,18 +247,8 @@ def read_schematic(path: Path = SCHEMATIC_FILE) -> Schematic:
     if not run:
         raise PredictError(f"{path}: the first line must name the run")
 
-    # Read the header as a row of its own, so that rows longer or shorter than it are refused
-    try:
-        frame = pandas.read_csv(path, comment="#", header=None, dtype=str, keep_default_na=False)
-    except (pandas.errors.ParserError, pandas.errors.EmptyDataError) as error:
-        raise PredictError(f"{path}: unreadable: {error}") from None
-    if tuple(frame.iloc[0]) != SCHEMATIC_COLUMNS:
-        raise PredictError(f"{path}: the header is not {','.join(SCHEMATIC_COLUMNS)}")
-    numbers = [number for number, line in enumerate(lines, start=1) if line.strip() and not line.startswith("#")]
     values: dict[tuple[str, tuple], float] = {}
-    for index in range(1, len(frame)):
-        line = dict(zip(SCHEMATIC_COLUMNS, frame.iloc[index]))
-        where = f"{path}: line {numbers[index]}"
+    for where, line in csv_rows(path, lines, SCHEMATIC_COLUMNS, PredictError):
         try:
             value = float(line["value"])
         except ValueError:
@@ -278,19 +268,41 @@ def read_schematic(path: Path = SCHEMATIC_FILE) -> Schematic:
     return Schematic(run, values, prints[0] if prints else None)
 
 
+def csv_rows(path: Path, lines: list[str], columns: tuple[str, ...], error: type[Exception]
+             ) -> list[tuple[str, dict[str, str]]]:
+    """Each data row of a committed figures file as text by column, with the place to name in a refusal.
+
+    The header is read as a row of its own, so that rows longer or shorter than it are refused.
+    """
+    try:
+        frame = pandas.read_csv(path, comment="#", header=None, dtype=str, keep_default_na=False)
+    except (pandas.errors.ParserError, pandas.errors.EmptyDataError) as failure:
+        raise error(f"{path}: unreadable: {failure}") from None
+    if tuple(frame.iloc[0]) != columns:
+        raise error(f"{path}: the header is not {','.join(columns)}")
+    numbers = [number for number, line in enumerate(lines, start=1) if line.strip() and not line.startswith("#")]
+    return [(f"{path}: line {numbers[index]}", dict(zip(columns, frame.iloc[index]))) for index in range(1, len(frame))]
+
+
+def netlist_digest(design: VgaDesign, paths: list[Path], error: type[Exception], what: str) -> str:
+    """Hash of the block's netlist, its bench parameters and the files that a run of it read."""
+    digest = hashlib.sha256()
+    digest.update(netlist.block_netlist(design).encode())
+    digest.update(netlist.bench_params(design).encode())
+    for path in paths:
+        if not path.is_file():
+            raise error(f"{path}: missing, so {what} cannot be fingerprinted")
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
 def fingerprint(design: VgaDesign, benches: Path | None = None, loop_source: Path | None = None) -> str:
     """Hash of the block's netlist, its bench parameters, the bench decks and the loop probes' source that the
     schematic figures ran on."""
     benches = BENCHES if benches is None else Path(benches)
     loop_source = LOOP_SOURCE if loop_source is None else Path(loop_source)
-    digest = hashlib.sha256()
-    digest.update(netlist.block_netlist(design).encode())
-    digest.update(netlist.bench_params(design).encode())
-    for path in [benches / name for name in SCHEMATIC_BENCHES] + [loop_source]:
-        if not path.is_file():
-            raise PredictError(f"{path}: missing, so the schematic figures cannot be fingerprinted")
-        digest.update(path.read_bytes())
-    return digest.hexdigest()
+    return netlist_digest(design, [benches / name for name in SCHEMATIC_BENCHES] + [loop_source], PredictError,
+                          "the schematic figures")
 
 
 class ProbeLog(NamedTuple):

@@ -558,6 +558,15 @@ def _bandwidth(half: model.Half) -> float | None:
         return None
 
 
+def half_holds(half: model.Half, pm_bar: float) -> bool:
+    """Both loops' margins over the bar and the peaking under its own, for one half at one corner."""
+    for function in (model.main_return, model.boost_return):
+        margin = _margin(function, half)
+        if isinstance(margin, str) or margin.degrees < pm_bar:
+            return False
+    return model.peaking(model.closed_loop, half) <= PEAKING_DB
+
+
 def switch_zero_ratio(half: model.Half, margins: list[model.Margin | str]) -> float | None:
     """The on-resistance zero of one bank unit over the highest crossover of the loops at d; None with no unit on."""
     crossings = [margin.crossing_hz for margin in margins if not isinstance(margin, str)]
@@ -1076,65 +1085,53 @@ class Sizer:
 
     # Compensation bank at d
 
-    def setting_holds(self, design: VgaDesign, ops: dict[str, Op], setting: int, capacitance: float,
-                      pm_bar: float) -> bool:
-        """Both loops' margins and the peaking of one setting at every corner and crossing."""
-        quarters = design.block.taps_quarters[SETTINGS.index(setting)]
-        for op in ops.values():
-            half = half_circuit(design, op, quarters, self.data, units_on=0)
-            half = replace(half, c_d=half.c_d + capacitance)
-            for function in (model.main_return, model.boost_return):
-                margin = _margin(function, half)
-                if isinstance(margin, str) or margin.degrees < pm_bar:
-                    return False
-            if model.peaking(model.closed_loop, half) > PEAKING_DB:
-                return False
-        return True
-
-    def setting_bandwidth(self, design: VgaDesign, ops: dict[str, Op], setting: int, capacitance: float) -> float:
-        quarters = design.block.taps_quarters[SETTINGS.index(setting)]
-        half = half_circuit(design, ops[self.sizing.name], quarters, self.data, units_on=0)
-        found = _bandwidth(replace(half, c_d=half.c_d + capacitance))
-        return 0.0 if found is None else found
-
     def capacitance_window(self, design: VgaDesign, ops: dict[str, Op], setting: int, pm_bar: float,
                            bandwidth_bar: float) -> tuple[float | None, float | None]:
         """The least capacitance at d whose margins and peaking hold, scanned up from none, and the largest
         that keeps the bandwidth at the slow corner; None where there is none."""
+        quarters = design.block.taps_quarters[SETTINGS.index(setting)]
+        halves = [half_circuit(design, op, quarters, self.data, units_on=0) for op in ops.values()]
+        slow = half_circuit(design, ops[self.sizing.name], quarters, self.data, units_on=0)
+
+        def holds(capacitance: float) -> bool:
+            return all(half_holds(replace(half, c_d=half.c_d + capacitance), pm_bar) for half in halves)
+
+        def bandwidth(capacitance: float) -> float:
+            found = _bandwidth(replace(slow, c_d=slow.c_d + capacitance))
+            return 0.0 if found is None else found
+
         low = None
         steps = round(BANK_MAX_F / BANK_STEP_F)
         for step in range(steps + 1):
-            if self.setting_holds(design, ops, setting, step * BANK_STEP_F, pm_bar):
+            if holds(step * BANK_STEP_F):
                 low = step * BANK_STEP_F
                 if step:
                     failing = (step - 1) * BANK_STEP_F
                     for _ in range(5):
                         middle = (failing + low) / 2
-                        if self.setting_holds(design, ops, setting, middle, pm_bar):
+                        if holds(middle):
                             low = middle
                         else:
                             failing = middle
                 break
-        if self.setting_bandwidth(design, ops, setting, 0.0) < bandwidth_bar:
+        if bandwidth(0.0) < bandwidth_bar:
             return low, None
-        fast, slow = 0.0, BANK_MAX_F
-        if self.setting_bandwidth(design, ops, setting, slow) >= bandwidth_bar:
-            return low, slow
+        fast, slowest = 0.0, BANK_MAX_F
+        if bandwidth(slowest) >= bandwidth_bar:
+            return low, slowest
         for _ in range(12):
-            middle = (fast + slow) / 2
-            if self.setting_bandwidth(design, ops, setting, middle) >= bandwidth_bar:
+            middle = (fast + slowest) / 2
+            if bandwidth(middle) >= bandwidth_bar:
                 fast = middle
             else:
-                slow = middle
+                slowest = middle
         return low, fast
 
     def bank_windows(self, design: VgaDesign, ops: dict[str, Op]) -> dict[int, tuple[float | None, float | None, str]]:
         """Each setting's capacitance window at d, under the planned bars or else under the limits."""
-        bars = [(PLANNED["pm_deg"], PLANNED["bandwidth_mhz"], "planned"),
-                (self.spec.rows["pm_main"].low, self.spec.rows["bandwidth"].low, "limits")]
         found = {}
         for setting in SETTINGS:
-            for pm_bar, bandwidth_bar, what in bars:
+            for what, (pm_bar, bandwidth_bar) in self.bars().items():
                 low, high = self.capacitance_window(design, ops, setting, pm_bar, bandwidth_bar)
                 found[setting] = (low, high, what)
                 if low is not None and high is not None and low <= high:
@@ -1164,9 +1161,9 @@ class Sizer:
             return counts, misses
 
         # Fewest settings out of their windows, then the least bank area, then the larger unit
-        side = min(BANK_SIDES_UM, key=lambda item: (counts_for(item)[1], max(counts_for(item)[0]) * item ** 2,
-                                                     -item))
-        counts, _ = counts_for(side)
+        choices = {side: counts_for(side) for side in BANK_SIDES_UM}
+        side = min(BANK_SIDES_UM, key=lambda item: (choices[item][1], max(choices[item][0]) * item ** 2, -item))
+        counts, _ = choices[side]
         design = replace(design, block=replace(design.block, comp=bank_of(side, tuple(counts))))
         design = replace(design, block=replace(design.block, comp=replace(
             design.block.comp, switch=self.bank_switch(design, ops))))
@@ -1235,15 +1232,7 @@ class Sizer:
 
     def drawn_holds(self, design: VgaDesign, ops: dict[str, Op], setting: int, pm_bar: float) -> bool:
         quarters = design.block.taps_quarters[SETTINGS.index(setting)]
-        for op in ops.values():
-            half = half_circuit(design, op, quarters, self.data)
-            for function in (model.main_return, model.boost_return):
-                margin = _margin(function, half)
-                if isinstance(margin, str) or margin.degrees < pm_bar:
-                    return False
-            if model.peaking(model.closed_loop, half) > PEAKING_DB:
-                return False
-        return True
+        return all(half_holds(half_circuit(design, op, quarters, self.data), pm_bar) for op in ops.values())
 
     def bank_switch(self, design: VgaDesign, ops: dict[str, Op]) -> Fet:
         """The narrowest switch whose on-resistance zero lies the set ratio above every loop's crossover."""
