@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from davga_sizer import spice
-from davga_sizer.spice import Job, SpiceError
+from deck_runs import run
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ac.sp"
@@ -39,19 +39,6 @@ def compose(stand_in: Path, extra: str = "", vcm: bool = True) -> str:
         assert end.strip().lower() == ".end", end
         deck = f"{body}\n{extra}\n{end}\n"
     return deck
-
-
-# Run a deck and keep both streams, also when ngspice fails
-def run(tmp_path: Path, name: str, deck: str) -> tuple[str, str, str | None]:
-    folder = tmp_path / name
-    try:
-        spice.run(Job(name, folder, deck))
-        error = None
-    except SpiceError as failure:
-        error = str(failure)
-    output = (folder / f"{name}.out").read_text() if (folder / f"{name}.out").exists() else ""
-    errors = (folder / f"{name}.err").read_text() if (folder / f"{name}.err").exists() else ""
-    return output, errors, error
 
 
 def figures(output: str) -> dict[str, str]:

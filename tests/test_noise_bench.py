@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from davga_sizer import kit, netlist, record, spice, tables
-from davga_sizer.spice import Job, SpiceError
+from davga_sizer.spice import SpiceError
+from deck_runs import run
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "noise.sp"
@@ -72,19 +73,6 @@ def figure(output: str) -> float:
 
 def nv(density: float) -> float:
     return math.sqrt(density) * 1e9
-
-
-# Run a deck and keep both streams, also when ngspice fails
-def run(tmp_path: Path, name: str, deck: str) -> tuple[str, str, str | None]:
-    folder = tmp_path / name
-    try:
-        spice.run(Job(name, folder, deck))
-        error = None
-    except SpiceError as failure:
-        error = str(failure)
-    output = (folder / f"{name}.out").read_text() if (folder / f"{name}.out").exists() else ""
-    errors = (folder / f"{name}.err").read_text() if (folder / f"{name}.err").exists() else ""
-    return output, errors, error
 
 
 # Put lines ahead of .end, where they win over the bench's defaults
