@@ -3,7 +3,8 @@
 PYTHON ?= python3
 BUILD ?= build
 
-RUN = PYTHONPATH=src $(PYTHON) -m davga_sizer.cli
+# One BLAS thread, since the model solves small matrices and the benches share the cores
+RUN = OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 PYTHONPATH=src $(PYTHON) -m davga_sizer.cli
 SOURCES = $(wildcard src/davga_sizer/*.py src/davga_sizer/layout/*.py)
 
 # Pair cells, each written to designs/ by davga-sizer record with these sizes
@@ -38,7 +39,7 @@ $(BUILD)/records/vga.toml: $(LIMITS) $(DATA) $(SOURCES) Makefile
 	$(RUN) size $(LIMITS) -o $@
 
 $(BUILD)/doc/sizing.rst: $(BUILD)/records/vga.toml $(LIMITS) $(DATA) data/schematic_vga.csv benches/op.sp benches/ac.sp benches/noise.sp \
-		benches/gainstep.sp benches/gainstep_settle.py $(SOURCES)
+		benches/cmstep.sp benches/cmstep_settle.py benches/gainstep.sp benches/gainstep_settle.py $(SOURCES)
 	@mkdir -p $(dir $@)
 	$(RUN) predict $< --limits $(LIMITS) --doc $@
 
@@ -70,7 +71,10 @@ GAINSTEP_ss_hot = --corner ss_hot
 GAINSTEP_ff_cold = --corner ff_cold
 GAINSTEP_ss_cold = --corner ss_hot --at temp=-40
 
-gainstep: views
+# Built from the cells alone, because check-records refuses the prediction page while the gain-change figures are
+# those of an older netlist
+gainstep: $(PAIRS:%=$(BUILD)/netlist/%.spice) $(BLOCKS:%=$(BUILD)/netlist/%.spice) $(PAIRS:%=$(BUILD)/gds/%.gds) \
+		$(PROBES:%=$(BUILD)/gds/%.gds)
 	rm -rf $(BUILD)/gainstep
 	mkdir -p $(BUILD)/gainstep
 	signoff --version > $(BUILD)/gainstep/signoff_version.txt
@@ -95,9 +99,9 @@ $(PROBES:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: $(SOURCES)
 $(BUILD)/netlist/%.spice: designs/%.toml $(SOURCES)
 	$(RUN) netlist $< -o $@
 
-# The block's netlist, with the parameters that the benches take from its record
-$(BLOCKS:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: designs/%.toml $(SOURCES)
-	$(RUN) netlist $< -o $@ --params $(BUILD)/netlist/$*_params.spice
+# The block's netlist, with the parameters that the benches take from its record and its predicted step
+$(BLOCKS:%=$(BUILD)/netlist/%.spice): $(BUILD)/netlist/%.spice: designs/%.toml $(LIMITS) $(DATA) $(SOURCES)
+	$(RUN) netlist $< -o $@ --params $(BUILD)/netlist/$*_params.spice --limits $(LIMITS)
 
 $(BUILD)/gds/%.gds: designs/%.toml $(SOURCES)
 	$(RUN) layout $< -o $@

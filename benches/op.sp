@@ -35,6 +35,6 @@ print idd_ma
 * Write the nets that the margin script reads
 set wr_vecnames
 set wr_singlescale
-wrdata op.txt v(vdd) v(inp) v(inn) v(xdut.dp) v(xdut.dn) v(xdut.sp) v(xdut.sn) v(xdut.c) v(xdut.pbias) v(ibias) v(xdut.cmfb) v(outp) v(outn)
+wrdata op.txt v(vdd) v(inp) v(inn) v(xdut.dp) v(xdut.dn) v(xdut.sp) v(xdut.sn) v(xdut.c) v(xdut.pbias) v(ibias) v(xdut.cmfb) v(outp) v(outn) v(xdut.mo) v(xdut.ms) v(xdut.xo) v(xdut.cmtail)
 .endc
 .end

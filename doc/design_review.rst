@@ -7,14 +7,18 @@ VGA plan, and of how each one is covered.
 The input pair cell (vga_pair) is built with its layout, netlist, and LVS and
 DRC through ``signoff``. The gm/ID tables, the Pelgrom fit and the passive data
 of step 1 are built, and the sizer of step 2 sizes the whole block from them
-and predicts its figures (``doc/sizing.rst``). Step 3 adds the block's netlist
-and its op and ac benches, and step 4 the junction areas of every finger, the
-noise bench and the loop and cmloop probes, all of which ``signoff run`` holds
-on the schematic at tt, ss_hot and ff_cold (``doc/vga.rst``). The main-loop
-step adds the switched compensation bank at each d node, the peaking row and
-the gain-change case. The block's
-layout, and the Monte Carlo, HD3, PSRR and common-mode step benches, are not
-built yet, so a row below that names one of them has not been run.
+and predicts its figures (*VGA sizing*). Step 3 adds the block's netlist and
+its op and ac benches, and step 4 the junction areas of every finger, the
+noise bench and the loop and cmloop probes. The main-loop step adds the
+switched compensation bank at each d node, the peaking row and the gain-change
+case. The CMFB step redesigns the common-mode feedback around a
+five-transistor error amplifier with a switched bank at the MSNK gates, adds
+the headroom_cmfb row and builds the common-mode step bench (cmstep) with its
+cm_settle and cm_overshoot rows. ``signoff run`` holds the op, ac, noise,
+loop, cmloop and cmstep benches on the schematic at tt, ss_hot and ff_cold
+(*The VGA netlist and its benches*). The block's layout and the Monte Carlo,
+HD3 and PSRR benches are not built yet, and the crossings are not run on the
+schematic, so a row below that names one of them has not been run.
 
 Findings
 --------
@@ -41,10 +45,10 @@ that belongs to a later step has not been run.
        that corner). Headroom is held at ss, −40 °C and at ff, 125 °C, and
        the sizer may set the input common mode within 1.1 V to 1.3 V.
      - The headroom rows of the op bench at every corner, and the crossing
-       study. ``signoff run`` holds headroom_min, headroom_mld, headroom_tail
-       and headroom_snk on the schematic at tt, ss_hot and ff_cold (least
-       281 mV, MSNK at ss_hot). The CMFB pair's row and the crossing study
-       are not run yet.
+       study. ``signoff run`` holds headroom_min, headroom_mld,
+       headroom_tail, headroom_snk and headroom_cmfb on the schematic at tt,
+       ss_hot and ff_cold (least 276.7 mV, the CMFB pair at ss_hot). The
+       crossing study is not run yet.
    * - 2
      - MIN's body sits on vss, so its source follows the input by only 0.83
        and every setting loses about 1.6 dB. The 24 dB setting gave 21.85 dB
@@ -54,20 +58,22 @@ that belongs to a later step has not been run.
        axis, and every tap is corrected for β.
      - The four gain rows, which the schematic meets at tt, ss_hot and
        ff_cold, and the prediction check on gain, run on the half circuit in
-       ``tests/test_half_circuit.py`` and on the block's schematic in
-       ``doc/sizing.rst``. The sizer's β uses gmb/ID from the tables at each
-       corner's VSB.
+       ``tests/test_half_circuit.py`` and on the block's schematic in *VGA
+       sizing*. The sizer's β uses gmb/ID from the tables at each corner's
+       VSB.
    * - 3
      - The output conductance divides the gain by 1 + gL·R2/(1 + k). At
        ss_hot with gL = 56 µS and R2 = 22 kΩ the 24 dB setting loses 1.6 dB.
      - high
      - gL enters the gain expression, the tap correction and the gain budget.
-       The sense resistors are at least 1 MΩ, MOUT and MSNK are long, and
-       R1h = 0.5 kΩ is the next candidate.
+       The sense resistors are at least 1 MΩ (a floor that finding 27
+       drops), MOUT and MSNK are long, and R1h = 0.5 kΩ is the next
+       candidate.
      - The four gain rows, which the schematic meets at tt, ss_hot and
-       ff_cold, and the prediction check on gain in ``doc/sizing.rst``. The
-       check misses at ss_hot, 24 dB by 0.135 dB, because the model's output
-       conductance is 8.5 % high (listed in signoff/pending). The crossings
+       ff_cold, and the prediction check on gain in *VGA sizing*. The check
+       misses at 24 dB by 0.166 dB to 0.183 dB at every sign-off corner,
+       because the model's output conductance is high (listed in
+       ``signoff/pending`` as brief:miss:schematic_gain_24db). The crossings
        are not run yet.
    * - 4
      - With the correct node weights and the starting sizes, the input noise
@@ -78,9 +84,9 @@ that belongs to a later step has not been run.
        source-degenerated, MSNK and MBST are long, and each input device is at
        least 400 µm². The budget is planned at 18 nV/√Hz.
      - The noise_24db row at every corner (benches), and the prediction check
-       on noise. On the schematic the bench gives 14.0 to 18.7 nV/√Hz, within
-       15 % of the prediction at tt, ss_hot and ff_cold. The extracted block is
-       not built yet.
+       on noise. On the schematic the bench gives 15.3 to 20.0 nV/√Hz, within
+       0.7 % of the prediction at tt, ss_hot and ff_cold. The extracted block
+       is not built yet.
    * - 5
      - With the main loop closed, the return ratio at MBST's drain is
        (1 + gL·R2)/k, from 0.27 at 6 dB to 0.58 at 24 dB. A probe there finds
@@ -92,9 +98,9 @@ that belongs to a later step has not been run.
      - The pm_main and pm_boost rows through ``davga-sizer loop``, and its
        tests on a two-pole and a three-pole circuit, a case without a crossing
        and a block with its source net in pieces. Run on the schematic: the
-       boosting loop keeps 88.8° to 89.7° at every setting, and the main loop
-       misses 55° only at ff_cold, 12 dB (54.7°). The extracted block is not
-       built yet.
+       boosting loop keeps 89.8° to 90.6° at every setting, and the main loop
+       keeps at least 68.8° (ff_cold, 18 dB). The extracted block is not built
+       yet.
    * - 6
      - ``signoff`` renumbers extracted devices, so a bench that names one
        (@m...[vdsat]) stops ngspice, idd_ma is lost and supply_current fails
@@ -146,9 +152,7 @@ Second review (issue 5)
 A second review of the plan, filed as issue 5, raised two further cases. Both
 were found by reading the plan only, and nothing was simulated for them. The
 figures below were recomputed with a short calculation from the values given
-in each case. Neither the CMFB nor the psrr bench is built, so both cases are
-recorded as not built yet, together with the rule the part must follow once it
-exists.
+in each case. Each case is recorded with the rule the part must follow.
 
 Stability of the CMFB loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -172,11 +176,12 @@ about 15 times smaller (14.8 from the ideal gain expression with κ = 0.8,
 3.4 MHz with a margin of about 30°, still well under the 55° that the plan
 requires of its other loops. Every figure in the case holds.
 
-The case is recorded as not built yet. When you build the CMFB, the sizer must
-budget and compensate its loop at all four gain settings. A common-mode loop
-probe at the MSNK gates and a common-mode step transient must be added to the
-benches, each judged by binding project rows at every corner. The rule stands in the
-pending rows brief:netlist:vga and brief:bench:loop of ``signoff/pending``.
+The rule is that the sizer budgets and compensates the loop at all four gain
+settings, and that a common-mode loop probe at the MSNK gates and a
+common-mode step transient are judged by binding project rows at every
+corner. Both are now built. The cmloop probe holds pm_cm and cm_gain, and the
+cmstep bench holds cm_settle and cm_overshoot, on the schematic at tt, ss_hot
+and ff_cold (findings 20 and 24 below).
 
 Supply rejection with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -220,9 +225,9 @@ The rows below say how each is covered now that the sizer exists.
        quarter units made of two or four units in parallel.
      - ``tests/test_sizing.py::test_committed_taps_round_within_budget``
        checks every tap of ``designs/vga.toml`` against the best fractional
-       tap at every corner and crossing (largest extra error 0.021 dB, at
-       12 dB, in ``doc/sizing.rst`` from ``make predict``). The four gain rows
-       on the block are not run yet.
+       tap at every corner and crossing (largest extra error 0.004 dB, at
+       24 dB, in *VGA sizing*). The four gain rows hold on the schematic at
+       tt, ss_hot and ff_cold.
    * - 13
      - A sizer that exits non-zero and writes nothing on any missed margin
        stops ``make``, so a row out of reach can never be built and listed.
@@ -242,10 +247,12 @@ The rows below say how each is covered now that the sizer exists.
        upper bound from the 24 dB bandwidth at ss_hot, and falls back to a
        constant-gm bias where the window is empty. The common-mode capacitor
        is bounded the same way.
-     - ``davga-sizer predict`` prints both windows (``doc/sizing.rst``).
-       ``tests/test_sizing.py::test_crossed_window_is_reported_empty`` and
-       ``test_empty_window_switches_to_constant_gm``. The pm_main, pm_boost
-       and pm_cm rows on the block are not run yet.
+     - ``davga-sizer predict`` prints every setting's window at d and at the
+       MSNK gates (*VGA sizing*, section Compensation), each bounded at every
+       corner and crossing. ``tests/test_sizing.py::test_window_bounds_in_both_orders``
+       and ``test_empty_window_keeps_the_drawn_bias`` (the netlist draws no
+       constant-gm reference yet). The pm_main, pm_boost and pm_cm rows hold
+       on the schematic at tt, ss_hot and ff_cold.
    * - 15
      - An op post script that fails on a 99 mV margin hides the figure that
        the pending list must quote, and a script keyed on the corner's name
@@ -266,20 +273,19 @@ The rows below say how each is covered now that the sizer exists.
      - The sizer holds the floor with a margin of 1.5 at the corner where
        tail/2 − Ib1 is least, with the mirrors 3 σ apart and off by their
        systematic error.
-     - The swing floor ratio at every corner and crossing in
-       ``doc/sizing.rst``, written by ``make predict`` (least 1.66, at
-       ff_cold). The hd3 bench at 6 dB is not built yet.
+     - The swing floor ratio at every corner and crossing in *VGA sizing*,
+       written by ``make predict`` (least 1.66, at ff_cold). The hd3 bench at 6 dB is not built yet.
 
 Fourth review
 -------------
 
 The fourth review ran the first sized record at transistor level (*Design
 review of the VGA plan*, fourth review). Its loop findings are covered by the
-switched compensation bank and the fuller small-signal model, and its
-common-mode findings (20 and 21) belong to the CMFB step, which is not built
-yet. The figures below come from the signoff 1.6c run of ``signoff/vga.toml``
-on the schematic of the present record (``data/schematic_vga.csv``) and from
-``doc/sizing.rst``.
+switched compensation bank at d and the fuller small-signal model, and its
+common-mode findings (20 and 21) by the redesigned CMFB, the headroom_cmfb row
+and the cmstep bench. The figures below come from the sign-off run of
+2026-12-22 on the schematic of the present record (signoff 1.6c,
+``data/schematic_vga.csv``) and from *VGA sizing*.
 
 .. list-table::
    :header-rows: 1
@@ -301,10 +307,11 @@ on the schematic of the present record (``data/schematic_vga.csv``) and from
        prediction (``tests/test_schematic_compare.py``). The model now holds
        the Cgd of MBST and MOUT, MIN's gate charge, the transcapacitances of
        MIN, MBST and MOUT, the junctions, the R2 ladder as a chain with its
-       switches, and the bank. Eleven of the twelve main-loop margins lie
-       within 1.7°; ss_hot, 24 dB lies 3.1° over and is listed as
+       switches, and the bank. Seven of the twelve main-loop margins lie
+       within 1.9°. The other five (18 dB and 24 dB at ss_hot and ff_cold,
+       and tt, 24 dB) lie 2.0° to 4.2° over and are listed as
        brief:miss:schematic_pm_main. The schematic holds the pm_main row at
-       every corner and setting (least 69.1°, ff_cold, 12 dB).
+       every corner and setting (least 68.8°, ff_cold, 18 dB).
    * - 18
      - With 10.5 pF on each d node the 24 dB bandwidth at ss_hot was
        12.1 MHz, while the 24 dB setting needs no capacitor for its margin.
@@ -312,10 +319,11 @@ on the schematic of the present record (``data/schematic_vga.csv``) and from
      - Each setting has its own compensation at d, switched with its gain
        pin and bounded by its own margins and bandwidth.
      - The bank at each d node (``designs/vga.toml``, block.comp), its windows
-       printed by ``davga-sizer predict`` (``doc/sizing.rst``), and
-       ``tests/test_sizing.py``: one unit under a window fails a margin or the
-       peaking and one unit over it fails the bandwidth. On the schematic the
-       bandwidth holds at every setting (least 10.7 MHz, ss_hot, 24 dB).
+       printed by ``davga-sizer predict`` (*VGA sizing*, section
+       Compensation), and ``tests/test_sizing.py``: one unit under a window
+       fails a margin or the peaking and one unit over it fails the
+       bandwidth. On the schematic the bandwidth holds at every setting
+       (least 11.8 MHz, ss_hot, 24 dB).
    * - 19
      - The response peaked by 1.2 dB to 2.6 dB at every setting and corner,
        and nothing reported it.
@@ -324,9 +332,49 @@ on the schematic of the present record (``data/schematic_vga.csv``) and from
        holds it to 1 dB.
      - The peaking row of ``signoff/vga.toml`` (ac.peak_db), the prediction
        within 0.2 dB of the schematic at every corner and setting, and the
-       cause in ``doc/sizer.rst``. The schematic peaks 0.83 dB or less at 6 dB
-       to 18 dB and 1.08 dB to 1.45 dB at 24 dB, listed as
-       vga:spec:peaking/schematic.
+       cause in *Sizing the VGA*, section Why the response peaks. The
+       schematic peaks by 1.084 dB at ff_cold, 18 dB and by 0.973 dB or less
+       elsewhere, and the miss is listed as vga:spec:peaking/schematic.
+   * - 20
+     - At ss_hot, after 10 µA stepped into both outputs, the output common
+       mode kicked by 12 mV (6 dB) and 37 mV (24 dB), came most of the way
+       back within 20 ns and then crept for about 3.3 µs. About 1.4 MΩ of
+       sense resistance against the pair's 1.6 pF put a pole near 200 kHz,
+       and the 0.74 pF sense capacitor divided against that capacitance
+       instead of cancelling the pole. The 6 dB setting, with a loop gain
+       near 1, took 635 ns to settle to 1 % of the kick.
+     - high
+     - The sense pole lies well above the loop's crossover, the compensation
+       at the MSNK gates switches with the gain setting, and the settling is
+       defined against the peak excursion and predicted from the loop's own
+       transfer function.
+     - The cmstep bench with the cm_settle (at most 500 ns) and cm_overshoot
+       (at most 20 %) rows, run on the schematic at tt, ss_hot and ff_cold
+       at every setting. The common mode settles in 216.89 ns at most
+       (ss_hot, 18 dB) and overshoots by 4.93 % at most (ff_cold, 24 dB). The
+       sense resistors carry no capacitor, their predicted pole lies at
+       33.4 MHz or more, and the bank at the MSNK gates switches 0 to 32
+       units with the setting. The sizer predicts the step in state-space
+       form and measures it with the bench's own code. Its settling lies
+       within 2.0 % of the bench's at every sign-off corner and setting, and
+       its overshoot at 24 dB is two to four times the bench's
+       (brief:miss:schematic_cm_overshoot). The crossings are not run on the
+       schematic.
+   * - 21
+     - With ff devices at 125 °C, 1.62 V and high passives the CMFB pair's
+       VSD was 103 mV to 115 mV and the 6 dB loop gain 0.64, so the output
+       common mode was barely held there.
+     - high
+     - The CMFB pair keeps VSD ≥ VDSAT + 100 mV at every corner and
+       crossing, under a project row.
+     - The headroom_cmfb row (op.headroom_cmfb_mv, the least of MCO and
+       MCS), met on the schematic at tt, ss_hot and ff_cold with at least
+       276.7 mV (ss_hot), within 9.4 mV of the prediction. The sizer's
+       operating point gives the same margin at every corner and crossing,
+       least 154 mV at ff_hot (*VGA sizing*, section Compensation), where
+       the predicted 6 dB loop gain is 9.7. The crossings, ff_hot among them,
+       are not run on the schematic, and the tables' VDSAT of the lvt pair
+       has no single-device check yet.
    * - 22
      - The record's comp count of 8 could be read as 8 in all or 8 on each
        node.
@@ -343,10 +391,9 @@ Fifth review
 
 The fifth review of the plan (*Design review of the VGA plan*, fifth review)
 read the compensation per setting, the common-mode loop's rules and the
-peaking row. Finding 24 is measured by step 4's cmloop bench, and findings 23
-and 26 by the main-loop step's bank, peaking row and gain-change case.
-Findings 25 and 27 belong to the common-mode step bench, which is not built
-yet.
+peaking row. Findings 23 and 26 are covered by the main-loop step's bank,
+peaking row and gain-change case, finding 24 by the cmloop bench, and findings
+25 and 27 by the CMFB step's sense network and cmstep bench.
 
 .. list-table::
    :header-rows: 1
@@ -357,6 +404,19 @@ yet.
      - Severity
      - Fix in the plan
      - Covered by
+   * - 23
+     - With no capacitor at d the 24 dB setting peaked by 1.5 dB at ss_hot,
+       and windows bounded only by margin and bandwidth could move a setting
+       to more peaking.
+     - high
+     - Each window is bounded by the predicted peaking and both margins at
+       every corner and crossing, the loop bench prints the gain margins, and
+       the peaking's cause is found first.
+     - The windows in *VGA sizing*, section Compensation, and the cause in
+       *Sizing the VGA*, section Why the response peaks (the loop at MIN's
+       drain, whose margin the loop bench prints as pm_whole). Every window
+       at d is open. The schematic peaks by 1.084 dB at ff_cold, 18 dB, over
+       the row, and by 0.973 dB or less elsewhere.
    * - 24
      - At 6 dB the common-mode loop gain was 1.07 at ss_hot and 0.64 at a
        fast, hot corner at 1.62 V. With no unity crossing the probe must fail,
@@ -368,25 +428,27 @@ yet.
        and crossing.
      - The cm_gain row (cmloop.t_cm_dc at 1 kHz, at least 2) and the pm_cm
        row (cmloop.pm_cm_deg), both in ``signoff/vga.toml`` and run by
-       ``davga-sizer cmloop``. On the schematic the loop gain is 0.875 (tt),
-       0.292 (ss_hot) and 1.152 (ff_cold) at 6 dB and 0.877 at ss_hot, 12 dB,
-       so cmloop fails there while the loop bench still prints pm_main and
-       pm_boost at every setting. Both rows are listed in
-       ``signoff/pending`` until the CMFB is redesigned. The crossings are
-       not run yet.
-   * - 23
-     - With no capacitor at d the 24 dB setting peaked by 1.5 dB at ss_hot,
-       and windows bounded only by margin and bandwidth could move a setting
-       to more peaking.
-     - high
-     - Each window is bounded by the predicted peaking and both margins at
-       every corner and crossing, the loop bench prints the gain margins, and
-       the peaking's cause is found first.
-     - The windows in ``doc/sizing.rst`` and the cause in ``doc/sizer.rst``
-       (the loop at MIN's drain, whose margin the loop bench prints as
-       pm_whole). The 24 dB window is empty: 1 dB of peaking needs about
-       16.5 pF where the bandwidth allows about 14.5 pF, so the bank keeps the
-       bandwidth and the schematic peaks 1.08 dB to 1.45 dB there.
+       ``davga-sizer cmloop``. On the schematic the loop gain at 1 kHz is at
+       least 23.86 (ss_hot, 6 dB), and the probe finds one unity crossing and
+       gives a margin at every corner and setting (at least 102.27°, ff_cold,
+       6 dB). The predicted loop gain is at least 9.7 over every corner and
+       crossing (ff_hot, 6 dB). The crossings are not run on the schematic.
+   * - 25
+     - A tail of 5 % of the peak excursion with a time constant of 0.7 µs
+       settles to 1 % in 1.13 µs. Measured in a 600 ns run against its own
+       last sample, it enters the band at 330 ns and passes the 500 ns row.
+     - medium
+     - The final value comes from an operating point with the step's current
+       applied, a run whose last sample lies outside the band fails, and the
+       run length follows the predicted slowest mode.
+     - ``tests/test_cmstep.py``. The slow-tail stand-in (a 5 % tail of
+       0.7 µs) settles in 1127.10 ns on the bench against 1127.11 ns by hand.
+       The same deck run only to 600 ns is refused with 2.18 % of the kick
+       left, where a band around its last sample would give 321.0 ns. A
+       truncated one-pole waveform and a run that rings to its end are
+       refused as well. The bench runs for cmstep_stop after the step, five
+       times the longer of the predicted settling and slowest time constant
+       (1200 ns for the committed record).
    * - 26
      - A capacitor switched in at the wrong charge drags d to about 0.15 V
        under vdd and turns MBST and MOUT off for about 100 ns.
@@ -394,8 +456,36 @@ yet.
      - Each unit is switched on its rail side, so an off unit keeps its
        charge. The model counts the switches and the off units, and a
        transient case changes the setting while the block runs.
-     - The bank's pfet_01v8 switches sit between each unit's far plate and
-       vdd (``doc/vga.rst``), the model's bank admittance, the switch's zero
-       in ``doc/sizing.rst``, the second opinion of its on-resistance in
-       ``tests/test_passives.py``, and the gain-change case
-       (``benches/gainstep.sp``, figures in ``doc/sizing.rst``).
+     - The pfet_01v8 switches at d and the nfet_01v8 switches at the MSNK
+       gates sit between each unit's far plate and its rail (*The VGA netlist
+       and its benches*, section Subcircuits), the model's bank admittance,
+       the switch's zero in *VGA sizing*, the second opinion of its
+       on-resistance in ``tests/test_passives.py``, and the gain-change case
+       (``benches/gainstep.sp``, figures in *VGA sizing*, section Gain change
+       while running). The switches at the MSNK gates are one 0.5 µm finger
+       each, because the charge that they inject at a change of setting
+       moves the output common mode through MSNK's gm. A change from 24 dB
+       to 6 dB now moves it by 40.7 mV to 61.5 mV, and a change from 6 dB to
+       24 dB by 36.0 mV to 53.6 mV. The change to 6 dB moved it by 93.0 mV
+       to 136.6 mV with the previous record's 2 µm switches, and by 11.0 mV
+       to 20.3 mV with the earlier CMFB. No row holds these figures.
+   * - 27
+     - At 1.4 MΩ a sense pole three times above a 1.5 MHz to 2 MHz crossover
+       allows about 45 fF at the sense midpoint, 1/35 of the pair then
+       drawn. A capacitor across each resistor adds a zero and lowers the
+       pole, so a check that the pole lies above the crossover rejects it. A
+       source-side sense pair of about 20 kΩ sits across R1h (606 Ω) and
+       moves the gain by +0.15 dB at 6 dB and +0.26 dB at 24 dB, which the
+       plan booked under gL.
+     - medium
+     - One rule, 2Cs/(2Cs + Cmid) ≥ 0.9 for the capacitive route or a pole
+       three times above the crossover for the resistive route. The 1 MΩ
+       floor is dropped, and a source-side sense load is booked into R1h.
+     - The resistive route. The sense resistors carry no capacitor, and the
+       sizer takes the most segments whose pole lies three times above 8 MHz
+       at every corner and crossing (two segments, 101 kΩ at tt, a pole of
+       33.4 MHz or more) and holds each setting's crossover under a third of
+       it. The model books the output pair's load in gL (``Half.g_l``) and
+       the source pair's in R1h (``model.source_resistance``). The four gain
+       rows, met on the schematic at tt, ss_hot and ff_cold, and the cmstep
+       bench cover it.

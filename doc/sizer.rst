@@ -12,7 +12,7 @@ You run it from the project's root:
 ``make`` runs both into ``build/`` and stops if ``designs/vga.toml`` or
 ``doc/sizing.rst`` differs from the committed file, so neither is edited by
 hand. ``make records`` and ``make predict`` copy new versions into place. The
-predicted figures of the committed record are in ``doc/sizing.rst``.
+predicted figures of the committed record are in *VGA sizing*.
 
 How the block is sized
 ----------------------
@@ -22,8 +22,7 @@ The sizer reads each device's current density at a target gm/ID from the
 gm/ID tables at that corner, and turns it into fingers of at most 8 µm on the
 5 nm grid. The targets are fixed in ``sizing.TARGETS``. Bias currents are
 whole numbers of 5 µA mirror units fed from the 10 µA ibias pin. Ib1 is
-100 µA, the CMFB tail 70 µA, and the current sources beside the CMFB's diode
-loads take 30 µA of it, which raises the error amplifier's gain to about 7.
+100 µA and the CMFB tail 10 µA, two units.
 
 The sizer then makes these choices in order.
 
@@ -33,8 +32,12 @@ The sizer then makes these choices in order.
 #. MBST's current starts at the 1 Vpp swing floor and rises in 2.5 µA steps
    until the floor holds with a margin of 1.5 at every corner, with the tail
    and load mirrors 3 σ apart and off by their systematic error.
+#. The sense resistors get the most segments, up to 20, whose pole at the
+   CMFB pair's gate holds at every corner and crossing (see The common-mode
+   loop below).
 #. The input common mode is chosen on a 10 mV grid within 1.1 V to 1.3 V to
-   maximise the least of the four headroom margins over every corner.
+   maximise the least of the five headroom margins (MIN, MLD, MTAIL, MSNK
+   and the CMFB pair) over every corner.
 #. The tap switch is the narrowest one whose on-resistance spread moves the
    6 dB gain by at most 0.1 dB.
 #. Each tap, in quarter units, is the one whose largest gain error over every
@@ -55,17 +58,106 @@ The sizer then makes these choices in order.
    at none where a setting holds without a unit. Where a window is empty,
    the count that keeps the bandwidth is drawn, because bandwidth is a row of
    the specification and peaking one of the project's own.
-#. The common-mode capacitor at the MSNK gates is picked inside its window,
-   from the planned margins where the window is open and from the limits
-   otherwise. The netlist draws no constant-gm reference yet, so the sizer
-   keeps the fixed bias even where a window is empty, and says so in its
-   log.
+#. The compensation at the MSNK gates is a second switched bank, sized per
+   setting in whole units (see The common-mode loop below). The netlist draws
+   no constant-gm reference yet, so the sizer keeps the fixed bias even where
+   a window is empty, and says so in its log.
 
 The sizer always writes its best record. Its header holds a shortfall table
 of every row that misses its planned margin or its limit at a corner, crossing
-or setting, with the figure reached. With ``--strict`` the sizer writes
-nothing and exits with status 1 when any limit is missed. ``make`` does not
-use it.
+or setting, with the figure reached. The common-mode loop adds cm_settle
+(planned 400 ns, limit 500 ns), cm_overshoot (planned 15 %, limit 20 %) and
+cm_gain (a loop gain at 1 kHz under 2) to it, beside pm_cm and
+headroom_cmfb. With ``--strict`` the sizer writes nothing and exits with
+status 1 when any limit is missed. ``make`` does not use it.
+
+The common-mode loop
+--------------------
+
+The CMFB compares the output common mode with the source common mode and
+drives the MSNK gates (*davga-sizer architecture*, section Common-mode loop).
+Its error amplifier is a five-transistor amplifier: the pfet_01v8_lvt pair
+MCO and MCS on a 10 µA tail, with an NMOS mirror load whose diode sits on
+MCO's side and whose output, MCS's drain, is the MSNK gate net itself. The
+plan asks for a low-gain amplifier with diode loads instead. With 5 µA mirror
+units a diode load cannot give a loop gain of 2 at 6 dB without a large
+systematic common-mode offset, and that offset drives a DC current through R2
+that MBST must absorb. The mirror load's gain, about gm/gds of the pair and
+the mirror, gives the loop its gain at low frequency (23.86 to 26.52 at 6 dB
+on the schematic, *The VGA netlist and its benches*, section The schematic at
+the sign-off corners). The switched bank at the MSNK gates then sets the
+crossover at each setting.
+
+The pair is pfet_01v8_lvt with L = 1 µm at a gm/ID of 8, and MSNK nfet_01v8
+with L = 1 µm at a gm/ID of 12, both at ss_hot. Each mirror device (MCDO,
+MCDS) is one finger of MSNK's size. The pair's common source sits a VSG above
+the source common mode and its drains at a VGS of MSNK (cmfb) and of the
+mirror diode (xo), so its margin is about vs + (VSG − VDSAT of the pair) −
+VGS(MSNK). These choices keep VSD − VDSAT over 100 mV at every corner and
+crossing. The operating point gives the margin as ``headroom["cmfb"]``, the
+least of MCO and MCS, and the sizer holds it to 100 mV like the other four.
+The least predicted figure is 154 mV at ff_hot (*VGA sizing*, section
+Compensation, table Figures at each corner).
+
+The sense resistors carry no capacitor, so the only pole of the sense network
+is that of each resistor pair against the capacitance at its midpoint (the
+pair's gate, the resistors' own body and the wiring). The sizer takes the most
+segments of res_high_po 0.35/50 µm, up to 20, whose pole lies at least three
+times above a crossover of 8 MHz at every corner and crossing. Fewer segments
+would load the outputs more. The committed record has two segments a
+resistor, and its sense pole lies at 33.4 MHz or more. The output pair's load
+is booked in gL and the source pair's in R1h, where it loads the same node.
+
+The bank at the MSNK gates is sized per setting, in whole units of one side.
+For each setting the lower bound is the least count whose common-mode margin,
+predicted step overshoot and crossover hold at every corner and crossing. The
+crossover must stay under a third of the sense pole. The upper bound is the
+largest count from there on whose predicted settling holds at every corner
+and crossing. The planned bars (60°, 15 %, 400 ns) are tried first, and the
+limits (55°, 20 %, 500 ns) where the plan leaves no count. Each count is
+placed at the geometric middle of its window, or at none where a setting holds
+without a unit. The unit side, from 8 µm to 24 µm, is the one with the fewest
+settings outside their windows, and then the least area. Each unit's far plate
+is tied to vss through its own nfet_01v8 of one 0.5/0.15 µm finger. The sizer
+adds fingers only where the zero of its on-resistance with one unit would lie
+less than ten times above 8 MHz at some corner or crossing. A single 0.5 µm
+finger puts that zero at 141 MHz or more over every corner and crossing of
+the committed record (the highest on-resistance against the largest unit),
+about 18 times 8 MHz. The switch's source sits on vss, below the least VSB
+of 0.3 V in the tap switch's on-resistance table, so the sizer reads the
+table's edge, which gives a slightly higher on-resistance.
+
+The switch is kept this narrow because the charge it injects when the setting
+changes lands on the MSNK gates and moves the output common mode through
+MSNK's gm. With 2 µm fingers a change from 24 dB to 6 dB moved it by 140 mV at
+tt in a run apart from the project's. With 0.5 µm fingers the gain-change runs
+of 2026-12-22 give 40.7 mV to 61.5 mV on the change to 6 dB and 36.0 mV to
+53.6 mV on the change to 24 dB (*VGA sizing*, section Gain change while
+running).
+
+The committed bank holds 32 units of 14 µm (6,272 µm² of MIM), with 0, 7, 20
+and 32 units on at 6, 12, 18 and 24 dB. It is large because the MSNK gates
+already carry about 2.7 pF of their own (the model's figure at ss_hot), which
+alone sets the crossover at 6 dB near 2 MHz, while the loop gain at 24 dB is
+about 13 times that at 6 dB in the prediction (about 14 times on the
+schematic). The 24 dB setting needs all 32 units (14.48 pF at ss_hot) for its
+margin, overshoot and crossover under the planned bars, and 32 is the largest
+bank that the sizer draws.
+
+The step is predicted from the same common-mode half circuit. It is drawn as
+a network with every piece of the R2 ladder, every bank's plate and the
+mirror's node xo as nodes of their own, and solved in time in state-space
+form, as the response to 10 µA stepped into each output. The run spans
+12 times the slowest time constant (at least 1 µs) on a uniform grid, and its
+final value comes from the DC solution of the network. The waveform is then
+measured by the step bench's own post script code, so the prediction and the
+bench use one definition of settling and overshoot.
+
+The step bench's run after the step, cmstep_stop, comes from this prediction.
+It is five times the longer of the predicted settling and the slowest time
+constant over every setting at tt, ss_hot and ff_cold, rounded up to 100 ns.
+``davga-sizer netlist --params`` writes it into the bench parameters, and for
+the committed record it is 1200 ns.
 
 The model
 ---------
@@ -111,8 +203,8 @@ every capacitance that couples it to another or to AC ground.
      - each run between taps in ten pieces with its units' body
        capacitance, every tap switch's side on its tap, the on switch's
        channel and on-resistance, and the unused ladder past the tap
-   * - the compensation bank
-     - d
+   * - the compensation banks
+     - d, and the MSNK gates in common mode
      - each on unit through its switch's on-resistance, each off unit in
        series with its open switch's drain
    * - load and wiring
@@ -148,6 +240,16 @@ number.
 
 The peaking is the largest gain of the closed-loop response above its gain at
 100 kHz, from a 24-a-decade sweep refined around its largest point.
+
+In common mode the half circuit adds the MSNK gates, the two sense midpoints
+and the mirror's node xo. These nets are shared by both halves, so each is
+taken at half its value. The pair's gm drives the gates from the difference of
+the midpoints, directly through MCS and through the mirror from xo. The gates
+carry the rest of MSNK's Cgg of both halves, the junctions of the pair and the
+mirror, the wiring and the bank at the gates, and MSNK's Cgd and
+transcapacitance couple each output to them. The node xo carries the mirror's
+gate capacitance and the pair's junction, and each midpoint the pair's gate,
+the sense resistors' own body and the wiring.
 
 Why the response peaks
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -263,24 +365,31 @@ of T(d) against the out pole and so lowers the peaking at every setting but
 24 dB. There the boosting path dominates T(d), and in the model a small
 capacitor first brings the pole at d down onto the pole at s and peaks more
 than none (at ff_cold, 1.56 dB with none, 1.97 dB with 5 pF, 1.06 dB with
-15 pF). The 24 dB setting therefore needs about 16.5 pF for 1 dB, where its
-10 MHz bandwidth at ss_hot allows about 14.5 pF, and its window is empty.
+15 pF). With the first record's sizes the 24 dB setting needed about 16.5 pF
+for 1 dB, where its 10 MHz bandwidth at ss_hot allowed about 14.5 pF. The
+present record's 24 dB window is open under the limits (*VGA sizing*, section
+Compensation).
 
 Noise sums the tables' drain-current densities of MIN, MLD, MBST, MOUT and
 MSNK and the thermal noise of R1h, R2 and the sense resistors, each through its
 own transfer to the output of the half circuit. The tail's noise is common mode
 and is left out.
 
-The bank's switches sit between each unit's far plate and vdd (pfet_01v8,
-L = 0.15 µm). An on switch adds its on-resistance in series with its unit, a
-zero at 1/(2π·Ron·Cunit), and an off switch leaves its unit in series with the
-switch's drain capacitance, so an off unit adds a few tens of fF to d and keeps
-its charge. The sizer holds that zero to ten times the highest crossover, and
-``doc/sizing.rst`` prints the ratio at every corner and setting.
+The switches of the bank at d sit between each unit's far plate and vdd
+(pfet_01v8, L = 0.15 µm), and those of the bank at the MSNK gates between each
+unit's far plate and vss (nfet_01v8, L = 0.15 µm). An on switch adds its
+on-resistance in series with its unit, a zero at 1/(2π·Ron·Cunit), and an off
+switch leaves its unit in series with the switch's drain capacitance, so an off
+unit adds a few tens of fF to its node and keeps its charge. At d the sizer
+holds that zero to ten times the highest crossover of the loops at d, and *VGA
+sizing* prints the ratio at every corner and setting.
 
 Note that the tables hold one finger width (5 µm). The kit bins its models by
-width, so fingers of other widths (MBST's 7.4 µm, MSNK's 0.59 µm) differ from
-the table by a few percent in gm and up to 12 % in gds.
+width, so fingers of other widths (MBST's and MOUT's 7.395 µm, MSNK's
+7.875 µm) differ from the table by a few percent in gm and more in gds. This is
+why the model's output conductance comes out high and its 24 dB gain low
+(*The VGA netlist and its benches*, section The schematic at the sign-off
+corners).
 
 Second opinions
 ---------------
@@ -288,7 +397,8 @@ Second opinions
 ``tests/test_half_circuit.py`` builds one half of the block at ss_hot from
 ``designs/vga.toml`` with the kit's devices, the setting's bank units switched
 in and the others open, an ideal reference current, an ideal tail share and a
-bench-only common-mode control, and compares it with the prediction. The figures below are from its run on the committed record.
+bench-only common-mode control, and compares it with the prediction. The
+figures below are from a run of the test on the committed record.
 
 .. list-table:: Half circuit at ss_hot against the prediction
    :header-rows: 1
@@ -299,14 +409,14 @@ bench-only common-mode control, and compares it with the prediction. The figures
      - Difference
      - Tolerance
    * - gain at 6 dB
-     - 5.980 dB
-     - 5.992 dB
-     - +0.012 dB
+     - 5.991 dB
+     - 6.013 dB
+     - +0.022 dB
      - 0.1 dB
    * - gain at 24 dB
-     - 23.838 dB
-     - 23.853 dB
-     - +0.015 dB
+     - 23.948 dB
+     - 24.088 dB
+     - +0.139 dB
      - 0.1 dB
    * - gm of MIN
      - 1.458 mS
@@ -314,21 +424,22 @@ bench-only common-mode control, and compares it with the prediction. The figures
      - −0.2 %
      - 5 %
    * - boosting-loop gain at 100 kHz, 24 dB
-     - 26.54
-     - 28.25
-     - +6.4 %
+     - 27.59
+     - 29.8
+     - +8.0 %
      - 10 %
    * - input noise at 100 kHz, 24 dB
-     - 18.58 nV/√Hz
-     - 18.72 nV/√Hz
-     - +0.8 %
+     - 19.89 nV/√Hz
+     - 20.11 nV/√Hz
+     - +1.1 %
      - 15 %
 
-The boosting-loop gain is the closest to its tolerance. Most of the difference
-comes from the width bins. In ngspice MBST's gm is 4 % higher and the
-conductance at d 7 % lower than the table gives for its fingers.
+The gain at 24 dB misses its tolerance, and the test marks the case as an
+expected failure. It is the same output-conductance error as on the schematic,
+and it is listed in ``signoff/pending`` as brief:miss:half_circuit_gain_24db.
 
-The gain expression is checked by hand with round numbers, and the phase
-margin of two-pole loops against their closed form, in
-``tests/test_model.py``. The supply current is checked against the sum of the
-record's currents in ``tests/test_sizing.py``.
+The gain expression is checked by hand with round numbers, the phase margin
+of two-pole loops against their closed form, and the common-mode step against
+one and two RC nodes, in ``tests/test_model.py`` (*The VGA netlist and its
+benches*, section Second opinions). The supply current is checked against
+the sum of the record's currents in ``tests/test_sizing.py``.

@@ -1,5 +1,5 @@
 The VGA netlist and its benches
-==============================
+===============================
 
 The whole VGA is written as SPICE from its design record, and every device in
 it is a kit device under the kit's name. You write it with
@@ -7,14 +7,20 @@ it is a kit device under the kit's name. You write it with
 .. code-block:: sh
 
    davga-sizer netlist designs/vga.toml -o build/netlist/vga.spice \
-       --params build/netlist/vga_params.spice
+       --params build/netlist/vga_params.spice --limits signoff/vga.limits.toml
 
 which ``make`` runs. The second file holds the parameters that the benches
-take from the record (today the input common mode, ``vcm``), and
-``signoff/vga.toml`` includes it in every simulation. The netlist holds no
-source, no plain R, C or L, and no m=. Repeated devices are repeated
-instances, one per finger. ``davga-sizer netlist`` refuses to write a netlist
-that breaks any of this.
+take from the record, and ``signoff/vga.toml`` includes it in every
+simulation. These are the input common mode (``vcm``) and the common-mode step
+bench's run after its step (``cmstep_stop``), which the command works out from
+the record's predicted step at the corners of the specification that
+``--limits`` names (by default ``signoff/vga.limits.toml``). The rule is given
+in *Sizing the VGA*, section The common-mode loop. For the committed record it
+is 1200 ns.
+
+The netlist holds no source, no plain R, C or L, and no m=. Repeated devices
+are repeated instances, one per finger. ``davga-sizer netlist`` refuses to
+write a netlist that breaks any of this.
 
 Pins
 ----
@@ -46,8 +52,8 @@ Subcircuits
 
 The block is built from subcircuits of its own, which the layout's sub-cells
 will follow. Nets that the benches read are nets of the top cell (dp, dn, sp,
-sn, c, pbias, cmfb and the tap nets t6p to t24n), so a bench reaches them as
-``v(xdut.dp)``.
+sn, c, pbias, the CMFB's mo, ms, xo, cmtail and cmfb, and the tap nets t6p to
+t24n), so a bench reaches them as ``v(xdut.dp)``.
 
 .. list-table::
    :header-rows: 1
@@ -66,18 +72,29 @@ sn, c, pbias, cmfb and the tap nets t6p to t24n), so a bench reaches them as
        gate is one of the enables en1, en2, ...
    * - vga_enable
      - xenable
-     - one static CMOS NOR of the gain pins for each run of bank units that
-       switch together, low (switches on) while any pin of its run is high
+     - the bank enables from the gain pins, one for each run of units that
+       switch together. For the bank at d, a static CMOS NOR (en1, en2, ...)
+       is low, and its PMOS switches on, while any pin of its run is high.
+       For the bank at the MSNK gates, the same NOR is followed by an
+       inverter (ecm1, ecm2, ...), which is high, and its NMOS switches on,
+       while any pin of its run is high
    * - vga_bias
      - xbias
      - the NMOS reference diode on ibias, MTAIL at the centre tap c, and the
        PMOS reference that sets pbias
    * - vga_cmfb
      - xcmfb
-     - the sense resistors from each output and each source node to their
-       midpoints, each bridged by its MIM, the lvt PMOS pair with its wells on
-       the tail, the diode loads with current sources beside them, MSNK of
-       both sides, and the common-mode MIMs at the MSNK gates (net cmfb)
+     - the sense resistors, each two res_high_po segments of 0.35/50 µm,
+       from outp and outn to their midpoint mo and from sp and sn to their
+       midpoint ms, with no capacitor across them. The error amplifier: the
+       pfet_01v8_lvt pair MCO (gate mo, drain xo) and MCS (gate ms, drain
+       cmfb) with their wells on their common source cmtail, the tail MCTAIL
+       of two PMOS mirror units (10 µA) on pbias, and the NMOS mirror load
+       MCDO (diode at xo) and MCDS (drain cmfb), each a single finger of
+       MSNK's size. MSNK of both sides on cmfb, and the compensation bank at
+       cmfb: MIM units from cmfb to their own far plates (xcm1, xcm2, ...),
+       each far plate tied to vss by an nfet_01v8 switch whose gate is one of
+       the enables ecm1, ecm2, ...
    * - vga_r1
      - xr1
      - R1 as two halves of whole units with the centre tap c, a dummy unit at
@@ -91,23 +108,33 @@ sn, c, pbias, cmfb and the tap nets t6p to t24n), so a bench reaches them as
      - one side's four nfet_01v8 tap switches, tap to source node, gates on
        g6 to g24
 
-The MSNK gates sit on the diode of the source-sensing side of the CMFB pair.
-When the output common mode rises, that side takes more of the tail, the
-diode voltage rises, and MSNK pulls the outputs back down.
+The CMFB holds the output common mode at the source common mode. The sense
+resistors average each pair of nodes, so mo carries the output common mode and
+ms the source common mode. The error amplifier drives the MSNK gates (cmfb)
+directly. When the output common mode rises, MCO takes less of the tail and
+MCS more, while the mirror makes MCDS sink only MCO's share. The difference
+charges cmfb upward, and MSNK pulls both outputs back down. The amplifier's
+gain (its output resistance at cmfb against its gm) gives the loop its gain at
+low frequency, and the bank at cmfb sets the crossover at each setting.
 
-Each setting turns on the first units of the bank, as many as the record's
-block.comp.on holds for its pin, so the bank is as large as the largest count.
-The switches sit on the rail side of each unit. An off unit's far plate
-floats and follows d, so it keeps the charge it held while on, and switching it
-back in does not pull d away. The table of units on at each setting is in
-``doc/sizing.rst``.
+The block holds two compensation banks, one at each d node and one at the
+MSNK gates. Each setting turns on the first units of each bank, as many as
+the record's block.comp.on (at d) and block.cm_comp.on (at the MSNK gates) hold
+for its pin, so each bank is as large as its largest count. The record's rail
+field names the rail that a bank's units are switched to, vdd through
+pfet_01v8 switches at d and vss through nfet_01v8 switches at the MSNK gates.
+The switches sit on the rail side of each unit. An off unit's far plate floats
+and follows its node, so the unit keeps the charge it held while on, and
+switching it back in does not pull the node away. The units on at each setting
+are listed in *VGA sizing*, section Compensation.
 
 The ladder is counted in quarter units from the output. Each tap-to-tap section
 is whole units in series, followed by a half unit (two units in parallel) and a
 quarter unit (four in parallel) where the section needs them, so every ratio is
-a ratio of identical res_high_po segments. The capacitors are
-sky130_fd_pr__cap_mim_m3_1 with the top plate on the sensitive node (d, cmfb
-or the sense midpoint) and the bottom plate on a rail or a low-impedance node.
+a ratio of identical res_high_po segments. The only capacitors are the bank
+units, ``sky130_fd_pr__cap_mim_m3_1`` with the top plate on the sensitive
+node (d or cmfb) and the bottom plate on the unit's own far plate, which its
+switch ties to the rail.
 
 Every transistor finger carries the drain and source areas and perimeters
 (AD, AS, PD, PS) that the layout primitive draws, because the kit's
@@ -122,11 +149,11 @@ back from the netlist lines.
 Benches
 -------
 
-The op, ac and noise benches are plain ngspice decks with a title line. They
-feed the block from ``{vdd}``, draw the 10 µA ibias from the same rail, and set
-exactly one gain pin high from ``{gset}``. A gset that selects no pin, or
-several, makes the deck print no figure, so the run gives no value and the row
-fails. The loop and cmloop benches are a command of davga-sizer, described
+The op, ac, noise and cmstep benches are plain ngspice decks with a title
+line. They feed the block from ``{vdd}``, draw the 10 µA ibias from the same
+rail, and set exactly one gain pin high from ``{gset}``. A gset that selects
+no pin, or several, makes the deck print no figure, so the run gives no value
+and the row fails. The loop and cmloop benches are a command of davga-sizer, described
 below, because they must cut the block open.
 
 .. list-table::
@@ -138,7 +165,7 @@ below, because they must cut the block open.
    * - op
      - ``benches/op.sp``, post ``benches/op_margins.py``
      - idd_ma (every current drawn from vdd, ibias included), headroom_min_mv,
-       headroom_mld_mv, headroom_tail_mv, headroom_snk_mv
+       headroom_mld_mv, headroom_tail_mv, headroom_snk_mv, headroom_cmfb_mv
    * - ac
      - ``benches/ac.sp``
      - gain_db (differential gain at 100 kHz), bw_mhz (the first frequency
@@ -148,6 +175,11 @@ below, because they must cut the block open.
      - ``benches/noise.sp``
      - vn_100k_nv (noise at the differential output, referred to the
        differential input, at 100 kHz, in nV/√Hz)
+   * - cmstep
+     - ``benches/cmstep.sp``, post ``benches/cmstep_settle.py``
+     - cm_settle_ns (settling of the output common mode to 1 %),
+       cm_overshoot_pct, cm_peak_mv (the kick), cm_final_mv (the final
+       common mode)
    * - loop
      - ``davga-sizer loop``
      - pm_main_deg and gm_main_db (main loop), pm_boost_deg and gm_boost_db
@@ -162,6 +194,46 @@ loads the outputs with 1 pF between outp and outn. The noise bench drives the
 inputs from one source through an ideal balun at the common mode, so ngspice
 refers the output noise to the differential input, and reads the density on
 the sweep's point at exactly 100 kHz.
+
+The cmstep bench steps 10 µA into each output at once, with a 1 ns rise 20 ns
+into the run, and watches the output common mode, (outp + outn)/2. The deck
+first runs an operating point with the step's current applied, which gives the
+final value, and writes the settled outputs to ``cmstep_op.txt``. The
+transient then starts from the step's zero value and runs for cmstep_stop
+after the step. It is sampled every 0.2 ns into ``cmstep_tran.txt``, together
+with a marker source that carries the step's timing. The post script measures
+from these two files only.
+
+.. list-table:: Measurements of the cmstep post script
+   :header-rows: 1
+
+   * - Figure
+     - Measured as
+   * - step start
+     - the marker's 50 % crossing less half the time from its 25 % to its
+       75 % crossing, each interpolated between samples
+   * - cm_peak_mv
+     - the largest excursion from the final value after the step, with the
+       sign of the kick
+   * - cm_settle_ns
+     - the time from the step start to the last entry into a band of 1 % of
+       the peak excursion around the final value, interpolated between
+       samples
+   * - cm_overshoot_pct
+     - the largest swing past the final value on the far side from the kick,
+       after the peak, in percent of the peak excursion
+   * - cm_final_mv
+     - the common mode of the operating point with the step applied
+
+The final value never comes from the run's last sample, because every
+waveform lies inside a band around its own last sample, and a run cut short
+of a slow tail would then pass. A run whose last sample still lies outside
+the band fails without a figure instead, and cmstep_stop is long enough that
+a run that settles as predicted ends well inside the band. The script also fails on a missing, empty or garbled
+file (wrong columns, a word or a short row, a value that is not finite, an
+operating point of more than one row, a time that does not rise) and on a
+marker without a ramp. Otherwise it only measures, and the cm_settle (at most
+500 ns) and cm_overshoot (at most 20 %) rows judge the figures.
 
 The op bench names no device, because ``signoff`` renumbers devices in an
 extracted netlist. It writes the node voltages to ``op.txt`` in its run folder,
@@ -204,6 +276,11 @@ outside its table. The rows in
      - outp, outn
      - cmfb
      - vss
+   * - headroom_cmfb_mv
+     - MCO and MCS (body on cmtail, pfet_01v8_lvt tables)
+     - xo, cmfb
+     - mo, ms
+     - cmtail
 
 To run one bench while you design, use ``signoff sim signoff/vga.toml ac
 --schematic --corner ss_hot --at gset=24``.
@@ -247,7 +324,7 @@ the voltage injection and one with the current injection, from 1 kHz to
 10 GHz at 40 points a decade. The return ratio follows from Middlebrook's
 double injection, 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti). Each phase margin is
 the least over every unity crossing, and each gain margin the least of
-−20 log |T| over every crossing of −180° (and −540° and so on). The phase
+−20 log \|T\| over every crossing of −180° (and −540° and so on). The phase
 starts within 90° of zero, or the command fails. A loop with no unity
 crossing, a break that is not found, a missing input or an ngspice error
 makes the command exit non-zero without a figure. A loop whose phase never
@@ -266,17 +343,24 @@ extraction, use
 The schematic at the sign-off corners
 -------------------------------------
 
-The figures below come from the sign-off run recorded in
-``data/schematic_vga.csv`` (``signoff run signoff/vga.toml``, signoff 1.6c,
-2026-12-22, verdict OPEN, on the schematic of ``designs/vga.toml`` with its
-compensation banks). ``make schematic-figures`` copies a new run's figures there,
-together with every loop and cmloop figure from the runs' ``command.log``
-files and a SHA-256 fingerprint of the netlist, its bench parameters, the
-three decks and the probe command's source. ``make predict`` sets them beside
-the prediction in ``doc/sizing.rst``. The prediction refuses figures whose
-fingerprint differs from the current one, so after a change to the record,
-the netlist writer, a deck or the probe command you run ``signoff run
-signoff/vga.toml``, ``make schematic-figures`` and ``make predict`` again.
+The figures below come from the sign-off run of 2026-12-22 on the schematic
+(``signoff run signoff/vga.toml``, signoff 1.6c, on ``designs/vga.toml`` with
+its banks at d and at the MSNK gates), as recorded in
+``data/schematic_vga.csv``. ``make schematic-figures`` copies a new run's figures
+there, together with every loop and cmloop figure from the runs'
+``command.log`` files and a SHA-256 fingerprint of the netlist, its bench
+parameters, the four decks, the cmstep post script and the probe command's
+source. ``make predict`` sets them beside the prediction in *VGA sizing*. The
+prediction refuses figures whose fingerprint differs from the current one, so
+after a change to the record, the netlist writer, a deck, the post script or
+the probe command you run ``signoff run signoff/vga.toml``, ``make
+schematic-figures`` and ``make predict`` again.
+
+The run's verdict is OPEN. Every row fails on the block itself, because its
+layout is not drawn yet (and mc_yield because its bench is not built), and each
+failure is listed in ``signoff/pending``. Of the schematic items only
+peaking/schematic fails (see below). The planted-fault check passes, because
+``make symmetry`` catches the fault pair_rows_not_turned.
 
 .. list-table:: Gain (dB) and bandwidth (MHz)
    :header-rows: 1
@@ -288,55 +372,59 @@ signoff/vga.toml``, ``make schematic-figures`` and ``make predict`` again.
      - 24 dB
      - Bandwidth at 6, 12, 18, 24 dB
    * - tt
-     - 6.011
-     - 12.023
-     - 18.075
-     - 24.114
-     - 29.1, 22.3, 14.5, 13.7
+     - 6.020
+     - 12.071
+     - 18.117
+     - 24.205
+     - 40.2, 27.3, 20.7, 14.9
    * - ss_hot
-     - 6.008
-     - 11.984
-     - 17.998
-     - 23.970
-     - 21.4, 16.8, 11.1, 10.7
+     - 6.017
+     - 12.037
+     - 18.058
+     - 24.115
+     - 30.7, 21.1, 16.3, 11.8
    * - ff_cold
-     - 6.022
-     - 12.056
-     - 18.143
-     - 24.247
-     - 37.7, 28.4, 18.4, 17.1
+     - 6.030
+     - 12.100
+     - 18.172
+     - 24.306
+     - 50.7, 34.2, 25.8, 18.5
 
-.. list-table:: Supply current at 1.8 V, headroom at the corner's supply, and noise at 24 dB
+.. list-table:: Supply current at 1.8 V, headroom at the corner's supply (mV), and noise at 24 dB
    :header-rows: 1
 
    * - Corner
      - Supply (mA)
-     - MIN (mV)
-     - MLD (mV)
-     - MTAIL (mV)
-     - MSNK (mV)
+     - MIN
+     - MLD
+     - MTAIL
+     - MSNK
+     - CMFB pair
      - Noise (nV/√Hz)
    * - tt
-     - 1.215
-     - 521
-     - 450
-     - 333
-     - 317
-     - 15.92
+     - 1.187
+     - 517.5
+     - 453.0
+     - 332.6
+     - 444.3
+     - 321.6
+     - 17.27
    * - ss_hot
-     - 1.241
-     - 345
-     - 357
-     - 312
-     - 281
-     - 18.67
+     - 1.185
+     - 335.5
+     - 366.4
+     - 311.6
+     - 444.0
+     - 276.7
+     - 20.04
    * - ff_cold
-     - 1.192
-     - 726
-     - 489
-     - 353
-     - 349
-     - 13.99
+     - 1.185
+     - 726.2
+     - 488.4
+     - 352.6
+     - 447.1
+     - 328.9
+     - 15.33
 
 .. list-table:: Loop margins and peaking at 6, 12, 18 and 24 dB (phase margins in degrees, gain margins and peaking in dB)
    :header-rows: 1
@@ -347,95 +435,275 @@ signoff/vga.toml``, ``make schematic-figures`` and ``make predict`` again.
      - Boosting loop
      - Boosting gain margin
      - Loop at MIN's drain
-     - Common-mode loop
      - Peaking
    * - tt
-     - 77.9, 71.1, 72.3, 74.8
-     - 23.2, 22.8, 23.8, 20.3
-     - 90.0, 90.1, 90.2, 90.1
-     - 42.5, 42.9, 44.1, 39.3
-     - 66.6, 58.9, 57.2, 52.3
-     - none, 146.6, 91.3, 71.4
-     - 0.00, 0.44, 0.63, 1.28
+     - 75.8, 72.5, 71.0, 82.4
+     - 21.7, 22.6, 21.8, 20.8
+     - 90.0, 90.1, 90.2, 90.2
+     - 37.7, 39.2, 38.3, 37.1
+     - 64.4, 59.8, 55.0, 55.9
+     - 0.03, 0.34, 0.89, 0.85
    * - ss_hot
-     - 80.1, 73.8, 75.2, 77.9
-     - 24.7, 24.0, 24.7, 20.7
-     - 90.3, 90.4, 90.5, 90.4
-     - 42.9, 43.4, 44.6, 39.8
-     - 68.7, 61.3, 59.5, 54.0
-     - none, none, 116.0, 95.0
-     - 0.00, 0.23, 0.41, 1.08
+     - 78.1, 75.0, 73.3, 84.5
+     - 23.1, 23.8, 22.6, 21.0
+     - 90.3, 90.5, 90.5, 90.6
+     - 37.5, 39.0, 38.1, 36.9
+     - 66.6, 62.0, 56.9, 57.2
+     - 0.00, 0.17, 0.67, 0.71
    * - ff_cold
-     - 76.1, 69.1, 69.9, 72.1
-     - 22.0, 21.7, 23.1, 20.1
-     - 89.9, 90.0, 90.1, 90.0
-     - 41.7, 42.2, 43.4, 38.6
-     - 64.9, 57.2, 55.4, 50.9
-     - 167.9, 134.1, 85.0, 65.1
-     - 0.01, 0.60, 0.83, 1.45
+     - 73.9, 70.4, 68.8, 80.1
+     - 20.4, 21.5, 21.2, 20.6
+     - 89.8, 90.0, 90.0, 90.1
+     - 37.6, 39.0, 38.2, 36.9
+     - 62.6, 58.0, 53.3, 54.7
+     - 0.10, 0.50, 1.08, 0.97
 
-.. list-table:: Loop gains at 6, 12, 18 and 24 dB
+.. list-table:: Boosting-loop gain at 100 kHz at 6, 12, 18 and 24 dB
    :header-rows: 1
 
    * - Corner
-     - Boosting loop at 100 kHz
-     - Common-mode loop at 1 kHz
+     - Gain
    * - tt
-     - 27.6, 26.5, 23.6, 35.8
-     - none, 2.40, 5.49, 11.69
+     - 35.7, 31.4, 33.8, 37.3
    * - ss_hot
-     - 21.3, 20.5, 18.2, 27.5
-     - none, none, 2.15, 4.76
+     - 27.8, 24.5, 26.3, 29.0
    * - ff_cold
-     - 33.3, 32.1, 28.8, 42.0
-     - 1.152, 3.15, 7.22, 15.46
+     - 42.1, 37.6, 40.0, 43.6
 
-The common-mode loop gain at tt and ss_hot, 6 dB and at ss_hot, 12 dB is
-shown as none because the return ratio never reaches 1 there (at most 0.875,
-0.377 and 0.877), so cmloop gives no figure.
+The common-mode loop is measured twice, by its probe (cmloop) and by the step
+bench (cmstep). The crossover is the probe's unity crossing, and the kick is
+cmstep's cm_peak_mv.
 
-Every gain, bandwidth, supply, headroom, noise, main-loop and boosting-loop
-row is met on the schematic. The largest gain error is +0.247 dB (ff_cold,
-24 dB), the least bandwidth 10.7 MHz (ss_hot, 24 dB), the least headroom
-281 mV (MSNK, ss_hot), the most noise 18.7 nV/√Hz (ss_hot) and the least
-main-loop margin 69.1° (ff_cold, 12 dB). The compensation bank moved the
-main-loop margins up by 7° to 15° against the first record's single 10.5 pF
-capacitor and the 24 dB bandwidth at ss_hot from 12.2 MHz to 10.7 MHz, which
-the first record's 10.5 pF also gave at 18 dB.
+.. list-table:: Common-mode loop and step
+   :header-rows: 1
 
-Two rows are missed, and each is listed in ``signoff/pending``. The response
-peaks at 24 dB by 1.28 dB (tt), 1.08 dB (ss_hot) and 1.45 dB (ff_cold), over
-the 1 dB of the peaking row, and by 0.83 dB or less at every other setting.
-The 24 dB window is empty: its peaking needs more units than its bandwidth
-allows, and the bank keeps the bandwidth. The common-mode loop gain at 1 kHz
-is under the 2 of the cm_gain row at 6 dB at every corner and at 12 dB at
-ss_hot. An operating point of the probe's deck put the CMFB pair's VSD at
-55 mV (ss_hot), 111 mV (tt) and 149 mV (ff_cold) at 24 dB, and at 64 mV at
-ss_hot, 6 dB, so the pair works in or near triode. The CMFB is redesigned in
-its own step.
+   * - Corner
+     - Setting
+     - Loop gain at 1 kHz
+     - Margin (deg)
+     - Crossover (MHz)
+     - Gain margin (dB)
+     - Kick (mV)
+     - Settling (ns)
+     - Overshoot (%)
+   * - tt
+     - 6 dB
+     - 26.52
+     - 104.0
+     - 2.22
+     - 25.7
+     - 8.12
+     - 187.99
+     - 0.00
+   * - tt
+     - 12 dB
+     - 73.55
+     - 109.9
+     - 3.26
+     - 23.4
+     - 15.41
+     - 173.10
+     - 0.00
+   * - tt
+     - 18 dB
+     - 168.5
+     - 109.5
+     - 3.91
+     - 22.5
+     - 25.45
+     - 171.28
+     - 0.00
+   * - tt
+     - 24 dB
+     - 363.5
+     - 109.5
+     - 6.29
+     - 22.3
+     - 34.74
+     - 138.44
+     - 4.18
+   * - ss_hot
+     - 6 dB
+     - 23.86
+     - 105.7
+     - 1.99
+     - 24.9
+     - 9.60
+     - 206.57
+     - 0.00
+   * - ss_hot
+     - 12 dB
+     - 65.80
+     - 111.3
+     - 2.70
+     - 23.2
+     - 18.24
+     - 209.55
+     - 0.00
+   * - ss_hot
+     - 18 dB
+     - 150.5
+     - 110.3
+     - 3.10
+     - 23.9
+     - 29.80
+     - 216.89
+     - 0.00
+   * - ss_hot
+     - 24 dB
+     - 324.2
+     - 110.5
+     - 4.92
+     - 25.5
+     - 39.98
+     - 178.44
+     - 2.79
+   * - ff_cold
+     - 6 dB
+     - 26.06
+     - 102.3
+     - 2.36
+     - 26.6
+     - 7.03
+     - 175.92
+     - 0.00
+   * - ff_cold
+     - 12 dB
+     - 72.56
+     - 108.2
+     - 3.71
+     - 23.4
+     - 13.72
+     - 146.70
+     - 0.00
+   * - ff_cold
+     - 18 dB
+     - 166.8
+     - 108.4
+     - 4.65
+     - 21.5
+     - 22.52
+     - 139.71
+     - 0.86
+   * - ff_cold
+     - 24 dB
+     - 362.1
+     - 108.5
+     - 7.55
+     - 20.3
+     - 30.23
+     - 111.91
+     - 4.93
 
-The loop at MIN's drain carries both loops at once, and its margin (50.9° to
-68.7°) sets how far the closed loop peaks. Read as a two-pole loop it gives the
+Every row but the peaking is met on the schematic at tt, ss_hot and ff_cold.
+The largest gain error is +0.306 dB (ff_cold, 24 dB), the least bandwidth
+11.8 MHz (ss_hot, 24 dB), the most noise 20.0 nV/√Hz (ss_hot), the least
+main-loop margin 68.8° (ff_cold, 18 dB) and the largest supply current
+1.187 mA (tt). Of the common-mode rows, headroom_cmfb is at least 276.7 mV
+(ss_hot), pm_cm at least 102.27° (ff_cold, 6 dB), cm_gain at least 23.86
+(ss_hot, 6 dB), cm_settle at most 216.89 ns (ss_hot, 18 dB) and cm_overshoot
+at most 4.93 % (ff_cold, 24 dB). The crossings are not run on the schematic.
+
+The peaking row is missed at ff_cold, 18 dB, where the response peaks by
+1.084 dB against 1 dB. Every other corner and setting peaks by 0.973 dB or
+less. The model predicts 0.963 dB at ff_cold, 18 dB, which lies within the
+prediction's 0.5 dB tolerance but under the 1 dB bar, so the sizer did not
+see the miss. It is listed in ``signoff/pending`` as
+vga:spec:peaking/schematic, and each bank count is to be sized again with a
+zero in each unit in a step of its own.
+
+The loop at MIN's drain carries both loops at once, and its margin (53.3° to
+66.6°) sets how far the closed loop peaks. Read as a two-pole loop it gives the
 peaking of every corner and setting of the first record within 0.11 dB
-(``doc/sizer.rst``). It is printed, not held by a row.
+(*Sizing the VGA*, section Why the response peaks). It is printed, not held by
+a row.
 
-``doc/sizing.rst`` compares these figures with the sizer's prediction. Gain,
-bandwidth, supply, headroom, noise, the peaking, the main loop's gain margin,
-the boosting loop's margin and gain, and the loop at MIN's drain lie within
-their tolerances, except the gain at ss_hot, 24 dB. Eleven of the twelve
-main-loop margins lie within 1.7°, and ss_hot, 24 dB lies 3.1° over. The
-boosting loop's gain margins lie 1.0 dB over at tt, 12 dB and 18 dB and 1.3 dB
-to 1.4 dB over at ss_hot, against a tolerance of 1 dB. The common-mode loop
-gain comes out 1.2 to 3.7 times under the prediction, because the model reads
-the CMFB pair at the tables' lowest VDS of 0.2 V, and its margin misses by up
-to 76°. Each miss is listed in ``signoff/pending`` under ``brief:miss``.
+The gain-change runs on the schematic of the present record (``signoff sim``
+of the gainstep bench, 2026-12-22, ``make gainstep``, figures in *VGA sizing*,
+section Gain change while running) show how far a change of setting moves the
+output common mode. When the gain changes from 24 dB to 6 dB, the output
+common mode departs by 54.4 mV at tt, 40.7 mV at ss_hot, 61.5 mV at ff_cold
+and 49.1 mV at ss, 1.62 V and −40 °C. The change from 6 dB to 24 dB departs
+by 36.0 mV to 53.6 mV. The switches of the bank at the MSNK gates inject their
+charge onto the gates when the setting changes, and MSNK's gm turns it into a
+common-mode current at the outputs. This is why each switch is a single
+0.5 µm finger (*Sizing the VGA*, section The common-mode loop). In the
+gain-change runs of the previous record, whose 31 units each had a 2 µm
+switch, the change to 6 dB departed by 93.0 mV to 136.6 mV. The CMFB before
+the redesign departed by 11.0 mV to 20.3 mV on the change to 6 dB and by
+14.5 mV to 45.4 mV on the change to 24 dB. The differential output settles
+within 18 ns to 30 ns of the change to 6 dB and within 40 ns to 66 ns of the
+change to 24 dB. No row holds these figures.
 
-At ss_hot, 24 dB the predicted gain is 23.838 dB against 23.970 dB
-(−0.132 dB, tolerance 0.1 dB), because the model's output conductance is
-8.5 % high. An operating point of the block at ss_hot gave MOUT 418 µA and
-45.9 µS and MSNK 33.6 µS, where the model takes 435 µA, 51.4 µS and 35.5 µS.
-MOUT's gds/ID from the 5 µm table lies 7 % over the kit's 7.395 µm width bin,
-and the block's mirrors carry 4 % less than their ideal ratios.
+*VGA sizing*, section Prediction against the schematic, compares these figures
+with the sizer's prediction. Of its 201 comparisons, 139 lie within their
+tolerances. Gain at 6 dB to 18 dB, bandwidth, supply, the five headrooms (the
+CMFB pair's within 9.4 mV), noise, peaking, the boosting loop's phase margin
+and its gain at 100 kHz, the phase margin at MIN's drain and the common-mode
+settling (within 2.0 %) agree at every sign-off corner. The common-mode
+overshoot agrees at 6 dB and 12 dB at every sign-off corner and at 18 dB at
+ss_hot and ff_cold (within 5.0 points). The misses are listed below, each in
+``signoff/pending`` under ``brief:miss``.
+
+.. list-table:: Prediction misses against the schematic
+   :header-rows: 1
+
+   * - Entry
+     - Where
+     - Prediction against the schematic
+     - Tolerance
+   * - schematic_gain_24db
+     - 24 dB at every sign-off corner
+     - 0.166 dB to 0.183 dB under (ss_hot: 23.948 dB against 24.115 dB)
+     - 0.1 dB
+   * - schematic_pm_main
+     - 18 dB and 24 dB at ss_hot and ff_cold, and tt, 24 dB
+     - 2.0° to 4.2° over (ss_hot, 24 dB: 88.56° against 84.48°)
+     - 2°
+   * - schematic_gm_main
+     - 24 dB at every sign-off corner
+     - 1.33 dB to 1.41 dB over (tt: 22.09 dB against 20.76 dB)
+     - 1 dB
+   * - schematic_gm_boost
+     - every corner and setting
+     - 1.09 dB to 2.30 dB over (ss_hot, 12 dB: 41.26 dB against 38.96 dB)
+     - 1 dB
+   * - schematic_gm_whole
+     - 12 dB at tt and ss_hot
+     - 1.00 dB and 1.18 dB over (ss_hot: 40.87 dB against 39.69 dB)
+     - 1 dB
+   * - schematic_pm_cm
+     - every corner and setting but ss_hot, 18 dB and 24 dB
+     - 2.1° to 4.2° over (ff_cold, 24 dB: 112.7° against 108.5°)
+     - 2°
+   * - schematic_gm_cm
+     - every corner and setting
+     - none predicted, against 20.3 dB to 26.6 dB
+     - 1 dB
+   * - schematic_cm_gain
+     - every corner and setting but tt, 6 dB
+     - 10.3 % to 16.2 % under (ss_hot, 24 dB: 271.8 against 324.2)
+     - 10 %
+   * - schematic_cm_overshoot
+     - 24 dB at every sign-off corner, and tt, 18 dB
+     - 10.0 % to 11.3 % against 2.8 % to 4.9 % at 24 dB (tt: 11.31 % against
+       4.18 %), and 5.6 % against none at tt, 18 dB
+     - 5 points
+
+The gain at 24 dB comes out low because the model's output conductance is
+high. MSNK and MOUT are read from the 5 µm tables, while their fingers are
+7.875 µm and 7.395 µm wide. The common-mode loop gain comes out low for a
+like reason. At ss_hot the model reads the gds of the CMFB pair and its mirror
+14 % to 15 % over an operating point of the netlist, from 5 µm tables where
+the mirror's finger is 7.875 µm wide. The model gives no common-mode gain
+margin because its phase stays above −180° up to 10 GHz, while the
+schematic's loop crosses −180° 20.3 dB to 26.6 dB under unity. Note that the
+common-mode misses lie on the safe side. The model's loop gain is lower, its
+overshoot at 24 dB is two to four times the bench's, and both margins stay
+above 102°. In a run apart from the project's, a 2 µA step at ss_hot, 24 dB
+overshot by 2.88 % against 3.12 % with 10 µA, so the model's larger overshoot
+is not a large-signal effect of the 45 mV kick. The predicted settling, which
+sets the step bench's run, agrees within 2.0 %.
 
 Second opinions
 ---------------
@@ -462,14 +730,22 @@ figure.
      - 0.1796 V
      - 0.1727 V
      - +4.0 %
-   * - MSNK, nfet_01v8 0.59/2 µm
+   * - MSNK, nfet_01v8 7.875/1 µm
      - ss, 125 °C
-     - 0.3102 V
-     - 0.3143 V
-     - −1.3 %
+     - 0.1408 V
+     - 0.1479 V
+     - −4.8 %
+   * - MCO, pfet_01v8_lvt 5.235/1 µm
+     - ss, 125 °C
+     - 0.2120 V
+     - 0.2101 V
+     - +0.9 %
 
-Each single-device run uses the same VGS, VDS and VSB as the block's operating
-point, and the tolerance is 10 % (``tests/test_margins.py``).
+Each single-device run is made at the VGS, VDS and VSB written into
+``tests/test_margins.py``, and the tolerance is 10 %. MIN's and MLD's cases lie
+close to the present operating point at tt. MSNK and the CMFB pair's MCO are
+taken at their bias in the op bench's ss, 125 °C operating point of the
+present record (MCO with VSG from cmtail to mo and VSD from cmtail to xo).
 
 The ac bench's measurement lines were run on ideal stand-ins of the block
 (``tests/test_ac_bench.py``). On a one-pole stand-in of gain 4 with its pole at
@@ -499,7 +775,7 @@ was run on circuits with a known answer (``tests/test_loop.py``).
      - the same as without
 
 The tolerances are 1° and 0.5 dB. The same file holds the break finder's cases:
-a block whose p-side source net is split into sp and three NET__ pieces, with
+a block whose p-side source net is split into sp and three ``NET__`` pieces, with
 a switch, an MBST finger and an MIN drain each on its own piece; the same
 block with devices renamed, which gives the same breaks; and blocks whose
 break is missing, which fail.
@@ -507,8 +783,9 @@ break is missing, which fail.
 The command was also run once at tt, 24 dB on the block with the input pair
 swapped for its RC extraction (``signoff extract`` of ``vga_pair`` with
 ``parasitics = "rc"``, a scratch configuration, ``--replace``). The MIN drain
-break was found on all 80 pieces of dp and dn. Against the schematic of the
-same sign-off run (the cells of its loop run folder at tt, 24 dB) it gave
+break was found on all 80 pieces of dp and dn. Against the schematic of an
+earlier record (the cells of that sign-off run's loop folder at tt, 24 dB) it
+gave
 72.17° against 72.14° for the main loop, 89.40° against 89.44° for the
 boosting loop, 49.53° against 49.55° at MIN's drain, and 40.35 against 40.83
 for the boosting-loop gain at 100 kHz.
@@ -537,22 +814,64 @@ output through R1h/(1 + k)), and R1 adds 4kT·2R1h.
      - 10.87
      - 4.48
      - 6.61
-     - 3.76
+     - 3.77
      - 1.32
-     - 4.22
-     - 14.68
-     - 15.92
-     - +8.4 %
+     - 6.43
+     - 15.46
+     - 17.27
+     - +11.7 %
    * - ss_hot
-     - 12.51
+     - 12.50
      - 5.56
      - 8.33
-     - 4.52
-     - 1.58
-     - 4.23
-     - 17.25
-     - 18.67
-     - +8.2 %
+     - 4.57
+     - 1.60
+     - 6.74
+     - 18.04
+     - 20.04
+     - +11.1 %
 
-The tolerance is 20 %, so a single-ended reference (40.2 nV/√Hz in a scratch
+The figures come from a run of the test on the committed record. The
+tolerance is 20 %, so a single-ended reference (40.2 nV/√Hz in a scratch
 run) or a density read as its square root would fail.
+
+The cmstep post script's figures are not re-simulated by ``signoff`` either,
+so the deck and the script were run on two stand-ins of the block whose step
+is known by hand (``tests/test_cmstep.py``). Each stand-in ties each output
+to a fixed common mode of 0.9 V, and its step rises over 1 ns.
+
+.. list-table:: cmstep bench on stand-ins against hand calculations
+   :header-rows: 1
+
+   * - Stand-in
+     - Post script
+     - By hand
+   * - one pole, 10 kΩ and 2 pF from each output (τ = 20 ns)
+     - 92.55 ns, no overshoot
+     - 92.61 ns (τ·ln 97.541 plus the 1 ns ramp)
+   * - 9.5 kΩ ∥ 2 pF in series with 500 Ω ∥ 1.4 nF, a tail of 5 % of the
+       kick with τ = 0.7 µs
+     - 1127.10 ns, no overshoot
+     - 1127.11 ns
+   * - the same tail, run only to 600 ns
+     - refused, 2.18 % of the peak excursion left at the last sample
+     - a band around the last sample would call it settled at 321.0 ns
+
+The tolerance on settling is 3 %. The same file holds the script's refusals
+of missing, empty and garbled files and of a marker without a ramp, and the
+deck's refusal of a gset that selects no pin.
+
+The model's step prediction, which sets cmstep_stop, is checked in
+``tests/test_model.py``, and the figures below come from a run of those tests.
+A step of 10 µA into one node of 10 kΩ and 2 pF gives
+a final value of 100.0000 mV, a time constant of 20.0000 ns and 63.2121 mV
+after one time constant, as by hand. Two such nodes joined by a third 10 kΩ
+give a final value of 66.6667 mV and a slowest time constant of 20 ns, and the whole
+waveform lies within 1 µV of the closed form. The network drawn for the step
+gives the same common-mode output impedance as the common-mode admittance
+matrix at 1 kHz, 100 kHz, 3 MHz, 30 MHz and 300 MHz, to one part in 10⁹.
+
+CI time
+-------
+
+The whole CI run on a clean clone limited to two cores has not been timed for this bench yet.

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from davga_sizer import spice
+import deck_runs
 from deck_runs import run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,19 +27,8 @@ def say(message: str) -> None:
     print(f"ac bench: {message}")
 
 
-# Insert vcm and the stand-in after the title line, and any later parameters ahead of .end
 def compose(stand_in: Path, extra: str = "", vcm: bool = True) -> str:
-    title, rest = BENCH.read_text().split("\n", 1)
-    head = [title]
-    if vcm:
-        head.append(f".param vcm = {VCM_V}")
-    head.append(f".include {stand_in}")
-    deck = "\n".join(head) + "\n" + rest
-    if extra:
-        body, end = deck.rstrip().rsplit("\n", 1)
-        assert end.strip().lower() == ".end", end
-        deck = f"{body}\n{extra}\n{end}\n"
-    return deck
+    return deck_runs.compose(BENCH, stand_in, [f".param vcm = {VCM_V}"] if vcm else [], extra)
 
 
 def figures(output: str) -> dict[str, str]:

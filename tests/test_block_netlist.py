@@ -4,12 +4,13 @@ import math
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy
 import pytest
 
-from davga_sizer import netlist, record, spice
+from davga_sizer import netlist, predict, record, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "vga.toml"
@@ -41,6 +42,9 @@ GARBLED = {
 # only and keep nominal passives, which is enough for a convergence check.
 CORNERS = {"tt": (27, 1.8), "ss": (125, 1.62), "ff": (-40, 1.98)}
 IDD_RANGE_MA = (0.5, 2.5)
+
+# Largest gap between the output and source common modes that the CMFB may leave
+CM_GAP_V = 0.01
 
 # Test voltage from each tap to s, and the on and off conductance limits
 PROBE_V = 1e-3
@@ -363,7 +367,7 @@ def test_written_twice_identical(design, text, tmp_path):
         written.append(((folder / "A").read_bytes(), (folder / "B").read_bytes()))
     assert written[0] == written[1]
     assert written[0][0] == text.encode()
-    assert written[0][1] == netlist.bench_params(design).encode()
+    assert written[0][1] == predict.bench_parameters(design).encode()
 
 
 # Operating point at the corners
@@ -372,7 +376,7 @@ def test_op_converges_at_corners(design, text, tmp_path):
     netlist_path = tmp_path / "vga.spice"
     params_path = tmp_path / "params.spice"
     netlist_path.write_text(text)
-    params_path.write_text(netlist.bench_params(design))
+    params_path.write_text(netlist.bench_params(design, 1e-6))
     bench = OP_BENCH.read_text()
     jobs = [spice.Job(f"op_{corner}", tmp_path / corner, op_deck(corner, bench, netlist_path, params_path))
             for corner in CORNERS]
@@ -390,6 +394,18 @@ def test_op_converges_at_corners(design, text, tmp_path):
         assert len(rows) == 2, f"{corner}: op.txt holds {len(rows) - 1} data rows"
         assert len(rows[1].split()) == len(rows[0].split())
         assert all(math.isfinite(float(value)) for value in rows[1].split())
+
+        # Compare the output common mode with the source common mode that the CMFB copies
+        op = dict(zip(rows[0].split(), (float(value) for value in rows[1].split())))
+        for net in netlist.CMFB_NETS:
+            assert f"v(xdut.{net})" in op, f"{corner}: op.txt has no v(xdut.{net})"
+        output_cm = (op["v(outp)"] + op["v(outn)"]) / 2
+        source_cm = (op["v(xdut.sp)"] + op["v(xdut.sn)"]) / 2
+        say(f"{corner}: output common mode {output_cm:.4f} V, source common mode {source_cm:.4f} V, "
+            f"input {design.block.vcm_v:g} V; mo {op['v(xdut.mo)']:.4f}, ms {op['v(xdut.ms)']:.4f}, "
+            f"xo {op['v(xdut.xo)']:.4f}, cmtail {op['v(xdut.cmtail)']:.4f}, cmfb {op['v(xdut.cmfb)']:.4f} V")
+        assert abs(output_cm - op["v(xdut.mo)"]) < 1e-6, f"{corner}: mo is not the output common mode"
+        assert abs(output_cm - source_cm) < CM_GAP_V, f"{corner}: the CMFB leaves {output_cm - source_cm:+.4f} V"
 
 
 def test_op_deck_needs_vdd(tmp_path):
@@ -415,21 +431,49 @@ def test_ports(text):
             if model.lower() in cells:
                 assert len(nets) == len(cells[model.lower()]["ports"]), f"{cell['name']}: {name}"
 
+    say(f"the CMFB's nets {' '.join(netlist.CMFB_NETS)} reach the top cell under their own names")
+    ports = cells["vga_cmfb"]["ports"]
+    assert "ibias" not in ports
+    calls = [instance(words) for words in cells["vga"]["body"] if instance(words)[2] == "vga_cmfb"]
+    assert len(calls) == 1
+    wiring = dict(zip(ports, calls[0][1]))
+    for net in netlist.CMFB_NETS:
+        assert wiring.get(net) == net, f"port {net} of vga_cmfb is wired to {wiring.get(net)}"
 
-# Compensation bank: the units that each gain pin turns on
+
+# Compensation banks: the units that each gain pin turns on
 
 BANK_PROBE_V = 0.05
 
+# Cell, instance prefixes of the units and their switches, node and plate net prefix of each bank
+BANK_CELLS = {"comp": ("vga_half", "XCCOMP", "XMCSW", "d", "x"),
+              "cm_comp": ("vga_cmfb", "XCCM", "XMCMSW", "cmfb", "xcm")}
 
-def bank_deck(text: str, bench: str, setting: int, enables: list[str]) -> str:
+# A unit conducts above these. The gate bank's narrow switch is sized to stay under about 4.4 kohm, so its bar
+# is a quarter of the d bank's
+BANK_ON_SIEMENS = {"comp": ON_SIEMENS, "cm_comp": ON_SIEMENS / 4}
+
+# Plate voltage of a probed unit, just inside the rail that its switch ties it to
+PLATE_V = {"vdd": f"{{vdd - {BANK_PROBE_V}}}", "vss": f"{BANK_PROBE_V}"}
+
+# A map of the bank at the MSNK gates that turns on no unit at one pin and shares a count between two
+CM_MAP = (("g6", 4), ("g12", 0), ("g18", 4), ("g24", 6))
+
+
+def unit_number(net: str) -> int:
+    return int(re.sub(r"\D", "", net))
+
+
+def bank_deck(text: str, bench: str, setting: int, name: str, rail: str) -> str:
     cells = subcircuits(text)
     logic = cells["vga_enable"]
-    switches = [" ".join(words) for words in cells["vga_half"]["body"] if words[0].upper().startswith("XMCSW")]
-    units = sorted({words.split()[1] for words in switches}, key=lambda net: int(net[1:]))
-    probes = [f"vp{unit} {unit} 0 {{vdd - {BANK_PROBE_V}}}" for unit in units]
+    cell, _, switch, _, _ = BANK_CELLS[name]
+    switches = [" ".join(words) for words in cells[cell]["body"] if words[0].upper().startswith(switch)]
+    units = sorted({words.split()[1] for words in switches}, key=unit_number)
+    probes = [f"vp{unit} {unit} 0 {PLATE_V[rail]}" for unit in units]
     reads = [f"let {unit}_siemens = abs(i(vp{unit})) / {BANK_PROBE_V}" for unit in units]
     return "\n".join([
-        f"* bank switches at gset {setting}",
+        f"* {name} switches at gset {setting}",
         spice.library_line("tt"),
         ".temp 27",
         f".subckt vga_enable {' '.join(logic['ports'])}", *(" ".join(words) for words in logic["body"]), ".ends",
@@ -438,37 +482,138 @@ def bank_deck(text: str, bench: str, setting: int, enables: list[str]) -> str:
         "vsup vdd 0 {vdd}",
         "vlow vss 0 0",
         *gate_sources(bench),
-        f"xenable vdd vss {' '.join(GAIN_PINS)} {' '.join(enables)} vga_enable",
+        f"xenable {' '.join(logic['ports'])} vga_enable",
         *switches, *probes,
         ".control", "set num_threads=1", "op", *reads,
         "print " + " ".join(f"{unit}_siemens" for unit in units),
         ".endc", ".end", ""])
 
 
-def test_bank_units_conduct_as_the_map_says(text, design, tmp_path):
+def cm_map_design(design: record.VgaDesign) -> record.VgaDesign:
+    bank = replace(design.block.cm_comp, on=CM_MAP, units=max(count for _, count in CM_MAP))
+    return replace(design, block=replace(design.block, cm_comp=bank))
+
+
+@pytest.mark.parametrize("name, mapped", [("comp", False), ("cm_comp", False), ("cm_comp", True)],
+                         ids=["d", "cmfb", "cmfb-map"])
+def test_bank_units_conduct_as_the_map_says(design, tmp_path, name, mapped):
+    if mapped:
+        design = cm_map_design(design)
+    text = netlist.block_netlist(design)
     bench = OP_BENCH.read_text()
-    bank = design.block.comp
-    enables = list(netlist.enable_nets(design))
-    jobs = [spice.Job(f"bank_{setting}", tmp_path / f"bank_{setting}", bank_deck(text, bench, setting, enables))
-            for setting in record.SETTINGS_DB]
+    bank = getattr(design.block, name)
+    say(f"{name}: {bank.units} units, on {dict(bank.on)}, switched to {bank.rail}")
+    jobs = [spice.Job(f"bank_{setting}", tmp_path / f"bank_{setting}",
+                      bank_deck(text, bench, setting, name, bank.rail)) for setting in record.SETTINGS_DB]
     outputs = spice.run_all(jobs, workers=2)
     for setting in record.SETTINGS_DB:
         found = spice.values(outputs[f"bank_{setting}"])
+        plate = BANK_CELLS[name][4]
+        readings = [found.get(f"{plate}{index}_siemens", math.nan) for index in range(1, bank.units + 1)]
+        assert all(math.isfinite(value) for value in readings), f"gset {setting}: a unit has no conductance printed"
         on = bank.units_on(setting)
-        conducting = [index for index in range(1, bank.units + 1) if found[f"x{index}_siemens"] > ON_SIEMENS]
-        leaking = [index for index in range(1, bank.units + 1)
-                   if OFF_SIEMENS <= found[f"x{index}_siemens"] <= ON_SIEMENS]
-        say(f"gset {setting}: units {conducting or 'none'} conduct, the map turns on the first {on}")
+        conducting = [index for index, value in enumerate(readings, start=1) if value > BANK_ON_SIEMENS[name]]
+        leaking = [index for index, value in enumerate(readings, start=1)
+                   if OFF_SIEMENS <= value <= BANK_ON_SIEMENS[name]]
+        least = min((readings[index - 1] for index in conducting), default=math.nan)
+        say(f"{name} gset {setting}: units {conducting or 'none'} conduct, the map turns on the first {on}; "
+            f"least on {least * 1e3:.3f} mS")
         assert conducting == list(range(1, on + 1))
         assert leaking == []
 
 
-def test_bank_count_per_node(text, design):
-    bank = design.block.comp
-    body = subcircuits(text)["vga_half"]["body"]
-    units = [words for words in body if words[0].upper().startswith("XCCOMP")]
-    say(f"{len(units)} MIM units of {bank.side_um:g} um on each d node, the record holds {bank.units}")
+@pytest.mark.parametrize("name", list(BANK_CELLS))
+def test_bank_count_per_node(text, design, name):
+    bank = getattr(design.block, name)
+    cell, unit_prefix, switch_prefix, node, plate = BANK_CELLS[name]
+    body = subcircuits(text)[cell]["body"]
+    units = [words for words in body if words[0].upper().startswith(unit_prefix)]
+    say(f"{len(units)} MIM units of {bank.side_um:g} um on each {node} node, the record holds {bank.units}")
     assert len(units) == bank.units
-    assert all(words[1] == "d" and words[2] == f"x{index}" for index, words in enumerate(units, start=1))
+    assert all(words[1] == node and words[2] == f"{plate}{index}" for index, words in enumerate(units, start=1))
     sizes = {(instance(words)[3]["W"], instance(words)[3]["L"]) for words in units}
     assert sizes == {(netlist.spice_size(bank.side_um),) * 2}
+
+    say(f"each plate switched to {bank.rail} by a {bank.switch.device} of {bank.switch.fingers} finger(s)")
+    switches = [instance(words) for words in body if words[0].upper().startswith(switch_prefix)]
+    assert len(switches) == bank.units * bank.switch.fingers
+    model = record.BANK_SWITCHES[bank.rail]
+    for switch_name, nets, cell_model, _ in switches:
+        assert nets[0] == f"{plate}{unit_number(switch_name.split('_')[0])}", switch_name
+        assert nets[2:] == [bank.rail, bank.rail], switch_name
+        assert cell_model.endswith(model), switch_name
+
+
+# Common-mode loop: its sign at the operating point
+
+# Break of the loop at the MSNK gates: a large inductor holds the operating point, a large capacitor drives the ac
+BREAK_LINES = ("lbreak cmfb cmgate 1e12", "cbreak cmgate cmdrive 1e12", "vdrive cmdrive 0 dc 0 ac 1")
+
+
+def cm_break(text: str, swap_pair: bool = False) -> str:
+    """The netlist with the MSNK gates on a net of their own, and MCO's and MCS's gates swapped if asked."""
+    lines, cell, moved = [], None, 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt":
+            cell = words[1]
+            if cell == "vga_cmfb":
+                words.append("cmgate")
+        elif cell == "vga_cmfb" and words and words[0].upper().startswith("XMSNK"):
+            assert words[2] == "cmfb", line
+            words[2] = "cmgate"
+            moved += 1
+        elif cell == "vga_cmfb" and swap_pair and words and words[0].upper().startswith(("XMCO_", "XMCS_")):
+            words[2] = {"mo": "ms", "ms": "mo"}[words[2]]
+        elif cell == "vga" and words and words[0] == "xcmfb":
+            words.insert(-1, "cmgate")
+        elif cell == "vga" and words and words[0] == ".ends":
+            lines += BREAK_LINES
+        lines.append(" ".join(words))
+    assert moved > 0, "no MSNK gate found on cmfb"
+    return "\n".join(lines) + "\n"
+
+
+def cm_sign_bench(bench: str) -> str:
+    """The op bench with its analyses replaced by the return ratio at 1 Hz."""
+    lines = bench.splitlines()
+    return "\n".join(lines[:lines.index(".control")] + [
+        ".control", "set num_threads=1", "op", "ac lin 1 1 1",
+        "let ret = -v(xdut.cmfb) / v(xdut.cmgate)", "let ret_real = real(ret)", "let ret_imag = imag(ret)",
+        "print ret_real ret_imag", ".endc", ".end", ""])
+
+
+def test_cm_loop_is_negative(design, text, tmp_path):
+    params_path = tmp_path / "params.spice"
+    params_path.write_text(netlist.bench_params(design, 1e-6))
+    bench = cm_sign_bench(OP_BENCH.read_text())
+    jobs = []
+    for label, swap_pair in (("cm_sign", False), ("cm_sign_swapped", True)):
+        netlist_path = tmp_path / f"{label}.spice"
+        netlist_path.write_text(cm_break(text, swap_pair))
+        jobs.append(spice.Job(label, tmp_path / label, op_deck("tt", bench, netlist_path, params_path)))
+    outputs = spice.run_all(jobs, workers=2)
+    ratios = {}
+    for job in jobs:
+        found = spice.values(outputs[job.name])
+        assert "ret_real" in found and "ret_imag" in found, f"{job.name}: no return ratio printed"
+        ratios[job.name] = found["ret_real"]
+        say(f"{job.name}: return ratio at the MSNK gates at 1 Hz {found['ret_real']:+.4f} "
+            f"{found['ret_imag']:+.2e}j")
+
+    say("a rise of the MSNK gates lowers cmfb, and does not with MCO and MCS swapped")
+    assert ratios["cm_sign"] > 0
+    assert ratios["cm_sign_swapped"] < 0
+
+
+@pytest.mark.parametrize("stop_s", [0.0, -1e-6, math.nan, math.inf])
+def test_step_run_that_is_no_time_is_refused(design, stop_s):
+    with pytest.raises(netlist.NetlistError) as error:
+        netlist.bench_params(design, stop_s)
+    say(f"step run of {stop_s} s: {error.value}")
+
+
+def test_step_run_written_in_nanoseconds(design):
+    text = netlist.bench_params(design, 1.5e-6)
+    say(text.splitlines()[-1])
+    assert ".param cmstep_stop = 1500n" in text.splitlines()

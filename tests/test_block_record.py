@@ -191,10 +191,31 @@ def test_bank_map_not_a_table_is_refused():
 
 def test_bank_groups_follow_the_map():
     bank = record.CompBank(12.0, 5, (("g6", 3), ("g12", 5), ("g18", 5), ("g24", 0)), *(
-        record.Fet(device, 2.0, 0.15, 1) for device in record.BANK_DEVICES.values()))
+        record.Fet(device, 2.0, 0.15, 1) for device in record.BANK_DEVICES.values()), "vdd")
     say(f"groups of 3, 5, 5, 0: {bank.groups()}")
     assert bank.groups() == [(1, 3, ("g6", "g12", "g18")), (4, 5, ("g12", "g18"))]
     assert [bank.units_on(setting) for setting in record.SETTINGS_DB] == [3, 5, 5, 0]
+
+
+@pytest.mark.parametrize("bank, rail, device, fragment", [
+    ("comp", "vss", "nfet_01v8", "block.comp.rail: must be vdd"),
+    ("cm_comp", "vdd", "pfet_01v8", "block.cm_comp.rail: must be vss"),
+    ("cm_comp", "gnd", "nfet_01v8", "block.cm_comp.rail: must be one of vdd, vss"),
+    ("comp", 1, "pfet_01v8", "block.comp.rail")])
+def test_bank_on_the_wrong_rail_is_refused(bank, rail, device, fragment):
+    def change(data: dict) -> None:
+        data["block"][bank]["rail"] = rail
+        data["block"][bank]["switch"]["device"] = device
+    message = refused(change)
+    say(f"{bank} on rail {rail!r} with a {device} switch: {message}")
+    assert fragment in message
+
+
+@pytest.mark.parametrize("bank, device", [("comp", "nfet_01v8"), ("cm_comp", "pfet_01v8")])
+def test_bank_switch_of_the_other_rail_is_refused(bank, device):
+    message = refused(setter("block", bank, "switch", "device", device))
+    say(f"{bank} switched by {device}: {message}")
+    assert f"block.{bank}.switch.device" in message
 
 
 def test_unknown_block_field_is_refused():

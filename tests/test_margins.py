@@ -14,8 +14,17 @@ ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "designs" / "vga.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 REAL_OP = CASES / "op_block_tt.txt"
+
+# Each real operating point with the corner it was run at
+REAL_OPS = {"op_block_tt.txt": ("tt", 27), "op_block_ss_125.txt": ("ss", 125), "op_block_ff_m40.txt": ("ff", -40),
+            "op_block_ff_125.txt": ("ff", 125)}
+
+# Operating points from the op bench at gset 6 are written by tests/cases/op_block_runs.py. The other op cases
+# are op_block_tt.txt with a few nodes moved or one fault planted, written by tests/cases/op_cases.py. Rebuild
+# them whenever the tt op or a device length changes, because the margins they aim at move with both.
+
 FIGURE = re.compile(r"^(headroom_\w+_mv) = (\S+)$", re.MULTILINE)
-FIGURE_NAMES = ("headroom_min_mv", "headroom_mld_mv", "headroom_tail_mv", "headroom_snk_mv")
+FIGURE_NAMES = ("headroom_min_mv", "headroom_mld_mv", "headroom_tail_mv", "headroom_snk_mv", "headroom_cmfb_mv")
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_PROCESS", "SIGNOFF_TEMP")
 SUPPLY_V = 1.8
 
@@ -62,7 +71,7 @@ def read_case(path: Path) -> dict[str, float]:
 def lengths() -> dict[str, float]:
     design = record.load(DESIGN)
     return {"pair": design.pair.l_um, "pmirror": design.block.pmirror.l_um,
-            "nmirror": design.block.nmirror.l_um, "sink": design.block.sink.l_um}
+            "nmirror": design.block.nmirror.l_um, "sink": design.block.sink.l_um, "cm_pair": design.block.cm_pair.l_um}
 
 
 # Drain, gate, source and body of each half, with "0" for ground
@@ -78,6 +87,9 @@ DEVICES = {
     "headroom_snk_mv": ("nfet_01v8", "sink", {
         "MSNK p": ("v(outp)", "v(xdut.cmfb)", "0", "0"),
         "MSNK n": ("v(outn)", "v(xdut.cmfb)", "0", "0")}),
+    "headroom_cmfb_mv": ("pfet_01v8_lvt", "cm_pair", {
+        "MCO": ("v(xdut.xo)", "v(xdut.mo)", "v(xdut.cmtail)", "v(xdut.cmtail)"),
+        "MCS": ("v(xdut.cmfb)", "v(xdut.ms)", "v(xdut.cmtail)", "v(xdut.cmtail)")}),
 }
 
 
@@ -89,7 +101,11 @@ def half_margins(op: dict[str, float], figure: str, corner: str, temperature: fl
     for label, nets in halves.items():
         drain, gate, source, body = (0.0 if net == "0" else op[net] for net in nets)
         vgs, vds, vsb = sign * (gate - source), sign * (drain - source), sign * (source - body)
-        vdsat = tables.at_vgs(device, corner, temperature, l_um, max(vds, tables.VDS_VALUES[0]), vsb, vgs).vdsat
+
+        # Read a bias past an axis at the axis' end, as the script does
+        held_vds = min(max(vds, tables.VDS_VALUES[0]), tables.VDS_VALUES[-1])
+        held_vsb = min(max(vsb, tables.VSB_VALUES[device][0]), tables.VSB_VALUES[device][-1])
+        vdsat = tables.at_vgs(device, corner, temperature, l_um, held_vds, held_vsb, vgs).vdsat
         found[label] = 1000 * (vds - vdsat)
     return found
 
@@ -104,6 +120,8 @@ BAD_FILES = [
     pytest.param("op_garbled_number.txt", ("op_garbled_number.txt", "v(outn)", "1.2.3"), id="garbled-number"),
     pytest.param("op_short_header.txt", ("op_short_header.txt", "header"), id="short-header"),
     pytest.param("op_no_cmfb.txt", ("v(xdut.cmfb)",), id="no-cmfb"),
+    pytest.param("op_no_cmtail.txt", ("v(xdut.cmtail)", "MCO"), id="no-cmtail"),
+    pytest.param("op_no_ms.txt", ("v(xdut.ms)", "MCS"), id="no-ms"),
 ]
 
 
@@ -168,12 +186,14 @@ def test_half_a_corner_on_the_command_line(monkeypatch, arguments):
     assert_refused(status, out, err, "--process", "--temp")
 
 
-@pytest.mark.parametrize("temperature", ["-40", "125"])
-def test_temperature_at_the_limits_is_read(monkeypatch, temperature):
-    say(f"tt {temperature} C is inside the tables")
+# Read each limit from an op taken at that temperature, because a bias from 27 C can fall outside the range
+# of the -40 C tables
+@pytest.mark.parametrize("temperature, name", [("-40", "op_block_ff_m40.txt"), ("125", "op_block_ss_125.txt")])
+def test_temperature_at_the_limits_is_read(monkeypatch, temperature, name):
+    say(f"{name} at tt {temperature} C is inside the tables")
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.setenv("SIGNOFF_TEMP", temperature)
-    status, out, err = margins_command("--op", str(REAL_OP))
+    status, out, err = margins_command("--op", str(CASES / name))
     assert status == 0, err
     assert tuple(printed_figures(out)) == FIGURE_NAMES
 
@@ -183,6 +203,8 @@ def test_temperature_at_the_limits_is_read(monkeypatch, temperature):
 UNEQUAL = {
     "op_unequal_p_low.txt": {"headroom_min_mv": "MIN p", "headroom_mld_mv": "MLD n", "headroom_snk_mv": "MSNK p"},
     "op_unequal_n_low.txt": {"headroom_min_mv": "MIN n", "headroom_mld_mv": "MLD p", "headroom_snk_mv": "MSNK n"},
+    "op_cmfb_mco_low.txt": {"headroom_cmfb_mv": "MCO"},
+    "op_cmfb_mcs_low.txt": {"headroom_cmfb_mv": "MCS"},
 }
 
 
@@ -201,24 +223,31 @@ def test_least_half_is_printed(name):
         assert abs(printed[figure] - halves[least]) <= PRINT_TOLERANCE_MV
 
 
-@pytest.mark.parametrize("corner, temperature", [("tt", 27), ("ss", 125), ("ff", -40)])
-def test_every_figure_at_the_real_op(corner, temperature):
-    op = read_case(REAL_OP)
-    status, out, err = margins_command("--op", str(REAL_OP), "--process", corner, "--temp", str(temperature))
+# The tt point read with each sign-off corner's tables, and every other point at its own corner
+REAL_CASES = [(REAL_OP.name, "tt", 27), (REAL_OP.name, "ss", 125), (REAL_OP.name, "ff", -40)]
+REAL_CASES += [(name, corner, temperature) for name, (corner, temperature) in REAL_OPS.items() if name != REAL_OP.name]
+
+
+@pytest.mark.parametrize("name, corner, temperature", REAL_CASES)
+def test_every_figure_at_the_real_op(name, corner, temperature):
+    op = read_case(CASES / name)
+    status, out, err = margins_command("--op", str(CASES / name), "--process", corner, "--temp", str(temperature))
     assert status == 0, err
     printed = printed_figures(out)
     assert tuple(printed) == FIGURE_NAMES
     for figure in FIGURE_NAMES:
         expected = min(half_margins(op, figure, corner, temperature).values())
-        say(f"{corner} {temperature} C: {figure} printed {printed[figure]:.1f}, expected {expected:.2f} mV")
+        say(f"{name} at {corner} {temperature} C: {figure} printed {printed[figure]:.1f}, expected {expected:.2f} mV")
         assert abs(printed[figure] - expected) <= PRINT_TOLERANCE_MV
 
 
-# Sink margin around 100 mV, and below zero
+# Sink and CMFB pair margins around 100 mV, and below zero
 
 @pytest.mark.parametrize("name, line", [("op_snk_99mv.txt", "headroom_snk_mv = 99.0"),
-                                        ("op_snk_101mv.txt", "headroom_snk_mv = 101.0")])
-def test_sink_margin_near_100_mv(name, line):
+                                        ("op_snk_101mv.txt", "headroom_snk_mv = 101.0"),
+                                        ("op_cmfb_99mv.txt", "headroom_cmfb_mv = 99.0"),
+                                        ("op_cmfb_101mv.txt", "headroom_cmfb_mv = 101.0")])
+def test_margin_near_100_mv(name, line):
     say(f"{name}: must print {line!r} and exit 0")
     status, out, err = margins_command("--op", str(CASES / name), "--process", "tt", "--temp", "27")
     assert status == 0, err
@@ -311,10 +340,12 @@ def test_vds_below_the_axis_is_read_at_its_edge():
 
 # Second opinion: one device in ngspice at the op point's terminal voltages
 
+# MSNK and MCO at their bias in op_block_ss_125.txt
 SECOND_OPINION = [
     pytest.param("MIN", "nfet_01v8", 2.0, 5.0, "tt", 27, 0.7483, 0.6191, 0.5517, id="min-tt"),
     pytest.param("MLD", "pfet_01v8", 4.0, 7.945, "tt", 27, 1.2175, 0.6292, 0.0, id="mld-tt"),
-    pytest.param("MSNK", "nfet_01v8", 2.0, 0.59, "ss", 125, 0.8326, 0.5912, 0.0, id="msnk-ss"),
+    pytest.param("MSNK", "nfet_01v8", 1.0, 7.875, "ss", 125, 0.6611, 0.5848, 0.0, id="msnk-ss"),
+    pytest.param("MCO", "pfet_01v8_lvt", 1.0, 5.235, "ss", 125, 0.5667, 0.5621, 0.0, id="mco-ss"),
 ]
 
 

@@ -3,6 +3,7 @@
 import cmath
 import math
 
+import numpy
 import pytest
 
 from davga_sizer import model
@@ -311,3 +312,80 @@ def test_whole_loop_splits_into_both_loops(frequency):
     boost = -model.solve(matrix, [-model.boost_admittance(half, omega), 0j, 0j])[model.D]
     say(f"{frequency:g} Hz: 1 + T(d) = {1 + whole:.5g}, (1 + T(MBST)) (1 + T(MOUT)) = {(1 + boost) * (1 + main):.5g}")
     assert 1 + whole == pytest.approx((1 + boost) * (1 + main), rel=1e-9)
+
+
+# Common mode in time
+
+CM = dict(ROUND, r_sense=100e3, gm_cm=40e-6, g_cm_gate=1e-6, c_cm_gate=3e-12, c_cm_input=30e-15, gm_cm_load=60e-6,
+          g_cm_xo=62e-6, c_cm_xo=20e-15, c_cm_unit=0.5e-12, cm_units_on=3, r_cm_switch=800.0, c_cm_off=0.2e-12,
+          c_unit=0.6e-12, units_on=4, r_unit_switch=300.0, c_off=0.3e-12, gds_tail=2e-6, c_tail=50e-15,
+          c_d_s=20e-15, c_d_out=30e-15, c_in_s=0.2e-12, c_in_d=40e-15, c_s_min=0.1e-12, c_m_in_g=10e-15,
+          c_m_in_s=5e-15, c_m_boost=8e-15, c_m_out=30e-15,
+          ladder=((400.0, 5e-15), (600.0, 8e-15), (50.0, 0.0)), spur=((300.0, 4e-15), (500.0, 6e-15)))
+
+
+@pytest.mark.parametrize("frequency", [1e3, 1e5, 3e6, 3e7, 3e8])
+def test_cm_network_matches_the_common_mode_matrix(frequency):
+    half = model.Half(**CM)
+    rhs = [0j] * model.CM_NODES
+    rhs[model.OUT] = 1.0
+    matrix = model.solve(model.common_mode(half, frequency), rhs)[model.OUT]
+    network = model.cm_network(half)
+    drive = [0.0] * len(network.names)
+    drive[model.OUT] = 1.0
+    drawn = complex(network.solve(frequency, drive)[model.OUT])
+    say(f"common-mode output impedance at {frequency:g} Hz: {abs(matrix):.6g} ohm from the matrix, "
+        f"{abs(drawn):.6g} ohm from the drawn network")
+    assert abs(drawn - matrix) <= 1e-9 * abs(matrix)
+
+
+def test_rc_step_by_hand():
+    # 10 uA into 10 kohm and 2 pF: 100 mV final, tau = 20 ns, 63.2 mV after one tau
+    network = model.Network(["out"])
+    network.branch("g", 0, None, 1e-4)
+    network.branch("c", 0, None, 2e-12)
+    found = model.network_step(network, 0, 10e-6)
+    at_tau = float(numpy.interp(20e-9, found.time, found.out))
+    say(f"RC step: final {found.final * 1e3:.4f} mV, tau {found.slowest_s * 1e9:.4f} ns, "
+        f"{at_tau * 1e3:.4f} mV after one tau against 63.2121 mV")
+    assert found.final == pytest.approx(0.1, rel=1e-12)
+    assert found.slowest_s == pytest.approx(20e-9, rel=1e-9)
+    assert at_tau == pytest.approx(0.1 * (1 - math.exp(-1)), rel=1e-3)
+    assert found.out[-1] == pytest.approx(0.1, rel=1e-3)
+
+
+def test_two_rc_step_by_hand():
+    # 10 kohm and 2 pF, then 10 kohm to a second 2 pF node with 10 kohm to ground: G = [[2, -1], [-1, 2]] / 10k,
+    # rates 1/20 ns and 3/20 ns, final 10 uA * 6.667 kohm at the driven node
+    network = model.Network(["first", "second"])
+    network.branch("g", 0, None, 1e-4)
+    network.branch("g", 0, 1, 1e-4)
+    network.branch("g", 1, None, 1e-4)
+    network.branch("c", 0, None, 2e-12)
+    network.branch("c", 1, None, 2e-12)
+    found = model.network_step(network, 0, 10e-6)
+
+    # The final voltages are 1/3 [2, 1] * 10 kohm * 10 uA = [66.7, 33.3] mV, and the start's deviation from them
+    # splits into the modes [1, 1] and [1, -1] as -50 mV and -16.7 mV
+    expected = [2 / 30 - 0.05 * math.exp(-t / 20e-9) - math.exp(-3 * t / 20e-9) / 60 for t in found.time]
+    say(f"two RC: final {found.final * 1e3:.4f} mV against 66.6667, slowest {found.slowest_s * 1e9:.3f} ns against 20")
+    assert found.final == pytest.approx(2 / 30, rel=1e-12)
+    assert found.slowest_s == pytest.approx(20e-9, rel=1e-9)
+    assert numpy.max(numpy.abs(found.out - expected)) < 1e-6
+
+
+def test_node_without_capacitance_is_refused():
+    network = model.Network(["out", "inner"])
+    network.branch("g", 0, 1, 1e-4)
+    network.branch("g", 1, None, 1e-4)
+    network.branch("c", 0, None, 1e-12)
+    with pytest.raises(model.ModelError, match="inner"):
+        model.network_step(network, 0, 1e-6)
+
+
+def test_unstable_network_is_refused():
+    network = model.Network(["out"])
+    network.branch("g", 0, None, -1e-4)
+    network.branch("c", 0, None, 1e-12)
+    with pytest.raises(model.ModelError, match="right half plane"):
+        model.network_step(network, 0, 1e-6)

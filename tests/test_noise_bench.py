@@ -139,7 +139,7 @@ def cells(tmp_path_factory) -> Path:
     folder = tmp_path_factory.mktemp("cells")
     design = record.load(DESIGN)
     (folder / "vga.spice").write_text(netlist.block_netlist(design))
-    (folder / "vga_params.spice").write_text(netlist.bench_params(design))
+    (folder / "vga_params.spice").write_text(netlist.bench_params(design, 1e-6))
     return folder
 
 

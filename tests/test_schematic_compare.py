@@ -55,6 +55,14 @@ EDGES = [
     ("input_noise", 11.501, 10.0, False),
     ("input_noise", 8.501, 10.0, True),
     ("input_noise", 8.499, 10.0, False),
+    ("settling", 124.9, 100.0, True),
+    ("settling", 125.1, 100.0, False),
+    ("settling", 75.1, 100.0, True),
+    ("settling", 74.9, 100.0, False),
+    ("overshoot", 10.999, 6.0, True),
+    ("overshoot", 11.001, 6.0, False),
+    ("overshoot", 1.001, 6.0, True),
+    ("overshoot", 0.999, 6.0, False),
     ("peaking", 1.4999, 1.0, True),
     ("peaking", 1.5001, 1.0, False),
     ("peaking", 0.5001, 1.0, True),
@@ -158,7 +166,7 @@ def test_read_committed():
     say(f"{predict.SCHEMATIC_FILE.name}: run {found.run[:40]!r}..., {len(found.values)} figures")
     assert "run of signoff/vga.toml" in found.run
     assert found.fingerprint is not None
-    assert len(first_keys()) == 39
+    assert len(first_keys()) == 42
     assert all(key in found.values for key in first_keys())
 
 
@@ -227,51 +235,82 @@ def expected_keys() -> list[tuple[str, str, str]]:
         keys.append(("supply_current", corner, "1.8 V"))
         keys += [(f"headroom_{device}", corner, "") for device in predict.HEADROOMS]
         keys += [(row, corner, f"{setting} dB") for row, _, _ in predict.LOOP_ROWS for setting in sizing.SETTINGS]
+        keys += [(row, corner, f"{setting} dB") for row, _, _ in predict.STEP_ROWS for setting in sizing.SETTINGS]
         keys.append(("noise_24db", corner, "24 dB"))
     return keys
 
 
 # Listed misses, each under its brief:miss row of signoff/pending
 KNOWN_MISSES = {
-    ("cmloop.pm_cm_deg", "tt", "6 dB"): "schematic_pm_cm: predicted 175.22 deg, schematic none",
-    ("cmloop.pm_cm_deg", "tt", "12 dB"): "schematic_pm_cm: predicted 65.72 deg, schematic 146.62 deg",
-    ("cmloop.pm_cm_deg", "tt", "18 dB"): "schematic_pm_cm: predicted 38.40 deg, schematic 91.32 deg",
-    ("cmloop.pm_cm_deg", "tt", "24 dB"): "schematic_pm_cm: predicted 28.97 deg, schematic 71.41 deg",
-    ("loop.gm_boost_db", "tt", "12 dB"): "schematic_gm_boost: predicted 43.96 dB, schematic 42.95 dB",
-    ("loop.gm_boost_db", "tt", "18 dB"): "schematic_gm_boost: predicted 45.17 dB, schematic 44.15 dB",
-    ("cmloop.t_cm_dc", "tt", "6 dB"): "schematic_cm_gain: predicted 1.376, schematic none",
-    ("cmloop.t_cm_dc", "tt", "12 dB"): "schematic_cm_gain: predicted 3.740, schematic 2.404",
-    ("cmloop.t_cm_dc", "tt", "18 dB"): "schematic_cm_gain: predicted 8.502, schematic 5.494",
-    ("cmloop.t_cm_dc", "tt", "24 dB"): "schematic_cm_gain: predicted 18.016, schematic 11.694",
-    ("gain_24db", "ss_hot", "24 dB"): "schematic_gain_24db_ss_hot: predicted 23.838 dB, schematic 23.970 dB",
-    ("loop.pm_main_deg", "ss_hot", "24 dB"): "schematic_pm_main: predicted 80.95 deg, schematic 77.89 deg",
-    ("cmloop.pm_cm_deg", "ss_hot", "6 dB"): "schematic_pm_cm: predicted 150.95 deg, schematic none",
-    ("cmloop.pm_cm_deg", "ss_hot", "12 dB"): "schematic_pm_cm: predicted 67.17 deg, schematic none",
-    ("cmloop.pm_cm_deg", "ss_hot", "18 dB"): "schematic_pm_cm: predicted 40.08 deg, schematic 115.97 deg",
-    ("cmloop.pm_cm_deg", "ss_hot", "24 dB"): "schematic_pm_cm: predicted 30.81 deg, schematic 95.01 deg",
-    ("loop.gm_boost_db", "ss_hot", "6 dB"): "schematic_gm_boost: predicted 44.37 dB, schematic 42.95 dB",
-    ("loop.gm_boost_db", "ss_hot", "12 dB"): "schematic_gm_boost: predicted 44.81 dB, schematic 43.39 dB",
-    ("loop.gm_boost_db", "ss_hot", "18 dB"): "schematic_gm_boost: predicted 46.03 dB, schematic 44.59 dB",
-    ("loop.gm_boost_db", "ss_hot", "24 dB"): "schematic_gm_boost: predicted 41.09 dB, schematic 39.77 dB",
-    ("cmloop.t_cm_dc", "ss_hot", "6 dB"): "schematic_cm_gain: predicted 1.301, schematic none",
-    ("cmloop.t_cm_dc", "ss_hot", "12 dB"): "schematic_cm_gain: predicted 3.503, schematic none",
-    ("cmloop.t_cm_dc", "ss_hot", "18 dB"): "schematic_cm_gain: predicted 7.903, schematic 2.153",
-    ("cmloop.t_cm_dc", "ss_hot", "24 dB"): "schematic_cm_gain: predicted 16.556, schematic 4.758",
-    ("cmloop.pm_cm_deg", "ff_cold", "6 dB"): "schematic_pm_cm: predicted 174.02 deg, schematic 167.88 deg",
-    ("cmloop.pm_cm_deg", "ff_cold", "12 dB"): "schematic_pm_cm: predicted 66.18 deg, schematic 134.06 deg",
-    ("cmloop.pm_cm_deg", "ff_cold", "18 dB"): "schematic_pm_cm: predicted 38.09 deg, schematic 85.02 deg",
-    ("cmloop.pm_cm_deg", "ff_cold", "24 dB"): "schematic_pm_cm: predicted 27.85 deg, schematic 65.06 deg",
-    ("cmloop.t_cm_dc", "ff_cold", "6 dB"): "schematic_cm_gain: predicted 1.407, schematic 1.152",
-    ("cmloop.t_cm_dc", "ff_cold", "12 dB"): "schematic_cm_gain: predicted 3.839, schematic 3.153",
-    ("cmloop.t_cm_dc", "ff_cold", "18 dB"): "schematic_cm_gain: predicted 8.764, schematic 7.216",
-    ("cmloop.t_cm_dc", "ff_cold", "24 dB"): "schematic_cm_gain: predicted 18.714, schematic 15.459",
+    ("gain_24db", "tt", "24 dB"): "schematic_gain_24db: predicted 24.037 dB, schematic 24.205 dB",
+    ("loop.pm_main_deg", "tt", "24 dB"): "schematic_pm_main: predicted 86.33 deg, schematic 82.37 deg",
+    ("cmloop.pm_cm_deg", "tt", "6 dB"): "schematic_pm_cm: predicted 106.11 deg, schematic 103.96 deg",
+    ("cmloop.pm_cm_deg", "tt", "12 dB"): "schematic_pm_cm: predicted 113.05 deg, schematic 109.94 deg",
+    ("cmloop.pm_cm_deg", "tt", "18 dB"): "schematic_pm_cm: predicted 112.38 deg, schematic 109.53 deg",
+    ("cmloop.pm_cm_deg", "tt", "24 dB"): "schematic_pm_cm: predicted 112.48 deg, schematic 109.49 deg",
+    ("loop.gm_main_db", "tt", "24 dB"): "schematic_gm_main: predicted 22.09 dB, schematic 20.76 dB",
+    ("loop.gm_boost_db", "tt", "6 dB"): "schematic_gm_boost: predicted 39.41 dB, schematic 37.71 dB",
+    ("loop.gm_boost_db", "tt", "12 dB"): "schematic_gm_boost: predicted 40.93 dB, schematic 39.16 dB",
+    ("loop.gm_boost_db", "tt", "18 dB"): "schematic_gm_boost: predicted 40.05 dB, schematic 38.32 dB",
+    ("loop.gm_boost_db", "tt", "24 dB"): "schematic_gm_boost: predicted 38.72 dB, schematic 37.06 dB",
+    ("loop.gm_whole_db", "tt", "12 dB"): "schematic_gm_whole: predicted 39.02 dB, schematic 38.02 dB",
+    ("cmloop.gm_cm_db", "tt", "6 dB"): "schematic_gm_cm: predicted none, schematic 25.73 dB",
+    ("cmloop.gm_cm_db", "tt", "12 dB"): "schematic_gm_cm: predicted none, schematic 23.37 dB",
+    ("cmloop.gm_cm_db", "tt", "18 dB"): "schematic_gm_cm: predicted none, schematic 22.50 dB",
+    ("cmloop.gm_cm_db", "tt", "24 dB"): "schematic_gm_cm: predicted none, schematic 22.30 dB",
+    ("cmloop.t_cm_dc", "tt", "12 dB"): "schematic_cm_gain: predicted 65.990, schematic 73.549",
+    ("cmloop.t_cm_dc", "tt", "18 dB"): "schematic_cm_gain: predicted 149.813, schematic 168.458",
+    ("cmloop.t_cm_dc", "tt", "24 dB"): "schematic_cm_gain: predicted 319.470, schematic 363.451",
+    ("cm_overshoot", "tt", "18 dB"): "schematic_cm_overshoot: predicted 5.63 %, schematic 0.00 %",
+    ("cm_overshoot", "tt", "24 dB"): "schematic_cm_overshoot: predicted 11.31 %, schematic 4.18 %",
+    ("gain_24db", "ss_hot", "24 dB"): "schematic_gain_24db: predicted 23.948 dB, schematic 24.115 dB",
+    ("loop.pm_main_deg", "ss_hot", "18 dB"): "schematic_pm_main: predicted 75.43 deg, schematic 73.35 deg",
+    ("loop.pm_main_deg", "ss_hot", "24 dB"): "schematic_pm_main: predicted 88.56 deg, schematic 84.48 deg",
+    ("cmloop.pm_cm_deg", "ss_hot", "6 dB"): "schematic_pm_cm: predicted 107.96 deg, schematic 105.72 deg",
+    ("cmloop.pm_cm_deg", "ss_hot", "12 dB"): "schematic_pm_cm: predicted 113.79 deg, schematic 111.26 deg",
+    ("loop.gm_main_db", "ss_hot", "24 dB"): "schematic_gm_main: predicted 22.39 dB, schematic 21.03 dB",
+    ("loop.gm_boost_db", "ss_hot", "6 dB"): "schematic_gm_boost: predicted 39.75 dB, schematic 37.54 dB",
+    ("loop.gm_boost_db", "ss_hot", "12 dB"): "schematic_gm_boost: predicted 41.26 dB, schematic 38.96 dB",
+    ("loop.gm_boost_db", "ss_hot", "18 dB"): "schematic_gm_boost: predicted 40.39 dB, schematic 38.13 dB",
+    ("loop.gm_boost_db", "ss_hot", "24 dB"): "schematic_gm_boost: predicted 39.07 dB, schematic 36.89 dB",
+    ("loop.gm_whole_db", "ss_hot", "12 dB"): "schematic_gm_whole: predicted 40.87 dB, schematic 39.69 dB",
+    ("cmloop.gm_cm_db", "ss_hot", "6 dB"): "schematic_gm_cm: predicted none, schematic 24.85 dB",
+    ("cmloop.gm_cm_db", "ss_hot", "12 dB"): "schematic_gm_cm: predicted none, schematic 23.17 dB",
+    ("cmloop.gm_cm_db", "ss_hot", "18 dB"): "schematic_gm_cm: predicted none, schematic 23.94 dB",
+    ("cmloop.gm_cm_db", "ss_hot", "24 dB"): "schematic_gm_cm: predicted none, schematic 25.52 dB",
+    ("cmloop.t_cm_dc", "ss_hot", "6 dB"): "schematic_cm_gain: predicted 20.855, schematic 23.863",
+    ("cmloop.t_cm_dc", "ss_hot", "12 dB"): "schematic_cm_gain: predicted 56.593, schematic 65.800",
+    ("cmloop.t_cm_dc", "ss_hot", "18 dB"): "schematic_cm_gain: predicted 128.001, schematic 150.537",
+    ("cmloop.t_cm_dc", "ss_hot", "24 dB"): "schematic_cm_gain: predicted 271.843, schematic 324.225",
+    ("cm_overshoot", "ss_hot", "24 dB"): "schematic_cm_overshoot: predicted 9.98 %, schematic 2.79 %",
+    ("gain_24db", "ff_cold", "24 dB"): "schematic_gain_24db: predicted 24.123 dB, schematic 24.306 dB",
+    ("loop.pm_main_deg", "ff_cold", "18 dB"): "schematic_pm_main: predicted 70.89 deg, schematic 68.84 deg",
+    ("loop.pm_main_deg", "ff_cold", "24 dB"): "schematic_pm_main: predicted 84.20 deg, schematic 80.05 deg",
+    ("cmloop.pm_cm_deg", "ff_cold", "6 dB"): "schematic_pm_cm: predicted 104.40 deg, schematic 102.27 deg",
+    ("cmloop.pm_cm_deg", "ff_cold", "12 dB"): "schematic_pm_cm: predicted 111.60 deg, schematic 108.19 deg",
+    ("cmloop.pm_cm_deg", "ff_cold", "18 dB"): "schematic_pm_cm: predicted 111.89 deg, schematic 108.38 deg",
+    ("cmloop.pm_cm_deg", "ff_cold", "24 dB"): "schematic_pm_cm: predicted 112.71 deg, schematic 108.46 deg",
+    ("loop.gm_main_db", "ff_cold", "24 dB"): "schematic_gm_main: predicted 22.03 dB, schematic 20.61 dB",
+    ("loop.gm_boost_db", "ff_cold", "6 dB"): "schematic_gm_boost: predicted 38.66 dB, schematic 37.55 dB",
+    ("loop.gm_boost_db", "ff_cold", "12 dB"): "schematic_gm_boost: predicted 40.16 dB, schematic 39.00 dB",
+    ("loop.gm_boost_db", "ff_cold", "18 dB"): "schematic_gm_boost: predicted 39.29 dB, schematic 38.17 dB",
+    ("loop.gm_boost_db", "ff_cold", "24 dB"): "schematic_gm_boost: predicted 37.98 dB, schematic 36.89 dB",
+    ("cmloop.gm_cm_db", "ff_cold", "6 dB"): "schematic_gm_cm: predicted none, schematic 26.62 dB",
+    ("cmloop.gm_cm_db", "ff_cold", "12 dB"): "schematic_gm_cm: predicted none, schematic 23.39 dB",
+    ("cmloop.gm_cm_db", "ff_cold", "18 dB"): "schematic_gm_cm: predicted none, schematic 21.47 dB",
+    ("cmloop.gm_cm_db", "ff_cold", "24 dB"): "schematic_gm_cm: predicted none, schematic 20.28 dB",
+    ("cmloop.t_cm_dc", "ff_cold", "6 dB"): "schematic_cm_gain: predicted 23.344, schematic 26.055",
+    ("cmloop.t_cm_dc", "ff_cold", "12 dB"): "schematic_cm_gain: predicted 64.024, schematic 72.562",
+    ("cmloop.t_cm_dc", "ff_cold", "18 dB"): "schematic_cm_gain: predicted 145.814, schematic 166.818",
+    ("cmloop.t_cm_dc", "ff_cold", "24 dB"): "schematic_cm_gain: predicted 312.557, schematic 362.110",
+    ("cm_overshoot", "ff_cold", "24 dB"): "schematic_cm_overshoot: predicted 11.01 %, schematic 4.93 %",
 }
 
 
 def test_comparison_rows(comparisons):
     found = [(item.figure, item.corner, item.setting) for item in comparisons]
     say(f"{len(found)} comparisons")
-    assert len(found) == 174
+    assert len(found) == 201
     assert found == expected_keys()
 
 
@@ -380,7 +419,7 @@ def test_copied_figures_carry_the_fingerprint(tree, tmp_path):
     assert found.values[("loop.t_boost_100k", ("ff_cold", ("gset", 24.0)))] == 45.1
     assert ("loop.gm_main_db", ("ff_cold", ("gset", 24.0))) not in found.values
     assert not any(key[0] == "cmloop.gm_cm_db" for key in found.values)
-    assert "loop.gm_boost_db,ss_hot gset=18,41.250,dB,schematic" in out.read_text().splitlines()
+    assert "loop.gm_boost_db,ss_hot gset=18,39.250,dB,schematic" in out.read_text().splitlines()
 
 
 def test_failed_probe_run_is_copied_as_no_figure(tree, tmp_path):
@@ -438,16 +477,19 @@ def test_fingerprint_covers_noise_deck_and_probe_source(tree):
     benches, source = tree
     design = record.load(DESIGN)
     same = predict.fingerprint(design)
-    assert predict.SCHEMATIC_BENCHES == ("op.sp", "ac.sp", "noise.sp")
+    assert predict.SCHEMATIC_BENCHES == ("op.sp", "ac.sp", "noise.sp", "cmstep.sp", "cmstep_settle.py")
 
     (benches / "noise.sp").write_text("* another noise deck\n")
     noise = predict.fingerprint(design)
+    (benches / "cmstep_settle.py").write_text("# another step measurement\n")
+    step = predict.fingerprint(design)
     source.write_text("# another loop probe command\n")
     probe = predict.fingerprint(design)
-    say(f"fingerprints {same[:12]}, after the noise deck {noise[:12]}, after the probe source {probe[:12]}")
-    assert len({same, noise, probe}) == 3
+    say(f"fingerprints {same[:12]}, after the noise deck {noise[:12]}, after the step script {step[:12]}, "
+        f"after the probe source {probe[:12]}")
+    assert len({same, noise, step, probe}) == 4
 
-    for path in (benches / "noise.sp", source):
+    for path in (benches / "noise.sp", benches / "cmstep.sp", source):
         path.unlink()
         with pytest.raises(PredictError, match=path.name) as error:
             predict.fingerprint(design)
@@ -470,7 +512,7 @@ def test_read_log():
     values, commented, _ = predict.read_log(CASES / "schematic_loop.txt")
     say(f"schematic_loop.txt: {values}, comment lines {commented}")
     assert values == {"pm_main_deg": "62.100", "gm_main_db": "20.400", "pm_boost_deg": "88.400",
-                      "gm_boost_db": "41.250", "t_boost_100k": "38.9000", "pm_whole_deg": "58.700",
+                      "gm_boost_db": "39.250", "t_boost_100k": "38.9000", "pm_whole_deg": "58.700",
                       "gm_whole_db": "17.900"}
     assert commented
 
@@ -561,7 +603,7 @@ def test_loop_rows_of_a_probe_run(prediction, copied):
     # The made-up run's boosting-loop gain margin lies more than 1 dB under the model's
     boost = find(items, "loop.gm_boost_db", "ss_hot", "12 dB")
     say(f"boosting-loop gain margin at ss_hot 12 dB: predicted {boost.predicted:.2f}, schematic {boost.simulated}")
-    assert boost.predicted - boost.simulated > 1 and boost.simulated == 41.25 and not boost.within
+    assert boost.predicted - boost.simulated > 1 and boost.simulated == 39.25 and not boost.within
 
     # The reverse: a main-loop gain margin that only the model gives
     main = find(items, "loop.gm_main_db", "ff_cold", "24 dB")
@@ -619,7 +661,7 @@ def test_missing_loop_figure_is_a_miss(prediction, copied, start, figure, corner
     lines = predict.comparison_lines(items, "a made-up run")
     say(f"without {figure} at {corner} {setting}: predicted {item.predicted:.4g}, schematic none, "
         f"within {item.within}")
-    assert len(items) == 174
+    assert len(items) == 201
     assert math.isnan(item.simulated) and not item.within
     assert f"{figure} at {corner} {setting} (none)" in next(line for line in lines if line.startswith("Misses"))
 
@@ -645,7 +687,9 @@ def test_loop_lines():
              Comparison("cmloop.gm_cm_db", "tt", "6 dB", math.nan, math.nan, "gain_margin"),
              Comparison("loop.t_boost_100k", "tt", "6 dB", 39.417, 38.9, "loop_gain"),
              Comparison("cm_gain", "tt", "6 dB", 1.376, 1.2, "loop_gain"),
-             Comparison("noise_24db", "tt", "24 dB", 15.84, 16.1, "input_noise")]
+             Comparison("noise_24db", "tt", "24 dB", 15.84, 16.1, "input_noise"),
+             Comparison("cm_settle", "ss_hot", "18 dB", 230.4, 219.45, "settling"),
+             Comparison("cm_overshoot", "ff_cold", "24 dB", 12.31, 6.61, "overshoot")]
     lines = predict.comparison_lines(items, "a made-up run")
     cells = [line.strip().removeprefix("* ").removeprefix("- ") for line in lines
              if line.strip().startswith(("* - ", "- "))]
@@ -661,10 +705,13 @@ def test_loop_lines():
         ["cmloop.gm_cm_db", "tt", "6 dB", "dB", "none", "none", "none", "1 dB", "yes"],
         ["loop.t_boost_100k", "tt", "6 dB", "V/V", "39.42", "38.90", "+1.3 %", "10 %", "yes"],
         ["cm_gain", "tt", "6 dB", "V/V", "1.38", "1.20", "+14.7 %", "10 %", "no"],
-        ["noise_24db", "tt", "24 dB", "nV/√Hz", "15.84", "16.10", "-1.6 %", "15 %", "yes"]]
+        ["noise_24db", "tt", "24 dB", "nV/√Hz", "15.84", "16.10", "-1.6 %", "15 %", "yes"],
+        ["cm_settle", "ss_hot", "18 dB", "ns", "230", "219", "+5.0 %", "25 %", "yes"],
+        ["cm_overshoot", "ff_cold", "24 dB", "%", "12.3", "6.6", "+5.7 points", "5 points", "no"]]
     misses = next(line for line in lines if line.startswith("Misses"))
     say(misses)
-    assert misses == "Misses: loop.gm_boost_db at tt 6 dB (none); cm_gain at tt 6 dB (+14.7 %)."
+    assert misses == ("Misses: loop.gm_boost_db at tt 6 dB (none); cm_gain at tt 6 dB (+14.7 %); cm_overshoot at "
+                      "ff_cold 24 dB (+5.7 points).")
 
 
 def test_make_predict_with_loop_rows(tree, copied, tmp_path, capsys):
@@ -681,7 +728,7 @@ def test_make_predict_with_loop_rows(tree, copied, tmp_path, capsys):
                   "Common-mode loop gain at 1 kHz", "Predicted and simulated figures of the schematic"):
         assert f".. list-table:: {title}" in text
     assert "   * - loop.gm_boost_db" in text and "     - nV/√Hz" in text
-    assert counted.endswith("of 174 figures within tolerance")
+    assert counted.endswith("of 201 figures within tolerance")
 
 
 def test_summary_prints_each_loops_least_margin(prediction):

@@ -78,13 +78,18 @@ def test_committed_taps_round_within_budget(spec, sizer):
 
 # Capacitor windows
 
-def test_crossed_window_is_reported_empty(sizer, monkeypatch):
-    design = record.load(VGA)
-    ops = sizer.ops(design)
-    monkeypatch.setattr(sizing.Sizer, "window", lambda self, *args: (12, 5, sizing.mims()))
-    _, window = sizer.pick(design, ops, "cm_comp")
-    say(f"bounds {window.low:.3g} and {window.high:.3g} F: {window.note}")
-    assert window.empty and "empty" in window.note
+@pytest.mark.parametrize("settle_ns, overshoot_pct, expected", [
+    (499.9, 19.9, (True, True)), (500.1, 19.9, (True, False)), (499.9, 20.1, (False, True)),
+    (500.1, 20.1, (False, False))])
+def test_step_bars_just_either_side(settle_ns, overshoot_pct, expected):
+    found = sizing.cm_step_holds(sizing.CmStep(settle_ns, overshoot_pct, 10.0, 50.0), sizing.SETTLE_NS,
+                                 sizing.OVERSHOOT_PCT)
+    say(f"settling {settle_ns} ns, overshoot {overshoot_pct} %: overshoot holds {found[0]}, settling holds {found[1]}")
+    assert found == expected
+
+
+def test_step_without_figure_holds_nothing():
+    assert sizing.cm_step_holds("the common-mode loop has a pole in the right half plane", 500, 20) == (False, False)
 
 
 @pytest.mark.parametrize("low, high, empty", [(2e-12, 1e-12, True), (1e-12, 2e-12, False), (1e-12, 1e-12, False)])
@@ -136,7 +141,8 @@ def test_one_unit_over_the_window_fails_its_bandwidth(sizer, bank_windows):
     checked = 0
     for setting in sizing.SETTINGS:
         least, most = units[setting]
-        if most is None:
+        if most is None or most == sizing.BANK_MAX_UNITS:
+            say(f"{setting} dB: the window reaches the bank's largest size, {most} units, so nothing lies past it")
             continue
         _, bar = sizer.bars()[found[setting][2]]
         quarters = design.block.taps_quarters[sizing.SETTINGS.index(setting)]
@@ -159,6 +165,70 @@ def test_drawn_counts_lie_in_their_windows(bank_windows):
             assert least <= drawn <= most
         else:
             assert drawn == most
+
+
+# Bank at the MSNK gates
+
+@pytest.fixture(scope="module")
+def cm_windows(sizer):
+    """Each setting's window of units at the MSNK gates on the committed bank, with the bars it was found under."""
+    design = record.load(VGA)
+    ops = sizer.ops(design)
+    return design, ops, {setting: sizer.cm_window(design, ops, setting) for setting in sizing.SETTINGS}
+
+
+def test_cm_counts_lie_in_their_windows(cm_windows):
+    design, _, found = cm_windows
+    for setting in sizing.SETTINGS:
+        least, most, what = found[setting]
+        drawn = design.block.cm_comp.units_on(setting)
+        say(f"{setting} dB: {drawn} units drawn at the MSNK gates, window {least} to {most} under the {what}")
+        assert least is not None and most is not None and least <= drawn <= most
+
+
+def test_one_cm_unit_under_the_window_is_not_stable(sizer, cm_windows):
+    design, ops, found = cm_windows
+    checked = 0
+    for setting in sizing.SETTINGS:
+        least, _, what = found[setting]
+        if not least:
+            say(f"{setting} dB holds with no unit on")
+            continue
+        stable, _ = sizer.cm_holds(design, ops, setting, least - 1, sizer.cm_bars()[what])
+        say(f"{setting} dB: {least - 1} units {'hold' if stable else 'fail'} the margin and overshoot bars")
+        assert not stable
+        checked += 1
+    assert checked
+
+
+def test_one_cm_unit_over_the_window_settles_late(sizer, cm_windows):
+    design, ops, found = cm_windows
+    for setting in sizing.SETTINGS:
+        _, most, what = found[setting]
+        if most == sizing.CM_BANK_MAX_UNITS:
+            continue
+        stable, fast = sizer.cm_holds(design, ops, setting, most + 1, sizer.cm_bars()[what])
+        say(f"{setting} dB: {most + 1} units: stable {stable}, settles in time {fast}")
+        assert stable and not fast
+
+
+@pytest.mark.parametrize("steps, expected_s", [
+    ([(300.0, 80.0), (120.0, 90.0)], 1.5e-6), ([(120.0, 90.0), (300.0, 80.0)], 1.5e-6),
+    ([(301.0, 80.0), (120.0, 90.0)], 1.6e-6), ([(100.0, 260.0), (120.0, 90.0)], 1.3e-6)])
+def test_step_bench_length_from_the_longest_step(spec, monkeypatch, steps, expected_s):
+    design = record.load(VGA)
+    values = iter([sizing.CmStep(settle, 5.0, 10.0, slowest) for settle, slowest in steps] * 20)
+    monkeypatch.setattr(sizing, "cm_step", lambda half: next(values))
+    stop = sizing.cmstep_stop_s(design, spec, passives.load())
+    say(f"steps (settling, slowest) {steps}: the bench runs {stop * 1e9:.0f} ns after the step")
+    assert stop == pytest.approx(expected_s, rel=1e-9)
+
+
+def test_step_bench_length_needs_every_step(spec, monkeypatch):
+    design = record.load(VGA)
+    monkeypatch.setattr(sizing, "cm_step", lambda half: "the common-mode loop has a pole in the right half plane")
+    with pytest.raises(sizing.SizingError, match="right half plane"):
+        sizing.cmstep_stop_s(design, spec, passives.load())
 
 
 @pytest.mark.parametrize("least, most, expected", [(3, 12, (6, False)), (12, 3, (3, True)), (0, 9, (0, False)),

@@ -74,7 +74,7 @@ def cmd_netlist(args: argparse.Namespace) -> int:
     if args.params:
         params = Path(args.params)
         params.parent.mkdir(parents=True, exist_ok=True)
-        params.write_text(netlist.bench_params(design))
+        params.write_text(predict.bench_parameters(design, args.limits))
         print(f"wrote {params}")
     return 0
 
@@ -276,6 +276,8 @@ def main(argv: list[str] | None = None) -> int:
     subckt.add_argument("design")
     subckt.add_argument("-o", "--out", required=True)
     subckt.add_argument("--params", metavar="FILE", help="also write the benches' parameters of a VGA record")
+    subckt.add_argument("--limits", default=str(predict.LIMITS_FILE),
+                        help="specification whose corners set the step bench's run (default: %(default)s)")
     subckt.set_defaults(run=cmd_netlist)
 
     margin = commands.add_parser("margins", help="print the headroom margins at the op bench's operating point")

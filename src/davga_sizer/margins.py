@@ -53,6 +53,9 @@ MARGINS = (
     Margin("headroom_snk_mv", "nfet_01v8", "sink",
            (Terminals("MSNK p", "v(outp)", "v(xdut.cmfb)", GROUND, GROUND),
             Terminals("MSNK n", "v(outn)", "v(xdut.cmfb)", GROUND, GROUND))),
+    Margin("headroom_cmfb_mv", "pfet_01v8_lvt", "cm_pair",
+           (Terminals("MCO", "v(xdut.xo)", "v(xdut.mo)", "v(xdut.cmtail)", "v(xdut.cmtail)"),
+            Terminals("MCS", "v(xdut.cmfb)", "v(xdut.ms)", "v(xdut.cmtail)", "v(xdut.cmtail)"))),
 )
 
 

@@ -7,7 +7,8 @@ import math
 from dataclasses import dataclass
 from typing import Callable, Sequence
 
-from scipy import optimize
+import numpy
+from scipy import linalg, optimize, signal
 
 BOLTZMANN = 1.380649e-23
 NOISE_HZ = 100e3
@@ -76,11 +77,23 @@ class Half:
     r_unit_switch: float = 0.0
     c_off: float = 0.0
 
-    # Common-mode loop
+    # Common-mode loop: the CMFB pair's gm, the MSNK gate net and the mirror's diode net xo (totals over the
+    # block, since both halves share them), the capacitance at each sense midpoint, and the bank at the gates
     gm_cm: float = 0.0
     g_cm_gate: float = 1.0
     c_cm_gate: float = 0.0
     c_cm_input: float = 0.0
+    gm_cm_load: float = 0.0
+    g_cm_xo: float = 1.0
+    c_cm_xo: float = 0.0
+    c_cm_unit: float = 0.0
+    cm_units_on: int = 0
+    r_cm_switch: float = 0.0
+    c_cm_off: float = 0.0
+
+    # MSNK's gate-to-drain capacitance and its transcapacitance, one half's device between out and the gates
+    c_sink_gd: float = 0.0
+    c_m_sink: float = 0.0
     gds_tail: float = 0.0
     c_tail: float = 0.0
 
@@ -268,26 +281,42 @@ def main_return(half: Half, frequency: float) -> complex:
     return -solve(differential(half, frequency, out_test=True), rhs)[D]
 
 
-# Common mode: nodes s, d, out, c, MSNK gates, output sense and source sense
-C_NODE, GATE, SENSE_OUT, SENSE_S = 3, 4, 5, 6
+# Common mode: nodes s, d, out, c, MSNK gates, output sense, source sense and the CMFB mirror's diode net
+C_NODE, GATE, SENSE_OUT, SENSE_S, XO = 3, 4, 5, 6, 7
+CM_NODES = 8
+
+
+def cm_bank_admittance(half: Half, omega: complex) -> complex:
+    """The units switched on at the MSNK gates through their switches, and the off units."""
+    unit = omega * half.c_cm_unit / (1 + omega * half.c_cm_unit * half.r_cm_switch)
+    return half.cm_units_on * unit + omega * half.c_cm_off
 
 
 def common_mode(half: Half, frequency: float, sink_test: bool = False) -> list[list[complex]]:
-    """Admittance matrix of one half in common mode, shared nodes split in two."""
+    """Admittance matrix of one half in common mode, shared nodes split in two.
+
+    The CMFB pair drives the gates from its second drain and through the mirror from its first, so that the
+    gates take gm_cm times the difference of the two sense midpoints.
+    """
     omega = 2j * math.pi * frequency
     g1 = 1 / half.r1h
     g_sense = 1 / half.r_sense + omega * half.c_sense
-    matrix = [[0j] * 7 for _ in range(7)]
+    matrix = [[0j] * CM_NODES for _ in range(CM_NODES)]
     _half_rows(half, matrix, omega, False, False, False, 0.0)
     matrix[S][C_NODE] = -g1
     matrix[S][SENSE_S] = -g_sense
-    matrix[OUT][GATE] = 0.0 if sink_test else half.gm_sink
+    matrix[OUT][GATE] = 0.0 if sink_test else half.gm_sink - omega * half.c_m_sink
+    couple(matrix, OUT, GATE, omega * half.c_sink_gd)
     matrix[OUT][SENSE_OUT] = -g_sense
     matrix[C_NODE][S] = -g1
     matrix[C_NODE][C_NODE] = g1 + half.gds_tail / 2 + omega * half.c_tail / 2
-    matrix[GATE][GATE] = (half.g_cm_gate + omega * half.c_cm_gate) / 2
+    matrix[GATE][GATE] = (half.g_cm_gate + omega * half.c_cm_gate + cm_bank_admittance(half, omega)) / 2
     matrix[GATE][SENSE_OUT] = -half.gm_cm / 4
     matrix[GATE][SENSE_S] = half.gm_cm / 4
+    matrix[GATE][XO] = half.gm_cm_load / 2
+    matrix[XO][XO] = (half.g_cm_xo + omega * half.c_cm_xo) / 2
+    matrix[XO][SENSE_OUT] = half.gm_cm / 4
+    matrix[XO][SENSE_S] = -half.gm_cm / 4
     matrix[SENSE_OUT][SENSE_OUT] = g_sense + omega * half.c_cm_input / 2
     matrix[SENSE_OUT][OUT] = -g_sense
     matrix[SENSE_S][SENSE_S] = g_sense + omega * half.c_cm_input / 2
@@ -297,9 +326,184 @@ def common_mode(half: Half, frequency: float, sink_test: bool = False) -> list[l
 
 def cm_return(half: Half, frequency: float) -> complex:
     """Return ratio of the MSNK gates, the break of the common-mode loop."""
-    rhs = [0j] * 7
-    rhs[OUT] = -half.gm_sink + 0j
+    rhs = [0j] * CM_NODES
+    rhs[OUT] = -(half.gm_sink - 2j * math.pi * frequency * half.c_m_sink)
     return -solve(common_mode(half, frequency, sink_test=True), rhs)[GATE]
+
+
+def sense_pole_hz(half: Half) -> float:
+    """Pole of the output sense resistors against the capacitance at their midpoint."""
+    return 1 / (2 * math.pi * half.r_sense / 2 * (half.c_cm_input + 2 * half.c_sense))
+
+
+# Common mode in time: the same half circuit with every node of the ladder and the banks drawn out
+
+class Network:
+    """Conductance and capacitance entries of a linear circuit, G v + C dv/dt = injected currents."""
+
+    def __init__(self, names: Sequence[str]):
+        self.names = list(names)
+        self.entries: dict[str, dict[tuple[int, int], float]] = {"g": {}, "c": {}}
+
+    def node(self, name: str) -> int:
+        self.names.append(name)
+        return len(self.names) - 1
+
+    def add(self, matrix: str, row: int, column: int, value: float) -> None:
+        found = self.entries[matrix]
+        found[(row, column)] = found.get((row, column), 0.0) + value
+
+    def branch(self, matrix: str, first: int, second: int | None, value: float) -> None:
+        """A conductance or capacitance between two nodes, or to ground where the second is None."""
+        self.add(matrix, first, first, value)
+        if second is not None:
+            self.add(matrix, second, second, value)
+            self.add(matrix, first, second, -value)
+            self.add(matrix, second, first, -value)
+
+    def matrices(self) -> tuple[numpy.ndarray, numpy.ndarray]:
+        size = len(self.names)
+        built = []
+        for matrix in ("g", "c"):
+            found = numpy.zeros((size, size))
+            for (row, column), value in self.entries[matrix].items():
+                found[row, column] += value
+            built.append(found)
+        return built[0], built[1]
+
+    def solve(self, frequency: float, rhs: numpy.ndarray) -> numpy.ndarray:
+        conductance, capacitance = self.matrices()
+        return numpy.linalg.solve(conductance + 2j * math.pi * frequency * capacitance, rhs)
+
+
+def _series_bank(network: Network, node: int, units: int, unit_f: float, switch_ohm: float, off_f: float,
+                 share: float, label: str) -> None:
+    """Units on through their switches as one capacitor and one resistor, and the off units as a capacitor."""
+    if units:
+        if switch_ohm > 0:
+            plate = network.node(label)
+            network.branch("c", node, plate, share * units * unit_f)
+            network.branch("g", plate, None, share * units / switch_ohm)
+        else:
+            network.branch("c", node, None, share * units * unit_f)
+    network.branch("c", node, None, share * off_f)
+
+
+def cm_network(half: Half) -> Network:
+    """The common-mode half circuit of common_mode(), with R2's pieces, the unused ladder and the banks as nodes."""
+    network = Network(["s", "d", "out", "c", "gate", "sense_out", "sense_s", "xo"])
+
+    # Input device, MBST, MOUT and their capacitances
+    network.add("g", S, S, half.gds_boost + half.gm_in + half.gmb_in + half.gds_in)
+    network.add("c", S, S, half.c_s + half.c_s_min)
+    network.add("g", S, D, half.gm_boost - half.gds_in)
+    network.add("c", S, D, -(half.c_m_boost))
+    network.add("g", D, S, -(half.gm_in + half.gmb_in + half.gds_in))
+    network.add("c", D, S, half.c_m_in_s)
+    network.add("g", D, D, half.gds_ld + half.gds_in)
+    network.add("c", D, D, half.c_d + half.c_in_d)
+    network.add("g", OUT, D, half.gm_out)
+    network.add("c", OUT, D, -(half.c_m_out))
+    network.add("g", OUT, OUT, half.gds_out + half.gds_sink)
+    network.add("c", OUT, OUT, half.c_out)
+    network.branch("c", D, S, half.c_d_s)
+    network.branch("c", D, OUT, half.c_d_out)
+    _series_bank(network, D, half.units_on, half.c_unit, half.r_unit_switch, half.c_off, 1.0, "d_bank")
+
+    # R1 to the centre tap and the tail
+    network.branch("g", S, C_NODE, 1 / half.r1h)
+    network.branch("g", C_NODE, None, half.gds_tail / 2)
+    network.branch("c", C_NODE, None, half.c_tail / 2)
+
+    # R2 as its ladder, with the unused part hanging on the selected tap
+    if not half.ladder:
+        network.branch("g", OUT, S, 1 / half.r2)
+    previous, tap = OUT, half_tap_index(half)
+    for index, (resistance, capacitance) in enumerate(half.ladder):
+        following = S if index == len(half.ladder) - 1 else network.node(f"ladder{index}")
+        network.branch("g", previous, following, 1 / resistance)
+        if following != S:
+            network.branch("c", following, None, capacitance)
+        if index == tap:
+            spur = following
+            for number, (spur_ohm, spur_f) in enumerate(half.spur):
+                end = network.node(f"spur{number}")
+                network.branch("g", spur, end, 1 / spur_ohm)
+                network.branch("c", end, None, spur_f)
+                spur = end
+        previous = following
+
+    # Sense resistors, and the capacitance at each midpoint
+    for node, middle in ((OUT, SENSE_OUT), (S, SENSE_S)):
+        network.branch("g", node, middle, 1 / half.r_sense)
+        network.branch("c", node, middle, half.c_sense)
+        network.branch("c", middle, None, half.c_cm_input / 2)
+
+    # CMFB pair, mirror, gates and their bank, each shared net at half its value
+    network.add("g", GATE, GATE, half.g_cm_gate / 2)
+    network.add("c", GATE, GATE, half.c_cm_gate / 2)
+    network.add("g", GATE, SENSE_OUT, -(half.gm_cm / 4))
+    network.add("g", GATE, SENSE_S, half.gm_cm / 4)
+    network.add("g", GATE, XO, half.gm_cm_load / 2)
+    network.add("g", XO, XO, half.g_cm_xo / 2)
+    network.add("c", XO, XO, half.c_cm_xo / 2)
+    network.add("g", XO, SENSE_OUT, half.gm_cm / 4)
+    network.add("g", XO, SENSE_S, -(half.gm_cm / 4))
+    network.add("g", OUT, GATE, half.gm_sink)
+    network.add("c", OUT, GATE, -half.c_m_sink)
+    network.branch("c", OUT, GATE, half.c_sink_gd)
+    _series_bank(network, GATE, half.cm_units_on, half.c_cm_unit, half.r_cm_switch, half.c_cm_off, 0.5, "cm_bank")
+    return network
+
+
+@dataclass(frozen=True)
+class StepResponse:
+    """The output common mode after a current step into each output, as a deviation from the operating point."""
+
+    time: numpy.ndarray
+    out: numpy.ndarray
+    final: float
+    slowest_s: float
+
+
+STEP_A = 10e-6
+STEP_POINTS = 1500
+STEP_SPAN = 12.0
+STEP_LEAST_S = 1e-6
+
+
+def cm_step(half: Half, current: float = STEP_A, points: int = STEP_POINTS) -> StepResponse:
+    """Response of the output common mode to a current step into each output, on a uniform grid over STEP_SPAN
+    times the slowest time constant of the loop (at least STEP_LEAST_S); the final value from the DC solution."""
+    return network_step(cm_network(half), OUT, current, points)
+
+
+def network_step(network: Network, node: int, current: float, points: int = STEP_POINTS) -> StepResponse:
+    """Voltage at a node after a current step into it, from the network in state-space form.
+
+    Every node must hold some capacitance, so a node without one is refused.
+    """
+    conductance, capacitance = network.matrices()
+    size = len(network.names)
+    held = [index for index in range(size) if not capacitance[index].any()]
+    if held:
+        raise ModelError(f"node {network.names[held[0]]} of the common-mode circuit has no capacitance")
+    drive = numpy.zeros(size)
+    drive[node] = current
+    state = -linalg.solve(capacitance, conductance)
+    entry = linalg.solve(capacitance, drive)
+    rates = linalg.eigvals(state)
+    if numpy.any(rates.real >= 0):
+        raise ModelError("the common-mode loop has a pole in the right half plane")
+    slowest = 1 / float(numpy.min(-rates.real))
+    final = float(linalg.solve(conductance, drive)[node])
+    span = max(STEP_SPAN * slowest, STEP_LEAST_S)
+    time = numpy.linspace(0.0, span, points + 1)
+    pick = numpy.zeros((1, size))
+    pick[0, node] = 1.0
+    _, out, _ = signal.lsim((state, entry[:, None], pick, numpy.zeros((1, 1))), numpy.ones_like(time), time,
+                            interp=False)
+    return StepResponse(time, numpy.asarray(out, dtype=float), final, slowest)
 
 
 # Figures from a response

@@ -2,12 +2,13 @@
 
 from __future__ import annotations
 
+import math
 import re
 from typing import Sequence
 
 from davga_sizer import kit, passives
 from davga_sizer.junctions import pair_junctions, row_junctions
-from davga_sizer.record import GAIN_PINS, PAIR_PORTS, SETTINGS_DB, Fet, Mim, Resistor, VgaDesign
+from davga_sizer.record import GAIN_PINS, PAIR_PORTS, SETTINGS_DB, CompBank, Fet, Mim, Resistor, VgaDesign
 
 # Terminal nets of each half, in device order drain, gate, source
 HALF_NETS = {"A": ("dp", "inp", "sp"), "B": ("dn", "inn", "sn")}
@@ -104,39 +105,69 @@ def _subckt(name: str, ports: Sequence[str], about: str, body: list[str]) -> lis
 
 
 def enable_nets(design: VgaDesign) -> tuple[str, ...]:
-    """One active-low enable for each run of bank units that switch together."""
+    """One active-low enable for each run of units of the bank at d that switch together."""
     return tuple(f"en{index}" for index in range(1, len(design.block.comp.groups()) + 1))
+
+
+def cm_enable_nets(design: VgaDesign) -> tuple[str, ...]:
+    """One active-high enable for each run of units of the bank at the MSNK gates that switch together."""
+    return tuple(f"ecm{index}" for index in range(1, len(design.block.cm_comp.groups()) + 1))
+
+
+def _bank_lines(capacitor: str, switch: str, bank: CompBank, node: str, plate: str, enables: Sequence[str]
+                ) -> list[str]:
+    """MIM units at a node, each tied on its far plate to the bank's rail through its own switch."""
+    unit = Mim(bank.side_um, 1)
+    body = []
+    for enable, (first, last, _) in zip(enables, bank.groups(), strict=True):
+        for index in range(first, last + 1):
+            body += _mim_lines(f"{capacitor}{index}", node, f"{plate}{index}", unit)
+            body += _fet_lines(f"{switch}{index}", bank.switch, bank.switch.fingers, f"{plate}{index}", enable,
+                               bank.rail, bank.rail)
+    return body
+
+
+def _nor_lines(name: str, bank: CompBank, pins: Sequence[str], output: str) -> list[str]:
+    """A NOR of the pins, its PMOS in series from vdd and its NMOS in parallel to vss."""
+    nodes = ["vdd"] + [f"{output}_{index}" for index in range(1, len(pins))] + [output]
+    body = []
+    for index, pin in enumerate(pins, start=1):
+        body += _fet_lines(f"{name}P{index}", bank.logic_p, bank.logic_p.fingers, nodes[index], pin,
+                           nodes[index - 1], "vdd")
+        body += _fet_lines(f"{name}N{index}", bank.logic_n, bank.logic_n.fingers, output, pin, "vss", "vss")
+    return body
 
 
 def half_subckt(design: VgaDesign) -> list[str]:
     block = design.block
-    bank = block.comp
     body = _fet_lines("MLD", block.pmirror, block.pmirror.fingers * block.pmirror_load, "d", "pbias", "vdd", "vdd")
     body += _fet_lines("MBST", block.boost, block.boost.fingers, "s", "d", "vdd", "vdd")
     body += _fet_lines("MOUT", block.boost, block.out_fet.fingers, "out", "d", "vdd", "vdd")
 
-    # Bank units at d, each switched to vdd on its far plate so that an open unit keeps its charge
-    unit = Mim(bank.side_um, 1)
-    for enable, (first, last, _) in zip(enable_nets(design), bank.groups()):
-        for index in range(first, last + 1):
-            body += _mim_lines(f"CCOMP{index}", "d", f"x{index}", unit)
-            body += _fet_lines(f"MCSW{index}", bank.switch, bank.switch.fingers, f"x{index}", enable, "vdd", "vdd")
+    # Switch the bank units at d to vdd on their far plates, so that an open unit keeps its charge
+    body += _bank_lines("CCOMP", "MCSW", block.comp, "d", "x", enable_nets(design))
     return _subckt(f"{design.name}_half", ("vdd", "d", "s", "out", "pbias") + enable_nets(design),
                    "one half: MLD, MBST, MOUT and the switched compensation bank at d", body)
 
 
 def enable_subckt(design: VgaDesign) -> list[str]:
-    """A NOR of the gain pins for each run of bank units, low while any of its pins is high."""
-    bank = design.block.comp
+    """Bank enables from the gain pins: low while any pin of its run is high at d, high at the MSNK gates."""
+    block = design.block
     body = []
-    for enable, (_, _, pins) in zip(enable_nets(design), bank.groups()):
-        nodes = ["vdd"] + [f"{enable}_{index}" for index in range(1, len(pins))] + [enable]
-        for index, pin in enumerate(pins, start=1):
-            body += _fet_lines(f"MNOR{enable[2:]}P{index}", bank.logic_p, bank.logic_p.fingers, nodes[index], pin,
-                               nodes[index - 1], "vdd")
-            body += _fet_lines(f"MNOR{enable[2:]}N{index}", bank.logic_n, bank.logic_n.fingers, enable, pin, "vss",
-                               "vss")
-    return _subckt(f"{design.name}_enable", ("vdd", "vss") + GAIN_PINS + enable_nets(design),
+
+    # Drive the PMOS switches at d straight from a NOR
+    for enable, (_, _, pins) in zip(enable_nets(design), block.comp.groups(), strict=True):
+        body += _nor_lines(f"MNOR{enable[2:]}", block.comp, pins, enable)
+
+    # Invert a NOR for the NMOS switches at the MSNK gates
+    bank = block.cm_comp
+    for enable, (_, _, pins) in zip(cm_enable_nets(design), bank.groups(), strict=True):
+        body += _nor_lines(f"MNORCM{enable[3:]}", bank, pins, f"n{enable}")
+        body += _fet_lines(f"MINVCM{enable[3:]}P", bank.logic_p, bank.logic_p.fingers, enable, f"n{enable}", "vdd",
+                           "vdd")
+        body += _fet_lines(f"MINVCM{enable[3:]}N", bank.logic_n, bank.logic_n.fingers, enable, f"n{enable}", "vss",
+                           "vss")
+    return _subckt(f"{design.name}_enable", ("vdd", "vss") + GAIN_PINS + enable_nets(design) + cm_enable_nets(design),
                    "bank enables from the gain pins", body)
 
 
@@ -152,34 +183,36 @@ def bias_subckt(design: VgaDesign) -> list[str]:
                    "bias mirrors fed from ibias, and the tail at the centre tap of R1", body)
 
 
+# Nets of the CMFB that the benches read, carried up to the top cell
+CMFB_NETS = ("mo", "ms", "xo", "cmtail", "cmfb")
+
+
 def cmfb_subckt(design: VgaDesign) -> list[str]:
     block = design.block
 
-    # Sense resistors from each output and each source node to its midpoint, each bridged by its capacitor
+    # Sense resistors from each output and each source node to its midpoint
     body = []
     for side, (start, middle) in enumerate((("outp", "mo"), ("outn", "mo"), ("sp", "ms"), ("sn", "ms")), start=1):
         nodes = [start] + [f"sense{side}_{index}" for index in range(1, block.sense_segments)] + [middle]
         body += [_resistor_line(f"RSNS{side}_{index}", nodes[index - 1], nodes[index], block.sense)
                  for index in range(1, block.sense_segments + 1)]
-        body += _mim_lines(f"CSNS{side}", middle, start, block.sense_cap)
 
-    # PMOS pair with its wells on the tail, diode loads with current sources beside them
-    body += _fet_lines("MCTAIL", block.pmirror, block.pmirror.fingers * block.pmirror_cm_tail, "tail", "pbias", "vdd",
-                       "vdd")
-    body += _fet_lines("MCO", block.cm_pair, block.cm_pair.fingers, "xo", "mo", "tail", "tail")
-    body += _fet_lines("MCS", block.cm_pair, block.cm_pair.fingers, "cmfb", "ms", "tail", "tail")
+    # Error amplifier: PMOS pair with its wells on the tail, NMOS mirror load with its diode at xo
+    body += _fet_lines("MCTAIL", block.pmirror, block.pmirror.fingers * block.pmirror_cm_tail, "cmtail", "pbias",
+                       "vdd", "vdd")
+    body += _fet_lines("MCO", block.cm_pair, block.cm_pair.fingers, "xo", "mo", "cmtail", "cmtail")
+    body += _fet_lines("MCS", block.cm_pair, block.cm_pair.fingers, "cmfb", "ms", "cmtail", "cmtail")
     body += _fet_lines("MCDO", block.sink, block.cm_diode_fingers, "xo", "xo", "vss", "vss")
-    body += _fet_lines("MCDS", block.sink, block.cm_diode_fingers, "cmfb", "cmfb", "vss", "vss")
-    sources = block.nmirror.fingers * block.nmirror_cm_source
-    body += _fet_lines("MCSO", block.nmirror, sources, "xo", "ibias", "vss", "vss")
-    body += _fet_lines("MCSS", block.nmirror, sources, "cmfb", "ibias", "vss", "vss")
+    body += _fet_lines("MCDS", block.sink, block.cm_diode_fingers, "cmfb", "xo", "vss", "vss")
 
-    # Output sinks, which mirror the diode on the source side, and the common-mode compensation
+    # Output sinks on the amplifier's output, and the switched compensation there
     body += _fet_lines("MSNKP", block.sink, block.sink.fingers, "outp", "cmfb", "vss", "vss")
     body += _fet_lines("MSNKN", block.sink, block.sink.fingers, "outn", "cmfb", "vss", "vss")
-    body += _mim_lines("CCM", "cmfb", "vss", block.cm_comp)
-    return _subckt(f"{design.name}_cmfb", ("vdd", "vss", "outp", "outn", "sp", "sn", "ibias", "pbias", "cmfb"),
-                   "common-mode feedback: sense network, PMOS pair, diode loads and the output sinks", body)
+    body += _bank_lines("CCM", "MCMSW", block.cm_comp, "cmfb", "xcm", cm_enable_nets(design))
+    ports = ("vdd", "vss", "outp", "outn", "sp", "sn", "pbias") + CMFB_NETS + cm_enable_nets(design)
+    return _subckt(f"{design.name}_cmfb", ports,
+                   "common-mode feedback: sense network, error amplifier, output sinks and the switched "
+                   "compensation at the MSNK gates", body)
 
 
 def r1_subckt(design: VgaDesign) -> list[str]:
@@ -235,13 +268,14 @@ def block_netlist(design: VgaDesign) -> str:
     for part in (half_subckt, enable_subckt, bias_subckt, cmfb_subckt, r1_subckt, ladder_subckt, taps_subckt):
         lines += part(design)
     enables = " ".join(enable_nets(design))
+    cm_enables = " ".join(cm_enable_nets(design))
     top = [
         f"xpair inp inn dp dn sp sn vss {name}_pair",
         f"xhalfp vdd dp sp outp pbias {enables} {name}_half",
         f"xhalfn vdd dn sn outn pbias {enables} {name}_half",
-        f"xenable vdd vss {pins} {enables} {name}_enable",
+        f"xenable vdd vss {pins} {enables} {cm_enables} {name}_enable",
         f"xbias vdd vss ibias pbias c {name}_bias",
-        f"xcmfb vdd vss outp outn sp sn ibias pbias cmfb {name}_cmfb",
+        f"xcmfb vdd vss outp outn sp sn pbias {' '.join(CMFB_NETS)} {cm_enables} {name}_cmfb",
         f"xr1 sp c sn vss {name}_r1",
         f"xladp outp {' '.join(net + 'p' for net in TAP_NETS)} vss {name}_ladder",
         f"xladn outn {' '.join(net + 'n' for net in TAP_NETS)} vss {name}_ladder",
@@ -254,12 +288,15 @@ def block_netlist(design: VgaDesign) -> str:
     return text
 
 
-def bench_params(design: VgaDesign) -> str:
-    """Parameters that the benches take from the record."""
+def bench_params(design: VgaDesign, cmstep_stop_s: float) -> str:
+    """Parameters that the benches take from the record, and the step bench's run after its step."""
     if design.block is None:
         raise NetlistError(f"{design.name}: the record holds no block")
+    if not (math.isfinite(cmstep_stop_s) and cmstep_stop_s > 0):
+        raise NetlistError(f"{design.name}: the step bench's run of {cmstep_stop_s:g} s is not a positive time")
     return "\n".join([f"* {design.name}: bench parameters, written by davga-sizer netlist from its design record",
-                      f".param vcm = {design.block.vcm_v:g}", ""])
+                      f".param vcm = {design.block.vcm_v:g}",
+                      f".param cmstep_stop = {cmstep_stop_s * 1e9:.0f}n", ""])
 
 
 def _element_lines(text: str) -> list[tuple[int, str]]:

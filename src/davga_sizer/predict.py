@@ -22,20 +22,26 @@ SPEED_COLUMNS = ("size_s", "predict_s", "runs", "corner_evaluations", "setting_e
 SCHEMATIC_FILE = Path(__file__).resolve().parents[2] / "data" / "schematic_vga.csv"
 SCHEMATIC_COLUMNS = ("row", "where", "value", "unit", "netlist")
 SCHEMATIC_CORNERS = ("tt", "ss_hot", "ff_cold")
-SCHEMATIC_BENCHES = ("op.sp", "ac.sp", "noise.sp")
+SCHEMATIC_BENCHES = ("op.sp", "ac.sp", "noise.sp", "cmstep.sp", "cmstep_settle.py")
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
+LIMITS_FILE = Path(__file__).resolve().parents[2] / "signoff" / "vga.limits.toml"
 LOOP_SOURCE = Path(__file__).resolve().parent / "loop.py"
 FINGERPRINT = "# netlist sha256:"
 
 # Tolerances of the prediction against the schematic: absolute in dB, mV and degrees, relative for the rest
 TOLERANCES = {"gain": ("dB", 0.1), "bandwidth": ("%", 0.15), "supply": ("%", 0.10), "headroom": ("mV", 30.0),
               "phase_margin": ("deg", 2.0), "gain_margin": ("dB", 1.0), "loop_gain": ("%", 0.10),
-              "input_noise": ("%", 0.15), "peaking": ("dB", 0.5)}
+              "input_noise": ("%", 0.15), "peaking": ("dB", 0.5), "settling": ("%", 0.25),
+              "overshoot": ("points", 5.0)}
 UNITS = {"gain": "dB", "bandwidth": "MHz", "supply": "mA", "headroom": "mV", "phase_margin": "deg",
-         "gain_margin": "dB", "loop_gain": "V/V", "input_noise": "nV/√Hz", "peaking": "dB"}
+         "gain_margin": "dB", "loop_gain": "V/V", "input_noise": "nV/√Hz", "peaking": "dB", "settling": "ns",
+         "overshoot": "%"}
 DIGITS = {"gain": 3, "bandwidth": 2, "supply": 3, "headroom": 0, "phase_margin": 1, "gain_margin": 2,
-          "loop_gain": 2, "input_noise": 2, "peaking": 2}
-HEADROOMS = ("min", "mld", "tail", "snk")
+          "loop_gain": 2, "input_noise": 2, "peaking": 2, "settling": 0, "overshoot": 1}
+HEADROOMS = ("min", "mld", "tail", "snk", "cmfb")
+
+# Step bench figures compared at every setting: schematic row, kind and the field of the model's step
+STEP_ROWS = (("cm_settle", "settling", "settle_ns"), ("cm_overshoot", "overshoot", "overshoot_pct"))
 
 # A gain margin that neither side gives is an agreement, since the phase may never reach -180 deg
 ABSENCE_AGREES = ("gain_margin",)
@@ -96,18 +102,18 @@ def rounding(design: VgaDesign, sizer: sizing.Sizer, ops: dict[str, sizing.Op]) 
 
 
 def windows(design: VgaDesign, sizer: sizing.Sizer, ops: dict[str, sizing.Op]) -> list[sizing.Window]:
-    """Each setting's window at d and the common-mode capacitor's, under the planned margins and the limits."""
+    """Each setting's window at d and at the MSNK gates, under the planned bars or else under the limits."""
     unit = sizing.mim_f(sizer.data, record.Mim(design.block.comp.side_um, 1), sizer.sizing)
     found = sizing.bank_window_list(design, sizer.bank_windows(design, ops), unit)
-    chosen = sizing.mim_f(sizer.data, design.block.cm_comp, sizer.sizing)
-    for pm_bar, bandwidth_bar, what in ((sizing.PLANNED["pm_deg"], sizing.PLANNED["bandwidth_mhz"], "planned"),
-                                        (sizing.PM_CM_DEG, sizer.spec.rows["bandwidth"].low, "limits")):
-        low, high, choices = sizer.window(design, ops, "cm_comp", pm_bar, bandwidth_bar)
+    bank = design.block.cm_comp
+    unit = sizing.mim_f(sizer.data, record.Mim(bank.side_um, 1), sizer.sizing)
+    for setting in sizing.SETTINGS:
+        least, most, what = sizer.cm_window(design, ops, setting)
+        empty = least is None or most is None
         found.append(sizing.Window(
-            f"cm_comp ({what})",
-            None if low is None else sizing.mim_f(sizer.data, choices[low], sizer.sizing),
-            None if high is None else sizing.mim_f(sizer.data, choices[high], sizer.sizing),
-            chosen))
+            f"cm_comp {setting} dB", None if least is None else least * unit, None if most is None else most * unit,
+            bank.units_on(setting) * unit, f"{bank.units_on(setting)} units, bounds from the {what}"
+            + (", empty under the limits as well" if empty else "")))
     return found
 
 
@@ -284,11 +290,18 @@ def csv_rows(path: Path, lines: list[str], columns: tuple[str, ...], error: type
     return [(f"{path}: line {numbers[index]}", dict(zip(columns, frame.iloc[index]))) for index in range(1, len(frame))]
 
 
+def bench_parameters(design: VgaDesign, limits: str | Path = LIMITS_FILE) -> str:
+    """The benches' parameters of a block record, with the step bench's run length from its predicted step at
+    the specification's corners."""
+    spec = sizing.read_spec(limits)
+    return netlist.bench_params(design, sizing.cmstep_stop_s(design, spec, passives.load()))
+
+
 def netlist_digest(design: VgaDesign, paths: list[Path], error: type[Exception], what: str) -> str:
     """Hash of the block's netlist, its bench parameters and the files that a run of it read."""
     digest = hashlib.sha256()
     digest.update(netlist.block_netlist(design).encode())
-    digest.update(netlist.bench_params(design).encode())
+    digest.update(bench_parameters(design).encode())
     for path in paths:
         if not path.is_file():
             raise error(f"{path}: missing, so {what} cannot be fingerprinted")
@@ -466,6 +479,12 @@ def compare_schematic(found: Prediction, schematic: Schematic) -> list[Compariso
                     raise PredictError(f"the model gives no {name} at {corner}, {setting} dB: {predicted}")
                 rows.append(Comparison(row, corner, f"{setting} dB", _predicted(predicted),
                                        _simulated(schematic, row, f"{corner} gset={setting}", required=False), kind))
+        for row, kind, name in STEP_ROWS:
+            for setting in sizing.SETTINGS:
+                step = figure.cm_step[setting]
+                rows.append(Comparison(row, corner, f"{setting} dB",
+                                       math.nan if isinstance(step, str) else getattr(step, name),
+                                       _simulated(schematic, row, f"{corner} gset={setting}", required=False), kind))
         rows.append(Comparison("noise_24db", corner, f"{NOISE_SETTING} dB", figure.noise_nv,
                                _simulated(schematic, "noise_24db", f"{corner} gset={NOISE_SETTING}", required=False),
                                "input_noise"))
@@ -480,6 +499,8 @@ def _difference_text(item: Comparison) -> str:
         return f"{100 * item.difference:+.1f} %"
     if unit == "mV":
         return f"{round(item.difference) + 0:+d} mV"
+    if unit == "points":
+        return f"{item.difference:+.1f} points"
     return f"{item.difference:+.{DIGITS[item.kind]}f} {unit}"
 
 
@@ -572,7 +593,7 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
         f"({typical.unit_ohm:.2f} Ω at tt, 27 °C). The taps, in quarter units from the output, are "
         f"{', '.join(str(tap) for tap in block.taps_quarters)} for 6, 12, 18 and 24 dB. Each sense resistor is "
         f"{block.sense_segments} segments of {block.sense.w_um:g}/{block.sense.l_um:g} µm "
-        f"({typical.sense_ohm / 1e6:.2f} MΩ at tt). The bias is {block.bias_mode.replace('_', '-')}.",
+        f"({typical.sense_ohm / 1e3:.0f} kΩ at tt). The bias is {block.bias_mode.replace('_', '-')}.",
         "",
     ]
 
@@ -585,9 +606,18 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
               f"both nodes). Each unit's far plate is tied to vdd through its own pfet_01v8 of "
               f"{bank.switch.fingers} fingers of {bank.switch.w_um:g}/{bank.switch.l_um:g} µm, whose gate is a NOR "
               "of the gain pins that turn the unit on. A setting turns on the first units of the bank.", ""]
-    rows = [[f"{setting} dB", f"g{setting}", str(bank.units_on(setting)), _pf(bank.units_on(setting) * unit_f)]
+    cm_bank = block.cm_comp
+    cm_unit_f = sizing.mim_f(passives.load(), record.Mim(cm_bank.side_um, 1), spec.corner(sizing.SIZING_CORNER))
+    lines += [f"The MSNK gates hold a bank of {cm_bank.units} MIM units of {cm_bank.side_um:g} µm "
+              f"({cm_unit_f * 1e12:.3f} pF each at ss_hot, {cm_bank.units * cm_bank.side_um ** 2:.0f} µm² of MIM). "
+              f"Each unit's far plate is tied to vss through its own nfet_01v8 of {cm_bank.switch.fingers} "
+              f"finger of {cm_bank.switch.w_um:g}/{cm_bank.switch.l_um:g} µm, whose gate is the inverted NOR of "
+              "the gain pins that turn the unit on.", ""]
+    rows = [[f"{setting} dB", f"g{setting}", str(bank.units_on(setting)), _pf(bank.units_on(setting) * unit_f),
+             str(cm_bank.units_on(setting)), _pf(cm_bank.units_on(setting) * cm_unit_f)]
             for setting in sizing.SETTINGS]
-    lines += _table("Units on at each setting", ["Setting", "Pin", "Units on", "Capacitance at ss_hot (pF)"], rows)
+    lines += _table("Units on at each setting", ["Setting", "Pin", "Units on at d", "At d, ss_hot (pF)",
+                                                 "Units on at the MSNK gates", "At the gates, ss_hot (pF)"], rows)
     rows = [[window.name, _pf(window.low), _pf(window.high), _pf(window.chosen),
              "empty" if window.empty or window.high is None or window.low is None else "open", window.note]
             for window in found.windows]
@@ -596,9 +626,14 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
               "searched upward from none in 0.5 pF steps. A lower bound of 0.00 means that the setting holds with "
               "no unit on. The upper bound is the largest capacitance that keeps that setting's bandwidth at "
               "ss_hot above the bar. The planned bars (60°, 15 MHz) are tried first and the limits (55°, 10 MHz) "
-              "where the plan leaves the window empty. The peaking bar is 1 dB in both. The common-mode "
-              "capacitor's window is bounded by its margin at every corner and crossing and by its settling at "
-              "ss_hot. Values are at ss_hot.", ""]
+              "where the plan leaves the window empty. The peaking bar is 1 dB in both. A window at the MSNK "
+              "gates is searched in whole units. Its lower bound is the least count whose common-mode margin, "
+              "step overshoot and crossover (held under a third of the sense pole) hold at every corner and "
+              "crossing, and its upper bound the largest count from there on whose predicted settling holds at "
+              f"every corner and crossing. Its planned bars are {sizing.PLANNED['pm_deg']:g}°, "
+              f"{sizing.PLANNED_CM['overshoot_pct']:g} % and {sizing.PLANNED_CM['settle_ns']:g} ns, and its limits "
+              f"{sizing.PM_CM_DEG:g}°, {sizing.OVERSHOOT_PCT:g} % and {sizing.SETTLE_NS:g} ns. Values are at "
+              "ss_hot.", ""]
     lines += _table("Windows (pF)", ["Capacitor", "Lower bound", "Upper bound", "Drawn", "Window", "Note"], rows)
 
     # Gain and bandwidth
@@ -667,16 +702,16 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
         headroom = figure.op.headroom_mv
         rows.append([name, f"{figure.noise_nv:.2f}", f"{figure.supply_ma:.3f}", f"{headroom['min']:.0f}",
                      f"{headroom['mld']:.0f}", f"{headroom['tail']:.0f}", f"{headroom['snk']:.0f}",
-                     f"{figure.gm_in_ms:.3f}", f"{figure.floor.ratio:.2f}"])
+                     f"{headroom['cmfb']:.0f}", f"{figure.gm_in_ms:.3f}", f"{figure.floor.ratio:.2f}"])
     lines += _table("Figures at each corner",
                     ["Corner", "Noise at 100 kHz, 24 dB (nV/√Hz)", "Supply at 1.8 V (mA)", "MIN headroom (mV)",
-                     "MLD headroom (mV)", "MTAIL headroom (mV)", "MSNK headroom (mV)", "gm of MIN (mS)",
-                     "Swing floor ratio"], rows)
+                     "MLD headroom (mV)", "MTAIL headroom (mV)", "MSNK headroom (mV)", "CMFB pair headroom (mV)",
+                     "gm of MIN (mS)", "Swing floor ratio"], rows)
     least_bandwidth = sizing.worst({f"{name} at {setting} dB": figures[name].bandwidth_mhz[setting] or 0.0
                                     for name in corners for setting in sizing.SETTINGS}, largest=False)
     least_floor = sizing.worst({name: figures[name].floor.ratio for name in corners}, largest=False)
     least_headroom = sizing.worst({f"{device.upper()} at {name}": figures[name].op.headroom_mv[device]
-                                   for name in corners for device in ("min", "mld", "tail", "snk")}, largest=False)
+                                   for name in corners for device in HEADROOMS}, largest=False)
     lines += [
         f"The least bandwidth is {least_bandwidth[1]:.1f} MHz ({least_bandwidth[0]}), the least headroom "
         f"{least_headroom[1]:.0f} mV ({least_headroom[0]}), and the least swing floor ratio {least_floor[1]:.2f} "
@@ -688,6 +723,7 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
     parts = figures[sizing.SIZING_CORNER].noise_parts
     lines += _table("Noise contributions at ss_hot, 24 dB (nV/√Hz, differential, input-referred)",
                     ["Source"] + list(parts), [["ss_hot"] + [f"{value:.2f}" for value in parts.values()]])
+    lines += common_mode_lines(found)
     sigma = ", ".join(f"{found.gain_sigma_db[setting]:.3f} dB at {setting} dB" for setting in sizing.SETTINGS)
     lines += [
         "Yield",
@@ -708,9 +744,6 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
                 for item in found.shortfalls]
         lines += _table("Rows that miss their planned margin or their limit",
                         ["Row", "Where", "Figure", "Planned", "Limit", "Limit missed"], rows)
-        lines += ["A cm_settle figure is the settling of an output common-mode current step to 1 % from a "
-                  "one-pole fit of the common-mode loop (its gain at 1 Hz and its crossover). It is an estimate "
-                  "that only points to the setting to watch on the common-mode step bench.", ""]
     else:
         lines += ["Every row meets its planned margin at every corner and crossing.", ""]
 
@@ -733,6 +766,39 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
         "",
     ]
     return "\n".join(lines)
+
+
+def common_mode_lines(found: Prediction) -> list[str]:
+    """The common-mode loop at every corner and setting, with the predicted step of the step bench."""
+    figures = found.figures
+    poles = ", ".join(f"{figure.sense_pole_mhz:.1f} MHz at {name}" for name, figure in figures.items())
+    lines = ["Common-mode loop", "----------------", "",
+             "The error amplifier is a PMOS pair with an NMOS mirror load, and its output drives the MSNK gates and "
+             "their bank. The sense resistors carry no capacitors, so their only pole is that of each resistor "
+             f"pair against the capacitance at its midpoint (the CMFB pair's gate, the resistors' own body and "
+             f"the wiring): {poles}. It is held at least {sizing.SENSE_POLE_RATIO:g} times above the loop's "
+             "crossover at every setting.", "",
+             "The step below is the model's answer to the step bench: 10 µA into each output at once, solved in "
+             "time from the same half circuit, with its ladder, banks and nodes drawn out, and measured as the "
+             "bench's post script measures it, to 1 % of the peak excursion around the final value of the DC "
+             "solution. The slowest time constant is that of the slowest pole of the half circuit, and the step "
+             "bench runs for at least five of it.", ""]
+    rows = []
+    for name, figure in figures.items():
+        for setting in sizing.SETTINGS:
+            margin, step = figure.pm_cm[setting], figure.cm_step[setting]
+            crossing = "none" if isinstance(margin, str) else f"{margin.crossing_hz / 1e6:.2f}"
+            if isinstance(step, str):
+                cells = [step, "", "", ""]
+            else:
+                cells = [f"{step.settle_ns:.0f}", f"{step.overshoot_pct:.1f}", f"{step.peak_mv:.2f}",
+                         f"{step.slowest_ns:.0f}"]
+            rows.append([name, f"{setting} dB", f"{figure.cm_gain_1k[setting]:.1f}", _margin_text(margin), crossing]
+                        + cells)
+    lines += _table("Common-mode loop and step",
+                    ["Corner", "Setting", "Loop gain at 1 kHz", "Margin (deg)", "Crossover (MHz)", "Settling (ns)",
+                     "Overshoot (%)", "Kick (mV)", "Slowest time constant (ns)"], rows)
+    return lines
 
 
 def summary(found: Prediction) -> list[str]:

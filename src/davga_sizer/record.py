@@ -112,7 +112,6 @@ RESISTOR_L_MIN_UM = 0.5
 MIM_SIDE_UM = (2.0, 30.0)
 VCM_RANGE_V = (1.1, 1.3)
 SETTINGS_DB = (6, 12, 18, 24)
-SENSE_MIN_OHM = 1e6
 
 
 def _number(value, field_name: str) -> None:
@@ -197,10 +196,14 @@ class Mim:
 GAIN_PINS = tuple(f"g{setting}" for setting in SETTINGS_DB)
 BANK_DEVICES = {"switch": "pfet_01v8", "logic_n": "nfet_01v8", "logic_p": "pfet_01v8"}
 
+# Switch of a bank by the rail its units are switched to: a PMOS to vdd at d, an NMOS to vss at the MSNK gates
+BANK_SWITCHES = {"vdd": "pfet_01v8", "vss": "nfet_01v8"}
+
 
 @dataclass(frozen=True)
 class CompBank:
-    """Identical MIM units at each d node, each tied to vdd through its own PMOS switch.
+    """Identical MIM units at one node, each tied to its rail through its own switch, so that an open unit keeps
+    the charge it holds when on.
 
     A setting turns on the first units of the bank, as many as its entry in on holds, so that the bank is as
     large as the largest entry. Held as (pin, count) pairs in pin order; the TOML form is a table by pin.
@@ -212,6 +215,7 @@ class CompBank:
     switch: Fet
     logic_n: Fet
     logic_p: Fet
+    rail: str
 
     def __post_init__(self) -> None:
         _grid(self.side_um, "side_um")
@@ -232,7 +236,8 @@ class CompBank:
             _require(count <= self.units, f"on.{pin}", f"turns on {count} units of a bank of {self.units}")
         _require(max(count for _, count in self.on) == self.units, "units",
                  f"{self.units} units, but no setting turns on more than {max(count for _, count in self.on)}")
-        for name, device in BANK_DEVICES.items():
+        _require(self.rail in BANK_SWITCHES, "rail", f"must be one of {', '.join(BANK_SWITCHES)}, got {self.rail!r}")
+        for name, device in dict(BANK_DEVICES, switch=BANK_SWITCHES[self.rail]).items():
             part = getattr(self, name)
             _require(isinstance(part, Fet), name, "must be a transistor table")
             _require(part.device == device, f"{name}.device", f"must be {device}, got {part.device!r}")
@@ -269,7 +274,6 @@ class BlockDesign:
     nmirror_ref: int
     nmirror_tail: int
     nmirror_pbias: int
-    nmirror_cm_source: int
     pmirror_ref: int
     pmirror_load: int
     pmirror_cm_tail: int
@@ -283,8 +287,7 @@ class BlockDesign:
     cm_pair: Fet
     switch: Fet
     comp: CompBank
-    cm_comp: Mim
-    sense_cap: Mim
+    cm_comp: CompBank
 
     def __post_init__(self) -> None:
         _number(self.vcm_v, "vcm_v")
@@ -296,7 +299,7 @@ class BlockDesign:
             _number(getattr(self, name), name)
             _require(getattr(self, name) > 0, name, "must be positive")
         for name in ("k", "r1h_units", "sense_segments", "nmirror_ref", "nmirror_tail", "nmirror_pbias",
-                     "nmirror_cm_source", "pmirror_ref", "pmirror_load", "pmirror_cm_tail", "cm_diode_fingers"):
+                     "pmirror_ref", "pmirror_load", "pmirror_cm_tail", "cm_diode_fingers"):
             _count(getattr(self, name), name)
         _count(self.ladder_dummies, "ladder_dummies")
         _require(self.ibias_ua == self.unit_ua * self.nmirror_ref, "nmirror_ref",
@@ -305,8 +308,8 @@ class BlockDesign:
                  "the PMOS reference carries what its NMOS sink draws, so both need as many units")
         _require(self.tail_ua / 2 > self.load_ua, "nmirror_tail",
                  f"half the tail ({self.tail_ua / 2:g} uA) must exceed the load current ({self.load_ua:g} uA)")
-        _require(self.nmirror_cm_source * 2 < self.pmirror_cm_tail, "nmirror_cm_source",
-                 "the current sources beside the CMFB loads must leave the diodes some current")
+        _require(self.pmirror_cm_tail % 2 == 0, "pmirror_cm_tail",
+                 f"{self.pmirror_cm_tail} units do not split evenly between the halves of the CMFB pair")
 
         # Taps, in quarter units from the output, one per setting
         _require(isinstance(self.taps_quarters, tuple) and len(self.taps_quarters) == len(SETTINGS_DB),
@@ -323,9 +326,10 @@ class BlockDesign:
             _require(part.device == device, f"{name}.device", f"must be {device}, got {part.device!r}")
         for name in ("unit", "sense"):
             _require(isinstance(getattr(self, name), Resistor), name, "must be a resistor table")
-        _require(isinstance(self.comp, CompBank), "comp", "must be a compensation bank table")
-        for name in ("cm_comp", "sense_cap"):
-            _require(isinstance(getattr(self, name), Mim), name, "must be a capacitor table")
+        for name, rail in (("comp", "vdd"), ("cm_comp", "vss")):
+            part = getattr(self, name)
+            _require(isinstance(part, CompBank), name, "must be a compensation bank table")
+            _require(part.rail == rail, f"{name}.rail", f"must be {rail}, got {part.rail!r}")
 
     @property
     def load_ua(self) -> float:
@@ -342,10 +346,6 @@ class BlockDesign:
     @property
     def cm_tail_ua(self) -> float:
         return self.pmirror_cm_tail * self.unit_ua
-
-    @property
-    def cm_source_ua(self) -> float:
-        return self.nmirror_cm_source * self.unit_ua
 
     @property
     def out_fet(self) -> Fet:
@@ -409,7 +409,8 @@ def _build(cls, table: dict, where: str):
 
 
 _BLOCK_PARTS = {"unit": Resistor, "sense": Resistor, "nmirror": Fet, "pmirror": Fet, "boost": Fet, "sink": Fet,
-                "cm_pair": Fet, "switch": Fet, "cm_comp": Mim, "sense_cap": Mim}
+                "cm_pair": Fet, "switch": Fet}
+_BLOCK_BANKS = ("comp", "cm_comp")
 
 
 def _bank(data, where: str) -> CompBank:
@@ -439,8 +440,9 @@ def _block(data, where: str = "block") -> BlockDesign:
     for name, cls in _BLOCK_PARTS.items():
         if name in table:
             table[name] = _build(cls, table[name], f"{where}.{name}")
-    if "comp" in table:
-        table["comp"] = _bank(table["comp"], f"{where}.comp")
+    for name in _BLOCK_BANKS:
+        if name in table:
+            table[name] = _bank(table[name], f"{where}.{name}")
     if isinstance(table.get("taps_quarters"), list):
         table["taps_quarters"] = tuple(table["taps_quarters"])
     return _build(BlockDesign, table, where)
@@ -467,7 +469,8 @@ def to_dict(design: VgaDesign) -> dict:
         del data["block"]
     else:
         data["block"]["taps_quarters"] = list(design.block.taps_quarters)
-        data["block"]["comp"]["on"] = dict(design.block.comp.on)
+        for name in _BLOCK_BANKS:
+            data["block"][name]["on"] = dict(getattr(design.block, name).on)
     return data
 
 

@@ -8,7 +8,7 @@ import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
-from davga_sizer import mismatch, model, passives, record, tables
+from davga_sizer import cmstep, mismatch, model, passives, record, tables
 from davga_sizer.record import BlockDesign, CompBank, Fet, Mim, PairDesign, Resistor, VgaDesign
 
 SETTINGS = record.SETTINGS_DB
@@ -26,8 +26,13 @@ PLANNED = {
     "floor_ratio": 1.5,
 }
 HEADROOM_MV = 100.0
+
+# Project rows of the common-mode loop, with the planned figure that the sizer aims at first
 PM_CM_DEG = 55.0
 SETTLE_NS = 500.0
+OVERSHOOT_PCT = 20.0
+CM_GAIN = 2.0
+PLANNED_CM = {"settle_ns": 400.0, "overshoot_pct": 15.0}
 
 # Crossings of the ranges, checked beside the three corners
 CROSSINGS = (
@@ -41,14 +46,11 @@ CROSSINGS = (
 IBIAS_UA = 10.0
 UNIT_UA = 5.0
 LOAD_UA = 100.0
-CM_TAIL_UA = 70.0
-CM_SOURCE_UA = 30.0
-CM_DIODE_FINGERS = 2
+CM_TAIL_UA = 10.0
 LOAD_PF_DIFFERENTIAL = 1.0
 WIRE_F = 50e-15
 SWING_V = 0.125
 MAX_FINGER_UM = 8.0
-SENSE_MIN_OHM = record.SENSE_MIN_OHM
 UNIT_RESISTOR = Resistor(5.73, 0.5)
 SENSE_RESISTOR = Resistor(0.35, 50.0)
 MIRROR_SIGMAS = 3.0
@@ -231,14 +233,12 @@ def operating_point(design: VgaDesign, corner: Corner, data: passives.Passives, 
     micro = 1e-6 * scale
     load, boost, tail = block.load_ua * micro, block.boost_ua * micro, block.tail_ua * micro
     out = boost * block.k
-    diode = (block.cm_tail_ua / 2 - block.cm_source_ua) * micro
     unit = data.unit_ohm(corner.res, corner.temp)
     r1h = block.r1h_units * unit
     min_fet = Fet(pair.device, pair.finger_w_um, pair.l_um, pair.fingers)
     load_fet = _mirror(block.pmirror, block.pmirror_load)
     tail_fet = _mirror(block.nmirror, block.nmirror_tail)
     sink_fet = block.sink
-    diode_fet = Fet(block.sink.device, block.sink.w_um, block.sink.l_um, block.cm_diode_fingers)
 
     # Settle the source and drain nodes, since MIN's VGS and body effect depend on both
     vs, vd = block.vcm_v - 0.7, supply - 0.7
@@ -265,17 +265,25 @@ def operating_point(design: VgaDesign, corner: Corner, data: passives.Passives, 
     if core_only:
         return Op(corner, scale, vs, vd, vc, devices, unit, r1h, 0.0, 0.0, headroom, clamped)
 
-    # CMFB: the diode's VDS is its own VGS, and the PMOS pair's wells sit on their sources
-    diode_vgs = 0.6
+    # CMFB: the pair's sources sit a VSG above the sense midpoints, which carry the source common mode, its
+    # drains at the mirror diode's VGS (xo) and at MSNK's VGS (cmfb), and its wells on its sources
+    pair_ua = block.cm_tail_ua / 2 * micro
+    diode_fet = Fet(block.sink.device, block.sink.w_um, block.sink.l_um, block.cm_diode_fingers)
+    diode_vgs = sink_op.point.vgs
     for _ in range(3):
-        diode_op = _fet(diode_fet, diode, corner, diode_vgs, 0.0, "CM diode", [])
-        diode_vgs = diode_op.point.vgs
-    diode_op = _fet(diode_fet, diode, corner, diode_vgs, 0.0, "CM diode", clamped)
-    source_fet = _mirror(block.nmirror, block.nmirror_cm_source)
-    source_op = _fet(source_fet, block.cm_source_ua * micro, corner, diode_vgs, 0.0, "CM source", clamped)
-    pair_op = _fet(block.cm_pair, block.cm_tail_ua * micro / 2, corner, 0.5, 0.0, "CM pair", [])
-    pair_vds = vs + pair_op.point.vgs - diode_vgs
-    pair_op = _fet(block.cm_pair, block.cm_tail_ua * micro / 2, corner, pair_vds, 0.0, "CM pair", clamped)
+        diode_vgs = _fet(diode_fet, pair_ua, corner, diode_vgs, 0.0, "CM diode", []).point.vgs
+    diode_op = _fet(diode_fet, pair_ua, corner, diode_vgs, 0.0, "CM diode", clamped)
+    mirror_op = _fet(diode_fet, pair_ua, corner, sink_op.point.vgs, 0.0, "CM mirror", clamped)
+    pair_vsg = 0.6
+    for _ in range(4):
+        pair_vsg = _fet(block.cm_pair, pair_ua, corner, vs + pair_vsg - sink_op.point.vgs, 0.0, "CM pair", []).point.vgs
+    tail_v = vs + pair_vsg
+    pair_op = _fet(block.cm_pair, pair_ua, corner, tail_v - sink_op.point.vgs, 0.0, "CM pair", clamped)
+    pair_diode_op = _fet(block.cm_pair, pair_ua, corner, tail_v - diode_vgs, 0.0, "CM pair", clamped)
+    headroom["cmfb"] = 1000 * min(tail_v - sink_op.point.vgs - pair_op.point.vdsat,
+                                  tail_v - diode_vgs - pair_diode_op.point.vdsat)
+    cm_tail_fet = _mirror(block.pmirror, block.pmirror_cm_tail)
+    cm_tail_op = _fet(cm_tail_fet, 2 * pair_ua, corner, supply - tail_v, 0.0, "CM tail", clamped)
 
     # Mirror references, diode connected at one unit current
     nref_op = _fet(_mirror(block.nmirror, block.nmirror_ref), block.ibias_ua * micro, corner, 0.6, 0.0, "n ref", [])
@@ -288,8 +296,8 @@ def operating_point(design: VgaDesign, corner: Corner, data: passives.Passives, 
                                    tables.clamp(vs, (0.3, 0.75), "switch VSB", clamped))
     ron = ron_w / block.switch.total_w_um
 
-    devices.update({"CM diode": diode_op, "CM source": source_op, "CM pair": pair_op, "n ref": nref_op,
-                    "p ref": pref_op})
+    devices.update({"CM diode": diode_op, "CM mirror": mirror_op, "CM pair": pair_op, "CM pair diode": pair_diode_op,
+                    "CM tail": cm_tail_op, "n ref": nref_op, "p ref": pref_op})
     sense = block.sense_segments * data.sense_segment_ohm(corner.res, corner.temp)
     return Op(corner, scale, vs, vd, vc, devices, unit, r1h, sense, ron, headroom, clamped)
 
@@ -330,8 +338,31 @@ def bank_parts(design: VgaDesign, corner: Corner, data: passives.Passives, suppl
     return unit, ron, unit * plate / (unit + plate)
 
 
+# The NMOS switches of the bank at the MSNK gates have their sources on vss, below the tap switch table's least
+# VSB of 0.3 V; the table's edge is read, which gives a slightly higher on-resistance
+CM_SWITCH_VSB = 0.3
+
+
+def cm_bank_parts(design: VgaDesign, corner: Corner, data: passives.Passives, supply: float
+                  ) -> tuple[float, float, float]:
+    """The same three figures for the bank at the MSNK gates, whose NMOS switches tie each unit to vss."""
+    bank = design.block.cm_comp
+    unit = mim_f(data, Mim(bank.side_um, 1), corner)
+    vgs = tables.clamp(supply, (0.8, 1.8), "CM bank switch VGS", [])
+    ron = data.switch_ron_ohm_um(corner.process, corner.temp, vgs, CM_SWITCH_VSB) / bank.switch.total_w_um
+    plate = bank.switch.total_w_um * data.drain_cap_f_per_um(bank.switch.device, corner.process, 0.5)
+    return unit, ron, unit * plate / (unit + plate)
+
+
+def cm_units_at(design: VgaDesign, quarters: int) -> int:
+    block = design.block
+    if quarters not in block.taps_quarters:
+        return 0
+    return block.cm_comp.units_on(SETTINGS[block.taps_quarters.index(quarters)])
+
+
 def half_circuit(design: VgaDesign, op: Op, quarters: int, data: passives.Passives,
-                 units_on: int | None = None) -> model.Half:
+                 units_on: int | None = None, cm_units_on: int | None = None) -> model.Half:
     block = design.block
     devices = op.devices
     corner = op.corner
@@ -360,23 +391,34 @@ def half_circuit(design: VgaDesign, op: Op, quarters: int, data: passives.Passiv
     c_out = bare("pfet_01v8_lvt", out_op.w_um, supply - op.vs) + junction("nfet_01v8", sink_op.w_um, op.vs) + WIRE_F
     unit, ron, off = bank_parts(design, corner, data, supply)
     on = units_at(design, quarters) if units_on is None else units_on
-    diode_op, source_op, pair_op = devices["CM diode"], devices["CM source"], devices["CM pair"]
+    diode_op, mirror_op, pair_op = devices["CM diode"], devices["CM mirror"], devices["CM pair"]
+    sink_w = 2 * sink_op.w_um
+    cm_unit, cm_ron, cm_off = cm_bank_parts(design, corner, data, supply)
+    cm_on = cm_units_at(design, quarters) if cm_units_on is None else cm_units_on
+    sense_body = block.sense_segments * data.sense_body_f(corner.res)
     return model.Half(
         gm_in=min_op.gm, gmb_in=min_op.gmb, gds_in=min_op.gds, gds_ld=load_op.gds,
         gm_boost=boost_op.gm, gds_boost=boost_op.gds, gm_out=out_op.gm, gds_out=out_op.gds,
         gds_sink=sink_op.gds, gm_sink=sink_op.gm,
         r1h=op.r1h, r2=r2_ohm(op, quarters), r_sense=op.sense_ohm, ladder=ladder, spur=spur,
         c_s=c_s, c_d=c_d, c_out=c_out, c_load=2 * LOAD_PF_DIFFERENTIAL * 1e-12,
-        c_sense=mim_f(data, block.sense_cap, corner), temp_c=corner.temp,
+        c_sense=0.0, temp_c=corner.temp,
         c_d_s=boost_op.w_um * boost_op.point.cgd_w, c_d_out=out_op.w_um * out_op.point.cgd_w,
         c_in_s=min_op.w_um * min_op.point.csg_w, c_in_d=min_op.w_um * min_op.point.cgd_w,
         c_s_min=min_op.w_um * min_op.point.css_w,
         c_m_in_g=min_op.w_um * min_op.point.cdg_w, c_m_in_s=min_op.w_um * min_op.point.cds_w,
         c_m_boost=boost_op.w_um * boost_op.point.cdg_w, c_m_out=out_op.w_um * out_op.point.cdg_w,
         c_unit=unit, units_on=on, r_unit_switch=ron, c_off=(block.comp.units - on) * off,
-        gm_cm=pair_op.gm, g_cm_gate=diode_op.gm + diode_op.gds + source_op.gds + pair_op.gds,
-        c_cm_gate=2 * sink_op.cgg + diode_op.cgg + mim_f(data, block.cm_comp, corner) + 2 * WIRE_F,
-        c_cm_input=pair_op.cgg, gds_tail=devices["MTAIL"].gds,
+        gm_cm=pair_op.gm, g_cm_gate=mirror_op.gds + pair_op.gds,
+        c_cm_gate=(sink_w * (sink_op.point.cgg_w - sink_op.point.cgd_w) + junction("nfet_01v8", mirror_op.w_um, op.vs)
+                   + junction("pfet_01v8_lvt", pair_op.w_um, op.vs) + WIRE_F),
+        c_cm_input=pair_op.cgg + sense_body + WIRE_F,
+        gm_cm_load=mirror_op.gm, g_cm_xo=diode_op.gm + diode_op.gds + pair_op.gds,
+        c_cm_xo=diode_op.cgg + mirror_op.cgg + junction("pfet_01v8_lvt", pair_op.w_um, op.vs) + WIRE_F,
+        c_cm_unit=cm_unit, cm_units_on=cm_on, r_cm_switch=cm_ron,
+        c_cm_off=(block.cm_comp.units - cm_on) * cm_off,
+        c_sink_gd=sink_op.w_um * sink_op.point.cgd_w, c_m_sink=sink_op.w_um * sink_op.point.cdg_w,
+        gds_tail=devices["MTAIL"].gds,
         c_tail=junction("nfet_01v8", devices["MTAIL"].w_um, op.vc) + WIRE_F,
         s_in=min_op.noise, s_ld=load_op.noise, s_boost=boost_op.noise, s_out=out_op.noise, s_sink=sink_op.noise,
     )
@@ -530,6 +572,8 @@ class CornerFigures:
     gm_boost: dict[int, model.GainMargin | str | None]
     gm_cm: dict[int, model.GainMargin | str | None]
     cm_gain_1k: dict[int, float]
+    cm_step: dict[int, CmStep | str]
+    sense_pole_mhz: float
     peaking_db: dict[int, float]
     pm_whole: dict[int, model.Margin | str]
     gm_whole: dict[int, model.GainMargin | str | None]
@@ -576,17 +620,52 @@ def switch_zero_ratio(half: model.Half, margins: list[model.Margin | str]) -> fl
     return zero_hz / max(crossings)
 
 
-def cm_settle_ns(half: model.Half, margin: model.Margin) -> float:
-    """Settling of an output common-mode current step to 1 % of its final value, from a one-pole fit of the loop.
+@dataclass(frozen=True)
+class CmStep:
+    """The output common mode after the step bench's current step, from the small-signal model in time."""
 
-    The fit puts the open-loop pole at fc / sqrt(T0^2 - 1) and the closed-loop pole at (1 + T0) times that, and
-    the step starts T0 times its final value away from it.
-    """
-    low = abs(model.cm_return(half, 1.0))
-    if low <= 1:
-        return math.inf
-    pole = margin.crossing_hz / math.sqrt(low * low - 1)
-    return math.log(100 * low) / (2 * math.pi * pole * (1 + low)) * 1e9
+    settle_ns: float
+    overshoot_pct: float
+    peak_mv: float
+    slowest_ns: float
+
+
+def cm_step(half: model.Half) -> CmStep | str:
+    """Settling and overshoot measured as the step bench measures them, or why the model gives none."""
+    try:
+        response = model.cm_step(half)
+        found = cmstep.measure(response.time, response.out, response.final, 0.0)
+    except (model.ModelError, cmstep.CmstepError) as error:
+        return str(error)
+    return CmStep(found.settle_s * 1e9, found.overshoot_pct, abs(found.peak_v) * 1e3, response.slowest_s * 1e9)
+
+
+def cm_step_holds(found: CmStep | str, settle_ns: float, overshoot_pct: float) -> tuple[bool, bool]:
+    """Whether the overshoot and whether the settling hold their bars."""
+    if isinstance(found, str):
+        return False, False
+    return found.overshoot_pct <= overshoot_pct, found.settle_ns <= settle_ns
+
+
+# The step bench runs for this many times the longer of the predicted settling and slowest time constant, on a
+# grid of STEP_STOP_GRID_S, at the sign-off corners
+STEP_STOP_RATIO = 5.0
+STEP_STOP_GRID_S = 100e-9
+STEP_CORNERS = ("tt", SIZING_CORNER, "ff_cold")
+
+
+def cmstep_stop_s(design: VgaDesign, spec: Spec, data: passives.Passives) -> float:
+    """Length of the step bench's run after the step, from the predicted step at every setting."""
+    factors = scales(design, spec, data)
+    longest = 0.0
+    for name in STEP_CORNERS:
+        op = operating_point(design, spec.corner(name), data, factors[name])
+        for quarters in design.block.taps_quarters:
+            found = cm_step(half_circuit(design, op, quarters, data))
+            if isinstance(found, str):
+                raise SizingError(f"no predicted common-mode step at {name}: {found}")
+            longest = max(longest, found.settle_ns * 1e-9, found.slowest_ns * 1e-9)
+    return math.ceil(STEP_STOP_RATIO * longest / STEP_STOP_GRID_S - 1e-9) * STEP_STOP_GRID_S
 
 
 def supply_ma(design: VgaDesign, op: Op, pelgrom: dict[str, mismatch.Pelgrom]) -> float:
@@ -635,6 +714,8 @@ def corner_figures(design: VgaDesign, corner: Corner, data: passives.Passives,
         boost_gain_100k={setting: abs(model.boost_return(half, model.GAIN_HZ)) for setting, half in halves.items()},
         gm_main=gm_main, gm_boost=gm_boost, gm_cm=gm_cm,
         cm_gain_1k={setting: abs(model.cm_return(half, model.CM_GAIN_HZ)) for setting, half in halves.items()},
+        cm_step={setting: cm_step(half) for setting, half in halves.items()},
+        sense_pole_mhz=model.sense_pole_hz(halves[24]) / 1e6,
         peaking_db={setting: model.peaking(model.closed_loop, half) for setting, half in halves.items()},
         pm_whole=pm_whole, gm_whole=gm_whole,
         switch_zero_ratio={setting: switch_zero_ratio(half, [pm_main[setting], pm_boost[setting], pm_whole[setting]])
@@ -708,8 +789,8 @@ TARGETS = {
     "pmirror": ("pfet_01v8", 4.0, 8.0),
     "nmirror": ("nfet_01v8", 2.0, 12.0),
     "boost": ("pfet_01v8_lvt", 1.0, 8.0),
-    "sink": ("nfet_01v8", 2.0, 6.0),
-    "cm_pair": ("pfet_01v8_lvt", 0.5, 15.0),
+    "sink": ("nfet_01v8", 1.0, 12.0),
+    "cm_pair": ("pfet_01v8_lvt", 1.0, 8.0),
 }
 PAIR = PairDesign(w_um=200.0, l_um=2.0, fingers=40, rows=2, dummies=1, guard_ring=True)
 SWITCH_L_UM = 0.15
@@ -717,8 +798,6 @@ SWITCH_FINGER_UM = 5.0
 R1H_UNITS = (4, 5, 6, 8, 10)
 K_VALUES = (4, 6)
 VCM_STEP_V = 0.01
-COMP_SIDES_UM = tuple(float(side) for side in range(4, 31, 2))
-COMP_COUNTS = (1, 2, 4, 6, 8)
 
 # Compensation bank at d: unit sides tried, most units, the search step, and the switch's zero over the crossover
 BANK_SIDES_UM = (12.0, 14.0, 16.0, 18.0, 20.0, 22.0, 24.0)
@@ -731,6 +810,18 @@ PEAKING_DB = 1.0
 # The netlist draws the block's mirrors from the ibias pin only, so a constant-gm record could not be built
 DRAWN_BIAS_MODES = ("fixed",)
 BANK_SWITCH = Fet("pfet_01v8", 5.0, 0.15, 4)
+
+# Common-mode loop: the highest crossover the sense network is sized for, the sense pole's ratio above it, the
+# most sense segments, and the bank at the MSNK gates with its NMOS switch finger
+CM_CROSSOVER_HZ = 8e6
+SENSE_POLE_RATIO = 3.0
+SENSE_MAX_SEGMENTS = 20
+CM_BANK_SIDES_UM = (8.0, 10.0, 12.0, 14.0, 16.0, 18.0, 20.0, 24.0)
+CM_BANK_MAX_UNITS = 32
+
+# The gate bank's switches are kept narrow, because the charge that they inject when a setting changes lands on
+# the MSNK gates and moves the output common mode through MSNK's gm; a 2 um finger moved it by 140 mV at tt
+CM_SWITCH = Fet("nfet_01v8", 0.5, 0.15, 1)
 LOGIC_N = Fet("nfet_01v8", 1.0, 0.15, 1)
 LOGIC_P = Fet("pfet_01v8", 2.0, 0.15, 1)
 
@@ -784,41 +875,36 @@ class Result:
     log: list[str]
 
 
-def mims() -> list[Mim]:
-    return sorted({Mim(side, count) for side in COMP_SIDES_UM for count in COMP_COUNTS},
-                  key=lambda cap: (cap.count * cap.side_um ** 2, cap.count))
-
-
-def bank_of(side_um: float, counts: tuple[int, ...], switch: Fet = BANK_SWITCH) -> CompBank:
+def bank_of(side_um: float, counts: tuple[int, ...], switch: Fet = BANK_SWITCH, rail: str = "vdd") -> CompBank:
     """A bank with as many units as its largest count, a count for each setting in order."""
     on = tuple((f"g{setting}", count) for setting, count in zip(SETTINGS, counts))
-    return CompBank(side_um, max(1, max(counts)), on, switch, LOGIC_N, LOGIC_P)
+    return CompBank(side_um, max(1, max(counts)), on, switch, LOGIC_N, LOGIC_P, rail)
 
 
 def block_for(r1h_units: int, k: int, boost_ua: float, vcm: float, switch_fingers: int, taps: tuple[int, ...],
-              comp: CompBank, cm_comp: Mim, sense_cap: Mim, sense_segments: int, bias_mode: str,
-              corner: Corner) -> BlockDesign:
-    """The block at its currents, every device at its target density at the sizing corner."""
+              comp: CompBank, cm_comp: CompBank, sense_segments: int, bias_mode: str, corner: Corner) -> BlockDesign:
+    """The block at its currents, every device at its target density at the sizing corner.
+
+    The CMFB mirror is drawn from MSNK's finger, as many fingers as carry half the CMFB tail at MSNK's density.
+    """
     tail_ua = 2 * (LOAD_UA + boost_ua)
-    sink_unit_a = (CM_TAIL_UA / 2 - CM_SOURCE_UA) * 1e-6 / CM_DIODE_FINGERS
-    sink_reference = fet_for("sink", sink_unit_a * CM_DIODE_FINGERS, corner, 0.5)
-    sink_finger = Fet(sink_reference.device, _grid_um(sink_reference.total_w_um / CM_DIODE_FINGERS),
-                      sink_reference.l_um, 1)
-    sink_fingers = round(k * boost_ua * 1e-6 / sink_unit_a)
+    sink = fet_for("sink", k * boost_ua * 1e-6, corner, 0.5)
+    finger_a = k * boost_ua * 1e-6 / sink.fingers
+    diode_fingers = max(1, round(CM_TAIL_UA / 2 * 1e-6 / finger_a))
     return BlockDesign(
         vcm_v=round(vcm, 3), bias_mode=bias_mode, ibias_ua=IBIAS_UA, unit_ua=UNIT_UA, k=k, r1h_units=r1h_units,
         taps_quarters=taps, ladder_dummies=1, sense_segments=sense_segments,
         nmirror_ref=round(IBIAS_UA / UNIT_UA), nmirror_tail=round(tail_ua / UNIT_UA), nmirror_pbias=2,
-        nmirror_cm_source=round(CM_SOURCE_UA / UNIT_UA), pmirror_ref=2, pmirror_load=round(LOAD_UA / UNIT_UA),
-        pmirror_cm_tail=round(CM_TAIL_UA / UNIT_UA), cm_diode_fingers=CM_DIODE_FINGERS,
+        pmirror_ref=2, pmirror_load=round(LOAD_UA / UNIT_UA),
+        pmirror_cm_tail=round(CM_TAIL_UA / UNIT_UA), cm_diode_fingers=diode_fingers,
         unit=UNIT_RESISTOR, sense=SENSE_RESISTOR,
         nmirror=fet_for("nmirror", UNIT_UA * 1e-6, corner, 0.3),
         pmirror=fet_for("pmirror", UNIT_UA * 1e-6, corner, 0.5),
         boost=fet_for("boost", boost_ua * 1e-6, corner, 1.0),
-        sink=Fet(sink_finger.device, sink_finger.w_um, sink_finger.l_um, sink_fingers),
+        sink=sink,
         cm_pair=fet_for("cm_pair", CM_TAIL_UA / 2 * 1e-6, corner, 0.5),
         switch=Fet("nfet_01v8", SWITCH_FINGER_UM, SWITCH_L_UM, switch_fingers),
-        comp=comp, cm_comp=cm_comp, sense_cap=sense_cap,
+        comp=comp, cm_comp=cm_comp,
     )
 
 
@@ -935,109 +1021,6 @@ class Sizer:
             taps[index] = max(taps[index], taps[index - 1] + 1)
         return replace(design, block=replace(design.block, taps_quarters=tuple(taps))), rounding
 
-    def margins_hold(self, design: VgaDesign, ops: dict[str, Op], corner: str, pm_bar: float, cm: bool) -> bool:
-        for setting in SETTINGS:
-            half = half_circuit(design, ops[corner], design.block.taps_quarters[SETTINGS.index(setting)], self.data)
-            functions = (model.cm_return,) if cm else (model.main_return, model.boost_return)
-            for function in functions:
-                margin = _margin(function, half)
-                if isinstance(margin, str) or margin.degrees < pm_bar:
-                    return False
-        return True
-
-    def fast_enough(self, design: VgaDesign, ops: dict[str, Op], bandwidth_bar: float, cm: bool) -> bool:
-        """Bandwidth of every setting at the slow corner, or for the common-mode loop a crossover fast
-        enough to settle to 1 % within the settling bar."""
-        op = ops[self.sizing.name]
-        for setting in SETTINGS:
-            half = half_circuit(design, op, design.block.taps_quarters[SETTINGS.index(setting)], self.data)
-            if cm:
-                margin = _margin(model.cm_return, half)
-                if isinstance(margin, str) or cm_settle_ns(half, margin) > SETTLE_NS:
-                    return False
-            else:
-                found = _bandwidth(half)
-                if found is None or found < bandwidth_bar:
-                    return False
-        return True
-
-    def window(self, design: VgaDesign, ops: dict[str, Op], part: str, pm_bar: float, bandwidth_bar: float
-               ) -> tuple[int | None, int | None, list[Mim]]:
-        """Indices into the capacitor list: the least capacitor whose margins hold at the fast and the slow
-        corner, and the largest that keeps the slow corner fast enough."""
-        choices = mims()
-        cm = part == "cm_comp"
-
-        def with_cap(index: int) -> VgaDesign:
-            return replace(design, block=replace(design.block, **{part: choices[index]}))
-
-        # The common-mode loop's gain changes with the crossings as much as with the corners, so all are held
-        corners = [name for name in ops] if cm else [self.fast.name, self.sizing.name]
-
-        def stable(index: int) -> bool:
-            return all(self.margins_hold(with_cap(index), ops, corner, pm_bar, cm) for corner in corners)
-
-        def fast(index: int) -> bool:
-            return self.fast_enough(with_cap(index), ops, bandwidth_bar, cm)
-
-        return self._first(stable, len(choices)), self._last(fast, len(choices)), choices
-
-    @staticmethod
-    def _first(holds, count: int) -> int | None:
-        if not holds(count - 1):
-            return None
-        low, high = -1, count - 1
-        while high - low > 1:
-            middle = (low + high) // 2
-            if holds(middle):
-                high = middle
-            else:
-                low = middle
-        return high
-
-    @staticmethod
-    def _last(holds, count: int) -> int | None:
-        if not holds(0):
-            return None
-        low, high = 0, count
-        while high - low > 1:
-            middle = (low + high) // 2
-            if holds(middle):
-                low = middle
-            else:
-                high = middle
-        return low
-
-    def pick(self, design: VgaDesign, ops: dict[str, Op], part: str) -> tuple[VgaDesign, Window]:
-        """A capacitor inside its window, the planned bars first and the limits where the plan leaves none."""
-        label = "comp" if part == "comp" else "cm_comp"
-        bars = [(PLANNED["pm_deg"], PLANNED["bandwidth_mhz"], "planned"),
-                (self.spec.rows["pm_main"].low if part == "comp" else PM_CM_DEG, self.spec.rows["bandwidth"].low, "limits")]
-        last = None
-        for pm_bar, bandwidth_bar, what in bars:
-            low, high, choices = self.window(design, ops, part, pm_bar, bandwidth_bar)
-            picked = self._middle(low, high, choices)
-            low_f = None if low is None else mim_f(self.data, choices[low], self.sizing)
-            high_f = None if high is None else mim_f(self.data, choices[high], self.sizing)
-            if picked is not None:
-                chosen = replace(design, block=replace(design.block, **{part: choices[picked]}))
-                return chosen, Window(label, low_f, high_f, mim_f(self.data, choices[picked], self.sizing),
-                                      f"bounds from the {what} margins")
-            last = (low, high, choices, low_f, high_f, what)
-        low, high, choices, low_f, high_f, what = last
-        fallback = low if low is not None else (len(choices) - 1 if high is None else high)
-        chosen = replace(design, block=replace(design.block, **{part: choices[fallback]}))
-        return chosen, Window(label, low_f, high_f, mim_f(self.data, choices[fallback], self.sizing),
-                              "empty under the limits as well")
-
-    @staticmethod
-    def _middle(low: int | None, high: int | None, choices: list[Mim]) -> int | None:
-        if low is None or high is None or low > high:
-            return None
-        # The geometric middle of the window, by capacitance
-        target = math.sqrt((choices[low].count * choices[low].side_um ** 2) * (choices[high].count * choices[high].side_um ** 2))
-        return min(range(low, high + 1), key=lambda index: abs(math.log(choices[index].count * choices[index].side_um ** 2 / target)))
-
     def floor_boost_ua(self, r1h_units: int, k: int) -> float:
         """MBST current that holds the swing floor with the planned ratio and some room for mirror error."""
         least_unit = min(self.data.unit_ohm(corner.res, corner.temp) for corner in self.spec.corners)
@@ -1046,12 +1029,10 @@ class Sizer:
 
     def start(self, r1h_units: int, k: int, bias_mode: str, vcm: float) -> tuple[VgaDesign, dict[str, Op]]:
         """A block at the planned floor, its MBST current raised until the floor holds at every corner."""
-        sense_segments = math.ceil(SENSE_MIN_OHM / min(self.data.sense_segment_ohm(corner.res, corner.temp)
-                                                       for corner in self.spec.corners))
         boost_ua = self.floor_boost_ua(r1h_units, k)
         for _ in range(20):
-            block = block_for(r1h_units, k, boost_ua, vcm, 8, (8, 16, 32, 64), bank_of(20.0, (1, 1, 1, 1)), Mim(10.0, 1),
-                              Mim(2.0, 1), sense_segments, bias_mode, self.sizing)
+            block = block_for(r1h_units, k, boost_ua, vcm, 8, (8, 16, 32, 64), bank_of(20.0, (1, 1, 1, 1)),
+                              bank_of(16.0, (1, 1, 1, 1), CM_SWITCH, "vss"), 1, bias_mode, self.sizing)
             design = VgaDesign("vga", "sky130A", PAIR, record.VGA_PORTS, block)
             ops = self.ops(design)
             floors = [swing_floor(design, op, half_circuit(design, op, block.taps_quarters[0], self.data),
@@ -1059,7 +1040,22 @@ class Sizer:
             if min(floors) >= PLANNED["floor_ratio"]:
                 break
             boost_ua += UNIT_UA / 2
-        return design, ops
+        design = self.choose_sense(design, ops)
+        return design, self.ops(design)
+
+    def choose_sense(self, design: VgaDesign, ops: dict[str, Op]) -> VgaDesign:
+        """The most sense segments whose pole at the CMFB pair's gate stays SENSE_POLE_RATIO above the highest
+        common-mode crossover planned, at every corner; fewer segments load the outputs more."""
+        quarters = design.block.taps_quarters[-1]
+        for segments in range(SENSE_MAX_SEGMENTS, 0, -1):
+            trial = replace(design, block=replace(design.block, sense_segments=segments))
+            poles = [model.sense_pole_hz(half_circuit(trial, replace(
+                op, sense_ohm=segments * self.data.sense_segment_ohm(op.corner.res, op.corner.temp)), quarters,
+                self.data)) for op in ops.values()]
+            if min(poles) >= SENSE_POLE_RATIO * CM_CROSSOVER_HZ:
+                return trial
+        raise SizingError("sense_segments: even one segment puts the sense pole under "
+                          f"{SENSE_POLE_RATIO:g} times {CM_CROSSOVER_HZ / 1e6:g} MHz")
 
     def quick(self, r1h_units: int, k: int, bias_mode: str, vcm: float) -> tuple[tuple, VgaDesign]:
         """Rank a candidate by its low-frequency figures alone: gain errors, noise, headroom, floor and supply."""
@@ -1262,21 +1258,117 @@ class Sizer:
         sizing = self.sizing
         design, ops = self.start(r1h_units, k, bias_mode, vcm)
         design, ops = self.choose_vcm(design)
-
-        # Sense capacitor as large as the CMFB input capacitance, so that its zero sits near the sense pole
-        input_f = ops[sizing.name].devices["CM pair"].cgg
-        for cap in mims():
-            if mim_f(self.data, cap, replace(sizing, res="low")) >= input_f:
-                design = replace(design, block=replace(design.block, sense_cap=cap))
-                break
-
         design, _ = self.choose_taps(design, ops)
         design = self.choose_switch(design, ops)
         ops = self.ops(design)
         design, rounding = self.choose_taps(design, ops)
         design, comp = self.bank(design, ops)
-        design, cm = self.pick(design, ops, "cm_comp")
-        return design, ops, comp + [cm], rounding
+        design, cm = self.cm_bank(design, ops)
+        return design, ops, comp + cm, rounding
+
+    # Compensation bank at the MSNK gates
+
+    def cm_bars(self) -> dict[str, tuple[float, float, float]]:
+        return {"planned": (PLANNED["pm_deg"], PLANNED_CM["overshoot_pct"], PLANNED_CM["settle_ns"]),
+                "limits": (PM_CM_DEG, OVERSHOOT_PCT, SETTLE_NS)}
+
+    def cm_holds(self, design: VgaDesign, ops: dict[str, Op], setting: int, count: int,
+                 bars: tuple[float, float, float]) -> tuple[bool, bool]:
+        """Whether the loop is stable enough (margin, overshoot, crossover under the sense pole) and whether it
+        settles in time, at every corner and crossing, with count units on at the setting."""
+        pm_bar, overshoot_bar, settle_bar = bars
+        quarters = design.block.taps_quarters[SETTINGS.index(setting)]
+        stable = fast = True
+        for op in ops.values():
+            half = half_circuit(design, op, quarters, self.data, cm_units_on=count)
+            margin = _margin(model.cm_return, half)
+            if (isinstance(margin, str) or margin.degrees < pm_bar
+                    or SENSE_POLE_RATIO * margin.crossing_hz > model.sense_pole_hz(half)):
+                return False, False
+            calm, quick = cm_step_holds(cm_step(half), settle_bar, overshoot_bar)
+            stable, fast = stable and calm, fast and quick
+            if not stable:
+                return False, False
+        return stable, fast
+
+    def cm_window(self, design: VgaDesign, ops: dict[str, Op], setting: int
+                  ) -> tuple[int | None, int | None, str]:
+        """The least count of units that holds the margin and overshoot bars, and the largest from there on that
+        still settles in time; the planned bars first and the limits where the plan leaves no count."""
+        found = (None, None, "limits")
+        for what, bars in self.cm_bars().items():
+            cache: dict[int, tuple[bool, bool]] = {}
+
+            def holds(count: int) -> tuple[bool, bool]:
+                if count not in cache:
+                    cache[count] = self.cm_holds(design, ops, setting, count, bars)
+                return cache[count]
+
+            # Bisect for the least stable count, since more capacitance only slows the loop down
+            least = most = None
+            if holds(CM_BANK_MAX_UNITS)[0]:
+                low, high = -1, CM_BANK_MAX_UNITS
+                while high - low > 1:
+                    middle = (low + high) // 2
+                    if holds(middle)[0]:
+                        high = middle
+                    else:
+                        low = middle
+                least = high
+                count = least
+                while count <= CM_BANK_MAX_UNITS and all(holds(count)):
+                    most = count
+                    count += 1
+            found = (least, most, what)
+            if least is not None and most is not None:
+                return found
+        return found
+
+    def cm_bank(self, design: VgaDesign, ops: dict[str, Op]) -> tuple[VgaDesign, list[Window]]:
+        """Units at the MSNK gates for each setting, on the unit side that fits every setting's window in the
+        least area, each count in the geometric middle of its window.
+
+        Where a window is empty the least stable count is kept, since the margin and the overshoot bound the
+        loop and a slow settling is only late.
+        """
+        choices = {}
+        for side in CM_BANK_SIDES_UM:
+            trial = replace(design, block=replace(design.block, cm_comp=bank_of(
+                side, (1, 1, 1, 1), self.cm_switch(side, ops), "vss")))
+            windows = {setting: self.cm_window(trial, ops, setting) for setting in SETTINGS}
+            counts, misses = [], 0
+            for setting in SETTINGS:
+                least, most, _ = windows[setting]
+                if least is not None and most is not None:
+                    counts.append(pick_count(least, most)[0])
+                else:
+                    misses += 1
+                    counts.append(CM_BANK_MAX_UNITS if least is None else least)
+            choices[side] = (misses, max(counts) * side ** 2, trial.block.cm_comp.switch, counts, windows)
+            self.say(f"CM bank {side:g} um: counts {counts}, {misses} settings out of their windows")
+        side = min(CM_BANK_SIDES_UM, key=lambda item: (choices[item][0], choices[item][1], -item))
+        _, _, switch, counts, windows = choices[side]
+        design = replace(design, block=replace(design.block, cm_comp=bank_of(side, tuple(counts), switch, "vss")))
+        unit = mim_f(self.data, Mim(side, 1), self.sizing)
+        found = []
+        for setting in SETTINGS:
+            least, most, what = windows[setting]
+            count = design.block.cm_comp.units_on(setting)
+            empty = least is None or most is None
+            note = f"{count} units, bounds from the {what}" + (", empty under the limits as well" if empty else "")
+            found.append(Window(f"cm_comp {setting} dB", None if least is None else least * unit,
+                                None if most is None else most * unit, count * unit, note))
+        return design, found
+
+    def cm_switch(self, side: float, ops: dict[str, Op]) -> Fet:
+        """The narrowest NMOS switch whose zero with one unit lies SWITCH_ZERO_RATIO above the highest crossover
+        planned, at every corner."""
+        unit_f = max(mim_f(self.data, Mim(side, 1), op.corner) for op in ops.values())
+        largest_ohm = 1 / (2 * math.pi * SWITCH_ZERO_RATIO * CM_CROSSOVER_HZ * unit_f)
+        worst = max(self.data.switch_ron_ohm_um(op.corner.process, op.corner.temp,
+                                                tables.clamp(op.corner.vdd, (0.8, 1.8), "CM bank switch VGS", []),
+                                                CM_SWITCH_VSB) for op in ops.values())
+        return replace(CM_SWITCH, fingers=max(1, math.ceil(worst / largest_ohm / CM_SWITCH.w_um)))
 
 
 def shortfalls(design: VgaDesign, figures: dict[str, CornerFigures], spec: Spec, rounding: dict[int, float],
@@ -1309,12 +1401,20 @@ def shortfalls(design: VgaDesign, figures: dict[str, CornerFigures], spec: Spec,
             if ratio is not None and ratio < SWITCH_ZERO_RATIO:
                 add("bank_switch_zero", f"{name} {setting} dB", f"{ratio:.1f}x the crossover",
                     f"{SWITCH_ZERO_RATIO:g}x", f"{SWITCH_ZERO_RATIO:g}x", True)
-            margin = figure.pm_cm[setting]
-            if not isinstance(margin, str):
-                settle_ns = cm_settle_ns(figure.halves[setting], margin)
-                if settle_ns > SETTLE_NS:
-                    add("cm_settle", f"{name} {setting} dB", f"about {settle_ns:.0f} ns", f"{SETTLE_NS:g} ns",
-                        f"{SETTLE_NS:g} ns", True)
+            where = f"{name} {setting} dB"
+            step = figure.cm_step[setting]
+            if isinstance(step, str):
+                add("cm_settle", where, step, f"{PLANNED_CM['settle_ns']:g} ns", f"{SETTLE_NS:g} ns", True)
+            else:
+                if step.settle_ns > PLANNED_CM["settle_ns"]:
+                    add("cm_settle", where, f"{step.settle_ns:.0f} ns", f"{PLANNED_CM['settle_ns']:g} ns",
+                        f"{SETTLE_NS:g} ns", step.settle_ns > SETTLE_NS)
+                if step.overshoot_pct > PLANNED_CM["overshoot_pct"]:
+                    add("cm_overshoot", where, f"{step.overshoot_pct:.1f} %", f"{PLANNED_CM['overshoot_pct']:g} %",
+                        f"{OVERSHOOT_PCT:g} %", step.overshoot_pct > OVERSHOOT_PCT)
+            gain = figure.cm_gain_1k[setting]
+            if gain < CM_GAIN:
+                add("cm_gain", where, f"{gain:.2f}", f"{CM_GAIN:g}", f"{CM_GAIN:g}", True)
             for row_name, margins, bar in (("pm_main", figure.pm_main, spec.rows["pm_main"].low),
                                            ("pm_boost", figure.pm_boost, spec.rows["pm_boost"].low),
                                            ("pm_cm", figure.pm_cm, PM_CM_DEG)):

@@ -1,6 +1,6 @@
 # davga-sizer
 
-davga-sizer sizes receiver baseband VGAs on SKY130. It keeps each design in one frozen record (`designs/*.toml`) and writes the SPICE netlist and the GDS from that record, so nothing downstream is edited by hand. The first block is the gm-boosted feedback VGA. `davga-sizer size` sizes the whole block from its specification at the worst corner and writes `designs/vga.toml`, and `davga-sizer predict` computes every figure of that record at the corners and crossings (`doc/sizing.rst`). `davga-sizer netlist` writes the whole block's SPICE netlist from that record, and its op, ac and noise benches and its loop probes are held to the specification on the schematic (`doc/vga.rst`). The block's layout is not drawn yet. The tool builds its input pair cell, `vga_pair`: two nfet_01v8 devices of W/L = 200/2 µm each, placed common-centroid (ABBA over BAAB) in 40 fingers a side, with a dummy finger at each row end and a p+ guard ring tied to vss.
+davga-sizer sizes receiver baseband VGAs on SKY130. It keeps each design in one frozen record (`designs/*.toml`) and writes the SPICE netlist and the GDS from that record, so nothing downstream is edited by hand. The first block is the gm-boosted feedback VGA. `davga-sizer size` sizes the whole block from its specification at the worst corner and writes `designs/vga.toml`, and `davga-sizer predict` computes every figure of that record at the corners and crossings (`doc/sizing.rst`). `davga-sizer netlist` writes the whole block's SPICE netlist from that record, and its op, ac, noise and common-mode step (cmstep) benches and its loop probes are held to the specification on the schematic (`doc/vga.rst`). The block's layout is not drawn yet. The tool builds its input pair cell, `vga_pair`: two nfet_01v8 devices of W/L = 200/2 µm each, placed common-centroid (ABBA over BAAB) in 40 fingers a side, with a dummy finger at each row end and a p+ guard ring tied to vss.
 
 ## Set-up
 
@@ -9,7 +9,7 @@ On a fresh machine, run these two commands from the project's root:
     make
     make test
 
-`make` installs the Python dependencies, checks that every record in `designs/` equals what `davga-sizer record` and `davga-sizer size` write and that `doc/sizing.rst` equals what `davga-sizer predict` writes, and writes the netlist and layout of each pair record (for example `build/netlist/vga_pair.spice` and `build/gds/vga_pair.gds`), the block's netlist with its bench parameters (`build/netlist/vga.spice` and `build/netlist/vga_params.spice`), and the device probe cells. `make test` runs the tests.
+`make` installs the Python dependencies, checks that every record in `designs/` equals what `davga-sizer record` and `davga-sizer size` write and that `doc/sizing.rst` equals what `davga-sizer predict` writes, and writes the netlist and layout of each pair record (for example `build/netlist/vga_pair.spice` and `build/gds/vga_pair.gds`), the block's netlist with its bench parameters (`build/netlist/vga.spice` and `build/netlist/vga_params.spice`, which holds the input common mode and the common-mode step bench's run length), and the device probe cells. `make test` runs the tests.
 
 The project needs these tools on the PATH: ngspice, Magic, Netgen, KLayout and `signoff`, the project's sign-off command. The process kit sky130A must lie under `$PDK_ROOT`. Layout is drawn with klayout.db, from the `klayout` Python package, the figures are drawn with matplotlib, and the tests run under pytest.
 
@@ -17,7 +17,7 @@ The project needs these tools on the PATH: ngspice, Magic, Netgen, KLayout and `
 
     make signoff
 
-runs `signoff run signoff/vga.toml`, which checks DRC (the kit's KLayout deck and Magic's full rules), LVS with Netgen, extraction, and every row of the specification. Until the block's layout exists, each row is held on the block's schematic as the item ROW/schematic at tt, ss_hot and ff_cold. The benches are in `benches/`. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every specification row and every part of the plan not yet met or built. The specification's limits are in `signoff/vga.limits.toml`.
+runs `signoff run signoff/vga.toml`, which checks DRC (the kit's KLayout deck and Magic's full rules), LVS with Netgen, extraction, and every row of the specification. Until the block's layout exists, each row is held on the block's schematic as the item ROW/schematic at tt, ss_hot and ff_cold. The benches are in `benches/`: op, ac, noise and cmstep, and the gain-change case gainstep. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which holds every specification row and every part of the plan not yet met or built. The specification's limits are in `signoff/vga.limits.toml`.
 
     make symmetry
 
@@ -34,7 +34,7 @@ extracts each pair cell and compares the wiring of its two halves (see `doc/pair
 | `davga-sizer gainstep-figures designs/vga.toml --from build/gainstep -o data/gainstep_vga.csv` | collects the gain-change transient's figures at tt, ss_hot, ff_cold and ss, 1.62 V, −40 °C from its `signoff sim` runs (`make gainstep` runs them, about 15 minutes) |
 | `davga-sizer benchmark` | times `size` and `predict` and writes `data/sizer_speed.csv` (`make benchmark`) |
 | `davga-sizer check DESIGN.toml` | reads and validates a design record |
-| `davga-sizer netlist DESIGN.toml -o FILE [--params FILE]` | writes the SPICE subcircuits of a pair or VGA record, and for a VGA the benches' parameters |
+| `davga-sizer netlist DESIGN.toml -o FILE [--params FILE] [--limits FILE]` | writes the SPICE subcircuits of a pair or VGA record, and for a VGA the benches' parameters: `vcm` and `cmstep_stop`, the cmstep bench's run after its step, from the record's predicted step at the corners of `--limits` (default `signoff/vga.limits.toml`) |
 | `davga-sizer margins designs/vga.toml [--op FILE --process P --temp T]` | prints the headroom margins at the op bench's operating point (the op bench's post script, `benches/op_margins.py`) |
 | `davga-sizer loop [--netlist F --header F --dir D --gset N --replace F]` | breaks the block's main, boosting and whole loops by connectivity and prints their margins (bench loop; the options default to signoff's environment) |
 | `davga-sizer cmloop [same options]` | breaks the common-mode loop at the MSNK gates and prints its margin and its gain at 1 kHz (bench cmloop) |
@@ -55,5 +55,5 @@ A record that breaks a rule (a size under the kit's minimum, a finger too wide f
 - `doc/pair.rst`: the input pair cell, its placement, gate contacts and tap reach, the wiring-symmetry check, the records and the device probe cells.
 - `doc/characterisation.rst`: the gm/ID tables, the Pelgrom fit, the passive data and their second opinions.
 - `doc/sizing.rst`: the sized VGA and its predicted figures beside the schematic's, written by `make predict`.
-- `doc/vga.rst`: the block's netlist, its op, ac and noise benches, the margin script, the loop probes and the schematic's figures at the sign-off corners.
+- `doc/vga.rst`: the block's netlist, its op, ac, noise and cmstep benches, the margin script, the loop probes and the schematic's figures at the sign-off corners.
 - `doc/design_review.rst`: the findings of the plan's design reviews and how each is covered.
