@@ -874,4 +874,9 @@ matrix at 1 kHz, 100 kHz, 3 MHz, 30 MHz and 300 MHz, to one part in 10⁹.
 CI time
 -------
 
-The whole CI run on a clean clone limited to two cores has not been timed for this bench yet.
+A whole CI run (``.ci/run``) of the commit that added the cmstep bench, on a
+clean clone limited to two cores with ``taskset -c 0,1`` on 2026-12-22, took
+17.3 minutes and ended with SIGNOFF OPEN. The tests took 8.0 minutes, the
+specification check of ``signoff run`` (op, ac, noise, loop, cmloop and cmstep
+at three corners) 304 s, and the planted-fault check 116 s. The plan's budget
+for the whole run is 50 minutes.
