@@ -697,12 +697,19 @@ like reason. At ss_hot the model reads the gds of the CMFB pair and its mirror
 14 % to 15 % over an operating point of the netlist, from 5 µm tables where
 the mirror's finger is 7.875 µm wide. The model gives no common-mode gain
 margin because its phase stays above −180° up to 10 GHz, while the
-schematic's loop crosses −180° 20.3 dB to 26.6 dB under unity. Note that the
+schematic's loop crosses −180° 20.3 dB to 26.6 dB under unity. The model
+takes Bode's return ratio of MSNK's gm with MSNK's gate-drain capacitance left
+in place, and above some 30 MHz that capacitance carries the output back to
+the gates, so the ratio levels off at 0.06 to 0.3. The probe breaks the gate
+net itself, and its double injection falls to about 2·10⁻⁴ at 1 GHz. The
+probe's injection was also reproduced on the model once. It gave gain margins
+of 15.2 dB to 29.4 dB, within 1 dB only at 12 dB, and phase margins 1.3° to
+7.3° under the schematic's, so it was not kept. Note that the
 common-mode misses lie on the safe side. The model's loop gain is lower, its
 overshoot at 24 dB is two to four times the bench's, and both margins stay
 above 102°. In a run apart from the project's, a 2 µA step at ss_hot, 24 dB
 overshot by 2.88 % against 3.12 % with 10 µA, so the model's larger overshoot
-is not a large-signal effect of the 45 mV kick. The predicted settling, which
+is not a large-signal effect of the 40 mV kick. The predicted settling, which
 sets the step bench's run, agrees within 2.0 %.
 
 Second opinions
