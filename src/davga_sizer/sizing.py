@@ -310,12 +310,11 @@ def r2_ohm(op: Op, quarters: int) -> float:
     return quarters / 4 * op.unit_ohm + op.ron
 
 
-def units_at(design: VgaDesign, quarters: int) -> int:
+def units_at(bank: CompBank, taps: tuple[int, ...], quarters: int) -> int:
     """Bank units on at the setting whose tap this is; none for a tap that no setting uses."""
-    block = design.block
-    if quarters not in block.taps_quarters:
+    if quarters not in taps:
         return 0
-    return block.comp.units_on(SETTINGS[block.taps_quarters.index(quarters)])
+    return bank.units_on(SETTINGS[taps.index(quarters)])
 
 
 def switch_channel_f(fet: Fet, corner: Corner, gate_drive: float, vsb: float) -> float:
@@ -327,38 +326,26 @@ def switch_channel_f(fet: Fet, corner: Corner, gate_drive: float, vsb: float) ->
     return row["cgg_w"] * fet.total_w_um
 
 
-def bank_parts(design: VgaDesign, corner: Corner, data: passives.Passives, supply: float
-               ) -> tuple[float, float, float]:
-    """One bank unit, its switch's on-resistance, and one off unit in series with its open switch."""
-    bank = design.block.comp
-    unit = mim_f(data, Mim(bank.side_um, 1), corner)
-    vsg = tables.clamp(supply, (1.5, 2.0), "bank switch VSG", [])
-    ron = data.comp_switch_ron_ohm_um(corner.process, corner.temp, vsg) / bank.switch.total_w_um
-    plate = bank.switch.total_w_um * data.drain_cap_f_per_um(bank.switch.device, corner.process, 0.5)
-    return unit, ron, unit * plate / (unit + plate)
-
-
 # The NMOS switches of the bank at the MSNK gates have their sources on vss, below the tap switch table's least
 # VSB of 0.3 V; the table's edge is read, which gives a slightly higher on-resistance
 CM_SWITCH_VSB = 0.3
 
 
-def cm_bank_parts(design: VgaDesign, corner: Corner, data: passives.Passives, supply: float
-                  ) -> tuple[float, float, float]:
-    """The same three figures for the bank at the MSNK gates, whose NMOS switches tie each unit to vss."""
-    bank = design.block.cm_comp
+def bank_switch_ron_ohm_um(rail: str, corner: Corner, data: passives.Passives) -> float:
+    """On-resistance of a bank switch per um of width: a PMOS to vdd at d, an NMOS to vss at the MSNK gates."""
+    if rail == "vdd":
+        vsg = tables.clamp(corner.vdd, (1.5, 2.0), "bank switch VSG", [])
+        return data.comp_switch_ron_ohm_um(corner.process, corner.temp, vsg)
+    vgs = tables.clamp(corner.vdd, (0.8, 1.8), "CM bank switch VGS", [])
+    return data.switch_ron_ohm_um(corner.process, corner.temp, vgs, CM_SWITCH_VSB)
+
+
+def bank_parts(bank: CompBank, corner: Corner, data: passives.Passives) -> tuple[float, float, float]:
+    """One bank unit, its switch's on-resistance, and one off unit in series with its open switch."""
     unit = mim_f(data, Mim(bank.side_um, 1), corner)
-    vgs = tables.clamp(supply, (0.8, 1.8), "CM bank switch VGS", [])
-    ron = data.switch_ron_ohm_um(corner.process, corner.temp, vgs, CM_SWITCH_VSB) / bank.switch.total_w_um
+    ron = bank_switch_ron_ohm_um(bank.rail, corner, data) / bank.switch.total_w_um
     plate = bank.switch.total_w_um * data.drain_cap_f_per_um(bank.switch.device, corner.process, 0.5)
     return unit, ron, unit * plate / (unit + plate)
-
-
-def cm_units_at(design: VgaDesign, quarters: int) -> int:
-    block = design.block
-    if quarters not in block.taps_quarters:
-        return 0
-    return block.cm_comp.units_on(SETTINGS[block.taps_quarters.index(quarters)])
 
 
 def half_circuit(design: VgaDesign, op: Op, quarters: int, data: passives.Passives,
@@ -389,12 +376,12 @@ def half_circuit(design: VgaDesign, op: Op, quarters: int, data: passives.Passiv
            + out_op.w_um * (out_op.point.cgg_w - out_op.point.cgd_w)
            + junction("pfet_01v8", load_op.w_um, supply - op.vd) + bare("nfet_01v8", min_op.w_um, op.vd) + WIRE_F)
     c_out = bare("pfet_01v8_lvt", out_op.w_um, supply - op.vs) + junction("nfet_01v8", sink_op.w_um, op.vs) + WIRE_F
-    unit, ron, off = bank_parts(design, corner, data, supply)
-    on = units_at(design, quarters) if units_on is None else units_on
+    unit, ron, off = bank_parts(block.comp, corner, data)
+    on = units_at(block.comp, block.taps_quarters, quarters) if units_on is None else units_on
     diode_op, mirror_op, pair_op = devices["CM diode"], devices["CM mirror"], devices["CM pair"]
     sink_w = 2 * sink_op.w_um
-    cm_unit, cm_ron, cm_off = cm_bank_parts(design, corner, data, supply)
-    cm_on = cm_units_at(design, quarters) if cm_units_on is None else cm_units_on
+    cm_unit, cm_ron, cm_off = bank_parts(block.cm_comp, corner, data)
+    cm_on = units_at(block.cm_comp, block.taps_quarters, quarters) if cm_units_on is None else cm_units_on
     sense_body = block.sense_segments * data.sense_body_f(corner.res)
     return model.Half(
         gm_in=min_op.gm, gmb_in=min_op.gmb, gds_in=min_op.gds, gds_ld=load_op.gds,
@@ -1247,9 +1234,7 @@ class Sizer:
         if crossing == 0.0:
             return bank.switch
         largest_ohm = 1 / (2 * math.pi * SWITCH_ZERO_RATIO * crossing * unit_f)
-        worst = max(self.data.comp_switch_ron_ohm_um(op.corner.process, op.corner.temp,
-                                                     tables.clamp(op.corner.vdd, (1.5, 2.0), "bank switch VSG", []))
-                    for op in ops.values())
+        worst = max(bank_switch_ron_ohm_um(bank.rail, op.corner, self.data) for op in ops.values())
         fingers = max(1, math.ceil(worst / largest_ohm / BANK_SWITCH.w_um))
         return replace(BANK_SWITCH, fingers=fingers)
 
@@ -1278,7 +1263,7 @@ class Sizer:
         settles in time, at every corner and crossing, with count units on at the setting."""
         pm_bar, overshoot_bar, settle_bar = bars
         quarters = design.block.taps_quarters[SETTINGS.index(setting)]
-        stable = fast = True
+        fast = True
         for op in ops.values():
             half = half_circuit(design, op, quarters, self.data, cm_units_on=count)
             margin = _margin(model.cm_return, half)
@@ -1286,10 +1271,10 @@ class Sizer:
                     or SENSE_POLE_RATIO * margin.crossing_hz > model.sense_pole_hz(half)):
                 return False, False
             calm, quick = cm_step_holds(cm_step(half), settle_bar, overshoot_bar)
-            stable, fast = stable and calm, fast and quick
-            if not stable:
+            if not calm:
                 return False, False
-        return stable, fast
+            fast = fast and quick
+        return True, fast
 
     def cm_window(self, design: VgaDesign, ops: dict[str, Op], setting: int
                   ) -> tuple[int | None, int | None, str]:
@@ -1365,9 +1350,7 @@ class Sizer:
         planned, at every corner."""
         unit_f = max(mim_f(self.data, Mim(side, 1), op.corner) for op in ops.values())
         largest_ohm = 1 / (2 * math.pi * SWITCH_ZERO_RATIO * CM_CROSSOVER_HZ * unit_f)
-        worst = max(self.data.switch_ron_ohm_um(op.corner.process, op.corner.temp,
-                                                tables.clamp(op.corner.vdd, (0.8, 1.8), "CM bank switch VGS", []),
-                                                CM_SWITCH_VSB) for op in ops.values())
+        worst = max(bank_switch_ron_ohm_um("vss", op.corner, self.data) for op in ops.values())
         return replace(CM_SWITCH, fingers=max(1, math.ceil(worst / largest_ohm / CM_SWITCH.w_um)))
 
 
