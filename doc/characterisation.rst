@@ -14,9 +14,9 @@ gm/ID tables
 process corners tt, ss and ff and at −40 °C, 27 °C and 125 °C, using the
 sections of ``$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice``. Each
 device, corner and temperature is one ngspice run with one thread in its own
-folder under ``build/tables/``. Every length and gate voltage of the run is its
-own instance of W = 5 µm and nf = 1 with its own gate source, all sharing ideal
-drain and body sources, so one operating point gives every curve at one drain
+folder under ``build/tables/``, and each finger width is a run of its own. Every
+length and gate voltage of the run is its own instance of nf = 1 with its own
+gate source, all sharing ideal drain and body sources, so one operating point gives every curve at one drain
 and body voltage. Each operating point is followed by a 1 MHz AC analysis,
 which gives Cgg from the gate current, and a .noise analysis at 100 kHz, which
 gives the drain-current noise of every instance from ngspice's per-device noise
@@ -27,6 +27,8 @@ contributions.
 
    * - Axis
      - Values
+   * - W (µm), one finger
+     - 0.5, 1, 2, 5, 7 for nfet_01v8, 1, 2, 5, 7 for both pfets
    * - L (µm)
      - 0.15, 0.25, 0.5, 1, 2, 4, 8 (pfet_01v8_lvt from its minimum of 0.35)
    * - VGS (V)
@@ -126,16 +128,19 @@ Files
 
 The tables are ``data/gmid/DEVICE_CORNER_TEMPERATURE.csv``, for example
 ``nfet_01v8_ss_125.csv`` or ``pfet_01v8_lvt_ff_m40.csv``. Each begins with
-comment lines that name the generating command, the kit section and the units,
-followed by a header line and one row per bias. The 27 files range from
-132 kB (pfet_01v8 at −40 °C) to 558 kB (nfet_01v8 at 125 °C) and hold 7.5 MB in
-all.
+comment lines that name the generating command, the kit section, the finger
+widths and the units, followed by a header line and one row per bias. Every
+width of a device, corner and temperature shares one file, whose first column
+is the finger width, so the 27 files range from 0.5 MB (pfet_01v8 at −40 °C)
+to 2.8 MB (nfet_01v8 at 125 °C) and hold 36.7 MB in all.
 
-A full build is 27 ngspice runs. On this machine's 8 cores with
-``davga-sizer tables --jobs 6`` it took 6.1 minutes of wall time and 34 minutes
-of processor time, because each bias now runs three AC analyses for the split
-of Cgg. A single nfet_01v8 slice of one length took 14 s alone on one core. Run ``make tables`` after the kit changes, and ``make figures`` to redraw
-the figures below.
+A full build is 117 ngspice runs, one for each device, corner, temperature and
+finger width. ``davga-sizer tables --width`` runs the widths given and merges
+their rows into the files, keeping the rows of every other width. The 5 µm
+rows were built first, in 27 runs that took 6.1 minutes of wall time with
+``--jobs 6`` on this machine's 8 cores. The other 90 widths took 14.4 minutes
+with ``--jobs 5``. Run ``make tables`` after the kit changes, and ``make
+figures`` to redraw the figures below.
 
 ``make test`` regenerates one slice in a single ngspice run (nfet_01v8, tt,
 27 °C, L = 2 µm) and compares every row and figure with the committed file
@@ -145,10 +150,13 @@ digits of the CSV separate them.
 Lookup
 ~~~~~~
 
-``tables.lookup(device, corner, temperature, l_um, vds, vsb, gm_id)`` returns
+``tables.load(device, corner, temperature)`` gives a whole file as a pandas
+DataFrame of every width, which you can query, for example
+``load("nfet_01v8", "tt", 27).query("w_um == 7 and l_um == 1")``.
+``tables.lookup(device, corner, temperature, l_um, vds, vsb, gm_id, w_um=...)`` returns
 ID/W, gm/ID, gmb/ID, gds/ID, fT, VDSAT, VTH, the capacitances per µm and the
-noise density, and the VGS that goes with them. Along each curve it
-interpolates linearly in gm/ID. Between curves it interpolates linearly in
+noise density, and the VGS that goes with them, at one finger width that the
+tables hold. Along each curve it interpolates linearly in gm/ID with scipy. Between curves it interpolates linearly in
 VDS, VSB and temperature, and in log L between lengths. ID/W, gds/ID, fT,
 Cgg/W, Cgs/W and the noise density are interpolated on a log scale, the other
 capacitances linearly, because Cgd can change sign. At a table length, drain or body voltage, the
@@ -156,8 +164,10 @@ lookup uses that curve alone.
 
 A corner must be one of tt, ss and ff. A point outside any axis, or a gm/ID
 outside a curve that the point needs, is refused with a ``TableError`` whose
-message begins with the axis (``temperature``, ``l_um``, ``vds``, ``vsb`` or
-``gm_id``). Nothing is extrapolated. A missing file, a wrong header, a row with
+message begins with the axis (``w_um``, ``temperature``, ``l_um``, ``vds``,
+``vsb`` or ``gm_id``). A finger width is never interpolated, because the kit
+bins its models by width, so a width even 5 nm off a table width is refused
+with a message that names it. Nothing is extrapolated. A missing file, a wrong header, a row with
 a wrong field count or a field that is not a number is refused as well.
 
 Figures
@@ -333,16 +343,17 @@ VGS (25 mV).
      - +6.3
      - −13.1
 
-A 20 µm device falls into another width bin of the kit's models. The
-pfet_01v8_lvt bin at 20 µm has a VTH 27 mV above that of the 5 µm bin, and its
-gds/ID misses the 10 % tolerance. At W = 10 µm in two fingers of 5 µm, which
-stays in the table's bin, every figure of every device agrees within 0.7 %
-and VGS within 0.2 mV. A further nfet_01v8 point at L = 0.15 µm, W = 20 µm gives an fT
+A 20 µm finger, which no table holds, falls into another width bin of the
+kit's models, and the test reads it at the 5 µm table to show what a width off
+the tables costs. The pfet_01v8_lvt bin at 20 µm has a VTH 27 mV above that of
+the 5 µm bin, and its gds/ID misses the 10 % tolerance (0.2340 against
+0.2074 1/V, +12.8 %), a listed miss. Read at its own table width, each device
+agrees closely: at W = 10 µm in two fingers of 5 µm every figure of every
+device lies within 0.7 % and VGS within 0.2 mV, and at W = 14 µm in two fingers
+of 7 µm and at one 2 µm finger, each read at its own table, every figure lies
+within 0.7 % and VGS within 0.3 mV (run of ``tests/test_tables_second_opinion.py``,
+2026-12-22). A further nfet_01v8 point at L = 0.15 µm, W = 20 µm gives an fT
 of 27.1 GHz from the table against 25.0 GHz from the current gain (+8.3 %).
-
-Note that the tables hold one width. A device drawn with fingers much wider or
-narrower than 5 µm can fall into another bin and differ by about 10 %, as the
-pfet_01v8_lvt gds/ID above shows.
 
 Body effect
 ~~~~~~~~~~~

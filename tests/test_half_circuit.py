@@ -27,7 +27,7 @@ WORKERS = 3
 # Tolerances
 GAIN_TOLERANCE_DB = 0.1
 GM_TOLERANCE = 0.05
-BOOST_TOLERANCE = 0.10
+BOOST_TOLERANCE = 0.05
 NOISE_TOLERANCE = 0.15
 
 # Passive corner swaps on the process section, as sign-off composes ss_hot
@@ -293,8 +293,6 @@ def test_gain_at_6_db():
     check_gain(6)
 
 
-# Listed in signoff/pending as brief:miss:half_circuit_gain_24db
-@pytest.mark.xfail(strict=True, reason="half_circuit_gain_24db: model 23.948 dB, ngspice 24.088 dB at ss_hot")
 def test_gain_at_24_db():
     check_gain(24)
 

@@ -6,12 +6,13 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from davga_sizer import kit, record
+from davga_sizer import kit, record, taps
 from davga_sizer.layout import rules
-from davga_sizer.layout.pair import Placement, build_pair, tap_distance_nm, write_pair
+from davga_sizer.layout.pair import Placement, _track_orders, build_pair, write_pair
 from davga_sizer.layout.primitives import Box, Canvas, LayoutError, cut_positions, mos_unit, wire_to_tracks
 from davga_sizer.layout.probe import PROBES, Probe, build_probe, probe_subckt
 from davga_sizer.record import PAIR_PORTS
+from davga_sizer.taps import tap_distance_nm
 
 ROOT = Path(__file__).resolve().parents[1]
 DEFAULT_DESIGN = ROOT / "designs" / "vga_pair.toml"
@@ -167,6 +168,14 @@ def test_widest_finger_within_tap_reach(tmp_path):
     say(f"farthest diffusion point measured {measured:.0f} nm from a tap contact")
     assert measured <= rules.TAP_REACH + 3
     assert measured == pytest.approx(predicted, abs=5)
+
+
+def test_tap_rule_matches_pair_drain_band():
+    say(f"every pair row has the {taps.DRAIN_TRACKS} drain tracks that the tap rule counts")
+    for row in range(4):
+        drains, _ = _track_orders(row)
+        assert len(drains) == taps.DRAIN_TRACKS
+    assert rules.TAP_REACH == taps.TAP_REACH
 
 
 @pytest.mark.parametrize("offset", [(10000, 0), (0, 10000)], ids=["in x", "in y"])

@@ -68,10 +68,13 @@ def read_case(path: Path) -> dict[str, float]:
     return dict(zip(names.split(), (float(value) for value in values.split())))
 
 
-def lengths() -> dict[str, float]:
+def sizes() -> dict[str, tuple[float, float]]:
+    """Finger width and length of each part of the record."""
     design = record.load(DESIGN)
-    return {"pair": design.pair.l_um, "pmirror": design.block.pmirror.l_um,
-            "nmirror": design.block.nmirror.l_um, "sink": design.block.sink.l_um, "cm_pair": design.block.cm_pair.l_um}
+    block = design.block
+    found = {name: (getattr(block, name).w_um, getattr(block, name).l_um)
+             for name in ("pmirror", "nmirror", "sink", "cm_pair")}
+    return dict(found, pair=(design.pair.finger_w_um, design.pair.l_um))
 
 
 # Drain, gate, source and body of each half, with "0" for ground
@@ -95,7 +98,7 @@ DEVICES = {
 
 def half_margins(op: dict[str, float], figure: str, corner: str, temperature: float) -> dict[str, float]:
     device, part, halves = DEVICES[figure]
-    l_um = lengths()[part]
+    w_um, l_um = sizes()[part]
     sign = -1.0 if device.startswith("pfet") else 1.0
     found = {}
     for label, nets in halves.items():
@@ -105,7 +108,7 @@ def half_margins(op: dict[str, float], figure: str, corner: str, temperature: fl
         # Read a bias past an axis at the axis' end, as the script does
         held_vds = min(max(vds, tables.VDS_VALUES[0]), tables.VDS_VALUES[-1])
         held_vsb = min(max(vsb, tables.VSB_VALUES[device][0]), tables.VSB_VALUES[device][-1])
-        vdsat = tables.at_vgs(device, corner, temperature, l_um, held_vds, held_vsb, vgs).vdsat
+        vdsat = tables.at_vgs(device, corner, temperature, l_um, held_vds, held_vsb, vgs, w_um=w_um).vdsat
         found[label] = 1000 * (vds - vdsat)
     return found
 
@@ -277,33 +280,33 @@ END_POINTS = [
 
 @pytest.mark.parametrize("device, corner, temperature, l_um, vds, vsb", END_POINTS)
 def test_at_vgs_curve_ends(device, corner, temperature, l_um, vds, vsb):
-    low, high = tables.gm_id_span(device, corner, temperature, l_um, vds, vsb)
-    strongest = tables.lookup(device, corner, temperature, l_um, vds, vsb, low).vgs
-    weakest = tables.lookup(device, corner, temperature, l_um, vds, vsb, high).vgs
+    low, high = tables.gm_id_span(device, corner, temperature, l_um, vds, vsb, w_um=5.0)
+    strongest = tables.lookup(device, corner, temperature, l_um, vds, vsb, low, w_um=5.0).vgs
+    weakest = tables.lookup(device, corner, temperature, l_um, vds, vsb, high, w_um=5.0).vgs
     say(f"{device} {corner} {temperature} C L {l_um:g} VDS {vds:g} VSB {vsb:g}: "
         f"VGS {weakest:.4f} to {strongest:.4f} V")
 
     # Accept both ends
     for vgs, gm_id in ((strongest, low), (weakest, high)):
-        point = tables.at_vgs(device, corner, temperature, l_um, vds, vsb, vgs)
+        point = tables.at_vgs(device, corner, temperature, l_um, vds, vsb, vgs, w_um=5.0)
         assert point.vgs == pytest.approx(vgs, abs=1e-9)
         assert point.gm_id == pytest.approx(gm_id, rel=1e-9)
 
     # Refuse 1 mV past either end
     for vgs in (strongest + 0.001, weakest - 0.001):
         with pytest.raises(tables.TableError, match="vgs"):
-            tables.at_vgs(device, corner, temperature, l_um, vds, vsb, vgs)
+            tables.at_vgs(device, corner, temperature, l_um, vds, vsb, vgs, w_um=5.0)
 
 
 def test_at_vgs_interpolates_in_vds():
     # Take a short device, whose current moves with VDS, because VDSAT alone hardly does
     l_um, vgs, vds = 0.15, 0.8, 0.6
-    point = tables.at_vgs("nfet_01v8", "tt", 27, l_um, vds, 0.0, vgs)
-    at_below = tables.at_vgs("nfet_01v8", "tt", 27, l_um, 0.5, 0.0, vgs)
-    at_above = tables.at_vgs("nfet_01v8", "tt", 27, l_um, 0.9, 0.0, vgs)
+    point = tables.at_vgs("nfet_01v8", "tt", 27, l_um, vds, 0.0, vgs, w_um=5.0)
+    at_below = tables.at_vgs("nfet_01v8", "tt", 27, l_um, 0.5, 0.0, vgs, w_um=5.0)
+    at_above = tables.at_vgs("nfet_01v8", "tt", 27, l_um, 0.9, 0.0, vgs, w_um=5.0)
 
     # Blend the 0.5 V and 0.9 V curves by hand at the gm/ID found
-    table = tables.load("nfet_01v8", "tt", 27)
+    table = tables.table("nfet_01v8", "tt", 27, 5.0)
     weight = (vds - 0.5) / (0.9 - 0.5)
     below = table.curve_point((l_um, 0.5, 0.0), point.gm_id)
     above = table.curve_point((l_um, 0.9, 0.0), point.gm_id)
@@ -331,7 +334,8 @@ def test_vds_below_the_axis_is_read_at_its_edge():
     assert any("MSNK p VDS 0.150 V" in note and "0.2 V" in note for note in notes), out
     op = read_case(CASES / name)
     vgs = op["v(xdut.cmfb)"]
-    edge = tables.at_vgs("nfet_01v8", "tt", 27, lengths()["sink"], 0.2, 0.0, vgs).vdsat
+    sink_w, sink_l = sizes()["sink"]
+    edge = tables.at_vgs("nfet_01v8", "tt", 27, sink_l, 0.2, 0.0, vgs, w_um=sink_w).vdsat
     expected = 1000 * (op["v(outp)"] - edge)
     printed = printed_figures(out)["headroom_snk_mv"]
     say(f"{name}: printed {printed:.1f}, VDS 0.150 V less VDSAT {edge:.4f} V at 0.2 V is {expected:.2f} mV")
@@ -343,9 +347,9 @@ def test_vds_below_the_axis_is_read_at_its_edge():
 # MSNK and MCO at their bias in op_block_ss_125.txt
 SECOND_OPINION = [
     pytest.param("MIN", "nfet_01v8", 2.0, 5.0, "tt", 27, 0.7483, 0.6191, 0.5517, id="min-tt"),
-    pytest.param("MLD", "pfet_01v8", 4.0, 7.945, "tt", 27, 1.2175, 0.6292, 0.0, id="mld-tt"),
-    pytest.param("MSNK", "nfet_01v8", 1.0, 7.875, "ss", 125, 0.6611, 0.5848, 0.0, id="msnk-ss"),
-    pytest.param("MCO", "pfet_01v8_lvt", 1.0, 5.235, "ss", 125, 0.5667, 0.5621, 0.0, id="mco-ss"),
+    pytest.param("MLD", "pfet_01v8", 4.0, 7.0, "tt", 27, 1.2175, 0.6292, 0.0, id="mld-tt"),
+    pytest.param("MSNK", "nfet_01v8", 1.0, 7.0, "ss", 125, 0.6611, 0.5848, 0.0, id="msnk-ss"),
+    pytest.param("MCO", "pfet_01v8_lvt", 1.0, 5.0, "ss", 125, 0.5667, 0.5621, 0.0, id="mco-ss"),
 ]
 
 
@@ -388,7 +392,7 @@ def test_vdsat_against_ngspice(tmp_path, label, device, l_um, w_um, corner, temp
     assert key in found, f"ngspice printed no {key}"
     assert abs(found[spice.device_param("xm1", device, "id").lower()]) > 0
     direct = abs(found[key])
-    table = tables.at_vgs(device, corner, temperature, l_um, vds, vsb, vgs).vdsat
+    table = tables.at_vgs(device, corner, temperature, l_um, vds, vsb, vgs, w_um=w_um).vdsat
     say(f"{label}: VDSAT table {table:.4f} V, ngspice {direct:.4f} V, difference "
         f"{(table - direct) * 1e3:+.1f} mV ({100 * (table / direct - 1):+.1f} %)")
     assert abs(table / direct - 1) <= VDSAT_TOLERANCE

@@ -58,13 +58,66 @@ def test_fit_needs_five_sizes():
         mismatch.fit_pelgrom(AREAS[:4], [1.0 / math.sqrt(area) for area in AREAS[:4]])
 
 
-@pytest.mark.parametrize("area", (0.0, -2.0))
+@pytest.mark.parametrize("area", (0.0, -2.0, math.nan, math.inf))
 def test_fit_refuses_size_not_positive(area):
     say(f"W*L = {area:g} um2 is refused")
     areas = list(AREAS)
     areas[1] = area
     with pytest.raises(MismatchError, match="not positive"):
         mismatch.fit_pelgrom(areas, [1.0] * len(areas))
+
+
+@pytest.mark.parametrize("coefficient", (0.07, 2.82, 10.74))
+def test_fit_returns_coefficient_of_exact_line(coefficient):
+    say(f"sigmas on {coefficient:g} / sqrt(W*L) fit back to A = {coefficient:g}")
+    fit = mismatch.fit_pelgrom(AREAS, [coefficient / math.sqrt(area) for area in AREAS])
+    assert fit.coefficient == pytest.approx(coefficient, rel=1e-12)
+    assert fit.residual == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("count", (0, 1))
+def test_fit_refuses_under_two_sizes(count):
+    say(f"a fit of {count} sizes is refused")
+    with pytest.raises(MismatchError, match="at least 5 sizes"):
+        mismatch.fit_pelgrom(AREAS[:count], [1.0] * count)
+
+
+@pytest.mark.parametrize("sigma", (0.0, -1.0, math.nan, math.inf))
+def test_fit_refuses_bad_sigma(sigma):
+    say(f"sigma {sigma} is refused")
+    sigmas = [1.0 / math.sqrt(area) for area in AREAS]
+    sigmas[2] = sigma
+    with pytest.raises(MismatchError, match="sigma .* is not positive"):
+        mismatch.fit_pelgrom(AREAS, sigmas)
+
+
+def test_fit_refuses_unequal_lengths():
+    say("six sizes with five sigmas, and five sizes with six sigmas, are refused")
+    sigmas = [1.0 / math.sqrt(area) for area in AREAS]
+    with pytest.raises(MismatchError, match="6 sizes but 5 sigmas"):
+        mismatch.fit_pelgrom(AREAS, sigmas[:5])
+    with pytest.raises(MismatchError, match="5 sizes but 6 sigmas"):
+        mismatch.fit_pelgrom(AREAS[:5], sigmas)
+
+
+def test_fit_ignores_order_of_sizes():
+    say("scattered sigmas given forward and reversed give the same fit")
+    sigmas = [3.5 / math.sqrt(area) * scale for area, scale in zip(AREAS, (1.5, 1.1, 0.9, 1.0, 0.95, 0.85))]
+    forward = mismatch.fit_pelgrom(AREAS, sigmas)
+    backward = mismatch.fit_pelgrom(AREAS[::-1], sigmas[::-1])
+    say(f"A = {forward.coefficient:.6f} and {backward.coefficient:.6f}, "
+        f"residual {100 * forward.residual:.3f} % and {100 * backward.residual:.3f} %")
+    assert backward.coefficient == pytest.approx(forward.coefficient, rel=1e-12)
+    assert backward.residual == pytest.approx(forward.residual, rel=1e-12)
+    assert forward.residual > 0.1
+
+
+def test_sigma_is_sample_deviation():
+    say("sample_sigma divides by n - 1 and relative_sigma by the mean")
+    values = [0.51, 0.53, 0.50, 0.56, 0.52]
+    assert mismatch.sample_sigma(values) == pytest.approx(statistics.stdev(values), rel=1e-12)
+    assert mismatch.relative_sigma(values) == pytest.approx(statistics.stdev(values) / statistics.fmean(values),
+                                                            rel=1e-12)
 
 
 @pytest.mark.parametrize("samples", ([], [0.51]))

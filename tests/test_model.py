@@ -389,3 +389,39 @@ def test_unstable_network_is_refused():
     network.branch("c", 0, None, 1e-12)
     with pytest.raises(model.ModelError, match="right half plane"):
         model.network_step(network, 0, 1e-6)
+
+
+@pytest.mark.parametrize("function", [model.closed_loop, model.main_return, model.boost_return, model.whole_return,
+                                      model.cm_return], ids=lambda function: function.__name__)
+def test_sweep_matches_single_frequencies(function):
+    half = model.Half(**CM)
+    frequencies = [1e3, 1e5, 3e6, 3e7, 3e8]
+    swept = model.response(function, half, frequencies)
+    single = [function(half, frequency) for frequency in frequencies]
+    worst = max(abs(one - other) / abs(other) for one, other in zip(swept, single))
+    say(f"{function.__name__}: sweep against single points, largest relative difference {worst:.2e}")
+    assert all(isinstance(value, complex) for value in single)
+    assert worst <= 1e-12
+
+
+def test_noise_of_a_sweep_matches_single_frequencies():
+    half = model.Half(**CM)
+    frequencies = numpy.array([1e4, 1e5, 1e7])
+    swept = model.input_noise(half, frequencies)
+    for index, frequency in enumerate(frequencies):
+        single = model.input_noise(half, frequency)
+        for name, value in single.items():
+            assert swept[name][index] == pytest.approx(value, rel=1e-12)
+    say(f"input noise of {len(swept)} sources at {len(frequencies)} frequencies, swept and one at a time")
+
+
+def test_singular_matrix_raises():
+    with pytest.raises(model.ModelError, match="singular"):
+        model.solve([[1.0, 2.0], [2.0, 4.0]], [1.0, 0.0])
+
+    # One singular point in a sweep fails the whole sweep: no element at all at DC
+    bare = {name: 0.0 for name in ROUND}
+    half = model.Half(**dict(bare, r1h=math.inf, r2=math.inf, r_sense=math.inf, c_s=1e-12, c_d=1e-12, c_out=1e-12))
+    with pytest.raises(model.ModelError, match="singular"):
+        model.response(model.closed_loop, half, [0.0, 1e6])
+    say("a singular matrix raises ModelError, alone and inside a sweep")

@@ -182,7 +182,7 @@ def hand_sum(values: dict[str, float], text: str, corner: str) -> tuple[dict[str
         else:
             source_bulk = max(0.0, -point["vbs"])
         row = tables.at_current(device, setting["fet"], setting["temp"], length, abs(point["vds"]),
-                                source_bulk, abs(point["id"]) / width)
+                                source_bulk, abs(point["id"]) / width, w_um=width)
         density[name] = row.sid_w * width * count
         transconductance[name] = point["gm"] * count
 

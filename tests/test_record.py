@@ -1,6 +1,8 @@
 # Design record tests
 
 import os
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -171,6 +173,23 @@ def test_tap_reach_refusal_names_distance():
     say("a 12.25 um finger is refused with its distance of 15.005 um from a tap contact's centre")
     message = refused_field(w_um=49.0, fingers=4)
     assert "15.005 um" in message and "15 um" in message
+
+
+def test_record_loads_without_layout():
+    say("a fresh interpreter imports the record, refuses a 12.25 um finger and loads no layout module")
+    script = (
+        "import sys\n"
+        "from davga_sizer import record\n"
+        "try:\n"
+        "    record.Fet('nfet_01v8', 12.25, 1.0, 2)\n"
+        "except record.RecordError as error:\n"
+        "    print('refused:', error)\n"
+        "print('layout modules:', sorted(name for name in sys.modules if name.startswith('davga_sizer.layout')))\n"
+    )
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, check=True)
+    print(result.stdout.strip())
+    assert "refused: w_um:" in result.stdout
+    assert "layout modules: []" in result.stdout
 
 
 def test_port_type_refused():

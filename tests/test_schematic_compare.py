@@ -242,68 +242,38 @@ def expected_keys() -> list[tuple[str, str, str]]:
 
 # Listed misses, each under its brief:miss row of signoff/pending
 KNOWN_MISSES = {
-    ("gain_24db", "tt", "24 dB"): "schematic_gain_24db: predicted 24.037 dB, schematic 24.205 dB",
-    ("loop.pm_main_deg", "tt", "24 dB"): "schematic_pm_main: predicted 86.33 deg, schematic 82.37 deg",
-    ("cmloop.pm_cm_deg", "tt", "6 dB"): "schematic_pm_cm: predicted 106.11 deg, schematic 103.96 deg",
-    ("cmloop.pm_cm_deg", "tt", "12 dB"): "schematic_pm_cm: predicted 113.05 deg, schematic 109.94 deg",
-    ("cmloop.pm_cm_deg", "tt", "18 dB"): "schematic_pm_cm: predicted 112.38 deg, schematic 109.53 deg",
-    ("cmloop.pm_cm_deg", "tt", "24 dB"): "schematic_pm_cm: predicted 112.48 deg, schematic 109.49 deg",
-    ("loop.gm_main_db", "tt", "24 dB"): "schematic_gm_main: predicted 22.09 dB, schematic 20.76 dB",
-    ("loop.gm_boost_db", "tt", "6 dB"): "schematic_gm_boost: predicted 39.41 dB, schematic 37.71 dB",
-    ("loop.gm_boost_db", "tt", "12 dB"): "schematic_gm_boost: predicted 40.93 dB, schematic 39.16 dB",
-    ("loop.gm_boost_db", "tt", "18 dB"): "schematic_gm_boost: predicted 40.05 dB, schematic 38.32 dB",
-    ("loop.gm_boost_db", "tt", "24 dB"): "schematic_gm_boost: predicted 38.72 dB, schematic 37.06 dB",
-    ("loop.gm_whole_db", "tt", "12 dB"): "schematic_gm_whole: predicted 39.02 dB, schematic 38.02 dB",
-    ("cmloop.gm_cm_db", "tt", "6 dB"): "schematic_gm_cm: predicted none, schematic 25.73 dB",
-    ("cmloop.gm_cm_db", "tt", "12 dB"): "schematic_gm_cm: predicted none, schematic 23.37 dB",
-    ("cmloop.gm_cm_db", "tt", "18 dB"): "schematic_gm_cm: predicted none, schematic 22.50 dB",
-    ("cmloop.gm_cm_db", "tt", "24 dB"): "schematic_gm_cm: predicted none, schematic 22.30 dB",
-    ("cmloop.t_cm_dc", "tt", "12 dB"): "schematic_cm_gain: predicted 65.990, schematic 73.549",
-    ("cmloop.t_cm_dc", "tt", "18 dB"): "schematic_cm_gain: predicted 149.813, schematic 168.458",
-    ("cmloop.t_cm_dc", "tt", "24 dB"): "schematic_cm_gain: predicted 319.470, schematic 363.451",
-    ("cm_overshoot", "tt", "18 dB"): "schematic_cm_overshoot: predicted 5.63 %, schematic 0.00 %",
-    ("cm_overshoot", "tt", "24 dB"): "schematic_cm_overshoot: predicted 11.31 %, schematic 4.18 %",
-    ("gain_24db", "ss_hot", "24 dB"): "schematic_gain_24db: predicted 23.948 dB, schematic 24.115 dB",
-    ("loop.pm_main_deg", "ss_hot", "18 dB"): "schematic_pm_main: predicted 75.43 deg, schematic 73.35 deg",
-    ("loop.pm_main_deg", "ss_hot", "24 dB"): "schematic_pm_main: predicted 88.56 deg, schematic 84.48 deg",
-    ("cmloop.pm_cm_deg", "ss_hot", "6 dB"): "schematic_pm_cm: predicted 107.96 deg, schematic 105.72 deg",
-    ("cmloop.pm_cm_deg", "ss_hot", "12 dB"): "schematic_pm_cm: predicted 113.79 deg, schematic 111.26 deg",
-    ("loop.gm_main_db", "ss_hot", "24 dB"): "schematic_gm_main: predicted 22.39 dB, schematic 21.03 dB",
-    ("loop.gm_boost_db", "ss_hot", "6 dB"): "schematic_gm_boost: predicted 39.75 dB, schematic 37.54 dB",
-    ("loop.gm_boost_db", "ss_hot", "12 dB"): "schematic_gm_boost: predicted 41.26 dB, schematic 38.96 dB",
-    ("loop.gm_boost_db", "ss_hot", "18 dB"): "schematic_gm_boost: predicted 40.39 dB, schematic 38.13 dB",
-    ("loop.gm_boost_db", "ss_hot", "24 dB"): "schematic_gm_boost: predicted 39.07 dB, schematic 36.89 dB",
-    ("loop.gm_whole_db", "ss_hot", "12 dB"): "schematic_gm_whole: predicted 40.87 dB, schematic 39.69 dB",
-    ("cmloop.gm_cm_db", "ss_hot", "6 dB"): "schematic_gm_cm: predicted none, schematic 24.85 dB",
-    ("cmloop.gm_cm_db", "ss_hot", "12 dB"): "schematic_gm_cm: predicted none, schematic 23.17 dB",
-    ("cmloop.gm_cm_db", "ss_hot", "18 dB"): "schematic_gm_cm: predicted none, schematic 23.94 dB",
-    ("cmloop.gm_cm_db", "ss_hot", "24 dB"): "schematic_gm_cm: predicted none, schematic 25.52 dB",
-    ("cmloop.t_cm_dc", "ss_hot", "6 dB"): "schematic_cm_gain: predicted 20.855, schematic 23.863",
-    ("cmloop.t_cm_dc", "ss_hot", "12 dB"): "schematic_cm_gain: predicted 56.593, schematic 65.800",
-    ("cmloop.t_cm_dc", "ss_hot", "18 dB"): "schematic_cm_gain: predicted 128.001, schematic 150.537",
-    ("cmloop.t_cm_dc", "ss_hot", "24 dB"): "schematic_cm_gain: predicted 271.843, schematic 324.225",
-    ("cm_overshoot", "ss_hot", "24 dB"): "schematic_cm_overshoot: predicted 9.98 %, schematic 2.79 %",
-    ("gain_24db", "ff_cold", "24 dB"): "schematic_gain_24db: predicted 24.123 dB, schematic 24.306 dB",
-    ("loop.pm_main_deg", "ff_cold", "18 dB"): "schematic_pm_main: predicted 70.89 deg, schematic 68.84 deg",
-    ("loop.pm_main_deg", "ff_cold", "24 dB"): "schematic_pm_main: predicted 84.20 deg, schematic 80.05 deg",
-    ("cmloop.pm_cm_deg", "ff_cold", "6 dB"): "schematic_pm_cm: predicted 104.40 deg, schematic 102.27 deg",
-    ("cmloop.pm_cm_deg", "ff_cold", "12 dB"): "schematic_pm_cm: predicted 111.60 deg, schematic 108.19 deg",
-    ("cmloop.pm_cm_deg", "ff_cold", "18 dB"): "schematic_pm_cm: predicted 111.89 deg, schematic 108.38 deg",
-    ("cmloop.pm_cm_deg", "ff_cold", "24 dB"): "schematic_pm_cm: predicted 112.71 deg, schematic 108.46 deg",
-    ("loop.gm_main_db", "ff_cold", "24 dB"): "schematic_gm_main: predicted 22.03 dB, schematic 20.61 dB",
-    ("loop.gm_boost_db", "ff_cold", "6 dB"): "schematic_gm_boost: predicted 38.66 dB, schematic 37.55 dB",
-    ("loop.gm_boost_db", "ff_cold", "12 dB"): "schematic_gm_boost: predicted 40.16 dB, schematic 39.00 dB",
-    ("loop.gm_boost_db", "ff_cold", "18 dB"): "schematic_gm_boost: predicted 39.29 dB, schematic 38.17 dB",
-    ("loop.gm_boost_db", "ff_cold", "24 dB"): "schematic_gm_boost: predicted 37.98 dB, schematic 36.89 dB",
-    ("cmloop.gm_cm_db", "ff_cold", "6 dB"): "schematic_gm_cm: predicted none, schematic 26.62 dB",
-    ("cmloop.gm_cm_db", "ff_cold", "12 dB"): "schematic_gm_cm: predicted none, schematic 23.39 dB",
-    ("cmloop.gm_cm_db", "ff_cold", "18 dB"): "schematic_gm_cm: predicted none, schematic 21.47 dB",
-    ("cmloop.gm_cm_db", "ff_cold", "24 dB"): "schematic_gm_cm: predicted none, schematic 20.28 dB",
-    ("cmloop.t_cm_dc", "ff_cold", "6 dB"): "schematic_cm_gain: predicted 23.344, schematic 26.055",
-    ("cmloop.t_cm_dc", "ff_cold", "12 dB"): "schematic_cm_gain: predicted 64.024, schematic 72.562",
-    ("cmloop.t_cm_dc", "ff_cold", "18 dB"): "schematic_cm_gain: predicted 145.814, schematic 166.818",
-    ("cmloop.t_cm_dc", "ff_cold", "24 dB"): "schematic_cm_gain: predicted 312.557, schematic 362.110",
-    ("cm_overshoot", "ff_cold", "24 dB"): "schematic_cm_overshoot: predicted 11.01 %, schematic 4.93 %",
+    ("loop.pm_main_deg", "tt", "24 dB"): "schematic_pm_main: predicted 104.12 deg, schematic 102.00 deg",
+    ("cmloop.pm_cm_deg", "tt", "12 dB"): "schematic_pm_cm: predicted 113.67 deg, schematic 105.78 deg",
+    ("cmloop.pm_cm_deg", "tt", "18 dB"): "schematic_pm_cm: predicted 107.14 deg, schematic 102.20 deg",
+    ("loop.gm_main_db", "tt", "24 dB"): "schematic_gm_main: predicted 17.33 dB, schematic 15.90 dB",
+    ("loop.gm_boost_db", "tt", "6 dB"): "schematic_gm_boost: predicted 36.52 dB, schematic 35.38 dB",
+    ("loop.gm_boost_db", "tt", "12 dB"): "schematic_gm_boost: predicted 37.79 dB, schematic 36.58 dB",
+    ("loop.gm_boost_db", "tt", "18 dB"): "schematic_gm_boost: predicted 36.52 dB, schematic 35.36 dB",
+    ("cmloop.gm_cm_db", "tt", "6 dB"): "schematic_gm_cm: predicted none, schematic 28.59 dB",
+    ("cmloop.gm_cm_db", "tt", "12 dB"): "schematic_gm_cm: predicted none, schematic 21.30 dB",
+    ("cmloop.gm_cm_db", "tt", "18 dB"): "schematic_gm_cm: predicted none, schematic 20.68 dB",
+    ("cmloop.gm_cm_db", "tt", "24 dB"): "schematic_gm_cm: predicted none, schematic 15.15 dB",
+    ("loop.pm_main_deg", "ss_hot", "24 dB"): "schematic_pm_main: predicted 104.97 deg, schematic 102.54 deg",
+    ("cmloop.pm_cm_deg", "ss_hot", "12 dB"): "schematic_pm_cm: predicted 115.67 deg, schematic 107.65 deg",
+    ("cmloop.pm_cm_deg", "ss_hot", "18 dB"): "schematic_pm_cm: predicted 107.00 deg, schematic 103.14 deg",
+    ("loop.gm_main_db", "ss_hot", "24 dB"): "schematic_gm_main: predicted 17.07 dB, schematic 15.66 dB",
+    ("loop.gm_boost_db", "ss_hot", "6 dB"): "schematic_gm_boost: predicted 37.21 dB, schematic 35.50 dB",
+    ("loop.gm_boost_db", "ss_hot", "12 dB"): "schematic_gm_boost: predicted 38.48 dB, schematic 36.70 dB",
+    ("loop.gm_boost_db", "ss_hot", "18 dB"): "schematic_gm_boost: predicted 37.21 dB, schematic 35.50 dB",
+    ("loop.gm_whole_db", "ss_hot", "12 dB"): "schematic_gm_whole: predicted 38.14 dB, schematic 37.06 dB",
+    ("cmloop.gm_cm_db", "ss_hot", "6 dB"): "schematic_gm_cm: predicted none, schematic 27.70 dB",
+    ("cmloop.gm_cm_db", "ss_hot", "12 dB"): "schematic_gm_cm: predicted none, schematic 20.50 dB",
+    ("cmloop.gm_cm_db", "ss_hot", "18 dB"): "schematic_gm_cm: predicted none, schematic 21.30 dB",
+    ("cmloop.gm_cm_db", "ss_hot", "24 dB"): "schematic_gm_cm: predicted none, schematic 15.29 dB",
+    ("loop.pm_main_deg", "ff_cold", "24 dB"): "schematic_pm_main: predicted 102.42 deg, schematic 100.25 deg",
+    ("cmloop.pm_cm_deg", "ff_cold", "12 dB"): "schematic_pm_cm: predicted 111.17 deg, schematic 103.74 deg",
+    ("cmloop.pm_cm_deg", "ff_cold", "18 dB"): "schematic_pm_cm: predicted 106.93 deg, schematic 101.14 deg",
+    ("cmloop.pm_cm_deg", "ff_cold", "24 dB"): "schematic_pm_cm: predicted 89.98 deg, schematic 86.77 deg",
+    ("loop.gm_main_db", "ff_cold", "24 dB"): "schematic_gm_main: predicted 17.66 dB, schematic 16.14 dB",
+    ("cmloop.gm_cm_db", "ff_cold", "6 dB"): "schematic_gm_cm: predicted none, schematic 29.44 dB",
+    ("cmloop.gm_cm_db", "ff_cold", "12 dB"): "schematic_gm_cm: predicted none, schematic 22.14 dB",
+    ("cmloop.gm_cm_db", "ff_cold", "18 dB"): "schematic_gm_cm: predicted none, schematic 20.51 dB",
+    ("cmloop.gm_cm_db", "ff_cold", "24 dB"): "schematic_gm_cm: predicted none, schematic 15.04 dB",
 }
 
 
@@ -419,7 +389,7 @@ def test_copied_figures_carry_the_fingerprint(tree, tmp_path):
     assert found.values[("loop.t_boost_100k", ("ff_cold", ("gset", 24.0)))] == 45.1
     assert ("loop.gm_main_db", ("ff_cold", ("gset", 24.0))) not in found.values
     assert not any(key[0] == "cmloop.gm_cm_db" for key in found.values)
-    assert "loop.gm_boost_db,ss_hot gset=18,39.250,dB,schematic" in out.read_text().splitlines()
+    assert "loop.gm_boost_db,ss_hot gset=18,36.250,dB,schematic" in out.read_text().splitlines()
 
 
 def test_failed_probe_run_is_copied_as_no_figure(tree, tmp_path):
@@ -512,7 +482,7 @@ def test_read_log():
     values, commented, _ = predict.read_log(CASES / "schematic_loop.txt")
     say(f"schematic_loop.txt: {values}, comment lines {commented}")
     assert values == {"pm_main_deg": "62.100", "gm_main_db": "20.400", "pm_boost_deg": "88.400",
-                      "gm_boost_db": "39.250", "t_boost_100k": "38.9000", "pm_whole_deg": "58.700",
+                      "gm_boost_db": "36.250", "t_boost_100k": "38.9000", "pm_whole_deg": "58.700",
                       "gm_whole_db": "17.900"}
     assert commented
 
@@ -603,7 +573,7 @@ def test_loop_rows_of_a_probe_run(prediction, copied):
     # The made-up run's boosting-loop gain margin lies more than 1 dB under the model's
     boost = find(items, "loop.gm_boost_db", "ss_hot", "12 dB")
     say(f"boosting-loop gain margin at ss_hot 12 dB: predicted {boost.predicted:.2f}, schematic {boost.simulated}")
-    assert boost.predicted - boost.simulated > 1 and boost.simulated == 39.25 and not boost.within
+    assert boost.predicted - boost.simulated > 1 and boost.simulated == 36.25 and not boost.within
 
     # The reverse: a main-loop gain margin that only the model gives
     main = find(items, "loop.gm_main_db", "ff_cold", "24 dB")

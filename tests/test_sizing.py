@@ -2,6 +2,7 @@
 
 import cmath
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -329,7 +330,7 @@ def test_bad_limits_are_refused(case, message):
 
 def test_missing_table_fails_clearly(tmp_path):
     with pytest.raises(tables.TableError) as error:
-        tables.at_current("nfet_01v8", "ss", 125, 2.0, 0.5, 0.5, 5e-7, data=tmp_path)
+        tables.at_current("nfet_01v8", "ss", 125, 2.0, 0.5, 0.5, 5e-7, data=tmp_path, w_um=5.0)
     say(str(error.value))
     assert "no such table" in str(error.value)
 
@@ -337,7 +338,7 @@ def test_missing_table_fails_clearly(tmp_path):
 def test_garbled_table_fails_clearly(tmp_path):
     (tmp_path / "nfet_01v8_ss_125.csv").write_text((CASES / "garbled.spice").read_text())
     with pytest.raises(tables.TableError) as error:
-        tables.at_current("nfet_01v8", "ss", 125, 2.0, 0.5, 0.5, 5e-7, data=tmp_path)
+        tables.at_current("nfet_01v8", "ss", 125, 2.0, 0.5, 0.5, 5e-7, data=tmp_path, w_um=5.0)
     say(str(error.value))
 
 
@@ -418,3 +419,33 @@ def test_main_gain_margin_against_root_finding(figures, corner):
         say(f"{corner} {setting} dB: main-loop gain margin {sweep:.4f} dB from the sweep, {root:.4f} dB by root "
             f"finding, difference {sweep - root:+.4f} dB")
         assert abs(sweep - root) <= 0.05
+
+
+# Finger widths of the record
+
+def test_committed_record_holds_only_table_widths():
+    design = record.load(Path(__file__).resolve().parents[1] / "designs" / "vga.toml")
+    missing = sizing.table_widths_missing(design)
+    say(f"designs/vga.toml: {len(missing)} devices off the table widths")
+    assert missing == []
+
+
+def test_a_finger_off_the_table_widths_is_named():
+    design = record.load(Path(__file__).resolve().parents[1] / "designs" / "vga.toml")
+    boost = replace(design.block.boost, w_um=7.395)
+    trial = replace(design, block=replace(design.block, boost=boost))
+    missing = sizing.table_widths_missing(trial)
+    say(f"MBST at 7.395 um: {missing}")
+    assert len(missing) == 1 and missing[0].startswith("boost: pfet_01v8_lvt finger 7.395 um")
+
+
+def test_fet_for_draws_a_table_width_near_its_target():
+    corner = sizing.read_spec(LIMITS).corner(sizing.SIZING_CORNER)
+    for name, current in (("boost", 25e-6), ("cm_pair", 5e-6), ("nmirror", 5e-6), ("sink", 100e-6)):
+        fet = sizing.fet_for(name, current, corner, 0.5)
+        device, length, gm_id = sizing.TARGETS[name]
+        wanted = current / tables.lookup(device, corner.process, corner.temp, length, 0.5, 0.0, gm_id,
+                                         w_um=fet.w_um).id_w
+        say(f"{name}: {fet.fingers} x {fet.w_um:g} um against {wanted:.3f} um wanted")
+        assert fet.w_um in tables.WIDTHS_UM[device]
+        assert abs(fet.total_w_um / wanted - 1) <= sizing.FINGER_TOLERANCE * 1.11

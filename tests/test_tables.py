@@ -24,7 +24,7 @@ def case_table(name: str) -> Table:
 
 
 # Loader refusals on the committed tables
-INSIDE = dict(device="nfet_01v8", corner="tt", temperature=27.0, l_um=2.0, vds=0.5, vsb=0.3, gm_id=10.0)
+INSIDE = dict(device="nfet_01v8", corner="tt", temperature=27.0, l_um=2.0, vds=0.5, vsb=0.3, gm_id=10.0, w_um=5.0)
 AXIS_CASES = [
     ("temperature", 125.1, 124.9),
     ("temperature", -40.1, -39.9),
@@ -47,7 +47,7 @@ def test_lookup_refuses_just_outside_each_axis(axis, outside, inside):
 
 
 def test_lookup_refuses_gm_id_past_the_curve():
-    curve = tables.load("nfet_01v8", "tt", 27).curves[(2.0, 0.5, 0.3)]
+    curve = tables.table("nfet_01v8", "tt", 27, 5.0).curves[(2.0, 0.5, 0.3)]
     low, high = curve[0]["gm_id"], curve[-1]["gm_id"]
     say(f"gm/ID range {low:.4g} to {high:.4g} 1/V")
     for inside in (low * 1.001, high * 0.999):
@@ -74,20 +74,20 @@ def test_pfet_has_no_body_axis():
 
 
 def test_lookup_returns_the_table_row_at_a_table_point():
-    table = tables.load("nfet_01v8", "ss", 125)
+    table = tables.table("nfet_01v8", "ss", 125, 5.0)
     row = table.curves[(2.0, 0.5, 0.0)][10]
     say(f"row at VGS = {row['vgs']} V read back")
-    point = tables.lookup("nfet_01v8", "ss", 125, 2.0, 0.5, 0.0, row["gm_id"])
+    point = tables.lookup("nfet_01v8", "ss", 125, 2.0, 0.5, 0.0, row["gm_id"], w_um=5.0)
     for name in tables.FIGURES:
         assert getattr(point, name) == pytest.approx(row[name], rel=1e-9)
 
 
 def test_every_lookup_path_returns_the_gate_split():
-    table = tables.load("nfet_01v8", "tt", 27)
+    table = tables.table("nfet_01v8", "tt", 27, 5.0)
     row = table.curves[(2.0, 0.9, 0.0)][20]
     say(f"Cgd/W {row['cgd_w']:.4g} and Cgs/W {row['cgs_w']:.4g} F/um read back by current and by VGS")
-    for point in (tables.at_current("nfet_01v8", "tt", 27, 2.0, 0.9, 0.0, row["id_w"]),
-                  tables.at_vgs("nfet_01v8", "tt", 27, 2.0, 0.9, 0.0, row["vgs"])):
+    for point in (tables.at_current("nfet_01v8", "tt", 27, 2.0, 0.9, 0.0, row["id_w"], w_um=5.0),
+                  tables.at_vgs("nfet_01v8", "tt", 27, 2.0, 0.9, 0.0, row["vgs"], w_um=5.0)):
         assert point.cgd_w == pytest.approx(row["cgd_w"], rel=1e-5)
         assert point.cgs_w == pytest.approx(row["cgs_w"], rel=1e-5)
 
@@ -324,18 +324,81 @@ def test_regenerated_slice_matches_the_committed_table(tmp_path):
     piece = Slice("nfet_01v8", "tt", 27, (2.0,))
     say("regenerating nfet_01v8 tt 27 C at L = 2 um (1 ngspice run)")
     written = tables.build([piece], tmp_path / "data", tmp_path / "runs", workers=1)
-    fresh = tables.read_table(written[0])
-    committed = [row for row in tables.read_table(tables.DATA / f"{piece.name}.csv") if row["l_um"] == 2.0]
+    fresh = tables.rows_of(tables.read_table(written[0]))
+    committed = [row for row in tables.rows_of(tables.read_table(tables.DATA / f"{piece.name}.csv"))
+                 if row["l_um"] == 2.0 and row["w_um"] == 5.0]
     say(f"{len(fresh)} rows regenerated, {len(committed)} committed at L = 2 um")
     assert tables.compare(committed, fresh, SLICE_TOLERANCE) == []
     assert tables.compare(fresh, committed, SLICE_TOLERANCE) == []
 
 
 def test_compare_finds_a_changed_figure_and_a_missing_row():
-    rows = tables.read_table(CASES / "tables_two_lengths.csv")
+    rows = tables.rows_of(tables.read_table(CASES / "tables_two_lengths.csv"))
     changed = [dict(row) for row in rows]
     changed[1]["gds_id"] *= 1 + 2 * SLICE_TOLERANCE
     say("a 0.04 % change in gds/ID and a dropped row are found")
     assert len(tables.compare(rows, changed, SLICE_TOLERANCE)) == 1
     assert len(tables.compare(changed, rows, SLICE_TOLERANCE)) == 1
-    assert tables.compare(rows[1:], rows, SLICE_TOLERANCE) == [f"no reference row at {dict(l_um=1.0, vds=0.5, vsb=0.0, vgs=0.4)}"]
+    assert tables.compare(rows[1:], rows, SLICE_TOLERANCE) == [f"no reference row at {dict(w_um=5.0, l_um=1.0, vds=0.5, vsb=0.0, vgs=0.4)}"]
+
+
+# Finger widths
+WIDTH_CASES = [(device, width) for device, widths in tables.WIDTHS_UM.items() for width in widths]
+
+
+@pytest.mark.parametrize("device, width", WIDTH_CASES)
+def test_width_one_grid_step_off_a_table_width_is_refused(device, width):
+    point = dict(INSIDE, device=device, vsb=0.0, w_um=width)
+    say(f"{device} at W {width:g} um read, {width - 0.005:g} and {width + 0.005:g} um refused")
+    assert tables.lookup(**point).id_w > 0
+    for off in (width - 0.005, width + 0.005):
+        with pytest.raises(TableError, match=rf"^w_um: finger width {off:g} um of {device}"):
+            tables.lookup(**dict(point, w_um=off))
+
+
+def test_narrow_finger_carries_less_current_per_um_than_a_wide_one():
+    narrow = tables.lookup(**dict(INSIDE, w_um=1.0))
+    wide = tables.lookup(**dict(INSIDE, w_um=7.0))
+    say(f"ID/W at gm/ID 10: {narrow.id_w:.4g} A/um at 1 um, {wide.id_w:.4g} A/um at 7 um")
+    assert narrow.id_w != pytest.approx(wide.id_w, rel=0.01)
+
+
+@pytest.mark.parametrize("axis, edge, past", [
+    ("l_um", 0.15, 0.149), ("l_um", 8.0, 8.01), ("vds", 0.2, 0.199), ("vds", 1.4, 1.401),
+    ("vsb", 0.0, -0.001), ("vsb", 0.6, 0.601), ("temperature", -40.0, -40.1), ("temperature", 125.0, 125.1),
+])
+def test_lookup_at_each_axis_edge_and_one_step_past(axis, edge, past):
+    say(f"{axis} at its edge {edge:g} read, {past:g} refused")
+    assert tables.lookup(**dict(INSIDE, **{axis: edge})).id_w > 0
+    with pytest.raises(TableError, match=f"^{axis}: {past:g} is outside"):
+        tables.lookup(**dict(INSIDE, **{axis: past}))
+
+
+def test_load_gives_a_frame_of_every_width():
+    frame = tables.load("pfet_01v8_lvt", "tt", 27)
+    widths = sorted(set(frame["w_um"]))
+    picked = frame.query("w_um == 7 and l_um == 1 and vds == 0.5")
+    say(f"pfet_01v8_lvt tt 27 C: {len(frame)} rows, widths {widths}, {len(picked)} rows at W 7 um, L 1 um")
+    assert tuple(frame.columns) == tables.COLUMNS
+    assert widths == list(tables.WIDTHS_UM["pfet_01v8_lvt"])
+    assert len(picked) > 10
+
+
+@pytest.mark.parametrize("name, message", [
+    ("tables_missing.csv", "no such table"),
+    ("tables_garbled_row.csv", "not a number"),
+    ("tables_short_row.csv", "fields"),
+    ("tables_long_row.csv", "fields"),
+])
+def test_frame_of_a_missing_or_garbled_file_names_it(tmp_path, name, message):
+    source = CASES / name
+    folder = tmp_path / "data"
+    folder.mkdir()
+    if source.is_file():
+        (folder / "nfet_01v8_tt_27.csv").write_text(source.read_text())
+    tables.clear_cache()
+    say(f"{name} as nfet_01v8_tt_27.csv refused")
+    with pytest.raises(TableError, match=message) as error:
+        tables.load("nfet_01v8", "tt", 27, folder)
+    assert "nfet_01v8_tt_27.csv" in str(error.value)
+    tables.clear_cache()

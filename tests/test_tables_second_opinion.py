@@ -33,8 +33,9 @@ POINTS = {
 }
 SHORT_POINT = dict(l_um=0.15, vds=0.5, vsb=0.3, gm_id=12.0)
 
-# Direct device sizes as (W um, nf): another W bin, and the table's own finger width in two fingers
-SIZES = ((20.0, 1), (10.0, 2))
+# Direct device sizes as (W um, nf): a 20 um finger that no table holds, read at the 5 um table, and fingers of
+# 5, 7 and 2 um, each read at its own table width
+SIZES = ((20.0, 1), (10.0, 2), (14.0, 2), (2.0, 1))
 
 # Source follower
 FOLLOWER_WIDTH_UM = 20.0
@@ -163,8 +164,14 @@ def figures_deck(device: str, point: dict[str, float], width_um: float, fingers:
     ])
 
 
+def table_width(device: str, width_um: float, fingers: int) -> float:
+    """The table finger width that a direct device is read at: its own where a table holds it, else 5 um."""
+    finger = width_um / fingers
+    return finger if finger in tables.WIDTHS_UM[device] else tables.WIDTH_UM
+
+
 def measure(folder: Path, device: str, point: dict[str, float], width_um: float, fingers: int) -> Direct:
-    table = tables.lookup(device, CORNER, TEMPERATURE, **point)
+    table = tables.lookup(device, CORNER, TEMPERATURE, **point, w_um=table_width(device, width_um, fingers))
     current = table.id_w * width_um
     label = f"{device}_w{width_um:g}_nf{fingers}_l{point['l_um']:g}"
     source, _, drain, sign = terminals(device, point)
@@ -224,7 +231,8 @@ def direct(tmp_path_factory):
 
 def compare(device: str, point: dict[str, float], width_um: float, fingers: int, figure: str,
             measured: Direct) -> None:
-    table = tables.lookup(device, CORNER, TEMPERATURE, **point)
+    table_w_um = table_width(device, width_um, fingers)
+    table = tables.lookup(device, CORNER, TEMPERATURE, **point, w_um=table_w_um)
     column, label, unit, tolerance = FIGURES[figure]
     expected = getattr(table, column)
     got = getattr(measured, figure)
@@ -242,7 +250,7 @@ def compare(device: str, point: dict[str, float], width_um: float, fingers: int,
         wrong = (2 * expected, expected / 2, -expected)
         allowed = f"{tolerance * 100:g} %"
     inside = within(expected)
-    where = f"{describe(point)}, W {width_um:g} um nf {fingers}"
+    where = f"{describe(point)}, W {width_um:g} um nf {fingers}, table W {table_w_um:g} um"
     report_row(device, f"{CORNER} {TEMPERATURE} C", where, label, expected, got, unit, allowed,
                "pass" if inside else "miss")
     assert inside, f"{label}: table {expected:.4g}, direct {got:.4g} {unit}, tolerance {allowed}"
@@ -308,14 +316,14 @@ def follower_deck(corner: str, temperature: int) -> str:
 def point_at_current(device: str, corner: str, temperature: int, l_um: float, vds: float, vsb: float,
                      id_w: float) -> tables.Point:
     """The table point at a current density, by bisection on gm/ID."""
-    table = tables.load(device, corner, temperature)
+    table = tables.table(device, corner, temperature, tables.WIDTH_UM)
     curves = [curve for key, curve in table.curves.items() if key[0] == l_um]
     assert curves, f"no table curve at L = {l_um} um"
     low = max(curve[0]["gm_id"] for curve in curves)
     high = min(curve[-1]["gm_id"] for curve in curves)
 
     def density(gm_id: float) -> float:
-        return tables.lookup(device, corner, temperature, l_um, vds, vsb, gm_id).id_w
+        return tables.lookup(device, corner, temperature, l_um, vds, vsb, gm_id, w_um=tables.WIDTH_UM).id_w
 
     assert density(high) <= id_w <= density(low), f"ID/W {id_w:.4g} A/um is outside the table at L = {l_um} um"
     for _ in range(60):
@@ -324,7 +332,7 @@ def point_at_current(device: str, corner: str, temperature: int, l_um: float, vd
             low = middle
         else:
             high = middle
-    found = tables.lookup(device, corner, temperature, l_um, vds, vsb, 0.5 * (low + high))
+    found = tables.lookup(device, corner, temperature, l_um, vds, vsb, 0.5 * (low + high), w_um=tables.WIDTH_UM)
     assert found.id_w == pytest.approx(id_w, rel=1e-6)
     return found
 
@@ -417,11 +425,11 @@ def gate_capacitance(found: dict[str, float], node: str) -> float:
 
 
 def test_cgd_against_a_miller_measurement(tmp_path):
-    curve = tables.load(MILLER_DEVICE, CORNER, TEMPERATURE).curves[
+    curve = tables.table(MILLER_DEVICE, CORNER, TEMPERATURE, tables.WIDTH_UM).curves[
         (MILLER_POINT["l_um"], MILLER_POINT["vds"], MILLER_POINT["vsb"])]
     row = min(curve, key=lambda item: abs(item["gm_id"] - MILLER_GM_ID))
     point = dict(MILLER_POINT, gm_id=row["gm_id"])
-    table = tables.lookup(MILLER_DEVICE, CORNER, TEMPERATURE, **point)
+    table = tables.lookup(MILLER_DEVICE, CORNER, TEMPERATURE, **point, w_um=tables.WIDTH_UM)
     assert table.vdsat < MILLER_POINT["vds"], "the Miller point is not in saturation"
     say(f"Miller measurement of {MILLER_DEVICE} W {MILLER_WIDTH_UM:g} um at {describe(point)}, "
         f"VGS {table.vgs:g} V, VDSAT {table.vdsat:.3f} V, drain gain -{MILLER_GAIN:g}")
@@ -475,11 +483,11 @@ def drain_lag_deck(vgs: float) -> str:
 
 def test_drain_lag_against_an_ac_run(tmp_path):
     # The drain current is (gm - jw (Cdg + Cgd)) vg: the model's intrinsic Cdg plus the overlap that Cgd holds
-    curve = tables.load(MILLER_DEVICE, CORNER, TEMPERATURE).curves[
+    curve = tables.table(MILLER_DEVICE, CORNER, TEMPERATURE, tables.WIDTH_UM).curves[
         (MILLER_POINT["l_um"], MILLER_POINT["vds"], MILLER_POINT["vsb"])]
     row = min(curve, key=lambda item: abs(item["gm_id"] - MILLER_GM_ID))
     point = dict(MILLER_POINT, gm_id=row["gm_id"])
-    table = tables.lookup(MILLER_DEVICE, CORNER, TEMPERATURE, **point)
+    table = tables.lookup(MILLER_DEVICE, CORNER, TEMPERATURE, **point, w_um=tables.WIDTH_UM)
     found = spice.values(spice.run(spice.Job("lag", tmp_path / "lag", drain_lag_deck(table.vgs))))
     current = complex(need(found, "real(i(vdrain))"), need(found, "imag(i(vdrain))"))
     lag_w = abs(current.imag) / (2 * math.pi * AC_HZ) / MILLER_WIDTH_UM

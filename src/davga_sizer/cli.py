@@ -138,7 +138,7 @@ def cmd_symmetry(args: argparse.Namespace) -> int:
 
 
 def cmd_tables(args: argparse.Namespace) -> int:
-    pieces = tables.slices(args.device, args.corner, args.temperature, args.l)
+    pieces = tables.slices(args.device, args.corner, args.temperature, args.l, args.width)
     print(f"tables: {len(pieces)} ngspice runs on {args.jobs} workers into {args.out}", flush=True)
     tables.build(pieces, Path(args.out), Path(args.run_dir), args.jobs)
     return 0
@@ -152,7 +152,7 @@ def cmd_size(args: argparse.Namespace) -> int:
     result = sizing.size(spec)
     for line in result.log:
         print(line)
-    found = predict.shortfall_lines(result.shortfalls)
+    found = sizing.shortfall_lines(result.shortfalls)
     for line in found:
         print(line)
     misses = [item for item in result.shortfalls if item.misses_limit]
@@ -216,34 +216,76 @@ def cmd_gainstep_figures(args: argparse.Namespace) -> int:
     return 0
 
 
+class BenchmarkError(RuntimeError):
+    """The reference revision of the benchmark cannot be checked out."""
+
+
+REPOSITORY = Path(__file__).resolve().parents[2]
+REFERENCE = "935c201"
+
+
+def _git(*words: str, failure: str | None = None) -> str:
+    import subprocess
+
+    try:
+        done = subprocess.run(["git", *words], cwd=REPOSITORY, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchmarkError("git is not installed, and the reference revision needs it") from None
+    if done.returncode:
+        raise BenchmarkError(failure or f"git {' '.join(words)}: {done.stderr.strip() or 'failed'}")
+    return done.stdout.strip()
+
+
+def reference_tree(revision: str, folder: Path) -> tuple[str, Path]:
+    """The revision's full hash and a detached worktree of it in folder."""
+    commit = _git("rev-parse", "--verify", "--quiet", f"{revision}^{{commit}}",
+                  failure=f"the reference revision {revision} is not a commit of {REPOSITORY}")
+    tree = folder / "reference"
+    _git("worktree", "add", "--detach", str(tree), commit)
+    return commit, tree
+
+
 def cmd_benchmark(args: argparse.Namespace) -> int:
-    """Time size and predict as fresh processes, so that reading the tables counts."""
+    """Time size and predict as fresh processes, so that reading the tables counts, and the same of a reference
+    revision in turn with them."""
     import statistics
     import subprocess
     import tempfile
     import time
 
     base = [sys.executable, "-m", "davga_sizer.cli"]
-    times: dict[str, list[float]] = {"size": [], "predict": []}
+    threads = {"OMP_NUM_THREADS": "1", "OPENBLAS_NUM_THREADS": "1"}
+    times: dict[str, list[float]] = {name: [] for name in predict.SPEED_COLUMNS[:4]}
     with tempfile.TemporaryDirectory() as folder:
-        design = str(Path(folder) / "vga.toml")
-        commands_run = {"size": base + ["size", args.limits, "-o", design],
-                        "predict": base + ["predict", design, "--limits", args.limits]}
-        for run in range(1, args.runs + 1):
-            for name, command in commands_run.items():
-                start = time.perf_counter()
-                subprocess.run(command, check=True, stdout=subprocess.DEVNULL)
-                times[name].append(time.perf_counter() - start)
-                print(f"benchmark: {name} run {run} of {args.runs}: {times[name][-1]:.2f} s", flush=True)
+        commit, tree = reference_tree(args.reference, Path(folder))
+        try:
+            # The reference reads data/ beside its own src, so it runs on the tables of its revision
+            sides = {"reference_": dict(os.environ, PYTHONPATH=str(tree / "src"), **threads),
+                     "": dict(os.environ, **threads)}
+            for run in range(1, args.runs + 1):
+                for prefix, env in sides.items():
+                    design = str(Path(folder) / f"{prefix}vga.toml")
+                    for name, command in (("size", ["size", args.limits, "-o", design]),
+                                          ("predict", ["predict", design, "--limits", args.limits])):
+                        start = time.perf_counter()
+                        subprocess.run(base + command, check=True, stdout=subprocess.DEVNULL, env=env)
+                        times[f"{prefix}{name}_s"].append(time.perf_counter() - start)
+                        label = f"{name} at {commit[:7]}" if prefix else name
+                        print(f"benchmark: {label} run {run} of {args.runs}: {times[f'{prefix}{name}_s'][-1]:.2f} s",
+                              flush=True)
+        finally:
+            _git("worktree", "remove", "--force", str(tree))
     spec = sizing.read_spec(args.limits)
     evaluations = sizing.size(spec).evaluations
     settings = len(spec.corners) * len(sizing.SETTINGS)
+    medians = [f"{statistics.median(times[name]):.2f}" for name in predict.SPEED_COLUMNS[:4]]
     out = Path(args.out)
-    out.write_text("# Wall time of davga-sizer size and predict on this machine, median of fresh processes\n"
+    out.write_text("# Wall time of davga-sizer size and predict on this machine and at a reference revision, "
+                   "median of fresh processes\n"
                    "# generated by davga-sizer benchmark (make benchmark); regenerate it rather than edit it\n"
                    + ",".join(predict.SPEED_COLUMNS) + "\n"
-                   + f"{statistics.median(times['size']):.2f},{statistics.median(times['predict']):.2f},{args.runs},"
-                   f"{evaluations},{settings},{os.cpu_count()}\n")
+                   + ",".join(medians + [commit[:7], str(args.runs), str(evaluations), str(settings),
+                                         str(os.cpu_count())]) + "\n")
     print(f"wrote {out}")
     return 0
 
@@ -323,6 +365,8 @@ def main(argv: list[str] | None = None) -> int:
     sweep.add_argument("--corner", nargs="+", default=list(tables.CORNERS))
     sweep.add_argument("--temperature", nargs="+", type=int, default=list(tables.TEMPERATURES))
     sweep.add_argument("--l", nargs="+", type=float, help="table lengths in um (default: every one)")
+    sweep.add_argument("--width", nargs="+", type=float,
+                       help="finger widths in um (default: every table width of each device)")
     sweep.add_argument("--jobs", type=int, default=spice.default_workers())
     sweep.add_argument("--run-dir", default="build/tables")
     sweep.set_defaults(run=cmd_tables)
@@ -365,6 +409,8 @@ def main(argv: list[str] | None = None) -> int:
     bench.add_argument("--limits", default="signoff/vga.limits.toml")
     bench.add_argument("--runs", type=int, default=3)
     bench.add_argument("-o", "--out", default=str(predict.SPEED_FILE))
+    bench.add_argument("--reference", default=REFERENCE,
+                       help="revision timed beside the working tree, from a git worktree (default: %(default)s)")
     bench.set_defaults(run=cmd_benchmark)
 
     plots = commands.add_parser("figures", help="draw the characterisation figures from the tables")
@@ -377,7 +423,7 @@ def main(argv: list[str] | None = None) -> int:
     except (record.RecordError, kit.KitError, LayoutError, checks.CheckError, tables.TableError,
             mismatch.MismatchError, spice.SpiceError, passives.PassivesError, sizing.SizingError,
             predict.PredictError, model.ModelError, netlist.NetlistError, margins.MarginError, loop.LoopError,
-            gainstep.GainstepError) as error:
+            gainstep.GainstepError, BenchmarkError) as error:
         print(f"davga-sizer: {error}", file=sys.stderr)
         return 2
 

@@ -28,7 +28,7 @@ def table_figure(device: str, out: Path, data: Path = tables.DATA) -> Path:
     figure, (current_axis, speed_axis) = pyplot.subplots(1, 2, figsize=(9, 3.6), constrained_layout=True)
     for corner in tables.CORNERS:
         for temperature in tables.TEMPERATURES:
-            table = tables.load(device, corner, temperature, data)
+            table = tables.table(device, corner, temperature, tables.WIDTH_UM, data)
             curve = table.curves[(FIGURE_L_UM, FIGURE_VDS, 0.0)]
             gm_id = [row["gm_id"] for row in curve]
             label = f"{corner} {temperature} °C"

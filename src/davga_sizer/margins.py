@@ -112,12 +112,14 @@ def corner_from_environment() -> tuple[str, float]:
         raise MarginError(f"SIGNOFF_TEMP reads {temperature!r}, not a number") from None
 
 
-def _length(design: VgaDesign, part: str) -> float:
+def _size(design: VgaDesign, part: str) -> tuple[float, float]:
+    """Finger width and length of a part, in um."""
     if part == "pair":
-        return design.pair.l_um
+        return design.pair.finger_w_um, design.pair.l_um
     if design.block is None:
         raise MarginError(f"{design.name}: the record holds no block")
-    return getattr(design.block, part).l_um
+    fet = getattr(design.block, part)
+    return fet.w_um, fet.l_um
 
 
 @dataclass(frozen=True)
@@ -133,7 +135,7 @@ class Reading:
         return 1000 * (self.vds - self.vdsat)
 
 
-def read_device(terminals: Terminals, device: str, l_um: float, op: dict[str, float], process: str,
+def read_device(terminals: Terminals, device: str, w_um: float, l_um: float, op: dict[str, float], process: str,
                 temperature: float, notes: list[str]) -> Reading:
     def voltage(net: str) -> float:
         if net == GROUND:
@@ -149,7 +151,7 @@ def read_device(terminals: Terminals, device: str, l_um: float, op: dict[str, fl
     vds_read = tables.clamp(vds, tables.VDS_VALUES, f"{terminals.label} VDS", notes)
     vsb_read = tables.clamp(vsb, tables.VSB_VALUES[device], f"{terminals.label} VSB", notes)
     try:
-        point = tables.at_vgs(device, process, temperature, l_um, vds_read, vsb_read, vgs)
+        point = tables.at_vgs(device, process, temperature, l_um, vds_read, vsb_read, vgs, w_um=w_um)
     except tables.TableError as error:
         raise MarginError(f"{terminals.label}: {error}") from None
     return Reading(terminals.label, vgs, vds, vsb, point.vdsat)
@@ -164,8 +166,8 @@ def measure(design: VgaDesign, op: dict[str, float], process: str, temperature: 
     readings: list[Reading] = []
     figures: dict[str, float] = {}
     for margin in MARGINS:
-        l_um = _length(design, margin.part)
-        found = [read_device(terminals, margin.device, l_um, op, process, temperature, notes)
+        w_um, l_um = _size(design, margin.part)
+        found = [read_device(terminals, margin.device, w_um, l_um, op, process, temperature, notes)
                  for terminals in margin.instances]
         readings += found
         figures[margin.figure] = min(reading.margin_mv for reading in found)

@@ -5,11 +5,12 @@ from __future__ import annotations
 import argparse
 import csv
 import math
-import statistics
 import time
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable, Iterable
+
+import numpy as np
 
 from davga_sizer import figures, kit, spice
 from davga_sizer.spice import Job, SpiceError
@@ -173,18 +174,18 @@ class Measurement:
 
 # Statistics
 def sample_sigma(values: Iterable[float]) -> float:
-    values = list(values)
-    if len(values) < MIN_SAMPLES:
-        raise MismatchError(f"a sigma needs at least {MIN_SAMPLES} samples, got {len(values)}")
-    if not all(math.isfinite(value) for value in values):
+    values = np.asarray(list(values), dtype=float)
+    if values.size < MIN_SAMPLES:
+        raise MismatchError(f"a sigma needs at least {MIN_SAMPLES} samples, got {values.size}")
+    if not np.isfinite(values).all():
         raise MismatchError("a sample is not a finite number")
-    return statistics.stdev(values)
+    return float(np.std(values, ddof=1))
 
 
 def relative_sigma(values: Iterable[float]) -> float:
-    values = list(values)
+    values = np.asarray(list(values), dtype=float)
     spread = sample_sigma(values)
-    mean = statistics.fmean(values)
+    mean = float(np.mean(values))
     if mean <= 0:
         raise MismatchError(f"a relative sigma needs a positive mean, got {mean:g}")
     return spread / mean
@@ -192,12 +193,12 @@ def relative_sigma(values: Iterable[float]) -> float:
 
 def fit_pelgrom(areas: Iterable[float], sigmas: Iterable[float]) -> Fit:
     """Least squares of sigma = A / sqrt(W*L) on the relative deviations."""
-    areas = list(areas)
-    sigmas = list(sigmas)
-    if len(areas) != len(sigmas):
-        raise MismatchError(f"{len(areas)} sizes but {len(sigmas)} sigmas")
-    if len(areas) < MIN_SIZES:
-        raise MismatchError(f"a fit needs at least {MIN_SIZES} sizes, got {len(areas)}")
+    areas = np.asarray(list(areas), dtype=float)
+    sigmas = np.asarray(list(sigmas), dtype=float)
+    if areas.size != sigmas.size:
+        raise MismatchError(f"{areas.size} sizes but {sigmas.size} sigmas")
+    if areas.size < MIN_SIZES:
+        raise MismatchError(f"a fit needs at least {MIN_SIZES} sizes, got {areas.size}")
     for area, sigma in zip(areas, sigmas):
         if not math.isfinite(area) or area <= 0:
             raise MismatchError(f"size W*L = {area:g} um2 is not positive")
@@ -205,13 +206,15 @@ def fit_pelgrom(areas: Iterable[float], sigmas: Iterable[float]) -> Fit:
             raise MismatchError(f"sigma {sigma:g} at W*L = {area:g} um2 is not positive")
 
     # Weight each size by 1/sigma^2 because every sigma carries the same relative spread
-    inverse_roots = [1 / math.sqrt(area) for area in areas]
-    ratios = [x / sigma for x, sigma in zip(inverse_roots, sigmas)]
-    coefficient = sum(ratios) / sum(ratio * ratio for ratio in ratios)
+    inverse_roots = 1 / np.sqrt(areas)
+    ratios = inverse_roots / sigmas
+    solution, *_ = np.linalg.lstsq(ratios[:, np.newaxis], np.ones_like(ratios), rcond=None)
+    coefficient = float(solution[0])
 
-    deviations = [sigma / (coefficient * x) - 1 for x, sigma in zip(inverse_roots, sigmas)]
-    residual = math.sqrt(sum(deviation * deviation for deviation in deviations) / len(deviations))
-    return Fit(coefficient, residual, len(areas))
+    # Take the residual against the line, not the weighted one that lstsq reports
+    deviations = sigmas / (coefficient * inverse_roots) - 1
+    residual = float(np.sqrt(np.mean(deviations ** 2)))
+    return Fit(coefficient, residual, int(areas.size))
 
 
 # Size rules
@@ -400,10 +403,10 @@ def _job(size: Size, samples: int, run_dir: Path, kit_name: str) -> Job:
 def _spread(size: Size, output: str, samples: int) -> Spread:
     if size.device in FET_DEVICES:
         thresholds, betas = read_fet(output, samples, size.name)
-        return Spread(size, samples, statistics.fmean(thresholds), 1e3 * sample_sigma(thresholds),
+        return Spread(size, samples, float(np.mean(thresholds)), 1e3 * sample_sigma(thresholds),
                       100 * relative_sigma(betas))
     resistances = read_resistors(output, samples, size.name)
-    return Spread(size, samples, statistics.fmean(resistances), 100 * relative_sigma(resistances))
+    return Spread(size, samples, float(np.mean(resistances)), 100 * relative_sigma(resistances))
 
 
 def _run(jobs: list[Job], workers: int, done: Callable[[Job, str, int, int], None] | None = None) -> dict[str, str]:

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from typing import Callable, Sequence
 
 import numpy
-from scipy import linalg, optimize, signal
+from scipy import linalg, optimize
 
 BOLTZMANN = 1.380649e-23
 NOISE_HZ = 100e3
@@ -142,38 +142,51 @@ def gain_expression(half: Half) -> float:
 
 
 # Nodal solution
+#
+# A frequency may be a number or an array. Every matrix then carries the frequency's shape in front of its
+# two node axes, so that a whole sweep is solved in one call.
 
-def solve(matrix: list[list[complex]], rhs: list[complex]) -> list[complex]:
-    """Gaussian elimination with partial pivoting on a small complex system."""
-    size = len(rhs)
-    rows = [list(row) + [value] for row, value in zip(matrix, rhs)]
-    for column in range(size):
-        pivot = max(range(column, size), key=lambda index: abs(rows[index][column]))
-        if abs(rows[pivot][column]) == 0:
-            raise ModelError("the small-signal matrix is singular")
-        rows[column], rows[pivot] = rows[pivot], rows[column]
-        for index in range(column + 1, size):
-            factor = rows[index][column] / rows[column][column]
-            if factor:
-                for other in range(column, size + 1):
-                    rows[index][other] -= factor * rows[column][other]
-    result = [0j] * size
-    for index in reversed(range(size)):
-        total = rows[index][size] - sum(rows[index][other] * result[other] for other in range(index + 1, size))
-        result[index] = total / rows[index][index]
-    return result
+def solve(matrix, rhs) -> numpy.ndarray:
+    """Node voltages of one system, or of a stack of systems, for one right-hand side each."""
+    matrix = numpy.asarray(matrix, dtype=complex)
+    rhs = numpy.broadcast_to(numpy.asarray(rhs, dtype=complex), matrix.shape[:-1])
+    return _solve(matrix, rhs[..., None])[..., 0]
+
+
+def _solve(matrix: numpy.ndarray, columns: numpy.ndarray) -> numpy.ndarray:
+    try:
+        return numpy.linalg.solve(matrix, columns)
+    except numpy.linalg.LinAlgError:
+        raise ModelError("the small-signal matrix is singular") from None
+
+
+def _omega(frequency) -> numpy.ndarray:
+    return 2j * math.pi * numpy.asarray(frequency, dtype=float)
+
+
+def _empty(omega: numpy.ndarray, size: int) -> numpy.ndarray:
+    return numpy.zeros(omega.shape + (size, size), dtype=complex)
+
+
+def _rhs(omega: numpy.ndarray, size: int) -> numpy.ndarray:
+    return numpy.zeros(omega.shape + (size,), dtype=complex)
+
+
+def _value(found: numpy.ndarray):
+    """A complex number for a single frequency, the array for a sweep."""
+    return complex(found) if numpy.ndim(found) == 0 else found
 
 
 S, D, OUT = 0, 1, 2
 
 
-def bank_admittance(half: Half, omega: complex) -> complex:
+def bank_admittance(half: Half, omega):
     """The units switched on at d, each through its own switch's on-resistance, and the off units."""
     unit = omega * half.c_unit / (1 + omega * half.c_unit * half.r_unit_switch)
     return half.units_on * unit + omega * half.c_off
 
 
-def ladder_admittance(half: Half, omega: complex) -> tuple[complex, complex, complex]:
+def ladder_admittance(half: Half, omega) -> tuple:
     """R2's admittance parameters y(out, out), y(out, s) = y(s, out) and y(s, s)."""
     if not half.ladder:
         g2 = 1 / half.r2
@@ -200,34 +213,35 @@ def half_tap_index(half: Half) -> int:
     return len(half.ladder) - 2
 
 
-def boost_admittance(half: Half, omega: complex) -> complex:
+def boost_admittance(half: Half, omega):
     return half.gm_boost - omega * half.c_m_boost
 
 
-def out_admittance(half: Half, omega: complex) -> complex:
+def out_admittance(half: Half, omega):
     return half.gm_out - omega * half.c_m_out
 
 
-def couple(matrix: list[list[complex]], first: int, second: int, admittance: complex) -> None:
-    matrix[first][first] += admittance
-    matrix[second][second] += admittance
-    matrix[first][second] -= admittance
-    matrix[second][first] -= admittance
+def couple(matrix: numpy.ndarray, first: int, second: int, admittance) -> None:
+    matrix[..., first, first] += admittance
+    matrix[..., second, second] += admittance
+    matrix[..., first, second] -= admittance
+    matrix[..., second, first] -= admittance
 
 
-def differential(half: Half, frequency: float, boost_test: bool = False, out_test: bool = False,
-                 main_open: bool = False) -> list[list[complex]]:
+def differential(half: Half, frequency, boost_test: bool = False, out_test: bool = False,
+                 main_open: bool = False) -> numpy.ndarray:
     """Admittance matrix of the differential half circuit at nodes s, d and out.
 
     With boost_test or out_test the control of MBST or MOUT is taken out of the matrix, so that
     the caller can drive it with a test voltage. With main_open, R2 ends in AC ground instead of s.
     """
-    matrix = [[0j] * 3 for _ in range(3)]
-    _half_rows(half, matrix, 2j * math.pi * frequency, boost_test, out_test, main_open, half.c_load)
+    omega = _omega(frequency)
+    matrix = _empty(omega, 3)
+    _half_rows(half, matrix, omega, boost_test, out_test, main_open, half.c_load)
     return matrix
 
 
-def _half_rows(half: Half, matrix: list[list[complex]], omega: complex, boost_test: bool, out_test: bool,
+def _half_rows(half: Half, matrix: numpy.ndarray, omega: numpy.ndarray, boost_test: bool, out_test: bool,
                main_open: bool, load: float) -> None:
     """Rows s, d and out, which the differential and the common-mode matrix share; the 2 pF load is
     differential only."""
@@ -235,50 +249,58 @@ def _half_rows(half: Half, matrix: list[list[complex]], omega: complex, boost_te
     y_oo, y_os, y_ss = ladder_admittance(half, omega)
     if main_open:
         y_os, y_ss = 0j, 0j
-    matrix[S][S] = (1 / half.r1h + y_ss + omega * half.c_s + g_sense + half.gds_boost + half.gm_in + half.gmb_in
-                    + half.gds_in)
-    matrix[S][D] = (0.0 if boost_test else boost_admittance(half, omega)) - half.gds_in
-    matrix[S][OUT] = y_os
-    matrix[D][S] = -(half.gm_in + half.gmb_in + half.gds_in) + omega * half.c_m_in_s
-    matrix[D][D] = half.gds_ld + half.gds_in + omega * half.c_d
-    matrix[OUT][S] = y_os
-    matrix[OUT][D] = 0.0 if out_test else out_admittance(half, omega)
-    matrix[OUT][OUT] = y_oo + half.gds_out + half.gds_sink + g_sense + omega * (half.c_out + load)
+    matrix[..., S, S] = (1 / half.r1h + y_ss + omega * half.c_s + g_sense + half.gds_boost + half.gm_in
+                         + half.gmb_in + half.gds_in)
+    matrix[..., S, D] = (0.0 if boost_test else boost_admittance(half, omega)) - half.gds_in
+    matrix[..., S, OUT] = y_os
+    matrix[..., D, S] = -(half.gm_in + half.gmb_in + half.gds_in) + omega * half.c_m_in_s
+    matrix[..., D, D] = half.gds_ld + half.gds_in + omega * half.c_d
+    matrix[..., OUT, S] = y_os
+    matrix[..., OUT, D] = 0.0 if out_test else out_admittance(half, omega)
+    matrix[..., OUT, OUT] = y_oo + half.gds_out + half.gds_sink + g_sense + omega * (half.c_out + load)
     _gate_and_bank(half, matrix, omega)
 
 
-def _gate_and_bank(half: Half, matrix: list[list[complex]], omega: complex) -> None:
+def _gate_and_bank(half: Half, matrix: numpy.ndarray, omega: numpy.ndarray) -> None:
     """Coupling capacitances, MIN's gate capacitances to an AC-grounded gate, and the bank at d."""
     couple(matrix, D, S, omega * half.c_d_s)
     couple(matrix, D, OUT, omega * half.c_d_out)
-    matrix[S][S] += omega * half.c_s_min
-    matrix[D][D] += omega * half.c_in_d + bank_admittance(half, omega)
+    matrix[..., S, S] += omega * half.c_s_min
+    matrix[..., D, D] += omega * half.c_in_d + bank_admittance(half, omega)
 
 
-def closed_loop(half: Half, frequency: float) -> complex:
+def closed_loop(half: Half, frequency):
     """vout/vin of one half, the differential gain, with MIN's gate capacitances carrying the input forward."""
-    omega = 2j * math.pi * frequency
-    rhs = [half.gm_in + omega * half.c_in_s, -half.gm_in + omega * (half.c_in_d + half.c_m_in_g), 0j]
-    return solve(differential(half, frequency), rhs)[OUT]
+    omega = _omega(frequency)
+    rhs = _rhs(omega, 3)
+    rhs[..., S] = half.gm_in + omega * half.c_in_s
+    rhs[..., D] = -half.gm_in + omega * (half.c_in_d + half.c_m_in_g)
+    return _value(solve(differential(half, frequency), rhs)[..., OUT])
 
 
-def boost_return(half: Half, frequency: float) -> complex:
+def boost_return(half: Half, frequency):
     """Return ratio of MBST with the main loop opened at R2's end on s."""
-    rhs = [-boost_admittance(half, 2j * math.pi * frequency), 0j, 0j]
-    return -solve(differential(half, frequency, boost_test=True, main_open=True), rhs)[D]
+    omega = _omega(frequency)
+    rhs = _rhs(omega, 3)
+    rhs[..., S] = -boost_admittance(half, omega)
+    return _value(-solve(differential(half, frequency, boost_test=True, main_open=True), rhs)[..., D])
 
 
-def whole_return(half: Half, frequency: float) -> complex:
+def whole_return(half: Half, frequency):
     """Return ratio at d, which breaks the boosting and the main loop at once."""
-    omega = 2j * math.pi * frequency
-    rhs = [-boost_admittance(half, omega), 0j, -out_admittance(half, omega)]
-    return -solve(differential(half, frequency, boost_test=True, out_test=True), rhs)[D]
+    omega = _omega(frequency)
+    rhs = _rhs(omega, 3)
+    rhs[..., S] = -boost_admittance(half, omega)
+    rhs[..., OUT] = -out_admittance(half, omega)
+    return _value(-solve(differential(half, frequency, boost_test=True, out_test=True), rhs)[..., D])
 
 
-def main_return(half: Half, frequency: float) -> complex:
+def main_return(half: Half, frequency):
     """Return ratio of MOUT, with the boosting loop closed."""
-    rhs = [0j, 0j, -out_admittance(half, 2j * math.pi * frequency)]
-    return -solve(differential(half, frequency, out_test=True), rhs)[D]
+    omega = _omega(frequency)
+    rhs = _rhs(omega, 3)
+    rhs[..., OUT] = -out_admittance(half, omega)
+    return _value(-solve(differential(half, frequency, out_test=True), rhs)[..., D])
 
 
 # Common mode: nodes s, d, out, c, MSNK gates, output sense, source sense and the CMFB mirror's diode net
@@ -286,49 +308,50 @@ C_NODE, GATE, SENSE_OUT, SENSE_S, XO = 3, 4, 5, 6, 7
 CM_NODES = 8
 
 
-def cm_bank_admittance(half: Half, omega: complex) -> complex:
+def cm_bank_admittance(half: Half, omega):
     """The units switched on at the MSNK gates through their switches, and the off units."""
     unit = omega * half.c_cm_unit / (1 + omega * half.c_cm_unit * half.r_cm_switch)
     return half.cm_units_on * unit + omega * half.c_cm_off
 
 
-def common_mode(half: Half, frequency: float, sink_test: bool = False) -> list[list[complex]]:
+def common_mode(half: Half, frequency, sink_test: bool = False) -> numpy.ndarray:
     """Admittance matrix of one half in common mode, shared nodes split in two.
 
     The CMFB pair drives the gates from its second drain and through the mirror from its first, so that the
     gates take gm_cm times the difference of the two sense midpoints.
     """
-    omega = 2j * math.pi * frequency
+    omega = _omega(frequency)
     g1 = 1 / half.r1h
     g_sense = 1 / half.r_sense + omega * half.c_sense
-    matrix = [[0j] * CM_NODES for _ in range(CM_NODES)]
+    matrix = _empty(omega, CM_NODES)
     _half_rows(half, matrix, omega, False, False, False, 0.0)
-    matrix[S][C_NODE] = -g1
-    matrix[S][SENSE_S] = -g_sense
-    matrix[OUT][GATE] = 0.0 if sink_test else half.gm_sink - omega * half.c_m_sink
+    matrix[..., S, C_NODE] = -g1
+    matrix[..., S, SENSE_S] = -g_sense
+    matrix[..., OUT, GATE] = 0.0 if sink_test else half.gm_sink - omega * half.c_m_sink
     couple(matrix, OUT, GATE, omega * half.c_sink_gd)
-    matrix[OUT][SENSE_OUT] = -g_sense
-    matrix[C_NODE][S] = -g1
-    matrix[C_NODE][C_NODE] = g1 + half.gds_tail / 2 + omega * half.c_tail / 2
-    matrix[GATE][GATE] = (half.g_cm_gate + omega * half.c_cm_gate + cm_bank_admittance(half, omega)) / 2
-    matrix[GATE][SENSE_OUT] = -half.gm_cm / 4
-    matrix[GATE][SENSE_S] = half.gm_cm / 4
-    matrix[GATE][XO] = half.gm_cm_load / 2
-    matrix[XO][XO] = (half.g_cm_xo + omega * half.c_cm_xo) / 2
-    matrix[XO][SENSE_OUT] = half.gm_cm / 4
-    matrix[XO][SENSE_S] = -half.gm_cm / 4
-    matrix[SENSE_OUT][SENSE_OUT] = g_sense + omega * half.c_cm_input / 2
-    matrix[SENSE_OUT][OUT] = -g_sense
-    matrix[SENSE_S][SENSE_S] = g_sense + omega * half.c_cm_input / 2
-    matrix[SENSE_S][S] = -g_sense
+    matrix[..., OUT, SENSE_OUT] = -g_sense
+    matrix[..., C_NODE, S] = -g1
+    matrix[..., C_NODE, C_NODE] = g1 + half.gds_tail / 2 + omega * half.c_tail / 2
+    matrix[..., GATE, GATE] = (half.g_cm_gate + omega * half.c_cm_gate + cm_bank_admittance(half, omega)) / 2
+    matrix[..., GATE, SENSE_OUT] = -half.gm_cm / 4
+    matrix[..., GATE, SENSE_S] = half.gm_cm / 4
+    matrix[..., GATE, XO] = half.gm_cm_load / 2
+    matrix[..., XO, XO] = (half.g_cm_xo + omega * half.c_cm_xo) / 2
+    matrix[..., XO, SENSE_OUT] = half.gm_cm / 4
+    matrix[..., XO, SENSE_S] = -half.gm_cm / 4
+    matrix[..., SENSE_OUT, SENSE_OUT] = g_sense + omega * half.c_cm_input / 2
+    matrix[..., SENSE_OUT, OUT] = -g_sense
+    matrix[..., SENSE_S, SENSE_S] = g_sense + omega * half.c_cm_input / 2
+    matrix[..., SENSE_S, S] = -g_sense
     return matrix
 
 
-def cm_return(half: Half, frequency: float) -> complex:
+def cm_return(half: Half, frequency):
     """Return ratio of the MSNK gates, the break of the common-mode loop."""
-    rhs = [0j] * CM_NODES
-    rhs[OUT] = -(half.gm_sink - 2j * math.pi * frequency * half.c_m_sink)
-    return -solve(common_mode(half, frequency, sink_test=True), rhs)[GATE]
+    omega = _omega(frequency)
+    rhs = _rhs(omega, CM_NODES)
+    rhs[..., OUT] = -(half.gm_sink - omega * half.c_m_sink)
+    return _value(-solve(common_mode(half, frequency, sink_test=True), rhs)[..., GATE])
 
 
 def sense_pole_hz(half: Half) -> float:
@@ -499,18 +522,32 @@ def network_step(network: Network, node: int, current: float, points: int = STEP
     final = float(linalg.solve(conductance, drive)[node])
     span = max(STEP_SPAN * slowest, STEP_LEAST_S)
     time = numpy.linspace(0.0, span, points + 1)
-    pick = numpy.zeros((1, size))
-    pick[0, node] = 1.0
-    _, out, _ = signal.lsim((state, entry[:, None], pick, numpy.zeros((1, 1))), numpy.ones_like(time), time,
-                            interp=False)
-    return StepResponse(time, numpy.asarray(out, dtype=float), final, slowest)
+    step = time[1] - time[0]
+
+    # One interval of the held step, exp([[A, B], [0, 0]] dt), gives exp(A dt) and the state after it
+    interval = numpy.zeros((size + 1, size + 1))
+    interval[:size, :size] = state * step
+    interval[:size, size] = entry * step
+    held = linalg.expm(interval)
+    power, first = held[:size, :size], held[:size, size]
+
+    # Sum x(k dt) = sum over j < k of exp(A dt)^j x(dt), the powers' rows at the node taken by doubling
+    rows = numpy.zeros((1, size))
+    rows[0, node] = 1.0
+    while len(rows) < points:
+        rows = numpy.vstack([rows, rows @ power])
+        power = power @ power
+    out = numpy.concatenate(([0.0], numpy.cumsum(rows[:points] @ first)))
+    return StepResponse(time, out, final, slowest)
 
 
 # Figures from a response
 
-def response(function: Callable[[Half, float], complex], half: Half,
-             frequencies: Sequence[float] = SWEEP_HZ) -> list[complex]:
-    return [function(half, frequency) for frequency in frequencies]
+def response(function: Callable, half: Half, frequencies: Sequence[float] = SWEEP_HZ) -> list[complex]:
+    """A function of frequency over a sweep, evaluated in one call on the array of frequencies."""
+    points = numpy.asarray(frequencies, dtype=float)
+    found = numpy.asarray(function(half, points), dtype=complex)
+    return numpy.broadcast_to(found, points.shape).tolist()
 
 
 def unwrap(values: Sequence[complex]) -> list[float]:
@@ -615,7 +652,7 @@ def peaking(function: Callable[[Half, float], complex], half: Half, reference_hz
     if not (math.isfinite(reference) and reference > 0):
         raise ModelError(f"the gain at {reference_hz:g} Hz is {reference!r}")
     above = [frequency for frequency in frequencies if frequency >= reference_hz]
-    values = [abs(function(half, frequency)) for frequency in above]
+    values = [abs(value) for value in response(function, half, above)]
     index = max(range(len(values)), key=values.__getitem__)
     best = values[index]
     if 0 < index < len(values) - 1:
@@ -657,16 +694,22 @@ def noise_sources(half: Half) -> dict[str, tuple[float, tuple[int, int | None]]]
     }
 
 
-def input_noise(half: Half, frequency: float = NOISE_HZ) -> dict[str, float]:
+def input_noise(half: Half, frequency=NOISE_HZ) -> dict:
     """Differential input-referred noise density of each source in V^2/Hz, both halves together."""
     matrix = differential(half, frequency)
-    gain = abs(closed_loop(half, frequency))
-    found: dict[str, float] = {}
-    for name, (density, (into, back)) in noise_sources(half).items():
-        rhs = [0j, 0j, 0j]
-        rhs[into] += 1
+    gain = numpy.abs(closed_loop(half, frequency))
+    sources = noise_sources(half)
+
+    # Solve for every source at once, one column each
+    columns = numpy.zeros(matrix.shape[:-1] + (len(sources),), dtype=complex)
+    for column, (_, (into, back)) in enumerate(sources.values()):
+        columns[..., into, column] += 1
         if back is not None:
-            rhs[back] -= 1
-        transfer = abs(solve(matrix, rhs)[OUT])
-        found[name] = 2 * density * (transfer / gain) ** 2
+            columns[..., back, column] -= 1
+    transfer = numpy.abs(_solve(matrix, columns)[..., OUT, :])
+
+    found = {}
+    for column, (name, (density, _)) in enumerate(sources.items()):
+        density_v2 = 2 * density * (transfer[..., column] / gain) ** 2
+        found[name] = float(density_v2) if numpy.ndim(density_v2) == 0 else density_v2
     return found

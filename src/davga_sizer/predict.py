@@ -18,7 +18,9 @@ from davga_sizer.record import VgaDesign
 
 GENERATOR = "davga-sizer predict designs/vga.toml (make predict)"
 SPEED_FILE = Path(__file__).resolve().parents[2] / "data" / "sizer_speed.csv"
-SPEED_COLUMNS = ("size_s", "predict_s", "runs", "corner_evaluations", "setting_evaluations", "cores")
+SPEED_COLUMNS = ("size_s", "predict_s", "reference_size_s", "reference_predict_s", "reference", "runs",
+                 "corner_evaluations", "setting_evaluations", "cores")
+SPEED_TEXT = ("reference",)
 SCHEMATIC_FILE = Path(__file__).resolve().parents[2] / "data" / "schematic_vga.csv"
 SCHEMATIC_COLUMNS = ("row", "where", "value", "unit", "netlist")
 SCHEMATIC_CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -136,16 +138,6 @@ def predict(design: VgaDesign, spec: sizing.Spec, data: passives.Passives | None
 
 # Text
 
-def shortfall_lines(found: list[sizing.Shortfall]) -> list[str]:
-    if not found:
-        return ["Shortfalls: none, every row meets its planned margin at every corner and crossing."]
-    lines = ["Shortfalls (row, where, figure, planned, limit, limit missed):"]
-    for item in found:
-        lines.append(f"  {item.row:15s} {item.corner:16s} {item.figure:24s} {item.planned:12s} {item.limit:16s} "
-                     f"{'yes' if item.misses_limit else 'no'}")
-    return lines
-
-
 def _margin_text(margin: model.Margin | str) -> str:
     return "none" if isinstance(margin, str) else f"{margin.degrees:.1f}"
 
@@ -172,7 +164,7 @@ def _pf(value: float | None) -> str:
     return "none" if value is None else f"{value * 1e12:.2f}"
 
 
-def read_speed(path: Path = SPEED_FILE) -> dict[str, float]:
+def read_speed(path: Path = SPEED_FILE) -> dict[str, float | str]:
     if not path.is_file():
         raise PredictError(f"{path}: no benchmark; run make benchmark")
     rows = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
@@ -182,7 +174,7 @@ def read_speed(path: Path = SPEED_FILE) -> dict[str, float]:
     if tuple(header) != SPEED_COLUMNS or len(values) != len(SPEED_COLUMNS):
         raise PredictError(f"{path}: the header is not {','.join(SPEED_COLUMNS)}")
     try:
-        return {name: float(value) for name, value in zip(header, values)}
+        return {name: value if name in SPEED_TEXT else float(value) for name, value in zip(header, values)}
     except ValueError:
         raise PredictError(f"{path}: a field is not a number") from None
 
@@ -536,7 +528,7 @@ def comparison_lines(comparisons: list[Comparison], run: str) -> list[str]:
     return lines
 
 
-def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str] | None = None) -> str:
+def report(found: Prediction, speed: dict[str, float | str], schematic_lines: list[str] | None = None) -> str:
     design, block, spec = found.design, found.design.block, found.spec
     figures = found.figures
     corners = list(figures)
@@ -760,7 +752,9 @@ def report(found: Prediction, speed: dict[str, float], schematic_lines: list[str
         "",
         f"On this machine ({speed['cores']:.0f} cores, one used), ``make benchmark`` timed "
         f"``davga-sizer size`` at {speed['size_s']:.1f} s and ``davga-sizer predict`` at {speed['predict_s']:.1f} s, "
-        f"the median of {speed['runs']:.0f} runs each. One sizing evaluates {speed['corner_evaluations']:.0f} "
+        f"the median of {speed['runs']:.0f} runs each. The same run timed the reference revision "
+        f"{speed['reference']}, in turn with these runs, at {speed['reference_size_s']:.1f} s and "
+        f"{speed['reference_predict_s']:.1f} s. One sizing evaluates {speed['corner_evaluations']:.0f} "
         f"operating points at a corner or crossing, and one prediction {speed['setting_evaluations']:.0f} "
         "settings at a corner or crossing.",
         "",
@@ -825,4 +819,4 @@ def summary(found: Prediction) -> list[str]:
     lines.append(f"yield estimate at {sizing.SIZING_CORNER}: {found.yield_share:.4f}")
     for window in found.windows:
         lines.append(f"window {window.name}: {_pf(window.low)} to {_pf(window.high)} pF, drawn {_pf(window.chosen)} pF")
-    return lines + shortfall_lines(found.shortfalls)
+    return lines + sizing.shortfall_lines(found.shortfalls)

@@ -9,6 +9,7 @@ from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 from davga_sizer import kit
+from davga_sizer.taps import TAP_REACH, tap_distance_nm
 
 GRID_NM = 5
 
@@ -82,8 +83,6 @@ class PairDesign:
                  f"{limits.w_max_um} um for {self.device}")
 
         # Hold every diffusion of the cell within the kit's latch-up distance of a tap contact
-        from davga_sizer.layout.pair import tap_distance_nm
-        from davga_sizer.layout.rules import TAP_REACH
         reach = tap_distance_nm(_nm(self.finger_w_um))
         _require(reach <= TAP_REACH, "w_um",
                  f"finger width {self.finger_w_um} um puts diffusion {reach / 1000} um from the nearest "
@@ -152,8 +151,6 @@ class Fet:
             raise RecordError(f"{field_name}: {message}") from None
 
         # Hold every finger within the latch-up reach of a ring like the pair's
-        from davga_sizer.layout.pair import tap_distance_nm
-        from davga_sizer.layout.rules import TAP_REACH
         _require(tap_distance_nm(_nm(self.w_um)) <= TAP_REACH, "w_um",
                  f"finger width {self.w_um} um is too wide for the taps to reach; use more fingers")
 

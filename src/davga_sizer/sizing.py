@@ -51,6 +51,7 @@ LOAD_PF_DIFFERENTIAL = 1.0
 WIRE_F = 50e-15
 SWING_V = 0.125
 MAX_FINGER_UM = 8.0
+FINGER_TOLERANCE = 0.10
 UNIT_RESISTOR = Resistor(5.73, 0.5)
 SENSE_RESISTOR = Resistor(0.35, 50.0)
 MIRROR_SIGMAS = 3.0
@@ -185,16 +186,16 @@ def _fet(fet: Fet, current_a: float, corner: Corner, vds: float, vsb: float, lab
          clamped: list[str]) -> DeviceOp:
     vds = tables.clamp(vds, VDS_RANGE, f"{label} VDS", clamped)
     vsb = tables.clamp(vsb, VSB_RANGE if fet.device == "nfet_01v8" else (0.0, 0.0), f"{label} VSB", clamped)
-    point = _at_current(fet.device, corner.process, corner.temp, fet.l_um, round(vds, 3), round(vsb, 3),
+    point = _at_current(fet.device, corner.process, corner.temp, fet.w_um, fet.l_um, round(vds, 3), round(vsb, 3),
                         float(f"{current_a / fet.total_w_um:.6g}"))
     return DeviceOp(fet.device, fet.total_w_um, fet.l_um, current_a, point)
 
 
 @functools.lru_cache(maxsize=None)
-def _at_current(device: str, process: str, temp: float, l_um: float, vds: float, vsb: float,
+def _at_current(device: str, process: str, temp: float, w_um: float, l_um: float, vds: float, vsb: float,
                 id_w: float) -> tables.Point:
     """Table figures at a current density, with the bias rounded to 1 mV so that repeated points are read once."""
-    return tables.at_current(device, process, temp, l_um, vds, vsb, id_w)
+    return tables.at_current(device, process, temp, l_um, vds, vsb, id_w, w_um=w_um)
 
 
 def _mirror(unit: Fet, units: int) -> Fet:
@@ -319,7 +320,7 @@ def units_at(bank: CompBank, taps: tuple[int, ...], quarters: int) -> int:
 
 def switch_channel_f(fet: Fet, corner: Corner, gate_drive: float, vsb: float) -> float:
     """Gate capacitance of an on tap switch, read at the tables' least VDS and the nearest gate voltage."""
-    table = tables.load(fet.device, corner.process, corner.temp)
+    table = tables.table(fet.device, corner.process, corner.temp, fet.w_um)
     body = min(table.vsb, key=lambda value: abs(value - vsb))
     curve = table.curves[(fet.l_um, table.vds[0], body)]
     row = min(curve, key=lambda item: abs(item["vgs"] - gate_drive))
@@ -818,13 +819,37 @@ def _grid_um(value: float) -> float:
 
 
 def fet_for(name: str, current_a: float, corner: Corner, vds: float, vsb: float = 0.0) -> Fet:
-    """A device that carries current_a at its target gm/ID at the sizing corner."""
+    """A device near its target gm/ID at the sizing corner, in fingers of a width that the tables hold.
+
+    The widest table finger is taken whose count lands within FINGER_TOLERANCE of the wanted width, read at
+    that finger's own table, and the least miss where none does.
+    """
     device, length, gm_id = TARGETS[name]
-    point = tables.lookup(device, corner.process, corner.temp, length, vds, vsb, gm_id)
-    width = current_a / point.id_w
-    fingers = max(1, math.ceil(width / MAX_FINGER_UM))
-    limits = record.kit.device_limits(device)
-    return Fet(device, max(limits.w_min_um, _grid_um(width / fingers)), length, fingers)
+    choices = []
+    for finger in sorted((width for width in tables.WIDTHS_UM[device] if width <= MAX_FINGER_UM), reverse=True):
+        point = tables.lookup(device, corner.process, corner.temp, length, vds, vsb, gm_id, w_um=finger)
+        wanted = current_a / point.id_w
+        fingers = max(1, round(wanted / finger))
+        miss = abs(math.log(fingers * finger / wanted))
+        if miss <= FINGER_TOLERANCE:
+            return Fet(device, finger, length, fingers)
+        choices.append((miss, -finger, fingers))
+    miss, finger, fingers = min(choices)
+    return Fet(device, -finger, length, fingers)
+
+
+def table_widths_missing(design: VgaDesign) -> list[str]:
+    """Every device of the record whose finger width no table holds."""
+    found = [("pair", Fet(design.pair.device, design.pair.finger_w_um, design.pair.l_um, design.pair.fingers))]
+    block = design.block
+    if block is not None:
+        found += [(name, getattr(block, name)) for name in ("nmirror", "pmirror", "boost", "sink", "cm_pair", "switch")]
+        for bank_name in ("comp", "cm_comp"):
+            bank = getattr(block, bank_name)
+            found += [(f"{bank_name}.{part}", getattr(bank, part)) for part in ("switch", "logic_n", "logic_p")]
+    return [f"{name}: {fet.device} finger {fet.w_um:g} um is not a table width "
+            f"({', '.join(f'{width:g}' for width in tables.WIDTHS_UM.get(fet.device, ()))} um)"
+            for name, fet in found if fet.w_um not in tables.WIDTHS_UM.get(fet.device, ())]
 
 
 @dataclass
@@ -848,6 +873,16 @@ class Shortfall:
     planned: str
     limit: str
     misses_limit: bool
+
+
+def shortfall_lines(found: list[Shortfall]) -> list[str]:
+    if not found:
+        return ["Shortfalls: none, every row meets its planned margin at every corner and crossing."]
+    lines = ["Shortfalls (row, where, figure, planned, limit, limit missed):"]
+    for item in found:
+        lines.append(f"  {item.row:15s} {item.corner:16s} {item.figure:24s} {item.planned:12s} {item.limit:16s} "
+                     f"{'yes' if item.misses_limit else 'no'}")
+    return lines
 
 
 @dataclass
@@ -1467,5 +1502,8 @@ def size(spec: Spec, data: passives.Passives | None = None, pelgrom: dict[str, m
         if bias_mode == DRAWN_BIAS_MODES[-1]:
             sizer.say("a compensation window is empty, and the netlist draws no constant-gm reference to try")
     result = best[1]
+    missing = table_widths_missing(result.design)
+    if missing:
+        raise SizingError("the sized record holds widths that no table covers: " + "; ".join(missing))
     result.evaluations = sizer.evaluations
     return result

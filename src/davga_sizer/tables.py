@@ -9,7 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterable, Sequence
 
-from scipy import optimize
+import numpy
+import pandas
+from scipy import interpolate, optimize
 
 from davga_sizer import spice
 
@@ -21,6 +23,12 @@ LENGTHS_UM = {
     "nfet_01v8": (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0),
     "pfet_01v8": (0.15, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0),
     "pfet_01v8_lvt": (0.35, 0.5, 1.0, 2.0, 4.0, 8.0),
+}
+# Finger widths held for each device; the sizer draws only these, because the kit bins its models by width
+WIDTHS_UM = {
+    "nfet_01v8": (0.5, 1.0, 2.0, 5.0, 7.0),
+    "pfet_01v8": (1.0, 2.0, 5.0, 7.0),
+    "pfet_01v8_lvt": (1.0, 2.0, 5.0, 7.0),
 }
 WIDTH_UM = 5.0
 VGS_STEP = 0.025
@@ -35,12 +43,12 @@ CGG_HZ = 1e6
 GM_ID_FLOOR = 2.0
 ID_W_FLOOR = 1e-9
 
-AXES = ("l_um", "vds", "vsb", "vgs")
+AXES = ("w_um", "l_um", "vds", "vsb", "vgs")
 FIGURES = ("id_w", "gm_id", "gmb_id", "gds_id", "ft_hz", "vdsat", "vth", "cgg_w", "cgd_w", "cgs_w", "cdg_w", "cds_w",
            "css_w", "csg_w", "sid_w")
 COLUMNS = AXES + FIGURES
 UNITS = {
-    "l_um": "um", "vds": "V", "vsb": "V", "vgs": "V", "id_w": "A/um", "gm_id": "1/V",
+    "w_um": "um", "l_um": "um", "vds": "V", "vsb": "V", "vgs": "V", "id_w": "A/um", "gm_id": "1/V",
     "gmb_id": "1/V", "gds_id": "1/V", "ft_hz": "Hz", "vdsat": "V", "vth": "V", "cgg_w": "F/um",
     "cgd_w": "F/um", "cgs_w": "F/um", "cdg_w": "F/um", "cds_w": "F/um", "css_w": "F/um", "csg_w": "F/um",
     "sid_w": "A^2/Hz/um",
@@ -63,16 +71,21 @@ class TableError(ValueError):
 
 @dataclass(frozen=True)
 class Slice:
-    """One ngspice run: a device at one corner and temperature."""
+    """One ngspice run: a device at one corner, temperature and finger width."""
 
     device: str
     corner: str
     temperature: int
     lengths_um: tuple[float, ...]
+    width_um: float = WIDTH_UM
 
     @property
     def name(self) -> str:
         return table_name(self.device, self.corner, self.temperature)
+
+    @property
+    def run_name(self) -> str:
+        return f"{self.name}_w{self.width_um:g}"
 
 
 @dataclass(frozen=True)
@@ -113,6 +126,8 @@ def _check_slice(piece: Slice) -> None:
         raise TableError(f"corner: unknown {piece.corner!r}; known: {', '.join(CORNERS)}")
     if piece.temperature not in TEMPERATURES:
         raise TableError(f"temperature: {piece.temperature} C is not one of {TEMPERATURES}")
+    if piece.width_um not in WIDTHS_UM[piece.device]:
+        raise TableError(f"w_um: {piece.width_um:g} um is not a table width of {piece.device}")
     for length in piece.lengths_um:
         if length not in LENGTHS_UM[piece.device]:
             raise TableError(f"l_um: {length} is not a table length of {piece.device}")
@@ -126,7 +141,7 @@ def deck(piece: Slice) -> str:
     sign = -1.0 if piece.device.startswith("pfet") else 1.0
     vgs = _vgs_values()
     lines = [
-        f"* gm/ID table {piece.device} {piece.corner} {piece.temperature} C",
+        f"* gm/ID table {piece.device} {piece.corner} {piece.temperature} C W {piece.width_um:g} um",
         spice.library_line(piece.corner),
         f".temp {piece.temperature}",
         "vd d 0 0",
@@ -141,7 +156,7 @@ def deck(piece: Slice) -> str:
             instance = f"xl{lindex}g{index}"
             instances.append(instance)
             lines.append(f"v{instance} g{instance} 0 dc {sign * value:.4f} ac 1")
-            lines.append(f"{instance} d g{instance} 0 b {model} w={WIDTH_UM:g} l={length:g} nf=1")
+            lines.append(f"{instance} d g{instance} 0 b {model} w={piece.width_um:g} l={length:g} nf=1")
 
     # Drain current to a noiseless voltage, 1 V per A
     lines += ["hsense sense 0 vd 1", ".control", "set num_threads=1"]
@@ -240,23 +255,24 @@ def _row(piece: Slice, found: dict[str, float], runs: dict[str, dict[str, float]
     # Transcapacitances from the intrinsic charges: the drain's lag behind the gate and the source, and the
     # source's own and its share of the gate, each with the source overlap that Cgs holds beside the channel
     overlap = cgs + get("cgs")
+    width = piece.width_um
     return {
-        "l_um": length, "vds": vds, "vsb": vsb, "vgs": vgs,
-        "id_w": current / WIDTH_UM,
+        "w_um": width, "l_um": length, "vds": vds, "vsb": vsb, "vgs": vgs,
+        "id_w": current / width,
         "gm_id": gm / current,
         "gmb_id": get("gmbs") / current,
         "gds_id": get("gds") / current,
         "ft_hz": gm / (2 * math.pi * cgg),
         "vdsat": abs(get("vdsat")),
         "vth": abs(get("vth")),
-        "cgg_w": cgg / WIDTH_UM,
-        "cgd_w": cgd / WIDTH_UM,
-        "cgs_w": cgs / WIDTH_UM,
-        "cdg_w": -get("cdg") / WIDTH_UM,
-        "cds_w": get("cds") / WIDTH_UM,
-        "css_w": (get("css") + overlap) / WIDTH_UM,
-        "csg_w": (overlap - get("csg")) / WIDTH_UM,
-        "sid_w": found[noise_key] ** 2 / WIDTH_UM,
+        "cgg_w": cgg / width,
+        "cgd_w": cgd / width,
+        "cgs_w": cgs / width,
+        "cdg_w": -get("cdg") / width,
+        "cds_w": get("cds") / width,
+        "css_w": (get("css") + overlap) / width,
+        "csg_w": (overlap - get("csg")) / width,
+        "sid_w": found[noise_key] ** 2 / width,
     }
 
 
@@ -294,26 +310,34 @@ def trim(curve: Sequence[dict[str, float]]) -> list[dict[str, float]]:
     for row in reversed(curve):
         if not kept and row["gm_id"] < GM_ID_FLOOR:
             continue
-        if row["id_w"] < ID_W_FLOOR or (kept and row["gm_id"] <= kept[-1]["gm_id"]):
+        if row["id_w"] < ID_W_FLOOR or (kept and _written(row["gm_id"]) <= _written(kept[-1]["gm_id"])):
             break
         kept.append(row)
     return kept[::-1]
 
 
+def _written(value: float) -> float:
+    """A figure as the table file holds it, so that two rows apart in the run stay apart in the file."""
+    return float(f"{value:.5g}")
+
+
 # Files
 
-def write_table(path: Path, piece: Slice, rows: Iterable[dict[str, float]]) -> None:
+def write_table(path: Path, device: str, corner: str, temperature: int, rows: Iterable[dict[str, float]]) -> None:
+    """Rows of every width, widths in rising order, each width's rows in the order of its run."""
+    ordered = sorted(rows, key=lambda row: row["w_um"])
+    widths = sorted({row["w_um"] for row in ordered})
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        handle.write(f"# gm/ID table of {spice.MODEL_NAMES[piece.device]} at {piece.corner}, "
-                     f"{piece.temperature} C, W = {WIDTH_UM:g} um, nf = 1\n")
-        handle.write("# generated by `davga-sizer tables`; regenerate it rather than edit it\n")
-        handle.write(f"# kit sky130A, libs.tech/combined/sky130.lib.spice section {piece.corner}; "
+        handle.write(f"# gm/ID table of {spice.MODEL_NAMES[device]} at {corner}, {temperature} C, "
+                     f"finger widths {', '.join(f'{width:g}' for width in widths)} um, nf = 1\n")
+        handle.write("# generated by `davga-sizer tables`, one ngspice run a width; regenerate it rather than edit it\n")
+        handle.write(f"# kit sky130A, libs.tech/combined/sky130.lib.spice section {corner}; "
                      f"noise at {NOISE_HZ / 1e3:g} kHz; pfet voltages are magnitudes\n")
         handle.write("# units: " + ", ".join(f"{name} {UNITS[name]}" for name in COLUMNS) + "\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS)
-        for row in rows:
+        for row in ordered:
             writer.writerow([_format(name, row[name]) for name in COLUMNS])
 
 
@@ -323,54 +347,83 @@ def _format(name: str, value: float) -> str:
     return f"{value:.5g}"
 
 
-def read_table(path: Path) -> list[dict[str, float]]:
+def read_table(path: Path) -> pandas.DataFrame:
+    """One table file as a DataFrame of floats, refused with the file named when it is missing or garbled."""
+    path = Path(path)
     if not path.is_file():
         raise TableError(f"{path}: no such table; run `davga-sizer tables`")
-    rows: list[dict[str, float]] = []
-    header: list[str] | None = None
-    with path.open(newline="") as handle:
-        for number, line in enumerate(handle, start=1):
-            text = line.strip()
-            if not text or text.startswith("#"):
-                continue
-            cells = next(csv.reader([text]))
-            if header is None:
-                if tuple(cells) != COLUMNS:
-                    raise TableError(f"{path}:{number}: the header is {','.join(cells)}, "
-                                     f"expected {','.join(COLUMNS)}")
-                header = cells
-                continue
-            if len(cells) != len(COLUMNS):
-                raise TableError(f"{path}:{number}: {len(cells)} fields, expected {len(COLUMNS)}")
-            try:
-                row = {name: float(cell) for name, cell in zip(COLUMNS, cells)}
-            except ValueError:
-                raise TableError(f"{path}:{number}: a field is not a number") from None
-            if not all(math.isfinite(value) for value in row.values()):
-                raise TableError(f"{path}:{number}: a field is not finite")
-            rows.append(row)
-    if header is None:
-        raise TableError(f"{path}: no header line")
-    if not rows:
+    try:
+        frame = pandas.read_csv(path, comment="#")
+    except pandas.errors.EmptyDataError:
+        raise TableError(f"{path}: no header line") from None
+    except pandas.errors.ParserError as error:
+        raise TableError(f"{path}: wrong number of fields ({error})") from None
+    if tuple(frame.columns) != COLUMNS:
+        raise TableError(f"{path}: the header is {','.join(map(str, frame.columns))}, expected {','.join(COLUMNS)}")
+    if frame.empty:
         raise TableError(f"{path}: no rows")
-    return rows
+    numeric = all(pandas.api.types.is_numeric_dtype(kind) for kind in frame.dtypes)
+    if not numeric or frame.isna().to_numpy().any():
+        _refuse_row(path)
+    if not numpy.isfinite(frame.to_numpy(dtype=float)).all():
+        row = int(numpy.argmin(numpy.isfinite(frame.to_numpy(dtype=float)).all(axis=1)))
+        raise TableError(f"{path}: data row {row + 1}: a field is not finite")
+    return frame.astype(float)
+
+
+def _refuse_row(path: Path) -> None:
+    """Name the first data row whose fields are short or not numbers."""
+    text = pandas.read_csv(path, comment="#", dtype=str, keep_default_na=False)
+    for index, row in enumerate(text.itertuples(index=False), start=1):
+        for cell in row:
+            if cell == "":
+                raise TableError(f"{path}: data row {index} has fewer fields than the {len(COLUMNS)} expected")
+            try:
+                float(cell)
+            except ValueError:
+                raise TableError(f"{path}: data row {index}: a field is not a number") from None
+    raise TableError(f"{path}: a field is not a number")
+
+
+def rows_of(frame: pandas.DataFrame) -> list[dict[str, float]]:
+    return frame.to_dict("records")
 
 
 # Lookup
 
-class Table:
-    """One device at one corner and temperature, as curves over gm/ID."""
+_LOG_MASK = numpy.array([name in _LOG_FIGURES for name in ("vgs",) + FIGURES])
 
-    def __init__(self, rows: Sequence[dict[str, float]], source: str):
+
+class Table:
+    """One device at one corner, temperature and finger width, as curves over gm/ID."""
+
+    def __init__(self, frame: pandas.DataFrame, source: str):
         self.source = source
-        curves: dict[tuple[float, float, float], list[dict[str, float]]] = {}
-        for row in rows:
-            curves.setdefault((row["l_um"], row["vds"], row["vsb"]), []).append(row)
-        self.curves = {key: sorted(curve, key=lambda row: row["gm_id"]) for key, curve in curves.items()}
-        for key, curve in self.curves.items():
-            values = [row["gm_id"] for row in curve]
-            if any(later <= earlier for earlier, later in zip(values, values[1:])):
+        widths = sorted(set(frame["w_um"])) if "w_um" in frame else [WIDTH_UM]
+        if len(widths) != 1:
+            raise TableError(f"{source}: a table holds one finger width, found {widths}")
+        self.width_um = widths[0]
+        self.curves: dict[tuple[float, float, float], list[dict[str, float]]] = {}
+        self._interpolators = {}
+
+        # Sort by L, VDS, VSB and gm/ID, then cut the rows into one curve per bias
+        data = frame[list(COLUMNS)].to_numpy(dtype=float)
+        gm_column, figure_columns = COLUMNS.index("gm_id"), [COLUMNS.index(name) for name in ("vgs",) + FIGURES]
+        data = data[numpy.lexsort((data[:, gm_column], data[:, 3], data[:, 2], data[:, 1]))]
+        cuts = numpy.flatnonzero(numpy.any(numpy.diff(data[:, 1:4], axis=0) != 0, axis=1)) + 1
+        for curve in numpy.split(data, cuts):
+            key = tuple(float(item) for item in curve[0, 1:4])
+            values = curve[:, gm_column]
+            if numpy.any(numpy.diff(values) <= 0):
                 raise TableError(f"{source}: gm/ID repeats on the curve at L, VDS, VSB = {key}")
+            stacked = curve[:, figure_columns]
+            if numpy.any(stacked[:, _LOG_MASK] <= 0):
+                raise TableError(f"{source}: a figure read on a log scale is not positive on the curve at "
+                                 f"L, VDS, VSB = {key}")
+            stacked[:, _LOG_MASK] = numpy.log(stacked[:, _LOG_MASK])
+            self.curves[key] = [dict(zip(COLUMNS, row)) for row in curve.tolist()]
+            self._interpolators[key] = interpolate.interp1d(values, stacked, axis=0, assume_sorted=True,
+                                                            copy=False)
         self.lengths = sorted({key[0] for key in self.curves})
         self.vds = sorted({key[1] for key in self.curves})
         self.vsb = sorted({key[2] for key in self.curves})
@@ -380,33 +433,33 @@ class Table:
                     if (length, vds, vsb) not in self.curves:
                         raise TableError(f"{source}: no curve at L = {length}, VDS = {vds}, VSB = {vsb}")
 
-    def curve_point(self, key: tuple[float, float, float], gm_id: float) -> dict[str, float]:
+    def curve_values(self, key: tuple[float, float, float], gm_id: float) -> numpy.ndarray:
+        """VGS and the figures at a gm/ID on one curve, log figures as their logarithms."""
         curve = self.curves[key]
         low, high = curve[0]["gm_id"], curve[-1]["gm_id"]
         if not low <= gm_id <= high:
             raise TableError(f"gm_id: {gm_id:g} is outside {low:.4g} to {high:.4g} 1/V in {self.source} "
                              f"at L = {key[0]:g} um, VDS = {key[1]:g} V, VSB = {key[2]:g} V")
-        values = [row["gm_id"] for row in curve]
-        index = min(max(bisect_left(values, gm_id), 1), len(curve) - 1)
-        below, above = curve[index - 1], curve[index]
-        weight = (gm_id - below["gm_id"]) / (above["gm_id"] - below["gm_id"])
-        return {name: _blend(name, below[name], above[name], weight) for name in ("vgs",) + FIGURES}
+        return self._interpolators[key](gm_id)
+
+    def curve_point(self, key: tuple[float, float, float], gm_id: float) -> dict[str, float]:
+        return _named(self.curve_values(key, gm_id))
+
+    def values(self, l_um: float, vds: float, vsb: float, gm_id: float) -> numpy.ndarray:
+        total = numpy.zeros(len(FIGURES) + 1)
+        for length, length_weight in span("l_um", self.lengths, l_um, logarithmic=True):
+            for drain, drain_weight in span("vds", self.vds, vds):
+                for body, body_weight in span("vsb", self.vsb, vsb):
+                    total += length_weight * drain_weight * body_weight * self.curve_values((length, drain, body), gm_id)
+        return total
 
     def point(self, l_um: float, vds: float, vsb: float, gm_id: float) -> dict[str, float]:
-        spans = [
-            span("l_um", self.lengths, l_um, logarithmic=True),
-            span("vds", self.vds, vds),
-            span("vsb", self.vsb, vsb),
-        ]
-        total: dict[str, list[tuple[float, float]]] = {}
-        for length, length_weight in spans[0]:
-            for drain, drain_weight in spans[1]:
-                for body, body_weight in spans[2]:
-                    weight = length_weight * drain_weight * body_weight
-                    found = self.curve_point((length, drain, body), gm_id)
-                    for name, value in found.items():
-                        total.setdefault(name, []).append((value, weight))
-        return {name: _mix(name, pairs) for name, pairs in total.items()}
+        return _named(self.values(l_um, vds, vsb, gm_id))
+
+
+def _named(values: numpy.ndarray) -> dict[str, float]:
+    found = numpy.where(_LOG_MASK, numpy.exp(values), values)
+    return {name: float(value) for name, value in zip(("vgs",) + FIGURES, found)}
 
 
 def span(axis: str, grid: Sequence[float], value: float, logarithmic: bool = False) -> list[tuple[float, float]]:
@@ -425,83 +478,104 @@ def span(axis: str, grid: Sequence[float], value: float, logarithmic: bool = Fal
     return [(below, 1.0 - weight), (above, weight)]
 
 
-def _blend(name: str, below: float, above: float, weight: float) -> float:
-    return _mix(name, [(below, 1.0 - weight), (above, weight)])
+_FRAMES: dict[Path, pandas.DataFrame] = {}
+_TABLES: dict[tuple[Path, float], Table] = {}
 
 
-def _mix(name: str, pairs: Sequence[tuple[float, float]]) -> float:
-    if name in _LOG_FIGURES:
-        total = 0.0
-        for value, weight in pairs:
-            if value <= 0:
-                break
-            total += math.log(value) * weight
-        else:
-            return math.exp(total)
-    return sum(value * weight for value, weight in pairs)
-
-
-_CACHE: dict[Path, Table] = {}
-
-
-def load(device: str, corner: str, temperature: float, data: Path = DATA) -> Table:
-    """The table of one device at a table corner and temperature."""
+def _path(device: str, corner: str, temperature: float, data: Path) -> Path:
     if corner not in CORNERS:
         raise TableError(f"corner: unknown {corner!r}; known: {', '.join(CORNERS)}")
     if device not in LENGTHS_UM:
         raise TableError(f"device: unknown {device!r}; known: {', '.join(LENGTHS_UM)}")
-    path = Path(data) / f"{table_name(device, corner, int(temperature))}.csv"
-    if path not in _CACHE:
-        _CACHE[path] = Table(read_table(path), str(path))
-    return _CACHE[path]
+    return Path(data) / f"{table_name(device, corner, int(temperature))}.csv"
+
+
+def load(device: str, corner: str, temperature: float, data: Path = DATA) -> pandas.DataFrame:
+    """Every row of one device at a table corner and temperature, all finger widths, as a DataFrame.
+
+    For example ``load("nfet_01v8", "tt", 27).query("w_um == 7 and l_um == 1 and vds == 0.5")``.
+    """
+    path = _path(device, corner, temperature, data)
+    if path not in _FRAMES:
+        _FRAMES[path] = read_table(path)
+    return _FRAMES[path]
+
+
+def table(device: str, corner: str, temperature: float, w_um: float, data: Path = DATA) -> Table:
+    """The curves of one finger width; a width that the file does not hold is refused, naming it."""
+    path = _path(device, corner, temperature, data)
+    key = (path, float(w_um))
+    if key not in _TABLES:
+        frame = load(device, corner, temperature, data)
+        widths = sorted(set(frame["w_um"]))
+        chosen = [width for width in widths if abs(width - w_um) <= 1e-9]
+        if not chosen:
+            raise TableError(f"w_um: finger width {w_um:g} um of {device} is not in {path.name}, which holds "
+                             f"{', '.join(f'{width:g}' for width in widths)} um")
+        _TABLES[key] = Table(frame[frame["w_um"] == chosen[0]], f"{path} at W = {chosen[0]:g} um")
+    return _TABLES[key]
 
 
 def lookup(device: str, corner: str, temperature: float, l_um: float, vds: float, vsb: float,
-           gm_id: float, data: Path = DATA) -> Point:
+           gm_id: float, data: Path = DATA, *, w_um: float) -> Point:
     """Figures at a gm/ID, interpolated between table points and never beyond them."""
-    pairs: dict[str, list[tuple[float, float]]] = {}
+    total = numpy.zeros(len(FIGURES) + 1)
     for grid_temperature, weight in span("temperature", [float(value) for value in TEMPERATURES], temperature):
-        table = load(device, corner, int(grid_temperature), data)
-        for name, value in table.point(l_um, vds, vsb, gm_id).items():
-            pairs.setdefault(name, []).append((value, weight))
-    return Point(**{name: _mix(name, found) for name, found in pairs.items()})
+        total += weight * table(device, corner, int(grid_temperature), w_um, data).values(l_um, vds, vsb, gm_id)
+    return Point(**_named(total))
 
 
 def clear_cache() -> None:
-    _CACHE.clear()
+    _FRAMES.clear()
+    _TABLES.clear()
 
 
 # Build
 
 def slices(devices: Iterable[str], corners: Iterable[str], temperatures: Iterable[int],
-           lengths_um: Iterable[float] | None = None) -> list[Slice]:
+           lengths_um: Iterable[float] | None = None, widths_um: Iterable[float] | None = None) -> list[Slice]:
     chosen = None if lengths_um is None else tuple(lengths_um)
+    chosen_widths = None if widths_um is None else tuple(widths_um)
     found = []
     for device in devices:
         for corner in corners:
             for temperature in temperatures:
                 lengths = LENGTHS_UM.get(device, ()) if chosen is None else chosen
-                piece = Slice(device, corner, int(temperature), tuple(lengths))
-                _check_slice(piece)
-                found.append(piece)
+                widths = WIDTHS_UM.get(device, (WIDTH_UM,)) if chosen_widths is None else chosen_widths
+                for width in widths:
+                    piece = Slice(device, corner, int(temperature), tuple(lengths), float(width))
+                    _check_slice(piece)
+                    found.append(piece)
     return found
 
 
 def build(pieces: Sequence[Slice], out: Path, run_dir: Path, workers: int) -> list[Path]:
-    jobs = [spice.Job(piece.name, Path(run_dir) / piece.name, deck(piece)) for piece in pieces]
-    by_name = {piece.name: piece for piece in pieces}
-    written: list[Path] = []
+    """Run every slice and write each file with its new widths, keeping the rows of the widths not run."""
+    jobs = [spice.Job(piece.run_name, Path(run_dir) / piece.run_name, deck(piece)) for piece in pieces]
+    by_name = {piece.run_name: piece for piece in pieces}
+    fresh: dict[str, list[dict[str, float]]] = {}
 
     def done(job: spice.Job, output: str, count: int, total: int) -> None:
         piece = by_name[job.name]
-        path = Path(out) / f"{piece.name}.csv"
         rows = parse(piece, output)
-        write_table(path, piece, rows)
-        written.append(path)
-        print(f"tables: {piece.device} {piece.corner} {piece.temperature} C, {len(rows)} rows "
-              f"({count} of {total})", flush=True)
+        fresh.setdefault(piece.name, []).extend(rows)
+        print(f"tables: {piece.device} {piece.corner} {piece.temperature} C W {piece.width_um:g} um, "
+              f"{len(rows)} rows ({count} of {total})", flush=True)
 
     spice.run_all(jobs, workers, done)
+
+    # Merge each file's new widths into the rows that it already holds
+    written: list[Path] = []
+    for piece in pieces:
+        path = Path(out) / f"{piece.name}.csv"
+        if path in written:
+            continue
+        rows = fresh[piece.name]
+        built = {row["w_um"] for row in rows}
+        if path.is_file():
+            rows = [row for row in rows_of(read_table(path)) if row["w_um"] not in built] + rows
+        write_table(path, piece.device, piece.corner, piece.temperature, rows)
+        written.append(path)
     return written
 
 
@@ -526,15 +600,15 @@ def compare(reference: Sequence[dict[str, float]], candidate: Sequence[dict[str,
 # Lookup by current
 
 def gm_id_span(device: str, corner: str, temperature: float, l_um: float, vds: float, vsb: float,
-               data: Path = DATA) -> tuple[float, float]:
+               data: Path = DATA, *, w_um: float) -> tuple[float, float]:
     """The gm/ID range over which every curve that a lookup blends is defined."""
     low, high = -math.inf, math.inf
     for grid_temperature, _ in span("temperature", [float(value) for value in TEMPERATURES], temperature):
-        table = load(device, corner, int(grid_temperature), data)
-        for length, _ in span("l_um", table.lengths, l_um, logarithmic=True):
-            for drain, _ in span("vds", table.vds, vds):
-                for body, _ in span("vsb", table.vsb, vsb):
-                    curve = table.curves[(length, drain, body)]
+        found = table(device, corner, int(grid_temperature), w_um, data)
+        for length, _ in span("l_um", found.lengths, l_um, logarithmic=True):
+            for drain, _ in span("vds", found.vds, vds):
+                for body, _ in span("vsb", found.vsb, vsb):
+                    curve = found.curves[(length, drain, body)]
                     low = max(low, curve[0]["gm_id"])
                     high = min(high, curve[-1]["gm_id"])
     if low >= high:
@@ -543,39 +617,24 @@ def gm_id_span(device: str, corner: str, temperature: float, l_um: float, vds: f
 
 
 def at_current(device: str, corner: str, temperature: float, l_um: float, vds: float, vsb: float,
-               id_w: float, data: Path = DATA) -> Point:
-    """Figures at a current density, found by regula falsi on gm/ID, since log(ID/W) falls steadily as gm/ID rises."""
-    low, high = gm_id_span(device, corner, temperature, l_um, vds, vsb, data)
-    dense = lookup(device, corner, temperature, l_um, vds, vsb, low, data)
-    sparse = lookup(device, corner, temperature, l_um, vds, vsb, high, data)
+               id_w: float, data: Path = DATA, *, w_um: float) -> Point:
+    """Figures at a current density, by Brent's method on gm/ID, since log(ID/W) falls steadily as gm/ID rises."""
+    low, high = gm_id_span(device, corner, temperature, l_um, vds, vsb, data, w_um=w_um)
+
+    def at(gm_id: float) -> Point:
+        return lookup(device, corner, temperature, l_um, vds, vsb, gm_id, data, w_um=w_um)
+
+    dense, sparse = at(low), at(high)
     if not sparse.id_w <= id_w <= dense.id_w:
         raise TableError(f"id_w: {id_w:.4g} A/um is outside {sparse.id_w:.4g} to {dense.id_w:.4g} A/um for "
-                         f"{device} at L = {l_um:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+                         f"{device} at W = {w_um:g} um, L = {l_um:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+    if id_w == dense.id_w:
+        return dense
+    if id_w == sparse.id_w:
+        return sparse
     target = math.log(id_w)
-    low_error, high_error = math.log(dense.id_w) - target, math.log(sparse.id_w) - target
-    found = dense if low_error == 0 else sparse
-    side = 0
-    for _ in range(40):
-        if low_error == 0 or high_error == 0 or high - low < 1e-7:
-            break
-        middle = (low * high_error - high * low_error) / (high_error - low_error)
-        found = lookup(device, corner, temperature, l_um, vds, vsb, middle, data)
-        error = math.log(found.id_w) - target
-        if abs(error) < 1e-7:
-            break
-
-        # Illinois step: halve the error kept on the side that stays, so that both ends move
-        if (error > 0) == (low_error > 0):
-            low, low_error = middle, error
-            if side == -1:
-                high_error /= 2
-            side = -1
-        else:
-            high, high_error = middle, error
-            if side == 1:
-                low_error /= 2
-            side = 1
-    return found
+    found = optimize.brentq(lambda gm_id: math.log(at(gm_id).id_w) - target, low, high, xtol=1e-12, rtol=1e-14)
+    return at(found)
 
 
 # A bias past the tables' axes
@@ -592,18 +651,18 @@ def clamp(value: float, bounds: Sequence[float], label: str, notes: list[str]) -
 # Lookup by gate voltage
 
 def at_vgs(device: str, corner: str, temperature: float, l_um: float, vds: float, vsb: float,
-           vgs: float, data: Path = DATA) -> Point:
+           vgs: float, data: Path = DATA, *, w_um: float) -> Point:
     """Figures at a gate voltage, on the strong-inversion side that the tables hold, where VGS falls as gm/ID rises."""
-    low, high = gm_id_span(device, corner, temperature, l_um, vds, vsb, data)
+    low, high = gm_id_span(device, corner, temperature, l_um, vds, vsb, data, w_um=w_um)
 
-    def above(gm_id: float) -> float:
-        return lookup(device, corner, temperature, l_um, vds, vsb, gm_id, data).vgs - vgs
+    def at(gm_id: float) -> Point:
+        return lookup(device, corner, temperature, l_um, vds, vsb, gm_id, data, w_um=w_um)
 
-    strongest, weakest = above(low) + vgs, above(high) + vgs
+    strongest, weakest = at(low).vgs, at(high).vgs
     if not weakest <= vgs <= strongest:
         raise TableError(f"vgs: {vgs:.4g} V is outside {weakest:.4g} to {strongest:.4g} V for {device} "
-                         f"at L = {l_um:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+                         f"at W = {w_um:g} um, L = {l_um:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
     if vgs in (strongest, weakest):
-        return lookup(device, corner, temperature, l_um, vds, vsb, low if vgs == strongest else high, data)
-    found = optimize.brentq(above, low, high, xtol=1e-9, rtol=1e-12)
-    return lookup(device, corner, temperature, l_um, vds, vsb, found, data)
+        return at(low if vgs == strongest else high)
+    found = optimize.brentq(lambda gm_id: at(gm_id).vgs - vgs, low, high, xtol=1e-9, rtol=1e-12)
+    return at(found)

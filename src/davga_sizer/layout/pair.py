@@ -6,29 +6,17 @@ from dataclasses import dataclass, field
 
 from davga_sizer.layout import rules as r
 from davga_sizer.layout.primitives import (
-    BAR_GAP, BAR_HEIGHT, RING_CLEARANCE, RING_METAL_WIDTH, RING_TAP_WIDTH, SD_WIDTH, TRACK_PITCH, TRACK_WIDTH,
+    BAR_GAP, BAR_HEIGHT, RING_METAL_WIDTH, RING_TAP_WIDTH, SD_WIDTH, TRACK_PITCH, TRACK_WIDTH,
     Box, Canvas, LayoutError, MosUnit, mos_unit, ring_around, ring_pin, tap_strip, via2, wire_to_tracks,
 )
 from davga_sizer.netlist import HALF_NETS
 from davga_sizer.record import VgaDesign
+from davga_sizer.taps import DRAIN_TRACK_OFFSET, TRACK_END
 
 SLOT_GAP = 600
-DRAIN_TRACK_OFFSET = 700
 GATE_TRACK_OFFSET = 600
 VERTICAL_WIDTH = 500
 VERTICAL_PITCH = 900
-TRACK_END = r.VIA2 // 2 + 150
-
-
-def tap_distance_nm(finger_width_nm: int) -> int:
-    """Farthest distance from a finger's diffusion to the centre of a tap contact across the drain band.
-
-    Each outer row has taps only beyond its drain band, so the far edge of its diffusion sets
-    the reach. Inner rows sit closer to their tap strip, and the ring's sides lie beyond the
-    dummies.
-    """
-    band = DRAIN_TRACK_OFFSET + (len(_track_orders(0)[0]) - 1) * TRACK_PITCH + TRACK_END
-    return finger_width_nm + band + RING_CLEARANCE + r.LICON_TAP_ENCLOSE_ONE + r.LICON // 2
 
 
 @dataclass

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from davga_sizer.layout import rules as r
+from davga_sizer.taps import RING_CLEARANCE, TRACK_PITCH
 
 
 class LayoutError(ValueError):
@@ -219,7 +220,6 @@ def mos_unit(canvas: Canvas, x0: int, y0: int, fingers: int, width: int, length:
 
 # Met2 tracks, and the met1 end cap of a strip that lands on one through a via1
 TRACK_WIDTH = 300
-TRACK_PITCH = 600
 STRIP_END = r.VIA // 2 + r.MET1_ENCLOSE_VIA_ONE
 
 
@@ -259,7 +259,6 @@ def via2(canvas: Canvas, cx: int, cy: int) -> Box:
 
 RING_TAP_WIDTH = r.LICON + 2 * r.LICON_TAP_ENCLOSE_ONE
 RING_METAL_WIDTH = 290
-RING_CLEARANCE = 1000
 
 
 def ring_around(canvas: Canvas, kind: str) -> Box:

@@ -1,5 +1,8 @@
 """SKY130 layout rules used by the primitives"""
 
+# Shared with the record's tap-reach check
+from davga_sizer.taps import LICON, LICON_TAP_ENCLOSE_ONE, TAP_REACH, VIA2
+
 # Every value is in nm. The names follow the kit's periphery rule table.
 
 GRID = 5
@@ -62,11 +65,9 @@ NWELL_WIDTH = 840
 NWELL_SPACE = 1270
 
 # licon
-LICON = 170
 LICON_SPACE = 170
 LICON_DIFF_ENCLOSE = 40
 LICON_DIFF_ENCLOSE_ONE = 60
-LICON_TAP_ENCLOSE_ONE = 120
 LICON_GATE_SPACE = 55
 LICON_POLY_ENCLOSE = 50
 LICON_POLY_ENCLOSE_ONE = 80
@@ -103,7 +104,6 @@ MET2_SPACE = 140
 MET2_AREA = 67600
 
 # via2
-VIA2 = 200
 VIA2_SPACE = 200
 MET2_ENCLOSE_VIA2 = 40
 MET2_ENCLOSE_VIA2_ONE = 85
@@ -113,9 +113,6 @@ MET3_ENCLOSE_VIA2 = 65
 MET3_WIDTH = 300
 MET3_SPACE = 300
 MET3_AREA = 240000
-
-# latch-up: every diffusion lies within this distance of the centre of a tap contact, in x and in y
-TAP_REACH = 15000
 
 # lvtn
 LVTN_ENCLOSE_GATE = 180

@@ -32,7 +32,7 @@ extracts each pair cell and compares the wiring of its two halves (see `doc/pair
 | `davga-sizer predict designs/vga.toml [--doc doc/sizing.rst]` | prints the predicted figures at every corner, crossing and setting, and compares them with the schematic figures in `data/schematic_vga.csv` (`make predict` writes the page) |
 | `davga-sizer schematic-figures designs/vga.toml [--from build/signoff/vga] [-o data/schematic_vga.csv]` | copies the schematic figures of the last `signoff run` with the netlist's fingerprint, which `predict` checks (`make schematic-figures`) |
 | `davga-sizer gainstep-figures designs/vga.toml --from build/gainstep -o data/gainstep_vga.csv` | collects the gain-change transient's figures at tt, ss_hot, ff_cold and ss, 1.62 V, −40 °C from its `signoff sim` runs (`make gainstep` runs them, about 15 minutes) |
-| `davga-sizer benchmark` | times `size` and `predict` and writes `data/sizer_speed.csv` (`make benchmark`) |
+| `davga-sizer benchmark` | times `size` and `predict`, in turn with the same at a reference revision (`--reference`, default 935c201, which needs git), and writes `data/sizer_speed.csv` (`make benchmark`) |
 | `davga-sizer check DESIGN.toml` | reads and validates a design record |
 | `davga-sizer netlist DESIGN.toml -o FILE [--params FILE] [--limits FILE]` | writes the SPICE subcircuits of a pair or VGA record, and for a VGA the benches' parameters: `vcm` and `cmstep_stop`, the cmstep bench's run after its step, from the record's predicted step at the corners of `--limits` (default `signoff/vga.limits.toml`) |
 | `davga-sizer margins designs/vga.toml [--op FILE --process P --temp T]` | prints the headroom margins at the op bench's operating point (the op bench's post script, `benches/op_margins.py`) |
@@ -41,7 +41,7 @@ extracts each pair cell and compares the wiring of its two halves (see `doc/pair
 | `davga-sizer layout DESIGN.toml -o FILE` | writes the GDS of a pair record |
 | `davga-sizer probe CELL --gds FILE --netlist FILE` | writes a device probe cell (`vga_pfet_probe`, `vga_nfet_lmin`, `vga_pfet_lmin` or `vga_pfet_lvt_lmin`) |
 | `davga-sizer symmetry NETLIST [--cell NAME]` | compares the twin couplings of the pair's halves in an extracted netlist |
-| `davga-sizer tables` | sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt in ngspice and writes the gm/ID tables to `data/gmid/` |
+| `davga-sizer tables [--width W ...]` | sweeps nfet_01v8, pfet_01v8 and pfet_01v8_lvt in ngspice at every table finger width, or at the widths given, and writes or merges the gm/ID tables in `data/gmid/` |
 | `davga-sizer passives` | measures the ladder unit, the sense segment, the MIM capacitor, the tap switch and drain junctions in ngspice and writes `data/passives.csv` |
 | `davga-sizer mismatch` | fits the Pelgrom coefficients from the kit's mismatch models and writes `data/pelgrom.csv` |
 | `davga-sizer figures` | draws the gm/ID figures of `doc/characterisation.rst` from the tables |
