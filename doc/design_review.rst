@@ -47,8 +47,8 @@ that belongs to a later step has not been run.
      - The headroom rows of the op bench at every corner, and the crossing
        study. ``signoff run`` holds headroom_min, headroom_mld,
        headroom_tail, headroom_snk and headroom_cmfb on the schematic at tt,
-       ss_hot and ff_cold (least 276.7 mV, the CMFB pair at ss_hot). The
-       crossing study is not run yet.
+       ss_hot and ff_cold (least 264.0 mV, the CMFB pair at ss_hot, in the
+       sign-off run of 2026-12-22). The crossing study is not run yet.
    * - 2
      - MIN's body sits on vss, so its source follows the input by only 0.83
        and every setting loses about 1.6 dB. The 24 dB setting gave 21.85 dB
@@ -70,11 +70,12 @@ that belongs to a later step has not been run.
        drops), MOUT and MSNK are long, and R1h = 0.5 kΩ is the next
        candidate.
      - The four gain rows, which the schematic meets at tt, ss_hot and
-       ff_cold, and the prediction check on gain in *VGA sizing*. The check
-       misses at 24 dB by 0.166 dB to 0.183 dB at every sign-off corner,
-       because the model's output conductance is high (listed in
-       ``signoff/pending`` as brief:miss:schematic_gain_24db). The crossings
-       are not run yet.
+       ff_cold, and the prediction check on gain in *VGA sizing*. The
+       prediction lies within 0.077 dB of the sign-off run of 2026-12-22 at
+       every sign-off corner and setting, since the tables hold the fingers'
+       own widths. The record of commit 935c201, whose MSNK and MOUT fingers
+       were read from the 5 µm tables, missed at 24 dB by 0.166 dB to
+       0.183 dB. The crossings are not run yet.
    * - 4
      - With the correct node weights and the starting sizes, the input noise
        at 24 dB, 100 kHz, ss and 125 °C totals 52 nV/√Hz. A tail on each
@@ -84,8 +85,9 @@ that belongs to a later step has not been run.
        source-degenerated, MSNK and MBST are long, and each input device is at
        least 400 µm². The budget is planned at 18 nV/√Hz.
      - The noise_24db row at every corner (benches), and the prediction check
-       on noise. On the schematic the bench gives 15.3 to 20.0 nV/√Hz, within
-       0.7 % of the prediction at tt, ss_hot and ff_cold. The extracted block
+       on noise. On the schematic the bench gives 15.3 to 19.5 nV/√Hz, within
+       1.0 % of the prediction at tt, ss_hot and ff_cold (sign-off run of
+       2026-12-22). The extracted block
        is not built yet.
    * - 5
      - With the main loop closed, the return ratio at MBST's drain is
@@ -97,10 +99,10 @@ that belongs to a later step has not been run.
        all crossings, and no crossing is a failure.
      - The pm_main and pm_boost rows through ``davga-sizer loop``, and its
        tests on a two-pole and a three-pole circuit, a case without a crossing
-       and a block with its source net in pieces. Run on the schematic: the
-       boosting loop keeps 89.8° to 90.6° at every setting, and the main loop
-       keeps at least 68.8° (ff_cold, 18 dB). The extracted block is not built
-       yet.
+       and a block with its source net in pieces. Run on the schematic
+       (sign-off run of 2026-12-22): the boosting loop keeps 83.7° to 90.0°
+       at every setting, and the main loop keeps at least 82.1° (ff_cold,
+       18 dB). The extracted block is not built yet.
    * - 6
      - ``signoff`` renumbers extracted devices, so a bench that names one
        (@m...[vdsat]) stops ngspice, idd_ma is lost and supply_current fails
@@ -225,8 +227,8 @@ The rows below say how each is covered now that the sizer exists.
        quarter units made of two or four units in parallel.
      - ``tests/test_sizing.py::test_committed_taps_round_within_budget``
        checks every tap of ``designs/vga.toml`` against the best fractional
-       tap at every corner and crossing (largest extra error 0.004 dB, at
-       24 dB, in *VGA sizing*). The four gain rows hold on the schematic at
+       tap at every corner and crossing (largest extra error 0.023 dB, at
+       6 dB, in *VGA sizing*). The four gain rows hold on the schematic at
        tt, ss_hot and ff_cold.
    * - 13
      - A sizer that exits non-zero and writes nothing on any missed margin
@@ -274,7 +276,7 @@ The rows below say how each is covered now that the sizer exists.
        tail/2 − Ib1 is least, with the mirrors 3 σ apart and off by their
        systematic error.
      - The swing floor ratio at every corner and crossing in *VGA sizing*,
-       written by ``make predict`` (least 1.66, at ff_cold). The hd3 bench at 6 dB is not built yet.
+       written by ``make predict`` (least 1.58, at ff_cold). The hd3 bench at 6 dB is not built yet.
 
 Fourth review
 -------------
@@ -307,11 +309,11 @@ and the cmstep bench. The figures below come from the sign-off run of
        prediction (``tests/test_schematic_compare.py``). The model now holds
        the Cgd of MBST and MOUT, MIN's gate charge, the transcapacitances of
        MIN, MBST and MOUT, the junctions, the R2 ladder as a chain with its
-       switches, and the bank. Seven of the twelve main-loop margins lie
-       within 1.9°. The other five (18 dB and 24 dB at ss_hot and ff_cold,
-       and tt, 24 dB) lie 2.0° to 4.2° over and are listed as
-       brief:miss:schematic_pm_main. The schematic holds the pm_main row at
-       every corner and setting (least 68.8°, ff_cold, 18 dB).
+       switches, and the bank. Nine of the twelve main-loop margins lie
+       within 1.4°. The other three (24 dB at every sign-off corner) lie
+       2.12° to 2.43° over and are listed as brief:miss:schematic_pm_main.
+       The schematic holds the pm_main row at every corner and setting
+       (least 82.1°, ff_cold, 18 dB).
    * - 18
      - With 10.5 pF on each d node the 24 dB bandwidth at ss_hot was
        12.1 MHz, while the 24 dB setting needs no capacitor for its margin.
@@ -323,7 +325,7 @@ and the cmstep bench. The figures below come from the sign-off run of
        Compensation), and ``tests/test_sizing.py``: one unit under a window
        fails a margin or the peaking and one unit over it fails the
        bandwidth. On the schematic the bandwidth holds at every setting
-       (least 11.8 MHz, ss_hot, 24 dB).
+       (least 18.3 MHz, ss_hot, 18 dB).
    * - 19
      - The response peaked by 1.2 dB to 2.6 dB at every setting and corner,
        and nothing reported it.
@@ -331,10 +333,10 @@ and the cmstep bench. The figures below come from the sign-off run of
      - The ac bench prints peak_db, the sizer predicts it, and a project row
        holds it to 1 dB.
      - The peaking row of ``signoff/vga.toml`` (ac.peak_db), the prediction
-       within 0.2 dB of the schematic at every corner and setting, and the
+       within 0.08 dB of the schematic at every corner and setting, and the
        cause in *Sizing the VGA*, section Why the response peaks. The
-       schematic peaks by 1.084 dB at ff_cold, 18 dB and by 0.973 dB or less
-       elsewhere, and the miss is listed as vga:spec:peaking/schematic.
+       schematic peaks by 0.567 dB at most (ss_hot, 24 dB) and meets the row.
+       The record of commit 935c201 peaked by 1.084 dB at ff_cold, 18 dB.
    * - 20
      - At ss_hot, after 10 µA stepped into both outputs, the output common
        mode kicked by 12 mV (6 dB) and 37 mV (24 dB), came most of the way
@@ -350,16 +352,15 @@ and the cmstep bench. The figures below come from the sign-off run of
        transfer function.
      - The cmstep bench with the cm_settle (at most 500 ns) and cm_overshoot
        (at most 20 %) rows, run on the schematic at tt, ss_hot and ff_cold
-       at every setting. The common mode settles in 216.89 ns at most
-       (ss_hot, 18 dB) and overshoots by 4.93 % at most (ff_cold, 24 dB). The
+       at every setting. The common mode settles in 229.31 ns at most
+       (ss_hot, 6 dB) and does not overshoot at any corner or setting. The
        sense resistors carry no capacitor, their predicted pole lies at
-       33.4 MHz or more, and the bank at the MSNK gates switches 0 to 32
+       33.8 MHz or more, and the bank at the MSNK gates switches 0 to 31
        units with the setting. The sizer predicts the step in state-space
        form and measures it with the bench's own code. Its settling lies
-       within 2.0 % of the bench's at every sign-off corner and setting, and
-       its overshoot at 24 dB is two to four times the bench's
-       (brief:miss:schematic_cm_overshoot). The crossings are not run on the
-       schematic.
+       2.2 % to 16.6 % under the bench's, within the 25 % tolerance, and its
+       overshoot within 1.1 points, at every sign-off corner and setting. The
+       crossings are not run on the schematic.
    * - 21
      - With ff devices at 125 °C, 1.62 V and high passives the CMFB pair's
        VSD was 103 mV to 115 mV and the 6 dB loop gain 0.64, so the output
@@ -369,12 +370,13 @@ and the cmstep bench. The figures below come from the sign-off run of
        crossing, under a project row.
      - The headroom_cmfb row (op.headroom_cmfb_mv, the least of MCO and
        MCS), met on the schematic at tt, ss_hot and ff_cold with at least
-       276.7 mV (ss_hot), within 9.4 mV of the prediction. The sizer's
+       264.0 mV (ss_hot), within 4 mV of the prediction. The sizer's
        operating point gives the same margin at every corner and crossing,
-       least 154 mV at ff_hot (*VGA sizing*, section Compensation), where
-       the predicted 6 dB loop gain is 9.7. The crossings, ff_hot among them,
-       are not run on the schematic, and the tables' VDSAT of the lvt pair
-       has no single-device check yet.
+       least 144 mV at ff_hot (*VGA sizing*, section Compensation), where
+       the predicted 6 dB loop gain is 11.6. The crossings, ff_hot among
+       them, are not run on the schematic, and the tables' VDSAT of the lvt
+       pair is checked against a single device only at ss, 125 °C (*The VGA
+       netlist and its benches*, section Second opinions).
    * - 22
      - The record's comp count of 8 could be read as 8 in all or 8 on each
        node.
@@ -415,8 +417,8 @@ peaking row and gain-change case, finding 24 by the cmloop bench, and findings
      - The windows in *VGA sizing*, section Compensation, and the cause in
        *Sizing the VGA*, section Why the response peaks (the loop at MIN's
        drain, whose margin the loop bench prints as pm_whole). Every window
-       at d is open. The schematic peaks by 1.084 dB at ff_cold, 18 dB, over
-       the row, and by 0.973 dB or less elsewhere.
+       at d is open. The schematic peaks by 0.567 dB at most (ss_hot, 24 dB),
+       under the row.
    * - 24
      - At 6 dB the common-mode loop gain was 1.07 at ss_hot and 0.64 at a
        fast, hot corner at 1.62 V. With no unity crossing the probe must fail,
@@ -429,9 +431,9 @@ peaking row and gain-change case, finding 24 by the cmloop bench, and findings
      - The cm_gain row (cmloop.t_cm_dc at 1 kHz, at least 2) and the pm_cm
        row (cmloop.pm_cm_deg), both in ``signoff/vga.toml`` and run by
        ``davga-sizer cmloop``. On the schematic the loop gain at 1 kHz is at
-       least 23.86 (ss_hot, 6 dB), and the probe finds one unity crossing and
-       gives a margin at every corner and setting (at least 102.27°, ff_cold,
-       6 dB). The predicted loop gain is at least 9.7 over every corner and
+       least 27.86 (ss_hot, 6 dB), and the probe finds one unity crossing and
+       gives a margin at every corner and setting (at least 86.77°, ff_cold,
+       24 dB). The predicted loop gain is at least 11.6 over every corner and
        crossing (ff_hot, 6 dB). The crossings are not run on the schematic.
    * - 25
      - A tail of 5 % of the peak excursion with a time constant of 0.7 µs
@@ -465,10 +467,12 @@ peaking row and gain-change case, finding 24 by the cmloop bench, and findings
        while running). The switches at the MSNK gates are one 0.5 µm finger
        each, because the charge that they inject at a change of setting
        moves the output common mode through MSNK's gm. A change from 24 dB
-       to 6 dB now moves it by 40.7 mV to 61.5 mV, and a change from 6 dB to
-       24 dB by 36.0 mV to 53.6 mV. The change to 6 dB moved it by 93.0 mV
-       to 136.6 mV with the previous record's 2 µm switches, and by 11.0 mV
-       to 20.3 mV with the earlier CMFB. No row holds these figures.
+       to 6 dB now moves it by 69.7 mV to 94.0 mV, and a change from 6 dB to
+       24 dB by 44.9 mV to 66.1 mV (``make gainstep``, 2026-12-22). The
+       record of commit 935c201 gave 40.7 mV to 61.5 mV and 36.0 mV to
+       53.6 mV. The change to 6 dB moved it by 93.0 mV to 136.6 mV with
+       2 µm switches before that commit, and by 11.0 mV to 20.3 mV with the
+       CMFB of commit 7d3cbbb. No row holds these figures.
    * - 27
      - At 1.4 MΩ a sense pole three times above a 1.5 MHz to 2 MHz crossover
        allows about 45 fF at the sense midpoint, 1/35 of the pair then
@@ -484,7 +488,7 @@ peaking row and gain-change case, finding 24 by the cmloop bench, and findings
      - The resistive route. The sense resistors carry no capacitor, and the
        sizer takes the most segments whose pole lies three times above 8 MHz
        at every corner and crossing (two segments, 101 kΩ at tt, a pole of
-       33.4 MHz or more) and holds each setting's crossover under a third of
+       33.8 MHz or more) and holds each setting's crossover under a third of
        it. The model books the output pair's load in gL (``Half.g_l``) and
        the source pair's in R1h (``model.source_resistance``). The four gain
        rows, met on the schematic at tt, ss_hot and ff_cold, and the cmstep

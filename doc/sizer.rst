@@ -19,8 +19,12 @@ How the block is sized
 
 Every device is sized at ss, 1.62 V and 125 °C with high passives (ss_hot).
 The sizer reads each device's current density at a target gm/ID from the
-gm/ID tables at that corner, and turns it into fingers of at most 8 µm on the
-5 nm grid. The targets are fixed in ``sizing.TARGETS``. Bias currents are
+gm/ID tables at that corner and draws it in fingers of a width that the tables
+hold (7, 5, 2 or 1 µm). It takes the widest finger whose whole count lands
+within 10 % of the wanted width at that finger's own density, and the least
+miss where none does, so the device then sits a few percent off its target
+gm/ID. The targets are fixed in ``sizing.TARGETS``. The sizer refuses to write
+a record that holds a finger width no table covers. Bias currents are
 whole numbers of 5 µA mirror units fed from the 10 µA ibias pin. Ib1 is
 100 µA and the CMFB tail 10 µA, two units.
 
@@ -83,10 +87,10 @@ plan asks for a low-gain amplifier with diode loads instead. With 5 µA mirror
 units a diode load cannot give a loop gain of 2 at 6 dB without a large
 systematic common-mode offset, and that offset drives a DC current through R2
 that MBST must absorb. The mirror load's gain, about gm/gds of the pair and
-the mirror, gives the loop its gain at low frequency (23.86 to 26.52 at 6 dB
-on the schematic, *The VGA netlist and its benches*, section The schematic at
-the sign-off corners). The switched bank at the MSNK gates then sets the
-crossover at each setting.
+the mirror, gives the loop its gain at low frequency (27.86 to 31.51 at 6 dB
+on the schematic in the sign-off run of 2026-12-22, *The VGA netlist and its
+benches*, section The schematic at the sign-off corners). The switched bank at
+the MSNK gates then sets the crossover at each setting.
 
 The pair is pfet_01v8_lvt with L = 1 µm at a gm/ID of 8, and MSNK nfet_01v8
 with L = 1 µm at a gm/ID of 12, both at ss_hot. Each mirror device (MCDO,
@@ -96,7 +100,7 @@ mirror diode (xo), so its margin is about vs + (VSG − VDSAT of the pair) −
 VGS(MSNK). These choices keep VSD − VDSAT over 100 mV at every corner and
 crossing. The operating point gives the margin as ``headroom["cmfb"]``, the
 least of MCO and MCS, and the sizer holds it to 100 mV like the other four.
-The least predicted figure is 154 mV at ff_hot (*VGA sizing*, section
+The least predicted figure is 144 mV at ff_hot (*VGA sizing*, section
 Compensation, table Figures at each corner).
 
 The sense resistors carry no capacitor, so the only pole of the sense network
@@ -104,8 +108,8 @@ is that of each resistor pair against the capacitance at its midpoint (the
 pair's gate, the resistors' own body and the wiring). The sizer takes the most
 segments of res_high_po 0.35/50 µm, up to 20, whose pole lies at least three
 times above a crossover of 8 MHz at every corner and crossing. Fewer segments
-would load the outputs more. The committed record has two segments a
-resistor, and its sense pole lies at 33.4 MHz or more. The output pair's load
+would load the outputs more. The committed record has two segments a resistor,
+and its predicted sense pole lies at 33.8 MHz or more. The output pair's load
 is booked in gL and the source pair's in R1h, where it loads the same node.
 
 The bank at the MSNK gates is sized per setting, in whole units of one side.
@@ -121,28 +125,31 @@ settings outside their windows, and then the least area. Each unit's far plate
 is tied to vss through its own nfet_01v8 of one 0.5/0.15 µm finger. The sizer
 adds fingers only where the zero of its on-resistance with one unit would lie
 less than ten times above 8 MHz at some corner or crossing. A single 0.5 µm
-finger puts that zero at 141 MHz or more over every corner and crossing of
-the committed record (the highest on-resistance against the largest unit),
-about 18 times 8 MHz. The switch's source sits on vss, below the least VSB
-of 0.3 V in the tap switch's on-resistance table, so the sizer reads the
-table's edge, which gives a slightly higher on-resistance.
+finger puts that zero at 273 MHz or more over every corner and crossing of
+the committed record in the sizer's own figures (the highest on-resistance
+against the largest unit, of 10 µm), about 34 times 8 MHz. The switch's
+source sits on vss, below the least VSB of 0.3 V in the tap switch's
+on-resistance table, so the sizer reads the table's edge, which gives a
+slightly higher on-resistance.
 
 The switch is kept this narrow because the charge it injects when the setting
 changes lands on the MSNK gates and moves the output common mode through
 MSNK's gm. With 2 µm fingers a change from 24 dB to 6 dB moved it by 140 mV at
 tt in a run apart from the project's. With 0.5 µm fingers the gain-change runs
-of 2026-12-22 give 40.7 mV to 61.5 mV on the change to 6 dB and 36.0 mV to
-53.6 mV on the change to 24 dB (*VGA sizing*, section Gain change while
-running).
+of the committed record (``make gainstep``, 2026-12-22) give 69.7 mV to
+94.0 mV on the change to 6 dB and 44.9 mV to 66.1 mV on the change to 24 dB
+(*VGA sizing*, section Gain change while running). The record of commit
+935c201 gave 36.0 mV to 61.5 mV.
 
-The committed bank holds 32 units of 14 µm (6,272 µm² of MIM), with 0, 7, 20
-and 32 units on at 6, 12, 18 and 24 dB. It is large because the MSNK gates
-already carry about 2.7 pF of their own (the model's figure at ss_hot), which
-alone sets the crossover at 6 dB near 2 MHz, while the loop gain at 24 dB is
-about 13 times that at 6 dB in the prediction (about 14 times on the
-schematic). The 24 dB setting needs all 32 units (14.48 pF at ss_hot) for its
-margin, overshoot and crossover under the planned bars, and 32 is the largest
-bank that the sizer draws.
+The committed bank holds 31 units of 10 µm (3,100 µm² of MIM), with 0, 0, 22
+and 31 units on at 6, 12, 18 and 24 dB. The 6 dB and 12 dB settings hold
+without a unit, because the MSNK gates already carry about 3.1 pF of their own
+(the model's figure at ss_hot), which alone sets the crossover at 6 dB near
+2 MHz. The loop gain at 24 dB is about 13 times that at 6 dB, both in the
+prediction and on the schematic (13.3 to 13.7 times in the sign-off run of
+2026-12-22). The 24 dB setting needs all 31 units (7.26 pF at ss_hot) for its
+margin, overshoot and crossover under the planned bars, and its window ends
+at 32 units, the largest bank that the sizer draws.
 
 The step is predicted from the same common-mode half circuit. It is drawn as
 a network with every piece of the R2 ladder, every bank's plate and the
@@ -169,8 +176,8 @@ Gain comes from the closed expression of the plan,
 with A = gm(MBST)/(gds(MLD) + gds(MIN)) and R2 holding the switch's
 on-resistance. R1h in the expression is taken in parallel with MBST's output
 resistance and the source sense resistor, because both load the source node.
-Without them the expression reads 0.04 dB to 0.06 dB under the exact solution
-of the same half circuit.
+Without them the expression read 0.04 dB to 0.06 dB under the exact solution
+of the same half circuit for the record of commit c1b628b.
 
 Bandwidth, noise, peaking and every loop come from the small-signal half
 circuit (nodes s, d and out), solved at each frequency. Each node carries
@@ -364,11 +371,12 @@ peaking as well as by both margins. More capacitance at d lowers the crossover
 of T(d) against the out pole and so lowers the peaking at every setting but
 24 dB. There the boosting path dominates T(d), and in the model a small
 capacitor first brings the pole at d down onto the pole at s and peaks more
-than none (at ff_cold, 1.56 dB with none, 1.97 dB with 5 pF, 1.06 dB with
-15 pF). With the first record's sizes the 24 dB setting needed about 16.5 pF
-for 1 dB, where its 10 MHz bandwidth at ss_hot allowed about 14.5 pF. The
-present record's 24 dB window is open under the limits (*VGA sizing*, section
-Compensation).
+than none (with the first record's sizes at ff_cold, 1.56 dB with none,
+1.97 dB with 5 pF, 1.06 dB with 15 pF). With those sizes the 24 dB setting
+needed about 16.5 pF for 1 dB, where its 10 MHz bandwidth at ss_hot allowed
+about 14.5 pF. The committed record's 24 dB setting holds the planned bars
+with no unit on (*VGA sizing*, section Compensation), and on the schematic it
+peaks by 0.567 dB at most (sign-off run of 2026-12-22).
 
 Noise sums the tables' drain-current densities of MIN, MLD, MBST, MOUT and
 MSNK and the thermal noise of R1h, R2 and the sense resistors, each through its
@@ -384,13 +392,6 @@ unit adds a few tens of fF to its node and keeps its charge. At d the sizer
 holds that zero to ten times the highest crossover of the loops at d, and *VGA
 sizing* prints the ratio at every corner and setting.
 
-Note that the tables hold one finger width (5 µm). The kit bins its models by
-width, so fingers of other widths (MBST's and MOUT's 7.395 µm, MSNK's
-7.875 µm) differ from the table by a few percent in gm and more in gds. This is
-why the model's output conductance comes out high and its 24 dB gain low
-(*The VGA netlist and its benches*, section The schematic at the sign-off
-corners).
-
 Second opinions
 ---------------
 
@@ -398,7 +399,8 @@ Second opinions
 ``designs/vga.toml`` with the kit's devices, the setting's bank units switched
 in and the others open, an ideal reference current, an ideal tail share and a
 bench-only common-mode control, and compares it with the prediction. The
-figures below are from a run of the test on the committed record.
+figures below are from a run of the test on the committed record
+(``pytest tests/test_half_circuit.py``, ngspice, 2026-12-22).
 
 .. list-table:: Half circuit at ss_hot against the prediction
    :header-rows: 1
@@ -409,34 +411,34 @@ figures below are from a run of the test on the committed record.
      - Difference
      - Tolerance
    * - gain at 6 dB
-     - 5.991 dB
-     - 6.013 dB
-     - +0.022 dB
+     - 6.012 dB
+     - 6.033 dB
+     - +0.021 dB
      - 0.1 dB
    * - gain at 24 dB
-     - 23.948 dB
-     - 24.088 dB
-     - +0.139 dB
+     - 23.933 dB
+     - 23.982 dB
+     - +0.050 dB
      - 0.1 dB
    * - gm of MIN
-     - 1.458 mS
+     - 1.456 mS
      - 1.455 mS
-     - −0.2 %
+     - −0.1 %
      - 5 %
    * - boosting-loop gain at 100 kHz, 24 dB
-     - 27.59
-     - 29.8
-     - +8.0 %
-     - 10 %
+     - 58.92
+     - 61.78
+     - +4.8 %
+     - 5 %
    * - input noise at 100 kHz, 24 dB
-     - 19.89 nV/√Hz
-     - 20.11 nV/√Hz
-     - +1.1 %
+     - 19.50 nV/√Hz
+     - 19.54 nV/√Hz
+     - +0.2 %
      - 15 %
 
-The gain at 24 dB misses its tolerance, and the test marks the case as an
-expected failure. It is the same output-conductance error as on the schematic,
-and it is listed in ``signoff/pending`` as brief:miss:half_circuit_gain_24db.
+Every figure lies within its tolerance. The gain at 24 dB missed by 0.139 dB
+on the record of commit 935c201, whose MSNK and MOUT fingers were read from
+the 5 µm tables, and it is no longer listed in ``signoff/pending``.
 
 The gain expression is checked by hand with round numbers, the phase margin
 of two-pole loops against their closed form, and the common-mode step against

@@ -36,7 +36,7 @@ Pins
      - 1.62 V to 1.98 V
    * - inp, inn
      - input
-     - differential input at the record's common mode (1.30 V)
+     - differential input at the record's common mode (1.29 V)
    * - outp, outn
      - output
      - differential output, at the source common mode
@@ -356,11 +356,11 @@ after a change to the record, the netlist writer, a deck, the post script or
 the probe command you run ``signoff run signoff/vga.toml``, ``make
 schematic-figures`` and ``make predict`` again.
 
-The run's verdict is OPEN. Every row fails on the block itself, because its
-layout is not drawn yet (and mc_yield because its bench is not built), and each
-failure is listed in ``signoff/pending``. Of the schematic items only
-peaking/schematic fails (see below). The planted-fault check passes, because
-``make symmetry`` catches the fault pair_rows_not_turned.
+The run's verdict is OPEN. Every row fails only on the block itself, because
+its layout is not drawn yet (and mc_yield because its Monte Carlo bench is not
+built either), and each failure is listed in ``signoff/pending``.
+Every schematic item passes. The planted-fault check passes, because ``make
+symmetry`` catches the fault pair_rows_not_turned.
 
 .. list-table:: Gain (dB) and bandwidth (MHz)
    :header-rows: 1
@@ -372,23 +372,23 @@ peaking/schematic fails (see below). The planted-fault check passes, because
      - 24 dB
      - Bandwidth at 6, 12, 18, 24 dB
    * - tt
-     - 6.020
-     - 12.071
-     - 18.117
-     - 24.205
-     - 40.2, 27.3, 20.7, 14.9
+     - 6.026
+     - 12.034
+     - 18.080
+     - 24.108
+     - 38.0, 28.5, 23.4, 39.7
    * - ss_hot
-     - 6.017
-     - 12.037
-     - 18.058
-     - 24.115
-     - 30.7, 21.1, 16.3, 11.8
+     - 6.038
+     - 12.006
+     - 18.021
+     - 24.009
+     - 28.5, 21.7, 18.3, 33.3
    * - ff_cold
      - 6.030
-     - 12.100
-     - 18.172
-     - 24.306
-     - 50.7, 34.2, 25.8, 18.5
+     - 12.062
+     - 18.137
+     - 24.217
+     - 48.3, 36.0, 29.2, 46.6
 
 .. list-table:: Supply current at 1.8 V, headroom at the corner's supply (mV), and noise at 24 dB
    :header-rows: 1
@@ -402,28 +402,28 @@ peaking/schematic fails (see below). The planted-fault check passes, because
      - CMFB pair
      - Noise (nV/√Hz)
    * - tt
-     - 1.187
-     - 517.5
-     - 453.0
-     - 332.6
-     - 444.3
-     - 321.6
-     - 17.27
+     - 1.519
+     - 515.3
+     - 460.5
+     - 335.7
+     - 427.0
+     - 309.6
+     - 17.03
    * - ss_hot
-     - 1.185
-     - 335.5
-     - 366.4
-     - 311.6
-     - 444.0
-     - 276.7
-     - 20.04
+     - 1.521
+     - 332.1
+     - 373.1
+     - 318.9
+     - 424.8
+     - 264.0
+     - 19.47
    * - ff_cold
-     - 1.185
-     - 726.2
-     - 488.4
-     - 352.6
-     - 447.1
-     - 328.9
+     - 1.514
+     - 724.6
+     - 497.0
+     - 352.8
+     - 430.8
+     - 317.2
      - 15.33
 
 .. list-table:: Loop margins and peaking at 6, 12, 18 and 24 dB (phase margins in degrees, gain margins and peaking in dB)
@@ -437,26 +437,26 @@ peaking/schematic fails (see below). The planted-fault check passes, because
      - Loop at MIN's drain
      - Peaking
    * - tt
-     - 75.8, 72.5, 71.0, 82.4
-     - 21.7, 22.6, 21.8, 20.8
-     - 90.0, 90.1, 90.2, 90.2
-     - 37.7, 39.2, 38.3, 37.1
-     - 64.4, 59.8, 55.0, 55.9
-     - 0.03, 0.34, 0.89, 0.85
+     - 86.6, 84.4, 84.2, 102.0
+     - 22.5, 23.5, 23.0, 15.9
+     - 89.5, 89.6, 89.6, 83.7
+     - 35.4, 36.6, 35.4, 20.4
+     - 69.0, 64.8, 59.3, 53.2
+     - 0.00, 0.01, 0.40, 0.50
    * - ss_hot
-     - 78.1, 75.0, 73.3, 84.5
-     - 23.1, 23.8, 22.6, 21.0
-     - 90.3, 90.5, 90.5, 90.6
-     - 37.5, 39.0, 38.1, 36.9
-     - 66.6, 62.0, 56.9, 57.2
-     - 0.00, 0.17, 0.67, 0.71
+     - 88.5, 86.7, 86.5, 102.5
+     - 23.8, 24.6, 23.8, 15.7
+     - 89.8, 90.0, 89.9, 84.1
+     - 35.5, 36.7, 35.5, 20.6
+     - 70.9, 66.9, 61.2, 53.1
+     - 0.00, 0.00, 0.25, 0.57
    * - ff_cold
-     - 73.9, 70.4, 68.8, 80.1
-     - 20.4, 21.5, 21.2, 20.6
-     - 89.8, 90.0, 90.0, 90.1
-     - 37.6, 39.0, 38.2, 36.9
-     - 62.6, 58.0, 53.3, 54.7
-     - 0.10, 0.50, 1.08, 0.97
+     - 85.0, 82.6, 82.1, 100.2
+     - 21.4, 22.4, 22.3, 16.1
+     - 89.2, 89.5, 89.4, 83.7
+     - 34.9, 36.1, 34.9, 20.3
+     - 67.5, 63.2, 57.9, 53.0
+     - 0.00, 0.06, 0.53, 0.50
 
 .. list-table:: Boosting-loop gain at 100 kHz at 6, 12, 18 and 24 dB
    :header-rows: 1
@@ -464,11 +464,11 @@ peaking/schematic fails (see below). The planted-fault check passes, because
    * - Corner
      - Gain
    * - tt
-     - 35.7, 31.4, 33.8, 37.3
+     - 47.6, 43.0, 47.3, 82.6
    * - ss_hot
-     - 27.8, 24.5, 26.3, 29.0
+     - 36.9, 33.4, 36.8, 60.8
    * - ff_cold
-     - 42.1, 37.6, 40.0, 43.6
+     - 55.6, 50.9, 55.3, 85.4
 
 The common-mode loop is measured twice, by its probe (cmloop) and by the step
 bench (cmstep). The crossover is the probe's unity crossing, and the kick is
@@ -488,132 +488,129 @@ cmstep's cm_peak_mv.
      - Overshoot (%)
    * - tt
      - 6 dB
-     - 26.52
-     - 104.0
-     - 2.22
-     - 25.7
-     - 8.12
-     - 187.99
+     - 31.51
+     - 97.7
+     - 2.19
+     - 28.6
+     - 6.43
+     - 206.48
      - 0.00
    * - tt
      - 12 dB
-     - 73.55
-     - 109.9
-     - 3.26
-     - 23.4
-     - 15.41
-     - 173.10
+     - 86.56
+     - 105.8
+     - 6.21
+     - 21.3
+     - 10.52
+     - 99.49
      - 0.00
    * - tt
      - 18 dB
-     - 168.5
-     - 109.5
-     - 3.91
-     - 22.5
-     - 25.45
-     - 171.28
+     - 198.2
+     - 102.2
+     - 5.82
+     - 20.7
+     - 18.69
+     - 115.88
      - 0.00
    * - tt
      - 24 dB
-     - 363.5
-     - 109.5
-     - 6.29
-     - 22.3
-     - 34.74
-     - 138.44
-     - 4.18
+     - 424.9
+     - 86.9
+     - 8.65
+     - 15.2
+     - 22.08
+     - 72.82
+     - 0.00
    * - ss_hot
      - 6 dB
-     - 23.86
-     - 105.7
-     - 1.99
-     - 24.9
-     - 9.60
-     - 206.57
+     - 27.86
+     - 98.7
+     - 1.95
+     - 27.7
+     - 7.60
+     - 229.31
      - 0.00
    * - ss_hot
      - 12 dB
-     - 65.80
-     - 111.3
-     - 2.70
-     - 23.2
-     - 18.24
-     - 209.55
+     - 75.83
+     - 107.7
+     - 5.67
+     - 20.5
+     - 12.03
+     - 112.43
      - 0.00
    * - ss_hot
      - 18 dB
-     - 150.5
-     - 110.3
-     - 3.10
-     - 23.9
-     - 29.80
-     - 216.89
+     - 173.6
+     - 103.1
+     - 4.73
+     - 21.3
+     - 21.34
+     - 144.95
      - 0.00
    * - ss_hot
      - 24 dB
-     - 324.2
-     - 110.5
-     - 4.92
-     - 25.5
-     - 39.98
-     - 178.44
-     - 2.79
+     - 371.0
+     - 87.4
+     - 6.96
+     - 15.3
+     - 25.83
+     - 89.21
+     - 0.00
    * - ff_cold
      - 6 dB
-     - 26.06
-     - 102.3
+     - 31.28
+     - 96.8
      - 2.36
-     - 26.6
-     - 7.03
-     - 175.92
+     - 29.4
+     - 5.53
+     - 191.87
      - 0.00
    * - ff_cold
      - 12 dB
-     - 72.56
-     - 108.2
-     - 3.71
-     - 23.4
-     - 13.72
-     - 146.70
+     - 86.36
+     - 103.7
+     - 6.51
+     - 22.1
+     - 9.05
+     - 92.00
      - 0.00
    * - ff_cold
      - 18 dB
-     - 166.8
-     - 108.4
-     - 4.65
-     - 21.5
-     - 22.52
-     - 139.71
-     - 0.86
+     - 198.6
+     - 101.1
+     - 6.79
+     - 20.5
+     - 15.70
+     - 98.07
+     - 0.00
    * - ff_cold
      - 24 dB
-     - 362.1
-     - 108.5
-     - 7.55
-     - 20.3
-     - 30.23
-     - 111.91
-     - 4.93
+     - 428.3
+     - 86.8
+     - 10.31
+     - 15.0
+     - 19.38
+     - 61.08
+     - 0.00
 
-Every row but the peaking is met on the schematic at tt, ss_hot and ff_cold.
-The largest gain error is +0.306 dB (ff_cold, 24 dB), the least bandwidth
-11.8 MHz (ss_hot, 24 dB), the most noise 20.0 nV/√Hz (ss_hot), the least
-main-loop margin 68.8° (ff_cold, 18 dB) and the largest supply current
-1.187 mA (tt). Of the common-mode rows, headroom_cmfb is at least 276.7 mV
-(ss_hot), pm_cm at least 102.27° (ff_cold, 6 dB), cm_gain at least 23.86
-(ss_hot, 6 dB), cm_settle at most 216.89 ns (ss_hot, 18 dB) and cm_overshoot
-at most 4.93 % (ff_cold, 24 dB). The crossings are not run on the schematic.
+Every row is met on the schematic at tt, ss_hot and ff_cold. The largest gain
+error is +0.217 dB (ff_cold, 24 dB), the least bandwidth 18.3 MHz (ss_hot,
+18 dB), the most noise 19.5 nV/√Hz (ss_hot), the least main-loop margin 82.1°
+(ff_cold, 18 dB) and the largest supply current 1.521 mA (ss_hot). Of the
+common-mode rows, headroom_cmfb is at least 264.0 mV (ss_hot), pm_cm at least
+86.77° (ff_cold, 24 dB), cm_gain at least 27.86 (ss_hot, 6 dB) and cm_settle
+at most 229.31 ns (ss_hot, 6 dB). The step bench finds no overshoot at any
+corner or setting, so cm_overshoot is 0 % everywhere. The crossings are not
+run on the schematic.
 
-The peaking row is missed at ff_cold, 18 dB, where the response peaks by
-1.084 dB against 1 dB. Every other corner and setting peaks by 0.973 dB or
-less. The model predicts 0.963 dB at ff_cold, 18 dB, which lies within the
-prediction's 0.5 dB tolerance but under the 1 dB bar, so the sizer did not
-see the miss. It is listed in ``signoff/pending`` as
-vga:spec:peaking/schematic, and each bank count is to be sized again with a
-zero in each unit in a step of its own.
+The response peaks by 0.567 dB at most (ss_hot, 24 dB), under the 1 dB bar of
+the peaking row, and by 0.532 dB or less at every other corner and setting. No
+corner peaks at 6 dB.
 
-The loop at MIN's drain carries both loops at once, and its margin (53.3° to
-66.6°) sets how far the closed loop peaks. Read as a two-pole loop it gives the
+The loop at MIN's drain carries both loops at once, and its margin (53.0° to
+70.9°) sets how far the closed loop peaks. Read as a two-pole loop it gives the
 peaking of every corner and setting of the first record within 0.11 dB
 (*Sizing the VGA*, section Why the response peaks). It is printed, not held by
 a row.
@@ -622,28 +619,27 @@ The gain-change runs on the schematic of the present record (``signoff sim``
 of the gainstep bench, 2026-12-22, ``make gainstep``, figures in *VGA sizing*,
 section Gain change while running) show how far a change of setting moves the
 output common mode. When the gain changes from 24 dB to 6 dB, the output
-common mode departs by 54.4 mV at tt, 40.7 mV at ss_hot, 61.5 mV at ff_cold
-and 49.1 mV at ss, 1.62 V and −40 °C. The change from 6 dB to 24 dB departs
-by 36.0 mV to 53.6 mV. The switches of the bank at the MSNK gates inject their
-charge onto the gates when the setting changes, and MSNK's gm turns it into a
-common-mode current at the outputs. This is why each switch is a single
-0.5 µm finger (*Sizing the VGA*, section The common-mode loop). In the
-gain-change runs of the previous record, whose 31 units each had a 2 µm
-switch, the change to 6 dB departed by 93.0 mV to 136.6 mV. The CMFB before
-the redesign departed by 11.0 mV to 20.3 mV on the change to 6 dB and by
-14.5 mV to 45.4 mV on the change to 24 dB. The differential output settles
-within 18 ns to 30 ns of the change to 6 dB and within 40 ns to 66 ns of the
-change to 24 dB. No row holds these figures.
+common mode departs by 78.2 mV at tt, 69.7 mV at ss_hot, 74.7 mV at ff_cold
+and 94.0 mV at ss, 1.62 V and −40 °C. The change from 6 dB to 24 dB departs
+by 44.9 mV to 66.1 mV. Both are larger than in the record of commit 935c201,
+whose changes departed by 36.0 mV to 61.5 mV. The switches of the bank at the
+MSNK gates inject their charge onto the gates when the setting changes, and
+MSNK's gm turns it into a common-mode current at the outputs. This is why each
+switch is a single 0.5 µm finger (*Sizing the VGA*, section The common-mode
+loop). With 2 µm switches, before commit 935c201, the change to 6 dB departed
+by 93.0 mV to 136.6 mV. The differential output settles within 14 ns to 22 ns
+of the change to 6 dB and within 4 ns to 22 ns of the change to 24 dB, where
+the record of commit 935c201 took 18 ns to 66 ns. No row holds these figures.
 
 *VGA sizing*, section Prediction against the schematic, compares these figures
-with the sizer's prediction. Of its 201 comparisons, 139 lie within their
-tolerances. Gain at 6 dB to 18 dB, bandwidth, supply, the five headrooms (the
-CMFB pair's within 9.4 mV), noise, peaking, the boosting loop's phase margin
-and its gain at 100 kHz, the phase margin at MIN's drain and the common-mode
-settling (within 2.0 %) agree at every sign-off corner. The common-mode
-overshoot agrees at 6 dB and 12 dB at every sign-off corner and at 18 dB at
-ss_hot and ff_cold (within 5.0 points). The misses are listed below, each in
-``signoff/pending`` under ``brief:miss``.
+with the sizer's prediction. Of its 201 comparisons, 169 lie within their
+tolerances. Gain (within 0.077 dB), bandwidth, supply, the five headrooms
+(within 7 mV), noise, peaking, the boosting loop's phase margin and its gain
+at 100 kHz, the phase margin at MIN's drain, the common-mode loop gain at
+1 kHz (within 8.7 %) and the common-mode settling and overshoot agree at every
+sign-off corner and setting. The main-loop phase and gain margins agree at
+6 dB to 18 dB. The misses are listed below, each in ``signoff/pending`` under
+``brief:miss``.
 
 .. list-table:: Prediction misses against the schematic
    :header-rows: 1
@@ -652,65 +648,54 @@ ss_hot and ff_cold (within 5.0 points). The misses are listed below, each in
      - Where
      - Prediction against the schematic
      - Tolerance
-   * - schematic_gain_24db
-     - 24 dB at every sign-off corner
-     - 0.166 dB to 0.183 dB under (ss_hot: 23.948 dB against 24.115 dB)
-     - 0.1 dB
    * - schematic_pm_main
-     - 18 dB and 24 dB at ss_hot and ff_cold, and tt, 24 dB
-     - 2.0° to 4.2° over (ss_hot, 24 dB: 88.56° against 84.48°)
+     - 24 dB at every sign-off corner
+     - 2.12° to 2.43° over (ss_hot: 104.97° against 102.54°)
      - 2°
    * - schematic_gm_main
      - 24 dB at every sign-off corner
-     - 1.33 dB to 1.41 dB over (tt: 22.09 dB against 20.76 dB)
+     - 1.41 dB to 1.52 dB over (ff_cold: 17.66 dB against 16.14 dB)
      - 1 dB
    * - schematic_gm_boost
-     - every corner and setting
-     - 1.09 dB to 2.30 dB over (ss_hot, 12 dB: 41.26 dB against 38.96 dB)
+     - 6 dB to 18 dB at tt and ss_hot
+     - 1.14 dB to 1.78 dB over (ss_hot, 12 dB: 38.48 dB against 36.70 dB)
      - 1 dB
    * - schematic_gm_whole
-     - 12 dB at tt and ss_hot
-     - 1.00 dB and 1.18 dB over (ss_hot: 40.87 dB against 39.69 dB)
+     - ss_hot, 12 dB
+     - 1.08 dB over (38.14 dB against 37.06 dB)
      - 1 dB
    * - schematic_pm_cm
-     - every corner and setting but ss_hot, 18 dB and 24 dB
-     - 2.1° to 4.2° over (ff_cold, 24 dB: 112.7° against 108.5°)
+     - 12 dB and 18 dB at every sign-off corner, and ff_cold, 24 dB
+     - 3.2° to 8.0° over (ss_hot, 12 dB: 115.67° against 107.65°)
      - 2°
    * - schematic_gm_cm
      - every corner and setting
-     - none predicted, against 20.3 dB to 26.6 dB
+     - none predicted, against 15.0 dB to 29.4 dB
      - 1 dB
-   * - schematic_cm_gain
-     - every corner and setting but tt, 6 dB
-     - 10.3 % to 16.2 % under (ss_hot, 24 dB: 271.8 against 324.2)
-     - 10 %
-   * - schematic_cm_overshoot
-     - 24 dB at every sign-off corner, and tt, 18 dB
-     - 10.0 % to 11.3 % against 2.8 % to 4.9 % at 24 dB (tt: 11.31 % against
-       4.18 %), and 5.6 % against none at tt, 18 dB
-     - 5 points
 
-The gain at 24 dB comes out low because the model's output conductance is
-high. MSNK and MOUT are read from the 5 µm tables, while their fingers are
-7.875 µm and 7.395 µm wide. The common-mode loop gain comes out low for a
-like reason. At ss_hot the model reads the gds of the CMFB pair and its mirror
-14 % to 15 % over an operating point of the netlist, from 5 µm tables where
-the mirror's finger is 7.875 µm wide. The model gives no common-mode gain
-margin because its phase stays above −180° up to 10 GHz, while the
-schematic's loop crosses −180° 20.3 dB to 26.6 dB under unity. The model
-takes Bode's return ratio of MSNK's gm with MSNK's gate-drain capacitance left
-in place, and above some 30 MHz that capacitance carries the output back to
-the gates, so the ratio levels off at 0.06 to 0.3. The probe breaks the gate
-net itself, and its double injection falls to about 2·10⁻⁴ at 1 GHz. The
-probe's injection was also reproduced on the model once. It gave gain margins
-of 15.2 dB to 29.4 dB, within 1 dB only at 12 dB, and phase margins 1.3° to
-7.3° under the schematic's, so it was not kept. Note that the
-common-mode misses lie on the safe side. The model's loop gain is lower, its
-overshoot at 24 dB is two to four times the bench's, and both margins stay
-above 102°. In a run apart from the project's, a 2 µA step at ss_hot, 24 dB
-overshot by 2.88 % against 3.12 % with 10 µA, so the model's larger overshoot
-is not a large-signal effect of the 40 mV kick. The predicted settling, which
-sets the step bench's run, agrees within 2.0 %.
+The gain at 24 dB and the common-mode loop gain no longer miss, because the
+tables now hold the fingers' own widths and the model reads each device at the
+table of its finger. The record of commit 935c201 read MSNK's 7.875 µm
+fingers, which the CMFB mirror shares, and MOUT's 7.395 µm fingers from the
+5 µm tables. Its output conductance came out high, its gain at 24 dB 0.166 dB
+to 0.183 dB low and its common-mode loop gain up to 16.2 % low. The gain at
+24 dB now lies 0.065 dB to 0.077 dB under the schematic's, and the common-mode
+loop gain 1.5 % to 8.7 % under. The model gives no common-mode gain margin
+because its phase stays above −180° up to 10 GHz, while the schematic's loop
+crosses −180° 15.0 dB to 29.4 dB under unity, least at 24 dB. The model takes
+Bode's return ratio of MSNK's gm with MSNK's gate-drain capacitance left in
+place, and above some 30 MHz that capacitance carries the output back to the
+gates, so on the record of commit 935c201 the ratio levelled off at 0.06 to
+0.3. The probe breaks the gate net itself, and on that record its double
+injection fell to about 2·10⁻⁴ at 1 GHz. The probe's injection was also
+reproduced on the model of that record once. It gave gain margins of 15.2 dB
+to 29.4 dB, within 1 dB only at 12 dB, and phase margins 1.3° to 7.3° under
+the schematic's, so it was not kept. Note that the common-mode margin is
+predicted high by up to 8.0°, while the schematic's least margin is 86.8°
+(ff_cold, 24 dB), far above the 55° of the pm_cm row. The predicted settling,
+which sets the step bench's run, lies 2.2 % to 16.6 % under the bench's, and
+the run of 1200 ns after the step is more than five times the longest settling
+on the schematic.
 
 Second opinions
 ---------------
@@ -732,27 +717,31 @@ figure.
      - 0.0983 V
      - 0.0978 V
      - +0.5 %
-   * - MLD, pfet_01v8 7.945/4 µm
+   * - MLD, pfet_01v8 7/4 µm
      - tt, 27 °C
-     - 0.1796 V
-     - 0.1727 V
-     - +4.0 %
-   * - MSNK, nfet_01v8 7.875/1 µm
+     - 0.1735 V
+     - 0.1734 V
+     - +0.0 %
+   * - MSNK, nfet_01v8 7/1 µm
      - ss, 125 °C
-     - 0.1408 V
      - 0.1479 V
-     - −4.8 %
-   * - MCO, pfet_01v8_lvt 5.235/1 µm
+     - 0.1478 V
+     - +0.1 %
+   * - MCO, pfet_01v8_lvt 5/1 µm
      - ss, 125 °C
      - 0.2120 V
-     - 0.2101 V
-     - +0.9 %
+     - 0.2120 V
+     - +0.0 %
 
 Each single-device run is made at the VGS, VDS and VSB written into
-``tests/test_margins.py``, and the tolerance is 10 %. MIN's and MLD's cases lie
-close to the present operating point at tt. MSNK and the CMFB pair's MCO are
-taken at their bias in the op bench's ss, 125 °C operating point of the
-present record (MCO with VSG from cmtail to mo and VSD from cmtail to xo).
+``tests/test_margins.py``, and the tolerance is 10 %. Each device is drawn at a
+finger width that the tables hold and read at that width's table. MIN's and
+MLD's biases lie close to the operating point at tt. MSNK and the CMFB pair's
+MCO are taken at their bias in the op bench's ss, 125 °C operating point of
+the record of commit 935c201 (MCO with VSG from cmtail to mo and VSD from
+cmtail to xo). Before the tables held a width axis, the 7.945 µm and 7.875 µm
+fingers read at the 5 µm table gave +4.0 % and −4.8 % (run of commit
+935c201).
 
 The ac bench's measurement lines were run on ideal stand-ins of the block
 (``tests/test_ac_bench.py``). On a one-pole stand-in of gain 4 with its pole at
