@@ -402,3 +402,14 @@ def test_frame_of_a_missing_or_garbled_file_names_it(tmp_path, name, message):
         tables.load("nfet_01v8", "tt", 27, folder)
     assert "nfet_01v8_tt_27.csv" in str(error.value)
     tables.clear_cache()
+
+
+def test_a_field_that_is_not_finite_is_refused(tmp_path):
+    text = (CASES / "tables_two_lengths.csv").read_text().split("\n")
+    rows = [index for index, line in enumerate(text) if line and not line.startswith(("#", "w_um"))]
+    text[rows[2]] = text[rows[2]].replace(",0.05,", ",inf,", 1)
+    path = tmp_path / "tables_infinite.csv"
+    path.write_text("\n".join(text))
+    say("a gds/ID of inf on the third data row refused")
+    with pytest.raises(TableError, match="data row 3: a field is not finite"):
+        tables.read_table(path)

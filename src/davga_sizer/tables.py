@@ -365,9 +365,9 @@ def read_table(path: Path) -> pandas.DataFrame:
     numeric = all(pandas.api.types.is_numeric_dtype(kind) for kind in frame.dtypes)
     if not numeric or frame.isna().to_numpy().any():
         _refuse_row(path)
-    if not numpy.isfinite(frame.to_numpy(dtype=float)).all():
-        row = int(numpy.argmin(numpy.isfinite(frame.to_numpy(dtype=float)).all(axis=1)))
-        raise TableError(f"{path}: data row {row + 1}: a field is not finite")
+    finite = numpy.isfinite(frame.to_numpy(dtype=float)).all(axis=1)
+    if not finite.all():
+        raise TableError(f"{path}: data row {int(numpy.argmin(finite)) + 1}: a field is not finite")
     return frame.astype(float)
 
 
@@ -399,7 +399,7 @@ class Table:
 
     def __init__(self, frame: pandas.DataFrame, source: str):
         self.source = source
-        widths = sorted(set(frame["w_um"])) if "w_um" in frame else [WIDTH_UM]
+        widths = sorted(set(frame["w_um"]))
         if len(widths) != 1:
             raise TableError(f"{source}: a table holds one finger width, found {widths}")
         self.width_um = widths[0]
