@@ -36,13 +36,18 @@ Pins
      - 1.62 V to 1.98 V
    * - inp, inn
      - input
-     - differential input at the record's common mode (1.29 V)
+     - differential input at the record's common mode (1.29 V). Every figure
+       is taken at exactly 1.29 V, and no tolerance has been run. At ss,
+       −40 °C and 1.62 V an input common mode 100 mV low takes the 24 dB gain
+       under its row.
    * - outp, outn
      - output
      - differential output, at the source common mode
    * - ibias
      - input
-     - 10 µA reference current into the block
+     - 10 µA reference current into the block. Every figure is taken with
+       exactly 10 µA, and no tolerance has been run. At ss, −40 °C and 1.62 V
+       a current 20 % high takes the 24 dB gain under its row.
    * - g6, g12, g18, g24
      - input
      - one-hot gain select, high = vdd
@@ -189,11 +194,11 @@ below, because they must cut the block open.
      - ``davga-sizer cmloop``
      - pm_cm_deg and gm_cm_db (common-mode loop), t_cm_dc (its gain at 1 kHz)
 
-The ac bench drives the input differentially at the record's common mode and
-loads the outputs with 1 pF between outp and outn. The noise bench drives the
-inputs from one source through an ideal balun at the common mode, so ngspice
-refers the output noise to the differential input, and reads the density on
-the sweep's point at exactly 100 kHz.
+The ac bench drives each input from an ideal voltage source, differentially at
+the record's common mode, and loads the outputs with 1 pF between outp and
+outn. The noise bench drives the inputs from one source through an ideal balun
+at the common mode, so ngspice refers the output noise to the differential
+input, and reads the density on the sweep's point at exactly 100 kHz.
 
 The cmstep bench steps 10 µA into each output at once, with a 1 ns rise 20 ns
 into the run, and watches the output common mode, (outp + outn)/2. The deck
@@ -607,7 +612,9 @@ run on the schematic.
 
 The response peaks by 0.567 dB at most (ss_hot, 24 dB), under the 1 dB bar of
 the peaking row, and by 0.532 dB or less at every other corner and setting. No
-corner peaks at 6 dB.
+corner peaks at 6 dB. These figures hold for an ideal source. A resistance in
+series with each input raises the peaking, and 1 kΩ per side takes the 24 dB
+setting past the 1 dB bar at tt, ss_hot and ff_cold.
 
 The loop at MIN's drain carries both loops at once, and its margin (53.0° to
 70.9°) sets how far the closed loop peaks. Read as a two-pole loop it gives the
